@@ -1,0 +1,75 @@
+# ------------------------------------------------------------------
+# netlist.tcl   schematic netlist from sizes.tcl
+# ------------------------------------------------------------------
+
+namespace eval netlist {}
+
+# sizes.tcl sets the dict 'sizes' and nothing else is needed from it
+proc netlist::read_sizes {path} {
+    if {![file readable $path]} { error "sizes: cannot read $path" }
+    set interp [interp create -safe]
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    if {[catch {$interp eval $text} message]} {
+        interp delete $interp
+        error "sizes: $path: $message"
+    }
+    foreach var {sizes} {
+        if {![$interp eval [list info exists $var]]} {
+            interp delete $interp
+            error "sizes: $path sets no $var"
+        }
+    }
+    set sizes [$interp eval {set sizes}]
+    interp delete $interp
+    foreach name [topology::names] {
+        if {![dict exists $sizes $name]} { error "sizes: no entry for $name" }
+    }
+    return $sizes
+}
+
+proc netlist::fmt {value} {
+    return [format %.4g $value]
+}
+
+# One line per drawn unit, so the netlist and the layout hold the same devices
+proc netlist::device_lines {name size} {
+    set kind [topology::kind $name]
+    set nets [topology::nets $name]
+    set units [expr {[dict exists $size units] ? [dict get $size units] : 1}]
+    set lines {}
+    for {set u 1} {$u <= $units} {incr u} {
+        set inst [expr {$units > 1 ? "X${name}_$u" : "X$name"}]
+        switch -- $kind {
+            nfet - pfet {
+                set w [expr {[dict get $size w] / $units}]
+                lappend lines "$inst [join $nets] [dict get $topology::models $kind]\
+                    W=[fmt $w] L=[fmt [dict get $size l]] nf=[dict get $size nf]"
+            }
+            res {
+                lappend lines "$inst [join $nets] VSS [dict get $size model]\
+                    L=[fmt [dict get $size l]]"
+            }
+            mim {
+                lappend lines "$inst [join $nets] [dict get $topology::models mim]\
+                    W=[fmt [dict get $size w]] L=[fmt [dict get $size l]]"
+            }
+        }
+    }
+    return $lines
+}
+
+proc netlist::write {sizes path {generator "kilnsize netlist"}} {
+    set out [list "* $generator: generated from sizes.tcl, do not edit" ""]
+    lappend out ".subckt kiln_opamp [join $topology::ports]"
+    foreach name [topology::names] {
+        foreach line [device_lines $name [dict get $sizes $name]] {
+            lappend out $line
+        }
+    }
+    lappend out ".ends kiln_opamp"
+    set fh [open $path w]
+    puts $fh [join $out \n]
+    close $fh
+}
