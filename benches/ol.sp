@@ -1,0 +1,57 @@
+kiln_opamp open-loop gain and phase
+* ------------------------------------------------------------------
+* ol.sp   open-loop gain, unity-gain frequency, phase margin
+* ------------------------------------------------------------------
+
+* supply and bias
+VDD   vdd 0 {vdd}
+IBIAS vdd ibias 10u
+
+* amplifier, AC drive on INP
+VINP  inp 0 dc 0.9 ac 1
+XDUT  vdd 0 inp inn out ibias kiln_opamp
+
+* DC servo
+* The 1 GOhm and 1 F filter puts the servo pole near 0.16 nHz, so its loop
+* gain is below 1e-6 at the lowest analysis frequency.
+RFB   out inn 1G
+CFB   inn 0 1
+
+* load
+RL    out mid 10k
+VMID  mid 0 0.9
+CL    out 0 10p
+
+.control
+* output at mid-rail
+op
+let out_error = v(out) - 0.9
+if abs(out_error) > 0.01
+  echo "ol: output sits $&out_error V from 0.9 V"
+  quit 1
+end
+
+* open-loop response
+ac dec 50 1 1g
+let loop = v(out)/v(inp)
+let gain = db(loop)
+let phase = 180/pi*cph(loop)
+
+* The phase is unwrapped from the lowest frequency, which must read near 0.
+let phase_low = phase[0]
+if abs(phase_low) > 5
+  echo "ol: phase at 1 Hz is $&phase_low deg, not near 0"
+  quit 1
+end
+
+* figures
+meas ac gain_low find gain at=10 > measures.txt
+meas ac unity_hz when gain=0 >> measures.txt
+meas ac phase_unity find phase when gain=0 >> measures.txt
+let gain_db = gain_low
+let gbw_mhz = unity_hz/1e6
+let pm_deg = 180 + phase_unity
+print gain_db gbw_mhz pm_deg
+.endc
+
+.end

@@ -1,0 +1,71 @@
+kiln_opamp gain across the output range
+* ------------------------------------------------------------------
+* range.sp   open-loop gain at 0.2, 0.9 and 1.6 V output
+* ------------------------------------------------------------------
+
+.param out_low=0.2 out_mid=0.9 out_high=1.6
+
+* supply and bias
+VDD    vdd 0 {vdd}
+IBLOW  vdd iblow 10u
+IBMID  vdd ibmid 10u
+IBHIGH vdd ibhigh 10u
+
+* common AC drive on INP
+VINP   inp 0 dc 0.9 ac 1
+VMID   mid 0 0.9
+
+* One amplifier for each output level, each with the ol load. The servo
+* compares OUT minus the level with 0.9 V, so INN rests at 0.9 V while
+* OUT rests at the level.
+XLOW   vdd 0 inp innlow outlow iblow kiln_opamp
+ELOW   fblow shlow outlow 0 1
+VSLOW  shlow 0 {0.9 - out_low}
+RFLOW  fblow innlow 1G
+CFLOW  innlow 0 1
+RLLOW  outlow mid 10k
+CLLOW  outlow 0 10p
+
+XMID   vdd 0 inp innmid outmid ibmid kiln_opamp
+EMID   fbmid shmid outmid 0 1
+VSMID  shmid 0 {0.9 - out_mid}
+RFMID  fbmid innmid 1G
+CFMID  innmid 0 1
+RLMID  outmid mid 10k
+CLMID  outmid 0 10p
+
+XHIGH  vdd 0 inp innhigh outhigh ibhigh kiln_opamp
+EHIGH  fbhigh shhigh outhigh 0 1
+VSHIGH shhigh 0 {0.9 - out_high}
+RFHIGH fbhigh innhigh 1G
+CFHIGH innhigh 0 1
+RLHIGH outhigh mid 10k
+CLHIGH outhigh 0 10p
+
+.control
+* each output at its level
+op
+let low_error = v(outlow) - (0.9 - v(shlow))
+let mid_error = v(outmid) - (0.9 - v(shmid))
+let high_error = v(outhigh) - (0.9 - v(shhigh))
+if abs(low_error) > 0.01
+  echo "range: low output is $&low_error V off its level"
+  quit 1
+end
+if abs(mid_error) > 0.01
+  echo "range: mid output is $&mid_error V off its level"
+  quit 1
+end
+if abs(high_error) > 0.01
+  echo "range: high output is $&high_error V off its level"
+  quit 1
+end
+
+* gain at 10 Hz
+ac lin 1 10 10
+let low_vs_mid_db = db(v(outlow)/v(outmid))
+let high_vs_mid_db = db(v(outhigh)/v(outmid))
+print low_vs_mid_db high_vs_mid_db
+.endc
+
+.end

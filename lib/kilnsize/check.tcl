@@ -1,0 +1,115 @@
+# ------------------------------------------------------------------
+# check.tcl   short benches on the schematic against the prediction
+# ------------------------------------------------------------------
+
+namespace eval check {
+    variable benches {ol range supply}
+    variable compared {
+        ol      {gain_db gain_db gbw_mhz gbw_mhz pm_deg pm_deg}
+        range   {low_vs_mid_db low_vs_mid_db high_vs_mid_db high_vs_mid_db}
+        supply  {idd_ua idd_ua}
+    }
+}
+
+# Model header of one corner, the kit's continuous models with the corner's
+# resistor and capacitor parameter sets.
+proc check::header {corner} {
+    if {![info exists ::env(PDK_ROOT)]} { error "check: PDK_ROOT is not set" }
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    set lines {}
+    foreach p {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+        lappend lines ".param $p"
+    }
+    lappend lines ".include [file join $lib parameters_fet_[dict get $corner process].spice]"
+    lappend lines ".include [file join $lib parameters_res_[dict get $corner res].spice]"
+    lappend lines ".include [file join $lib parameters_cap_[dict get $corner cap].spice]"
+    foreach m {global fet bjt diodes resistors capacitors} {
+        lappend lines ".include [file join $lib models_$m.spice]"
+    }
+    set word {nom typical high high low low}
+    lappend lines ".include [file join [file dirname $lib] rescap res_[dict get $word [dict get $corner res]]__cap_[dict get $word [dict get $corner cap]].spice]"
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    return [join $lines \n]
+}
+
+proc check::deck {corner bench netlist} {
+    set fh [open [file join benches $bench.sp]]
+    set lines [split [read $fh] \n]
+    close $fh
+    set title [lindex $lines 0]
+    return [join [list "$title, [dict get $corner name] (kilnsize check)" [header $corner] \
+        ".include [file normalize $netlist]" {*}[lrange $lines 1 end]] \n]
+}
+
+# name = value lines of a log; anything that ngspice calls an error fails
+proc check::figures {log} {
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\y} $line]} { error "check: $log: $line" }
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            if {[string is double -strict $value]} { dict set result $name $value }
+        }
+    }
+    return $result
+}
+
+proc check::run {o} {
+    variable benches
+    variable compared
+    set spec [spec::read_spec [dict get $o spec]]
+    set corners [spec::corners [spec::read_limits [dict get $spec limits]]]
+    set tabs [report::load_tables $spec [dict get $o tables]]
+    set sizes [netlist::read_sizes [dict get $o sizes]]
+    set out [dict get $o out]
+    file mkdir $out
+    set netlist [file join $out kiln_opamp.spice]
+    netlist::write $sizes $netlist
+
+    # one run folder for each corner and bench, all started together
+    set script {}
+    foreach corner $corners {
+        foreach bench $benches {
+            set dir [file join $out [dict get $corner name] $bench]
+            file mkdir $dir
+            report::write_file [file join $dir run.sp] [deck $corner $bench $netlist]
+            lappend script "(cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1; echo \$? > status) &"
+        }
+    }
+    lappend script wait
+    exec sh -c [join $script \n]
+
+    set failed 0
+    set rows {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set predicted [predict::figures [dict get $tabs $name] $sizes $spec]
+        foreach bench $benches {
+            set dir [file join $out $name $bench]
+            set status [string trim [read [set fh [open [file join $dir status]]]]][close $fh]
+            if {$status ne "0"} {
+                puts "check: $name $bench: ngspice exit $status, see [file join $dir run.log]"
+                incr failed
+                continue
+            }
+            set simulated [figures [file join $dir run.log]]
+            foreach {key pkey} [dict get $compared $bench] {
+                if {![dict exists $simulated $key]} {
+                    puts "check: $name $bench: no $key in the log"
+                    incr failed
+                    continue
+                }
+                set s [dict get $simulated $key]
+                set p [dict get $predicted $pkey]
+                lappend rows [format "%-8s %-16s %10.3f %10.3f %8.1f" $name $key $p $s \
+                    [expr {$s != 0 ? 100.0 * ($p - $s) / abs($s) : 0}]]
+            }
+        }
+    }
+    puts [format "%-8s %-16s %10s %10s %8s" corner figure predicted simulated err_pct]
+    puts [join $rows \n]
+    report::write_file [file join $out check.txt] [join $rows \n]\n
+    if {$failed} { error "check: $failed bench runs failed" }
+}

@@ -1,0 +1,383 @@
+# ------------------------------------------------------------------
+# predict.tcl   operating point and figures from the tables
+# ------------------------------------------------------------------
+
+namespace eval predict {
+    variable pi [expr {acos(-1)}]
+    # mismatch coefficients of the kit, V um (models_global.spice)
+    variable avt {nfet 3.356e-3 pfet 5.856e-3}
+}
+
+# ==================================================================
+# Device look-ups, scaled to the drawn width
+# ==================================================================
+
+proc predict::size {sizes name key} {
+    return [dict get $sizes $name $key]
+}
+
+# all small-signal quantities of a device carrying current id
+proc predict::at_id {tab name sizes id vds vsb} {
+    set type [topology::kind $name]
+    set w [size $sizes $name w]
+    set l [size $sizes $name l]
+    if {$id <= 0} { error "predict: $name carries no current" }
+    set point [tables::at_id $tab $type $l [expr {$id / $w}] $vds $vsb]
+    return [scale $point $w]
+}
+
+proc predict::at_vgs {tab name sizes vgs vds vsb} {
+    set type [topology::kind $name]
+    set w [size $sizes $name w]
+    set l [size $sizes $name l]
+    set point [dict create vgs $vgs]
+    foreach q {id gm gds vth vdsat cgg cgd} {
+        dict set point $q [tables::lookup $tab $type $l $q $vgs $vds $vsb]
+    }
+    return [scale $point $w]
+}
+
+proc predict::scale {point w} {
+    foreach q {id gm gds cgg cgd} {
+        dict set point $q [expr {[dict get $point $q] * $w}]
+    }
+    return $point
+}
+
+# V_GS of a diode-connected device (V_DS = V_GS)
+proc predict::diode {tab name sizes id {vsb 0}} {
+    set vds 0.6
+    for {set i 0} {$i < 6} {incr i} {
+        set p [at_id $tab $name $sizes $id $vds $vsb]
+        set vds [dict get $p vgs]
+    }
+    return $p
+}
+
+# ==================================================================
+# Passives
+# ==================================================================
+
+proc predict::resistance {tab sizes name} {
+    set model [size $sizes $name model]
+    set l [size $sizes $name l]
+    set passives [dict get $tab passives]
+    if {![dict exists $passives $model]} { error "predict: no table entry for $model" }
+    lassign [dict get $passives $model] per_um ends
+    return [expr {$per_um * $l + $ends}]
+}
+
+proc predict::capacitance {tab sizes name} {
+    set w [size $sizes $name w]
+    set l [size $sizes $name l]
+    set units [size $sizes $name units]
+    lassign [dict get $tab passives mim] area perimeter
+    return [expr {$units * ($area * $w * $l + $perimeter * 2 * ($w + $l))}]
+}
+
+# ==================================================================
+# Operating point
+# ==================================================================
+
+# Output stage with the battery vf, output vo and load current il into OUT
+proc predict::output_stage {tab sizes vdd vf vo il} {
+    set lo [expr {$vf + 0.05}]
+    set hi [expr {$vdd - 0.05}]
+    set fn {
+        set pn [at_vgs $tab MN $sizes [expr {$vx - $vf}] $vo 0]
+        set pp [at_vgs $tab MP $sizes [expr {$vdd - $vx}] [expr {$vdd - $vo}] 0]
+        set f [expr {[dict get $pn id] - [dict get $pp id] - $il}]
+    }
+    set vx $lo; eval $fn; set flo $f
+    set vx $hi; eval $fn; set fhi $f
+    if {$flo > 0 || $fhi < 0} {
+        error "predict: output stage cannot hold [format %.2f $vo] V"
+    }
+    for {set i 0} {$i < 40} {incr i} {
+        set vx [expr {0.5 * ($lo + $hi)}]
+        eval $fn
+        if {$f > 0} { set hi $vx } else { set lo $vx }
+    }
+    return [dict create vx $vx vy [expr {$vx - $vf}] mp $pp mn $pn]
+}
+
+proc predict::op {tab sizes spec {vo {}}} {
+    set vdd [dict get $spec vdd]
+    set ib [dict get $spec ibias]
+    set vcm [dict get $spec vload]
+    if {$vo eq ""} { set vo $vcm }
+    set il [expr {([dict get $spec vload] - $vo) / [dict get $spec rload]}]
+    set w [dict map {k v} $sizes { expr {[dict exists $v w] ? [dict get $v w] : 0} }]
+    set d {}
+
+    # bias branch currents
+    set i_mbn [expr {$ib * [dict get $w MBN] / [dict get $w MB]}]
+    set i_pd5 [expr {$i_mbn * [dict get $w MPD5] / [dict get $w MPB]}]
+    set i_tail [expr {$i_pd5 * [dict get $w M5] / [dict get $w MD5]}]
+    set i_qr [expr {$i_mbn * [dict get $w MQR] / [dict get $w MPB]}]
+    set i_sk [expr {$ib * [dict get $w MSK] / [dict get $w MB]}]
+    dict set d MB [diode $tab MB $sizes $ib]
+    dict set d MPB [diode $tab MPB $sizes $i_mbn]
+    dict set d MD5 [diode $tab MD5 $sizes $i_pd5]
+    set v_nb [dict get $d MB vgs]
+    set v_nbp [expr {$vdd - [dict get $d MPB vgs]}]
+    set v_nt [dict get $d MD5 vgs]
+
+    # servo replica
+    dict set d MNR [diode $tab MNR $sizes $i_qr]
+    set v_yr [dict get $d MNR vgs]
+    set rf [resistance $tab $sizes RF]
+    set v_sv 0.7
+    set v_y 0.6
+    for {set i 0} {$i < 8} {incr i} {
+        dict set d MPR [at_id $tab MPR $sizes $i_sk [expr {$vdd - $v_sv}] 0]
+        set v_xr [expr {$vdd - [dict get $d MPR vgs]}]
+        set vf [expr {$v_xr - $v_yr}]
+        if {$vf <= 0.005} {
+            error "predict: battery V_F is [format %.3f $vf] V, the servo has no range"
+        }
+        set i_f [expr {$vf / $rf}]
+        dict set d MFY [at_id $tab MFY $sizes $i_f $v_y 0]
+        set v_sv [dict get $d MFY vgs]
+        set stage [output_stage $tab $sizes $vdd $vf $vo $il]
+        set v_y [dict get $stage vy]
+    }
+    set v_x [dict get $stage vx]
+    dict set d MP [dict get $stage mp]
+    dict set d MN [dict get $stage mn]
+    dict set d MFYR [at_id $tab MFYR $sizes $i_f $v_yr 0]
+    dict set d MFC [at_id $tab MFC $sizes [expr {$i_f * [dict get $w MFC] / [dict get $w MFY]}] 0.9 0]
+    set i_fd [dict get $d MFC id]
+    dict set d MFD [diode $tab MFD $sizes $i_fd]
+    set v_fd [expr {$vdd - [dict get $d MFD vgs]}]
+    dict set d MFC [at_id $tab MFC $sizes $i_fd $v_fd 0]
+    set i_fx [expr {$i_fd * [dict get $w MFX] / [dict get $w MFD]}]
+    dict set d MFX [at_id $tab MFX $sizes $i_fx [expr {$vdd - $v_x}] 0]
+    dict set d MFXR [at_id $tab MFXR $sizes $i_fx [expr {$vdd - $v_xr}] 0]
+
+    # input stage
+    set i_d1 [expr {$i_tail / 2.0}]
+    dict set d M3 [diode $tab M3 $sizes $i_d1]
+    set v_d1 [expr {$vdd - [dict get $d M3 vgs]}]
+    set v_tail 0.2
+    for {set i 0} {$i < 8} {incr i} {
+        dict set d M1 [at_id $tab M1 $sizes $i_d1 [expr {max($v_d1 - $v_tail, 0.05)}] $v_tail]
+        set v_tail [expr {$vcm - [dict get $d M1 vgs]}]
+    }
+    dict set d M2 [at_id $tab M2 $sizes $i_d1 [expr {max($v_x - $v_tail, 0.05)}] $v_tail]
+    dict set d M4 [at_id $tab M4 $sizes $i_d1 [expr {max($vdd - $v_x, 0.05)}] 0]
+    dict set d M5 [at_id $tab M5 $sizes $i_tail [expr {max($v_tail, 0.05)}] 0]
+
+    # mirrors that feed the bias
+    dict set d MBN [at_id $tab MBN $sizes $i_mbn $v_nbp 0]
+    dict set d MPD5 [at_id $tab MPD5 $sizes $i_pd5 [expr {$vdd - $v_nt}] 0]
+    dict set d MQR [at_id $tab MQR $sizes $i_qr [expr {$vdd - $v_yr}] 0]
+    dict set d MSK [at_id $tab MSK $sizes $i_sk $v_sv 0]
+
+    # drain-source voltage of every device, for the headroom report
+    set vds [dict create \
+        MB $v_nb MBN $v_nbp MPB [expr {$vdd - $v_nbp}] MPD5 [expr {$vdd - $v_nt}] \
+        MD5 $v_nt M5 $v_tail M1 [expr {$v_d1 - $v_tail}] M2 [expr {$v_x - $v_tail}] \
+        M3 [expr {$vdd - $v_d1}] M4 [expr {$vdd - $v_x}] MP [expr {$vdd - $vo}] MN $vo \
+        MFX [expr {$vdd - $v_x}] MFY $v_y MPR [expr {$vdd - $v_sv}] MNR $v_yr \
+        MFXR [expr {$vdd - $v_xr}] MFYR $v_yr MQR [expr {$vdd - $v_yr}] MSK $v_sv \
+        MFC $v_fd MFD [expr {$vdd - $v_fd}]]
+
+    set idd [expr {$ib + $i_mbn + $i_pd5 + $i_tail + $i_qr + $i_sk + $i_fd + 2 * $i_fx \
+        + [dict get $d MP id]}]
+
+    return [dict create devices $d vds $vds vf $vf i_f $i_f rf $rf idd $idd \
+        nodes [dict create X $v_x Y $v_y XR $v_xr YR $v_yr sv $v_sv tail $v_tail d1 $v_d1 \
+            fd $v_fd nt $v_nt nbp $v_nbp IBIAS $v_nb OUT $vo] \
+        currents [dict create tail $i_tail q [dict get $d MP id] qn [dict get $d MN id] \
+            replica $i_qr servo $i_sk f $i_f]]
+}
+
+# ==================================================================
+# Small-signal open-loop gain
+# ==================================================================
+
+# v(OUT)/v(INP) at frequency f, INN held at AC ground by the DC servo
+proc predict::gain {tab sizes spec op f {cx_extra 0}} {
+    variable pi
+    set d [dict get $op devices]
+    set s [expr {2 * $pi * $f}]
+    set c [linear::circuit {d1 X Y nc OUT tail}]
+    foreach {n q} {g1 gm gds1 gds} { set $n [dict get $d M1 $q] }
+    set g2 [dict get $d M2 gm]
+    set gds2 [dict get $d M2 gds]
+
+    # input pair and tail
+    linear::vccs c d1 tail 0 tail $g1
+    linear::admittance c d1 tail [list $gds1 0]
+    linear::vccs c X tail 0 tail $g2
+    linear::admittance c X tail [list $gds2 0]
+    linear::inject c X [list [expr {-$g2}] 0]
+    linear::inject c tail [list $g2 0]
+    linear::admittance c tail 0 [list [dict get $d M5 gds] 0]
+
+    # mirror
+    set g3 [dict get $d M3 gm]
+    linear::admittance c d1 0 [list [expr {$g3 + [dict get $d M3 gds]}] 0]
+    linear::vccs c 0 X 0 d1 [dict get $d M4 gm]
+    linear::admittance c X 0 [list [dict get $d M4 gds] 0]
+    set cd1 [expr {[dict get $d M3 cgg] + [dict get $d M4 cgg] - [dict get $d M4 cgd] + [dict get $d M1 cgd]}]
+    linear::admittance c d1 0 [list 0 [expr {$s * $cd1}]]
+    linear::admittance c d1 X [list 0 [expr {$s * [dict get $d M4 cgd]}]]
+
+    # battery and its current sources
+    linear::admittance c X Y [list [expr {1.0 / [dict get $op rf]}] [expr {$s * [capacitance $tab $sizes CF]}]]
+    linear::admittance c X 0 [list [dict get $d MFX gds] 0]
+    linear::admittance c Y 0 [list [dict get $d MFY gds] 0]
+
+    # output devices
+    set cgdp [dict get $d MP cgd]
+    set cgdn [dict get $d MN cgd]
+    linear::admittance c X 0 [list 0 [expr {$s * ([dict get $d MP cgg] - $cgdp + [dict get $d M2 cgd] + $cx_extra)}]]
+    linear::admittance c X OUT [list 0 [expr {$s * $cgdp}]]
+    linear::admittance c Y 0 [list 0 [expr {$s * ([dict get $d MN cgg] - $cgdn)}]]
+    linear::admittance c Y OUT [list 0 [expr {$s * $cgdn}]]
+    linear::vccs c 0 OUT 0 X [dict get $d MP gm]
+    linear::vccs c OUT 0 Y 0 [dict get $d MN gm]
+    linear::admittance c OUT 0 [list [expr {[dict get $d MP gds] + [dict get $d MN gds] + 1.0 / [dict get $spec rload]}] \
+        [expr {$s * [dict get $spec cload]}]]
+
+    # Miller branch
+    linear::admittance c X nc [list 0 [expr {$s * [capacitance $tab $sizes CC]}]]
+    linear::admittance c nc OUT [list [expr {1.0 / [resistance $tab $sizes RZ]}] 0]
+
+    return [dict get [linear::solve $c] OUT]
+}
+
+# DC gain, unity-gain frequency and phase margin at beta = 1
+proc predict::loop {tab sizes spec op {cx_extra 0}} {
+    variable pi
+    set a0 [gain $tab $sizes $spec $op 1.0 $cx_extra]
+    set gain_db [expr {20 * log10([linear::mag $a0])}]
+    set previous {}
+    set unwrap 0.0
+    set last_phase [linear::phase $a0]
+    for {set k 0} {$k <= 180} {incr k} {
+        set f [expr {pow(10, 1 + $k / 20.0)}]
+        set a [gain $tab $sizes $spec $op $f $cx_extra]
+        set m [expr {20 * log10([linear::mag $a])}]
+        set p [linear::phase $a]
+        while {$p - $last_phase > $pi} { set p [expr {$p - 2 * $pi}] }
+        while {$p - $last_phase < -$pi} { set p [expr {$p + 2 * $pi}] }
+        set last_phase $p
+        if {$previous ne "" && $m <= 0} {
+            lassign $previous f0 m0 p0
+            set t [expr {$m0 / ($m0 - $m)}]
+            set fu [expr {pow(10, log10($f0) + $t * (log10($f) - log10($f0)))}]
+            set pu [expr {$p0 + $t * ($p - $p0)}]
+            return [dict create gain_db $gain_db gbw_hz $fu pm_deg [expr {180.0 + $pu * 180 / $pi}]]
+        }
+        set previous [list $f $m $p]
+    }
+    error "predict: no unity-gain crossing below 10 GHz"
+}
+
+# ==================================================================
+# Figures at one corner
+# ==================================================================
+
+# gain with the output held at 0.2 and 1.6 V, against mid-rail
+proc predict::range_rows {tab sizes spec {op {}}} {
+    if {$op eq ""} { set op [op $tab $sizes $spec] }
+    set mid [linear::mag [gain $tab $sizes $spec $op 1.0]]
+    set result {}
+    foreach {name vo} {low_vs_mid_db 0.2 high_vs_mid_db 1.6} {
+        if {[catch {op $tab $sizes $spec $vo} end]} {
+            dict set result $name -99.0
+            continue
+        }
+        set a [linear::mag [gain $tab $sizes $spec $end 1.0]]
+        dict set result $name [expr {20 * log10($a / $mid)}]
+    }
+    return $result
+}
+
+# Random offset from the pair, the mirror and the battery current
+# sources (an error between MFX and MFY lands on X), and the systematic
+# offset from the unequal drain voltages of the mirror.
+proc predict::offset {tab sizes spec op} {
+    variable avt
+
+    set d [dict get $op devices]
+    set n [dict get $op nodes]
+    set gm1 [dict get $d M1 gm]
+    set result {}
+    foreach name {M1 M3 MFX MFD MFY MFC} {
+        set type [topology::kind $name]
+        set sv($name) [expr {[dict get $avt $type] / sqrt([size $sizes $name w] * [size $sizes $name l])}]
+    }
+    set pair [expr {sqrt(2) * $sv(M1)}]
+    set ratio [expr {[dict get $d M3 gm] / $gm1}]
+    set mirror [expr {$ratio * sqrt(2) * $sv(M3)}]
+    set battery 0
+    foreach {a b} {MFX MFD MFY MFC} {
+        set g [expr {[dict get $d $a gm] / $gm1}]
+        set battery [expr {$battery + $g * $g * ($sv($a) * $sv($a) + $sv($b) * $sv($b))}]
+    }
+    dict set result gm3_gm1 $ratio
+    dict set result vos_pair_mv [expr {1e3 * $pair}]
+    dict set result vos_mirror_mv [expr {1e3 * $mirror}]
+    dict set result vos_battery_mv [expr {1e3 * sqrt($battery)}]
+    dict set result vos_sigma_mv [expr {1e3 * sqrt($pair * $pair + $mirror * $mirror + $battery)}]
+    set dv [expr {[dict get $n d1] - [dict get $n X]}]
+    dict set result vos_sys_mv [expr {1e3 * ([dict get $d M4 gds] + [dict get $d M2 gds]) * $dv / $gm1}]
+    return $result
+}
+
+# battery of the replica alone, before any other part is sized
+proc predict::battery {tab sizes spec} {
+    set vdd [dict get $spec vdd]
+    set ib [dict get $spec ibias]
+    set w [dict map {k v} $sizes { expr {[dict exists $v w] ? [dict get $v w] : 0} }]
+    set i_mbn [expr {$ib * [dict get $w MBN] / [dict get $w MB]}]
+    set i_qr [expr {$i_mbn * [dict get $w MQR] / [dict get $w MPB]}]
+    set i_sk [expr {$ib * [dict get $w MSK] / [dict get $w MB]}]
+    set v_yr [dict get [diode $tab MNR $sizes $i_qr] vgs]
+    set v_sv 0.7
+    set mpr [at_id $tab MPR $sizes $i_sk [expr {$vdd - $v_sv}] 0]
+    return [expr {$vdd - [dict get $mpr vgs] - $v_yr}]
+}
+
+proc predict::figures {tab sizes spec {cx_extra 0}} {
+
+    set op [op $tab $sizes $spec]
+    set loop [loop $tab $sizes $spec $op $cx_extra]
+    set mid [dict get $loop gain_db]
+    set vdd [dict get $spec vdd]
+    set result [dict create \
+        gain_db $mid \
+        gbw_mhz [expr {[dict get $loop gbw_hz] / 1e6}] \
+        pm_deg [dict get $loop pm_deg] \
+        idd_ua [expr {[dict get $op idd] * 1e6}] \
+        vf_v [dict get $op vf] \
+        iq_ua [expr {[dict get $op currents q] * 1e6}] \
+        itail_ua [expr {[dict get $op currents tail] * 1e6}] \
+        if_ua [expr {[dict get $op currents f] * 1e6}]]
+
+    set result [dict merge $result [range_rows $tab $sizes $spec $op]]
+
+    set result [dict merge $result [offset $tab $sizes $spec $op]]
+    set d [dict get $op devices]
+    set n [dict get $op nodes]
+
+    # input common-mode range
+    set vtn [dict get $d M1 vth]
+    dict set result icmr_low_v [expr {[dict get $d M1 vgs] + [dict get $d M5 vdsat]}]
+    dict set result icmr_high_v [expr {min([dict get $n X], [dict get $n d1]) + $vtn}]
+
+    # headroom of every device
+    set worst 1e9
+    foreach {name v} [dict get $op vds] {
+        set margin [expr {$v - [dict get $d $name vdsat]}]
+        dict set result headroom_$name $margin
+        if {$margin < $worst} { set worst $margin; set worst_name $name }
+    }
+    dict set result headroom_worst_v $worst
+    dict set result headroom_worst_device $worst_name
+    return $result
+}

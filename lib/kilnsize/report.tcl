@@ -1,0 +1,156 @@
+# ------------------------------------------------------------------
+# report.tcl   commands that write the tool's outputs
+# ------------------------------------------------------------------
+
+namespace eval report {}
+
+# ==================================================================
+# Tables
+# ==================================================================
+
+proc report::sweep_all {corners out {only ""}} {
+    file mkdir $out
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {$only ne "" && $name ne $only} { continue }
+        set dir [file join $out run_$name]
+        file mkdir $dir
+        set csv [tables::sweep $corner $dir]
+        file rename -force $csv [file join $out $name.csv]
+        file rename -force [file join $dir $name.passives.csv] [file join $out $name.passives.csv]
+        puts "tables: $name written"
+        set found 1
+    }
+    if {$only ne "" && ![info exists found]} { error "tables: no corner $only in the limits" }
+}
+
+proc report::load_tables {spec dir} {
+    set corners [spec::corners [spec::read_limits [dict get $spec limits]]]
+    set tabs {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set path [file join $dir $name.csv]
+        if {![file exists $path]} {
+            error "no table for corner $name at $path (run kilnsize tables first)"
+        }
+        set table [tables::read $path]
+        dict set table passives [tables::read_passives [file join $dir $name.passives.csv]]
+        dict set tabs $name $table
+    }
+    return $tabs
+}
+
+# ==================================================================
+# Sizing outputs
+# ==================================================================
+
+proc report::sizes_text {sizes generator} {
+    set lines [list "# $generator: generated from the specification, do not edit" "set sizes \{"]
+    foreach name [topology::names] {
+        set entry [dict get $sizes $name]
+        set fields {}
+        dict for {key value} $entry {
+            if {[string is double -strict $value] && ![string is integer -strict $value]} {
+                set value [format %.4g $value]
+            }
+            lappend fields "$key $value"
+        }
+        lappend lines [format "    %-5s \{%s\}" $name [join $fields " "]]
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc report::predict_csv {figures} {
+    set lines [list "corner,figure,value"]
+    dict for {corner f} $figures {
+        dict for {key value} $f {
+            if {![string is double -strict $value]} { continue }
+            lappend lines "$corner,$key,[format %.6g $value]"
+        }
+    }
+    return [join $lines \n]\n
+}
+
+proc report::predict_table {figures} {
+    set corners [dict keys $figures]
+    set keys {gain_db gbw_mhz pm_deg low_vs_mid_db high_vs_mid_db idd_ua vos_sigma_mv
+              vos_sys_mv gm3_gm1 vf_v iq_ua if_ua itail_ua icmr_low_v icmr_high_v headroom_worst_v}
+    set lines [list [format "%-18s%s" figure [join [lmap c $corners {format %12s $c}] ""]]]
+    foreach key $keys {
+        set row [format %-18s $key]
+        foreach corner $corners {
+            append row [format %12.4g [dict get $figures $corner $key]]
+        }
+        lappend lines $row
+    }
+    lappend lines "" "V_DS - V_DSsat of every device (V)"
+    set names [lsort [lmap k [dict keys [dict get $figures [lindex $corners 0]]] {
+        if {[string match headroom_M* $k]} { string range $k 9 end } else continue
+    }]]
+    foreach name $names {
+        set row [format %-18s $name]
+        foreach corner $corners {
+            append row [format %12.3f [dict get $figures $corner headroom_$name]]
+        }
+        lappend lines $row
+    }
+    return [join $lines \n]\n
+}
+
+proc report::write_file {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+proc report::size_command {o} {
+    set spec [spec::read_spec [dict get $o spec]]
+    set limits [spec::read_limits [dict get $spec limits]]
+    set tabs [load_tables $spec [dict get $o tables]]
+    set result [sizing::size $tabs $spec $limits]
+
+    # everything is computed before the first file is written
+    set sizes [dict get $result sizes]
+    set figures [dict get $result figures]
+    set text [sizes_text $sizes "kilnsize size [dict get $o spec]"]
+    set out [dict get $o out]
+    file mkdir $out
+    write_file [file join $out sizes.tcl] $text
+    write_file [file join $out predict.csv] [predict_csv $figures]
+    write_file [file join $out predict.txt] [predict_table $figures]
+    if {[dict get $o views] ne ""} {
+        file mkdir [dict get $o views]
+        write_file [file join [dict get $o views] kiln_opamp.sizes.tcl] $text
+    }
+    puts [predict_table $figures]
+}
+
+# ==================================================================
+# Two-load method and the sigma table
+# ==================================================================
+
+# A = A_OL R_L / (R_L + R_out) at two loads
+proc report::twoload {a1_db rl1 a2_db rl2} {
+    foreach v [list $a1_db $rl1 $a2_db $rl2] {
+        if {![string is double -strict $v]} { error "twoload: '$v' is not a number" }
+    }
+    if {$rl1 <= 0 || $rl2 <= 0} { error "twoload: loads must be positive" }
+    if {$rl1 == $rl2} { error "twoload: the two loads must differ" }
+    set a1 [expr {pow(10, $a1_db / 20.0)}]
+    set a2 [expr {pow(10, $a2_db / 20.0)}]
+    set den [expr {$a1 * $rl2 - $a2 * $rl1}]
+    if {$den == 0} { error "twoload: the gains give no solution" }
+    set rout [expr {$rl1 * $rl2 * ($a2 - $a1) / $den}]
+    if {$rout <= 0} { error "twoload: the gains give a negative output resistance" }
+    set aol [expr {$a1 * ($rl1 + $rout) / $rl1}]
+    return [format "rout_ohm = %.4g\naol_db = %.4g" $rout [expr {20 * log10($aol)}]]
+}
+
+proc report::sigma_table {} {
+    set lines {}
+    foreach sigma {0.5 1 2 3 5} {
+        lappend lines [format "sigma = %-4s pm_deg = %.1f" $sigma [expr {atan($sigma) * 180 / acos(-1)}]]
+    }
+    return [join $lines \n]
+}

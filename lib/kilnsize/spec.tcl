@@ -1,0 +1,132 @@
+# ------------------------------------------------------------------
+# spec.tcl   specification and limits readers
+# ------------------------------------------------------------------
+
+namespace eval spec {}
+
+# ==================================================================
+# Limits tables (the TOML subset the locked files use)
+# ==================================================================
+
+proc spec::parse_value {text where} {
+    set text [string trim $text]
+    if {[regexp {^"([^"\\]*)"$} $text -> inner]} {
+        return $inner
+    }
+    if {$text eq "true" || $text eq "false"} {
+        return $text
+    }
+    if {[regexp {^[-+]?[0-9_]+(\.[0-9_]+)?([eE][-+]?[0-9]+)?$} $text]} {
+        return [expr {[string map {_ ""} $text] + 0}]
+    }
+    if {[regexp {^\[(.*)\]$} $text -> inner]} {
+        set items {}
+        if {[string trim $inner] eq ""} { return $items }
+        foreach item [split $inner ,] {
+            if {[string trim $item] eq ""} { continue }
+            lappend items [parse_value $item $where]
+        }
+        return $items
+    }
+    error "limits: $where: cannot read value '$text'"
+}
+
+proc spec::read_limits {path} {
+    if {![file readable $path]} { error "limits: cannot read $path" }
+    set fh [open $path]
+    set lines [split [read $fh] \n]
+    close $fh
+
+    set top {}
+    set arrays {}
+    set current ""
+    set entry {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set where "$path:$number"
+        # strip comments outside strings
+        if {[regexp {^([^"#]*("[^"]*"[^"#]*)*)#} $line -> kept]} {
+            set line $kept
+        }
+        set line [string trim $line]
+        if {$line eq ""} { continue }
+
+        if {[regexp {^\[\[([A-Za-z0-9_]+)\]\]$} $line -> name]} {
+            if {$current ne ""} { dict lappend arrays $current $entry }
+            set current $name
+            set entry {}
+            continue
+        }
+        if {[regexp {^\[} $line]} {
+            error "limits: $where: only \[\[table\]\] arrays are read, not '$line'"
+        }
+        if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(.+)$} $line -> key value]} {
+            error "limits: $where: cannot read '$line'"
+        }
+        set value [parse_value $value $where]
+        if {$current eq ""} {
+            if {[dict exists $top $key]} { error "limits: $where: $key given twice" }
+            dict set top $key $value
+        } else {
+            if {[dict exists $entry $key]} { error "limits: $where: $key given twice" }
+            dict set entry $key $value
+        }
+    }
+    if {$current ne ""} { dict lappend arrays $current $entry }
+    return [dict merge $top $arrays]
+}
+
+# Corners with the defaults the kit uses for resistors and capacitors
+proc spec::corners {limits} {
+    if {![dict exists $limits corner]} { error "limits: no \[\[corner\]\] entries" }
+    set result {}
+    foreach corner [dict get $limits corner] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} { error "limits: a corner has no $key" }
+        }
+        set full [dict merge {res nom cap nom} $corner]
+        if {[dict get $full process] ni {tt ss ff sf fs}} {
+            error "limits: corner [dict get $full name]: unknown process [dict get $full process]"
+        }
+        lappend result $full
+    }
+    return $result
+}
+
+# A binding row by name, as {min .. max ..}
+proc spec::row {limits name} {
+    foreach row [dict get $limits spec] {
+        if {[dict get $row name] eq $name} { return $row }
+    }
+    error "limits: no row $name"
+}
+
+# ==================================================================
+# Load-and-feedback specification
+# ==================================================================
+
+proc spec::read_spec {path} {
+    if {![file readable $path]} { error "spec: cannot read $path" }
+    set interp [interp create -safe]
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    if {[catch {$interp eval $text} message]} {
+        interp delete $interp
+        error "spec: $path: $message"
+    }
+    if {![$interp eval {info exists spec}]} {
+        interp delete $interp
+        error "spec: $path sets no spec"
+    }
+    set result [$interp eval {set spec}]
+    interp delete $interp
+    foreach key {vdd rload vload cload beta ibias} {
+        if {![dict exists $result $key]} { error "spec: $path has no $key" }
+        if {![string is double -strict [dict get $result $key]]} {
+            error "spec: $path: $key is not a number"
+        }
+    }
+    return $result
+}

@@ -1,0 +1,295 @@
+# ------------------------------------------------------------------
+# tables.test   gm/ID table sweep, checks and lookups
+# ------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here  [file dirname [file normalize [info script]]]
+set cases [file join $here cases tables]
+source [file join $here .. lib kilnsize tables.tcl]
+
+# ==================================================================
+# Helpers
+# ==================================================================
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc near {value expected {tolerance 1e-9}} {
+    return [expr {abs($value - $expected) <= $tolerance * max(abs($expected), 1e-30)}]
+}
+
+# Error text of a script, or "no error"
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} { return $message }
+    return "no error"
+}
+
+# Scratch folders outside the repository
+proc scratch {} {
+    close [file tempfile path]
+    file delete $path
+    file mkdir $path
+    lappend ::scratch_dirs $path
+    return $path
+}
+set scratch_dirs {}
+
+# The tt sweep runs once and is shared by every test that needs it
+proc tt_table {} {
+    if {![info exists ::tt_result]} {
+        set ::tt_result [list error "not run"]
+        set corner {name tt process tt vdd 1.8 temp 27 res nom cap nom}
+        set start [clock milliseconds]
+        if {[catch {tables::sweep $corner [scratch]} path]} {
+            set ::tt_result [list error $path]
+        } else {
+            set ::tt_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+            set ::tt_result [list ok $path [tables::read $path]]
+        }
+    }
+    if {[lindex $::tt_result 0] ne "ok"} {
+        error "tt sweep failed: [lindex $::tt_result 1]"
+    }
+    return [lindex $::tt_result 2]
+}
+
+set good [tables::read [case good.csv]]
+
+# ==================================================================
+# Table checks
+# ==================================================================
+
+test read-good {complete case reads with its axes} -body {
+    list [dict get $good lengths] [dict get $good vsb] [dict get $good vds] \
+        [dict get $good vgs]
+} -result {{0.5 1.0} {0.0 0.2} {0.1 0.9} {0.3 0.5 0.7 0.9}}
+
+test read-missing {missing file fails} -body {
+    failure { tables::read [case no_such_table.csv] }
+} -match glob -result {*no_such_table.csv: no such file}
+
+test read-no-header {rows without a header fail} -body {
+    failure { tables::read [case no_header.csv] }
+} -match glob -result {*no header*}
+
+test read-swapped {swapped V_DS and V_GS columns fail} -body {
+    failure { tables::read [case swapped.csv] }
+} -match glob -result {*header is 'type,l,vsb,vgs,vds,*expected 'type,l,vsb,vds,vgs,*}
+
+test read-vds-zero {a V_DS = 0 row fails} -body {
+    failure { tables::read [case vds_zero.csv] }
+} -match glob -result {*line 3: V_DS is 0,*}
+
+test read-truncated {rows missing at the end fail} -body {
+    failure { tables::read [case truncated.csv] }
+} -match glob -result {*incomplete grid, 59 of 64 points, first missing pfet L 1.0 V_SB 0.2 V_DS 0.1 V_GS 0.9}
+
+test read-truncated-line {a row cut short fails} -body {
+    failure { tables::read [case truncated_line.csv] }
+} -match glob -result {*line 61: 6 fields, expected 12}
+
+test read-no-pfet {a table without PFET rows fails} -body {
+    failure { tables::read [case no_pfet.csv] }
+} -match glob -result {*incomplete grid, no pfet rows}
+
+test read-duplicate {a repeated row fails} -body {
+    failure { tables::read [case duplicate.csv] }
+} -match glob -result {*line 14: second row for nfet L 0.5 V_SB 0.2 V_DS 0.1 V_GS 0.7}
+
+test read-garbled {a garbled number fails} -body {
+    failure { tables::read [case garbled.csv] }
+} -match glob -result {*line 24: gm_per_um '1.2e-0x5' is not a number}
+
+test read-falling-above {I_D falling from 1.01 nA/um fails} -body {
+    failure { tables::read [case falling_above.csv] }
+} -match glob -result {*nfet L 0.5 V_SB 0.0 V_DS 0.9 falls from 1.01e-09 to 1.00e-09*not monotonic*}
+
+test read-falling-below {I_D falling from 0.99 nA/um passes} -body {
+    dict get [tables::read [case falling_below.csv]] lengths
+} -result {0.5 1.0}
+
+test read-no-current {a curve that never reaches 1 nA/um fails} -body {
+    failure { tables::read [case no_current.csv] }
+} -match glob -result {*pfet L 1.0 V_SB 0.2 V_DS 0.1 never exceeds*}
+
+# ==================================================================
+# Lookups on the hand-made case
+# ==================================================================
+
+test lookup-grid {value on a grid point} -body {
+    tables::lookup $good nfet 0.5 id 0.7 0.9 0
+} -result 1e-6
+
+test lookup-trilinear {value between points on every axis} -body {
+    # id at V_GS 0.9 scales by 0.75 at V_DS 0.5 and by 0.9 at V_SB 0.1
+    near [tables::lookup $good nfet 0.5 id 0.9 0.5 0.1] 2.7e-6
+} -result 1
+
+test lookup-vgs {value between V_GS points} -body {
+    near [tables::lookup $good nfet 0.5 gm 0.8 0.9 0] 1.8e-5
+} -result 1
+
+test lookup-pfet {PFET values are its own} -body {
+    list [near [tables::lookup $good pfet 0.5 id 0.9 0.9 0] 1.6e-6] \
+        [tables::lookup $good pfet 1 vth 0.5 0.9 0.2]
+} -result {1 1.0}
+
+test lookup-length {L must be a table length} -body {
+    list [tables::lookup $good nfet 1 cgg 0.9 0.9 0] \
+        [failure { tables::lookup $good nfet 0.15 id 0.5 0.9 0 }]
+} -result {4e-15 {tables: L 0.15 um is not in the table (0.5, 1.0 um)}}
+
+test lookup-edges {grid edges pass, points just outside fail} -body {
+    list [tables::lookup $good nfet 0.5 id 0.9 0.9 0.2] \
+        [tables::lookup $good nfet 0.5 id 0.3 0.1 0] \
+        [failure { tables::lookup $good nfet 0.5 id 0.901 0.9 0 }] \
+        [failure { tables::lookup $good nfet 0.5 id 0.299 0.9 0 }] \
+        [failure { tables::lookup $good nfet 0.5 id 0.5 0.099 0 }] \
+        [failure { tables::lookup $good nfet 0.5 id 0.5 0.9 0.201 }] \
+        [failure { tables::lookup $good nfet 0.5 id 0.5 0.9 -0.001 }]
+} -result {3.2e-6 1e-9\
+    {tables: V_GS 0.901 is outside the table (0.3 to 0.9)}\
+    {tables: V_GS 0.299 is outside the table (0.3 to 0.9)}\
+    {tables: V_DS 0.099 is outside the table (0.1 to 0.9)}\
+    {tables: V_SB 0.201 is outside the table (0.0 to 0.2)}\
+    {tables: V_SB -0.001 is outside the table (0.0 to 0.2)}}
+
+test lookup-names {unknown type and quantity fail} -body {
+    list [failure { tables::lookup $good nmos 0.5 id 0.5 0.9 0 }] \
+        [failure { tables::lookup $good nfet 0.5 ro 0.5 0.9 0 }]
+} -result {{tables: type 'nmos' is not nfet or pfet}\
+    {tables: unknown quantity 'ro', expected one of id gm gds vth vdsat cgg cgd}}
+
+test at-id {V_GS at a current density} -body {
+    set point [tables::at_id $good nfet 0.5 2.5e-6 0.9 0]
+    list [near [dict get $point vgs] 0.8] [near [dict get $point id] 2.5e-6] \
+        [near [dict get $point gm] 1.8e-5] [lsort [dict keys $point]]
+} -result {1 1 1 {cgd cgg gds gm id vdsat vgs vth}}
+
+test at-id-pfet {V_GS at a current density of a PFET} -body {
+    near [dict get [tables::at_id $good pfet 1 1.05e-7 0.9 0] vgs] 0.6
+} -result 1
+
+test at-id-range {current densities just outside the curve fail} -body {
+    list [near [dict get [tables::at_id $good nfet 0.5 4e-6 0.9 0] vgs] 0.9] \
+        [failure { tables::at_id $good nfet 0.5 4.01e-6 0.9 0 }] \
+        [failure { tables::at_id $good nfet 0.5 1.99e-9 0.9 0 }]
+} -match glob -result {1 {*I_D 4.01e-6 A/um*outside*} {*I_D 1.99e-9 A/um*outside*}}
+
+test at-gmid {V_GS at a gm/ID between grid points} -body {
+    # gm and I_D are linear in V_GS between 0.5 and 0.7 V
+    set point [tables::at_gmid $good nfet 0.5 16 0.9 0]
+    list [near [dict get $point vgs] [expr {0.5 + 0.2 / 21.0}]] \
+        [near [expr {[dict get $point gm] / [dict get $point id]}] 16]
+} -result {1 1}
+
+test at-gmid-range {gm/ID just inside and just outside 6 to 25 /V} -body {
+    list [near [dict get [tables::at_gmid $good nfet 0.5 6.01 0.9 0] vgs] 0.9 1e-2] \
+        [near [dict get [tables::at_gmid $good nfet 0.5 24.99 0.9 0] vgs] 0.3 1e-2] \
+        [failure { tables::at_gmid $good nfet 0.5 5.99 0.9 0 }] \
+        [failure { tables::at_gmid $good nfet 0.5 25.01 0.9 0 }]
+} -match glob -result {1 1 {*gm/ID 5.99 /V*outside*(6 to 25 /V)} {*gm/ID 25.01 /V*outside*(6 to 25 /V)}}
+
+# ==================================================================
+# Deck
+# ==================================================================
+
+test deck-text {deck loads the corner once and sweeps V_DS from 50 mV} -body {
+    set text [tables::deck {name ss_hot process ss vdd 1.8 temp 125 res high cap high}]
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    list [regexp -all -line {^\.lib } $text] \
+        [regexp -line -- "^\\.lib [string map {. \\.} $library] ss\$" $text] \
+        [regexp -line {^\.temp 125$} $text] \
+        [regexp -all -line {^Xn\d d  g  0  bn sky130_fd_pr__nfet_01v8 W=5 L=[0-9.]+ nf=1$} $text] \
+        [regexp -all -line {^Xp\d dp gp sp bp sky130_fd_pr__pfet_01v8 W=5 L=[0-9.]+ nf=1$} $text] \
+        [regexp -line {^  dc vgs 0 1\.8 0\.025 vds 0\.05 1\.8 0\.05$} $text] \
+        [regexp -line {^foreach vsb 0 0\.1 0\.2 0\.3 0\.4$} $text]
+} -result {1 1 1 6 6 1 1}
+
+test deck-no-pdk {deck without PDK_ROOT fails} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    set message [failure { tables::deck {name tt process tt vdd 1.8 temp 27} }]
+    set ::env(PDK_ROOT) $saved
+    set message
+} -match glob -result {*PDK_ROOT is not set*}
+
+test deck-no-temp {corner without a temperature fails} -body {
+    failure { tables::deck {name tt process tt vdd 1.8} }
+} -result {tables: corner tt has no temp}
+
+# ==================================================================
+# ngspice runs
+# ==================================================================
+
+test sweep-nokit {unknown process fails and names the corner} -body {
+    failure { tables::sweep {name bad process nokit vdd 1.8 temp 27} [scratch] }
+} -match glob -result {tables: corner bad: ngspice exited with status 1 (*section definition nokit not found)*}
+
+test sweep-error-line {an ngspice error line fails though the exit is 0} -body {
+    set dir [scratch]
+    file copy [case control_error.sp] $dir
+    failure { tables::run_ngspice probe $dir control_error.sp run.log }
+} -match glob -result {tables: corner probe: ngspice reported 'Error: no such vector nowhere'*}
+
+test sweep-tt-file {tt sweep writes the full grid} -body {
+    tt_table
+    set fh [open [lindex $::tt_result 1]]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    set table [tt_table]
+    list [string match "# kilnsize tables::sweep: corner tt,*" [lindex $lines 0]] \
+        [lindex $lines 2] [expr {[llength $lines] - 3}] \
+        [dict get $table lengths] [llength [dict get $table vgs]] \
+        [lindex [dict get $table vds] 0] [llength [dict get $table vds]] \
+        [dict get $table vsb]
+} -result {1 type,l,vsb,vds,vgs,id_per_um,gm_per_um,gds_per_um,vth,vdsat,cgg_per_um,cgd_per_um\
+    157680 {0.15 0.25 0.5 1.0 2.0 4.0} 73 0.05 36 {0.0 0.1 0.2 0.3 0.4}}
+
+test sweep-tt-nfet {tt NFET L = 0.5 um is plausible} -body {
+    set table [tt_table]
+    set point [tables::at_id $table nfet 0.5 1e-8 0.9 0]
+    set gmid [expr {[dict get $point gm] / [dict get $point id]}]
+    set vth [dict get $point vth]
+    set body [tables::lookup $table nfet 0.5 vth 0.6 0.9 0.4]
+    list [expr {$gmid > 20 && $gmid < 35}] [expr {$vth > 0.3 && $vth < 0.8}] \
+        [expr {$body > $vth}]
+} -result {1 1 1}
+
+test sweep-tt-pfet {tt PFET L = 0.5 um is plausible and positive} -body {
+    set table [tt_table]
+    set point [tables::at_id $table pfet 0.5 1e-8 0.9 0]
+    set gmid [expr {[dict get $point gm] / [dict get $point id]}]
+    set vth [dict get $point vth]
+    set on [tables::lookup $table pfet 0.5 id 1.8 1.8 0]
+    list [expr {$gmid > 10 && $gmid < 35}] [expr {$vth > 0.6 && $vth < 1.2}] \
+        [expr {$on > 1e-5 && $on < 1e-3}]
+} -result {1 1 1}
+
+test sweep-tt-caps {tt capacitances include overlap and C_gd < C_gg} -body {
+    set table [tt_table]
+    set result {}
+    foreach type {nfet pfet} {
+        set cgg [tables::lookup $table $type 0.5 cgg 1.2 0.9 0]
+        set cgd [tables::lookup $table $type 0.5 cgd 1.2 0.9 0]
+        set gds [tables::lookup $table $type 0.5 gds 1.2 0.9 0]
+        lappend result [expr {$cgd > 1e-17 && $cgd < $cgg && $cgg < 1e-14 && $gds > 0}]
+    }
+    set result
+} -result {1 1}
+
+if {[info exists tt_seconds]} {
+    puts "tt sweep took $tt_seconds s"
+}
+
+# ==================================================================
+# Summary
+# ==================================================================
+
+foreach dir $scratch_dirs { file delete -force $dir }
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
+cleanupTests
+exit $failed
