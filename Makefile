@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------
+# Makefile   kiln_opamp views, tests and sign-off
+# ------------------------------------------------------------------
+
+SPEC     ?= specs/reference.tcl
+LIMITS   := signoff/opamp.limits.toml
+OUT      := build/opamp
+TABLES   := build/tables
+JOBS     ?= $(shell getconf _NPROCESSORS_ONLN)
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KILNSIZE := tclsh bin/kilnsize
+
+CORNERS  := $(shell awk '/^\[\[corner\]\]/ {c = 1} c && /^name/ {gsub(/"/, "", $$3); print $$3; c = 0}' $(LIMITS))
+TABLE_FILES := $(CORNERS:%=$(TABLES)/%.csv)
+LIB      := $(wildcard lib/kilnsize/*.tcl)
+LAYOUT   := $(wildcard layout/*.tcl)
+SUITES   := $(sort $(wildcard tests/*.test))
+
+export OMP_NUM_THREADS = 1
+
+.PHONY: all tables sizes netlist layout views check test suites signoff pending fault-views clean
+.DELETE_ON_ERROR:
+
+all: views layout
+
+# ==================================================================
+# Tables and sizes
+# ==================================================================
+
+tables: $(TABLE_FILES)
+
+$(TABLES)/%.csv: lib/kilnsize/tables.tcl $(LIMITS)
+	$(KILNSIZE) tables -spec $(SPEC) -out $(TABLES) -corner $*
+
+sizes: $(OUT)/sizes.tcl
+
+$(OUT)/sizes.tcl: $(TABLE_FILES) $(LIB) $(SPEC) $(LIMITS)
+	$(KILNSIZE) size -spec $(SPEC) -out $(OUT) -tables $(TABLES) -views views
+
+# ==================================================================
+# Views from the sizes alone
+# ==================================================================
+
+netlist: $(OUT)/kiln_opamp.spice
+
+$(OUT)/kiln_opamp.spice: $(OUT)/sizes.tcl lib/kilnsize/netlist.tcl lib/kilnsize/topology.tcl
+	$(KILNSIZE) netlist -sizes $< -out $@
+	cp $@ views/kiln_opamp.spice
+
+layout: $(OUT)/kiln_opamp.gds
+
+$(OUT)/kiln_opamp.gds: $(OUT)/sizes.tcl $(LAYOUT) lib/kilnsize/topology.tcl
+	cd $(OUT) && rm -f *.mag
+	KILN_SIZES=$< KILN_OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/kiln_opamp.tcl < /dev/null > $(OUT)/magic.log 2>&1 || \
+	    { tail -30 $(OUT)/magic.log; exit 1; }
+
+views: netlist
+
+# A fault build: the committed sizes, patched, give the views again
+# without sizing or the self-check.
+fault-views:
+	mkdir -p $(OUT)
+	cp views/kiln_opamp.sizes.tcl $(OUT)/sizes.tcl
+	$(KILNSIZE) netlist -sizes $(OUT)/sizes.tcl -out $(OUT)/kiln_opamp.spice
+	KILN_SIZES=$(OUT)/sizes.tcl KILN_OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/kiln_opamp.tcl < /dev/null > $(OUT)/magic.log 2>&1 || \
+	    { tail -30 $(OUT)/magic.log; exit 1; }
+
+# ==================================================================
+# Checks
+# ==================================================================
+
+check: $(OUT)/sizes.tcl
+	$(KILNSIZE) check -spec $(SPEC) -tables $(TABLES) -sizes $<
+
+suites: $(TABLE_FILES)
+	@failed=0; for suite in $(SUITES); do \
+	    echo "== $$suite"; tclsh $$suite || failed=$$((failed + 1)); \
+	done; test $$failed -eq 0
+
+signoff: all
+	signoff run signoff/opamp.toml -j $(JOBS)
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: all check suites signoff pending
+
+clean:
+	rm -rf build
