@@ -50,7 +50,6 @@ $(OUT)/kiln_opamp.spice: $(OUT)/sizes.tcl lib/kilnsize/netlist.tcl lib/kilnsize/
 layout: $(OUT)/kiln_opamp.gds
 
 $(OUT)/kiln_opamp.gds: $(OUT)/sizes.tcl $(LAYOUT) lib/kilnsize/topology.tcl
-	cd $(OUT) && rm -f *.mag
 	KILN_SIZES=$< KILN_OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    layout/kiln_opamp.tcl < /dev/null > $(OUT)/magic.log 2>&1 || \
 	    { tail -30 $(OUT)/magic.log; exit 1; }
