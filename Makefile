@@ -27,7 +27,8 @@ all: views layout
 # Tables and sizes
 # ==================================================================
 
-tables: $(TABLE_FILES)
+tables:
+	$(MAKE) -j $(JOBS) $(TABLE_FILES)
 
 $(TABLES)/%.csv: lib/kilnsize/tables.tcl $(LIMITS)
 	$(KILNSIZE) tables -spec $(SPEC) -out $(TABLES) -corner $*
@@ -74,9 +75,7 @@ check: $(OUT)/sizes.tcl
 	$(KILNSIZE) check -spec $(SPEC) -tables $(TABLES) -sizes $<
 
 suites: $(TABLE_FILES)
-	@failed=0; for suite in $(SUITES); do \
-	    echo "== $$suite"; tclsh $$suite || failed=$$((failed + 1)); \
-	done; test $$failed -eq 0
+	tclsh tests/all.tcl
 
 signoff: all
 	signoff run signoff/opamp.toml -j $(JOBS)
@@ -84,7 +83,19 @@ signoff: all
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: all check suites signoff pending
+# Each step is timed, and the pending list is printed whatever the verdict.
+test:
+	@set -e; for goal in tables sizes netlist check layout suites; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$goal; \
+	    echo "== time: $$goal $$(($$(date +%s) - start)) s"; \
+	done
+	@start=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory signoff || status=$$?; \
+	echo "== time: signoff $$(($$(date +%s) - start)) s"; \
+	$(MAKE) --no-print-directory pending; \
+	cat build/tests/summary.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -6,6 +6,8 @@ namespace eval predict {
     variable pi [expr {acos(-1)}]
     # mismatch coefficients of the kit, V um (models_global.spice)
     variable avt {nfet 3.356e-3 pfet 5.856e-3}
+    # wiring capacitance on X until an extraction is read back (F)
+    variable cx_wiring 50e-15
 }
 
 # ==================================================================
@@ -343,7 +345,9 @@ proc predict::battery {tab sizes spec} {
     return [expr {$vdd - [dict get $mpr vgs] - $v_yr}]
 }
 
-proc predict::figures {tab sizes spec {cx_extra 0}} {
+proc predict::figures {tab sizes spec {cx_extra ""}} {
+    variable cx_wiring
+    if {$cx_extra eq ""} { set cx_extra $cx_wiring }
 
     set op [op $tab $sizes $spec]
     set loop [loop $tab $sizes $spec $op $cx_extra]
@@ -366,9 +370,13 @@ proc predict::figures {tab sizes spec {cx_extra 0}} {
     set n [dict get $op nodes]
 
     # input common-mode range
-    set vtn [dict get $d M1 vth]
     dict set result icmr_low_v [expr {[dict get $d M1 vgs] + [dict get $d M5 vdsat]}]
-    dict set result icmr_high_v [expr {min([dict get $n X], [dict get $n d1]) + $vtn}]
+    # M1 leaves saturation once its source rises within V_DSsat of the
+    # mirror diode, which sits below X, so d1 and not X sets the top. The
+    # stated end keeps 50 mV more across M1, because the loop gain of a
+    # follower falls well before V_DS reaches V_DSsat.
+    dict set result icmr_high_v [expr {min([dict get $n X], [dict get $n d1]) \
+        + [dict get $d M1 vgs] - [dict get $d M1 vdsat] - 0.05}]
 
     # headroom of every device
     set worst 1e9

@@ -258,6 +258,14 @@ proc sizing::size {tabs spec limits {overrides {}}} {
 
     # rows that the sizing did not steer
     check_rows $figures $limits
+
+    # range_high with MP at half width, the planted fault's case
+    set half $s
+    dict set half MP w [expr {[dict get $s MP w] / 2.0}]
+    foreach {name tab} $tabs {
+        set rows [predict::range_rows $tab $half $spec]
+        dict set figures $name mp_half_high_vs_mid_db [dict get $rows high_vs_mid_db]
+    }
     return [dict create sizes $s figures $figures choices $c]
 }
 
