@@ -16,7 +16,7 @@ set scratch [file join $root build tests benches]
 
 # Runs the post script as signoff does, with a run folder that holds the
 # case LOG as run.log. Returns the exit code and the output.
-proc post {log predict corner} {
+proc post {log predict corner {mode ""}} {
     global script cases scratch
     set run [file join $scratch [expr {$log eq "" ? "no_log" : [file rootname $log]}]]
     file delete -force $run
@@ -28,7 +28,7 @@ proc post {log predict corner} {
     set ::env(SIGNOFF_DIR) $run
     set ::env(SIGNOFF_CORNER) $corner
     set code [catch {
-        exec [info nameofexecutable] $script [file join $cases $predict] 2>@1
+        exec [info nameofexecutable] $script {*}$mode [file join $cases $predict] 2>@1
     } output options]
     array unset ::env SIGNOFF_*
     array set ::env $saved
@@ -177,5 +177,37 @@ test no-corner-variable "SIGNOFF_CORNER empty" -body {
 # ==================================================================
 
 set failed $::tcltest::numTests(Failed)
+# ==================================================================
+# Input range margins
+# ==================================================================
+
+# icmr_ok simulates 1.300 V and 0.400 V. The tt prediction is 1 mV inside
+# at both ends, ss_hot 1 mV outside at the top, ff_cold 1 mV outside at
+# the bottom.
+test icmr-inside "both ends 1 mV inside the followed range" -body {
+    lassign [post icmr_ok.txt icmr.csv tt -icmr] code output
+    list $code [near [figure $output high_margin_mv] 1.0] [near [figure $output low_margin_mv] 1.0]
+} -result {0 1 1}
+
+test icmr-high-outside "upper end 1 mV past the followed one" -body {
+    lassign [post icmr_ok.txt icmr.csv ss_hot -icmr] code output
+    list $code [near [figure $output high_margin_mv] -1.0] [near [figure $output low_margin_mv] 1.0]
+} -result {0 1 1}
+
+test icmr-low-outside "lower end 1 mV past the followed one" -body {
+    lassign [post icmr_ok.txt icmr.csv ff_cold -icmr] code output
+    list $code [near [figure $output high_margin_mv] 1.0] [near [figure $output low_margin_mv] -1.0]
+} -result {0 1 1}
+
+test icmr-no-row "a corner without icmr rows fails" -body {
+    lassign [post icmr_ok.txt predict.csv tt -icmr] code output
+    list $code [string match "*no icmr_high_v row*" $output]
+} -result {1 1}
+
+test icmr-no-figure "a log without high_v fails" -body {
+    lassign [post ol_ok.txt icmr.csv tt -icmr] code output
+    list $code [string match "*no line 'high_v*" $output]
+} -result {1 1}
+
 cleanupTests
 exit [expr {$failed > 0}]

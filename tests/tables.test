@@ -197,17 +197,25 @@ test at-gmid-range {gm/ID just inside and just outside 6 to 25 /V} -body {
 # Deck
 # ==================================================================
 
-test deck-text {deck loads the corner once and sweeps V_DS from 50 mV} -body {
+test deck-text {deck loads the corner's model sets once and sweeps V_DS from 50 mV} -body {
     set text [tables::deck {name ss_hot process ss vdd 1.8 temp 125 res high cap high}]
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    list [regexp -all -line {^\.lib } $text] \
-        [regexp -line -- "^\\.lib [string map {. \\.} $library] ss\$" $text] \
+    list [regexp -all -line {^\.include .*/continuous/parameters_fet_ss\.spice$} $text] \
+        [regexp -all -line {^\.include .*/continuous/parameters_res_high\.spice$} $text] \
+        [regexp -all -line {^\.include .*/continuous/parameters_cap_high\.spice$} $text] \
+        [regexp -all -line {^\.include .*/continuous/models_fet\.spice$} $text] \
+        [regexp -all -line {^\.include .*/rescap/res_high__cap_high\.spice$} $text] \
         [regexp -line {^\.temp 125$} $text] \
         [regexp -all -line {^Xn\d d  g  0  bn sky130_fd_pr__nfet_01v8 W=5 L=[0-9.]+ nf=1$} $text] \
         [regexp -all -line {^Xp\d dp gp sp bp sky130_fd_pr__pfet_01v8 W=5 L=[0-9.]+ nf=1$} $text] \
         [regexp -line {^  dc vgs 0 1\.8 0\.025 vds 0\.05 1\.8 0\.05$} $text] \
         [regexp -line {^foreach vsb 0 0\.1 0\.2 0\.3 0\.4$} $text]
-} -result {1 1 1 6 6 1 1}
+} -result {1 1 1 1 1 1 6 6 1 1}
+
+test deck-nominal {a corner without res and cap takes the typical sets} -body {
+    set text [tables::deck {name tt process tt vdd 1.8 temp 27}]
+    list [regexp -all -line {parameters_res_nom\.spice$} $text] \
+        [regexp -all -line {/rescap/res_typical__cap_typical\.spice$} $text]
+} -result {1 1}
 
 test deck-no-pdk {deck without PDK_ROOT fails} -body {
     set saved $::env(PDK_ROOT)
@@ -227,7 +235,7 @@ test deck-no-temp {corner without a temperature fails} -body {
 
 test sweep-nokit {unknown process fails and names the corner} -body {
     failure { tables::sweep {name bad process nokit vdd 1.8 temp 27} [scratch] }
-} -match glob -result {tables: corner bad: ngspice exited with status 1 (*section definition nokit not found)*}
+} -result {tables: corner bad: the kit has no process section nokit}
 
 test sweep-error-line {an ngspice error line fails though the exit is 0} -body {
     set dir [scratch]
@@ -280,6 +288,44 @@ test sweep-tt-caps {tt capacitances include overlap and C_gd < C_gg} -body {
     }
     set result
 } -result {1 1}
+
+# ==================================================================
+# Passives
+# ==================================================================
+
+# Hand figures: xhigh_po is 2000 ohm per square, so 0.35 um drawn width
+# gives 5.7 kohm per um before the kit's width loss; MIM is 2 fF per um2.
+test passives-tt "tt resistors and MIM near their sheet values" -body {
+    tt_table
+    set path [file join [file dirname [lindex $::tt_result 1]] tt.passives.csv]
+    set p [tables::read_passives $path]
+    lassign [dict get $p sky130_fd_pr__res_xhigh_po_0p35] r35
+    lassign [dict get $p sky130_fd_pr__res_xhigh_po_1p41] r141
+    lassign [dict get $p mim] area
+    list [expr {$r35 > 5.7e3 && $r35 < 1.0e4}] [expr {$r141 > 1.3e3 && $r141 < 1.8e3}] \
+        [expr {$area > 1.8e-15 && $area < 2.2e-15}]
+} -result {1 1 1}
+
+test passives-missing "a missing passives file fails" -body {
+    failure { tables::read_passives [file join [scratch] none.passives.csv] }
+} -match glob -result {*no such file}
+
+test passives-garbled "a garbled passives row fails" -body {
+    set path [file join [scratch] bad.passives.csv]
+    set fh [open $path w]
+    puts $fh "part,slope,offset\nmim,2e-15x,1e-16"
+    close $fh
+    failure { tables::read_passives $path }
+} -match glob -result {*cannot read 'mim,2e-15x,1e-16'}
+
+test passives-short "a passives file without the MIM row fails" -body {
+    set path [file join [scratch] short.passives.csv]
+    set fh [open $path w]
+    puts $fh "part,slope,offset"
+    foreach model {0p35 0p69 1p41} { puts $fh "sky130_fd_pr__res_xhigh_po_$model,7e3,0" }
+    close $fh
+    failure { tables::read_passives $path }
+} -match glob -result {*no entry for mim}
 
 if {[info exists tt_seconds]} {
     puts "tt sweep took $tt_seconds s"
