@@ -21,7 +21,7 @@ export OMP_NUM_THREADS = 1
 .PHONY: all tables sizes netlist layout views check test suites signoff pending fault-views clean
 .DELETE_ON_ERROR:
 
-all: views layout
+all: netlist layout
 
 # ==================================================================
 # Tables and sizes
@@ -36,7 +36,7 @@ $(TABLES)/%.csv: lib/kilnsize/tables.tcl $(LIMITS)
 sizes: $(OUT)/sizes.tcl
 
 $(OUT)/sizes.tcl: $(TABLE_FILES) $(LIB) $(SPEC) $(LIMITS)
-	$(KILNSIZE) size -spec $(SPEC) -out $(OUT) -tables $(TABLES) -views views
+	$(KILNSIZE) size -spec $(SPEC) -out $(OUT) -tables $(TABLES) -views ""
 
 # ==================================================================
 # Views from the sizes alone
@@ -46,7 +46,6 @@ netlist: $(OUT)/kiln_opamp.spice
 
 $(OUT)/kiln_opamp.spice: $(OUT)/sizes.tcl lib/kilnsize/netlist.tcl lib/kilnsize/topology.tcl
 	$(KILNSIZE) netlist -sizes $< -out $@
-	cp $@ views/kiln_opamp.spice
 
 layout: $(OUT)/kiln_opamp.gds
 
@@ -55,7 +54,11 @@ $(OUT)/kiln_opamp.gds: $(OUT)/sizes.tcl $(LAYOUT) lib/kilnsize/topology.tcl
 	    layout/kiln_opamp.tcl < /dev/null > $(OUT)/magic.log 2>&1 || \
 	    { tail -30 $(OUT)/magic.log; exit 1; }
 
+# The committed views are renewed with `make views` after a change, so that
+# signoff's rebuilt check compares them with what CI builds.
 views: netlist
+	cp $(OUT)/sizes.tcl views/kiln_opamp.sizes.tcl
+	cp $(OUT)/kiln_opamp.spice views/kiln_opamp.spice
 
 # A fault build: the committed sizes, patched, give the views again
 # without sizing or the self-check.
@@ -74,7 +77,7 @@ fault-views:
 check: $(OUT)/sizes.tcl
 	$(KILNSIZE) check -spec $(SPEC) -tables $(TABLES) -sizes $<
 
-suites: $(TABLE_FILES)
+suites: $(TABLE_FILES) $(OUT)/kiln_opamp.gds
 	tclsh tests/all.tcl
 
 signoff: all

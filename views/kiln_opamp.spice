@@ -11,8 +11,8 @@ XM1_1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=27 L=2 nf=6
 XM1_2 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=27 L=2 nf=6
 XM2_1 X INP tail VSS sky130_fd_pr__nfet_01v8 W=27 L=2 nf=6
 XM2_2 X INP tail VSS sky130_fd_pr__nfet_01v8 W=27 L=2 nf=6
-XMDP_1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
-XMDP_2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XMDP_1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=2 nf=1
+XMDP_2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=2 nf=1
 XM3_1 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=19.52 L=2 nf=4
 XM3_2 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=19.52 L=2 nf=4
 XM4_1 X d1 VDD VDD sky130_fd_pr__pfet_01v8 W=19.52 L=2 nf=4

@@ -28,6 +28,11 @@ proc check::header {corner} {
     }
     set word {nom typical high high low low}
     lappend lines ".include [file join [file dirname $lib] rescap res_[dict get $word [dict get $corner res]]__cap_[dict get $word [dict get $corner cap]].spice]"
+    foreach line $lines {
+        if {[regexp {^\.include (.*)$} $line -> file] && ![file exists $file]} {
+            error "check: corner [dict get $corner name]: the kit has no [file tail $file]"
+        }
+    }
     lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
     return [join $lines \n]
 }
@@ -50,7 +55,9 @@ proc check::figures {log} {
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error\y} $line]} { error "check: $log: $line" }
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
-            if {[string is double -strict $value]} { dict set result $name $value }
+            if {[dict exists $result $name]} { error "check: $log: $name is printed twice" }
+            if {![string is double -strict $value]} { error "check: $log: cannot read '$line'" }
+            dict set result $name $value
         }
     }
     return $result

@@ -15,7 +15,7 @@ proc linear::mul {a b} {
 proc linear::div {a b} {
     lassign $a ar ai
     lassign $b br bi
-    set d [expr {$br*$br + $bi*$bi}]
+    set d [expr {double($br*$br + $bi*$bi)}]
     if {$d == 0} { error "linear: division by zero" }
     list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
 }
@@ -89,6 +89,10 @@ proc linear::solve {circuit} {
     set a [dict get $circuit matrix]
     set b [dict get $circuit rhs]
     set n [llength $b]
+    # a pivot this far below the largest entry is taken as singular
+    set largest 0.0
+    foreach row $a { foreach entry $row { set largest [expr {max($largest, [mag $entry])}] } }
+    set floor [expr {1e-12 * $largest}]
     for {set k 0} {$k < $n} {incr k} {
         set pivot $k
         set best [mag [lindex $a $k $k]]
@@ -96,7 +100,7 @@ proc linear::solve {circuit} {
             set m [mag [lindex $a $i $k]]
             if {$m > $best} { set best $m; set pivot $i }
         }
-        if {$best == 0} { error "linear: singular matrix at node [lindex [dict get $circuit nodes] $k]" }
+        if {$best <= $floor} { error "linear: singular matrix at node [lindex [dict get $circuit nodes] $k]" }
         if {$pivot != $k} {
             set t [lindex $a $k]; lset a $k [lindex $a $pivot]; lset a $pivot $t
             set t [lindex $b $k]; lset b $k [lindex $b $pivot]; lset b $pivot $t

@@ -30,7 +30,7 @@ proc netlist::read_sizes {path} {
 }
 
 proc netlist::fmt {value} {
-    return [format %.4g $value]
+    return [format %.6g $value]
 }
 
 # One line per drawn unit, so the netlist and the layout hold the same devices
@@ -38,12 +38,15 @@ proc netlist::device_lines {name size} {
     set kind [topology::kind $name]
     set nets [topology::nets $name]
     set units [expr {[dict exists $size units] ? [dict get $size units] : 1}]
+    if {![string is integer -strict $units] || $units < 1} {
+        error "sizes: $name has units '$units'"
+    }
     set lines {}
     for {set u 1} {$u <= $units} {incr u} {
         set inst [expr {$units > 1 ? "X${name}_$u" : "X$name"}]
         switch -- $kind {
             nfet - pfet {
-                set w [expr {[dict get $size w] / $units}]
+                set w [expr {double([dict get $size w]) / $units}]
                 lappend lines "$inst [join $nets] [dict get $topology::models $kind]\
                     W=[fmt $w] L=[fmt [dict get $size l]] nf=[dict get $size nf]"
             }

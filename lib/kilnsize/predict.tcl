@@ -256,6 +256,7 @@ proc predict::loop {tab sizes spec op {cx_extra 0}} {
     variable pi
     set a0 [gain $tab $sizes $spec $op 1.0 $cx_extra]
     set gain_db [expr {20 * log10([linear::mag $a0])}]
+    if {$gain_db <= 0} { error "predict: no unity-gain crossing, the DC gain is [format %.1f $gain_db] dB" }
     set previous {}
     set unwrap 0.0
     set last_phase [linear::phase $a0]

@@ -51,7 +51,7 @@ proc report::sizes_text {sizes generator} {
         set fields {}
         dict for {key value} $entry {
             if {[string is double -strict $value] && ![string is integer -strict $value]} {
-                set value [format %.4g $value]
+                set value [format %.6g $value]
             }
             lappend fields "$key $value"
         }
@@ -133,7 +133,9 @@ proc report::size_command {o} {
 # A = A_OL R_L / (R_L + R_out) at two loads
 proc report::twoload {a1_db rl1 a2_db rl2} {
     foreach v [list $a1_db $rl1 $a2_db $rl2] {
-        if {![string is double -strict $v]} { error "twoload: '$v' is not a number" }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
+            error "twoload: '$v' is not a number"
+        }
     }
     if {$rl1 <= 0 || $rl2 <= 0} { error "twoload: loads must be positive" }
     if {$rl1 == $rl2} { error "twoload: the two loads must differ" }

@@ -247,6 +247,7 @@ proc sizing::size {tabs spec limits {overrides {}}} {
         set pm [worst $figures pm_deg]
         set gbw [dict get $figures $slow gbw_mhz]
         if {$pm >= [dict get $c pm_target]} break
+        if {$gbw < [dict get [spec::row $limits gbw] min]} break
         set cc [expr {$cc * 1.1}]
     }
     if {$pm < [dict get $c pm_target]} {
@@ -271,7 +272,7 @@ proc sizing::size {tabs spec limits {overrides {}}} {
 
 # one finger of the row it ends, at each end
 proc sizing::dummy {fet} {
-    set wf [expr {[dict get $fet w] / [dict get $fet units] / [dict get $fet nf]}]
+    set wf [expr {double([dict get $fet w]) / [dict get $fet units] / [dict get $fet nf]}]
     return [dict create w [expr {2 * $wf}] l [dict get $fet l] nf 1 units 2]
 }
 
@@ -280,7 +281,7 @@ proc sizing::replica {sizesVar k} {
     foreach {main copy} {MP MPR MN MNR} {
         set m [dict get $s $main]
         set nf [expr {[dict get $m nf] / $k}]
-        dict set s $copy [dict create w [expr {[dict get $m w] / $k}] l [dict get $m l] nf $nf units 1]
+        dict set s $copy [dict create w [expr {double([dict get $m w]) / $k}] l [dict get $m l] nf $nf units 1]
     }
 }
 
@@ -319,10 +320,10 @@ proc sizing::check_rows {figures limits} {
             set v [dict get $f $key]
             if {$key eq "vos_sigma_mv"} { set v [expr {$v}] }
             if {[dict exists $spec min] && $v < [dict get $spec min]} {
-                infeasible $row "predicted [format %.3g $v] at $corner, limit [dict get $spec min]"
+                infeasible $row "predicted [format %.5g $v] at $corner, limit [dict get $spec min]"
             }
             if {[dict exists $spec max] && $v > [dict get $spec max]} {
-                infeasible $row "predicted [format %.3g $v] at $corner, limit [dict get $spec max]"
+                infeasible $row "predicted [format %.5g $v] at $corner, limit [dict get $spec max]"
             }
         }
     }

@@ -74,6 +74,9 @@ proc spec::read_limits {path} {
         }
     }
     if {$current ne ""} { dict lappend arrays $current $entry }
+    foreach name [dict keys $arrays] {
+        if {[dict exists $top $name]} { error "limits: $path: $name is both a key and a table array" }
+    }
     return [dict merge $top $arrays]
 }
 
@@ -86,8 +89,18 @@ proc spec::corners {limits} {
             if {![dict exists $corner $key]} { error "limits: a corner has no $key" }
         }
         set full [dict merge {res nom cap nom} $corner]
+        set name [dict get $full name]
         if {[dict get $full process] ni {tt ss ff sf fs}} {
-            error "limits: corner [dict get $full name]: unknown process [dict get $full process]"
+            error "limits: corner $name: unknown process [dict get $full process]"
+        }
+        foreach key {res cap} {
+            if {[dict get $full $key] ni {nom high low}} {
+                error "limits: corner $name: unknown $key [dict get $full $key]"
+            }
+        }
+        # the kit has resistor and capacitor sets together only
+        if {[dict get $full res] ne [dict get $full cap]} {
+            error "limits: corner $name: res [dict get $full res] with cap [dict get $full cap] has no model set"
         }
         lappend result $full
     }
@@ -128,5 +141,6 @@ proc spec::read_spec {path} {
             error "spec: $path: $key is not a number"
         }
     }
+    if {![dict exists $result limits]} { error "spec: $path has no limits" }
     return $result
 }

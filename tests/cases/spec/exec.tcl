@@ -1,0 +1,3 @@
+# spec test case: a command the safe interpreter does not hold
+exec true
+set spec {vdd 1.8 rload 10e3 vload 0.9 cload 10e-12 beta 1 ibias 10e-6 limits signoff/opamp.limits.toml}

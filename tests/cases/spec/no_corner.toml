@@ -1,0 +1,4 @@
+# spec test case: rows and no corners
+[[spec]]
+name = "dc_gain"
+min  = 60

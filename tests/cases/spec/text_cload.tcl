@@ -1,0 +1,10 @@
+# spec test case: cload written with its unit
+set spec {
+    vdd     1.8
+    rload   10e3
+    vload   0.9
+    cload   10pF
+    beta    1
+    ibias   10e-6
+    limits  signoff/opamp.limits.toml
+}

@@ -1,0 +1,206 @@
+# ------------------------------------------------------------------
+# netlist.test   sizes reader and schematic netlist writer
+# ------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases netlist]
+foreach file {topology spec tables linear predict sizing netlist report check} {
+    source [file join $root lib kilnsize $file.tcl]
+}
+cd $root
+
+# ==================================================================
+# Helpers
+# ==================================================================
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+# Error text of a script, or "no error"
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} { return $message }
+    return "no error"
+}
+
+# Tests that show a fault in lib/ run only with -constraints knownBug
+set known_bugs {}
+proc known_bug {name text} {
+    lappend ::known_bugs $name $text
+}
+
+# Scratch folders outside the repository
+proc scratch {} {
+    close [file tempfile path]
+    file delete $path
+    file mkdir $path
+    lappend ::scratch_dirs $path
+    return $path
+}
+set scratch_dirs {}
+
+# Lines of the netlist written from a sizes case
+proc netlist_of {name} {
+    set path [file join [scratch] kiln_opamp.spice]
+    netlist::write [netlist::read_sizes [case $name]] $path
+    set fh [open $path]
+    set lines [split [string trimright [read $fh] \n] \n]
+    close $fh
+    return $lines
+}
+
+# Instance lines by name
+proc instances {lines} {
+    set result {}
+    foreach line $lines {
+        if {[string match X* $line]} { dict set result [lindex $line 0] $line }
+    }
+    return $result
+}
+
+# Parameter NAME=value of an instance line
+proc parameter {line name} {
+    if {![regexp "\\y$name=(\\S+)" $line -> value]} { error "no $name= in '$line'" }
+    return $value
+}
+
+set allowed {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__cap_mim_m3_1
+             sky130_fd_pr__res_xhigh_po_*}
+
+# ==================================================================
+# Sizes reader
+# ==================================================================
+
+test read-good {a complete sizes file reads with every device} -body {
+    set sizes [netlist::read_sizes [case good.tcl]]
+    list [expr {[lsort [dict keys $sizes]] eq [lsort [topology::names]]}] [dict get $sizes M1]
+} -result {1 {w 54 l 2 nf 6 units 2}}
+
+test read-missing {missing file fails} -body {
+    failure { netlist::read_sizes [case no_such.tcl] }
+} -match glob -result {sizes: cannot read *no_such.tcl}
+
+test read-no-sizes {a file that sets no sizes fails} -body {
+    failure { netlist::read_sizes [case no_sizes.tcl] }
+} -match glob -result {sizes: *no_sizes.tcl sets no sizes}
+
+test read-no-device {a file without RZ fails} -body {
+    failure { netlist::read_sizes [case no_rz.tcl] }
+} -result {sizes: no entry for RZ}
+
+test read-broken {a file that is not valid Tcl fails} -body {
+    failure { netlist::read_sizes [case broken.tcl] }
+} -match glob -result {sizes: *broken.tcl: missing close-brace}
+
+# ==================================================================
+# Netlist writer
+# ==================================================================
+
+set lines [netlist_of good.tcl]
+set found [instances $lines]
+
+test write-first-line {the netlist names its generator first} -body {
+    lindex $lines 0
+} -result {* kilnsize netlist: generated from sizes.tcl, do not edit}
+
+test write-subckt {subcircuit header and end} -body {
+    list [lsearch -all -inline -glob $lines .subckt*] [lsearch -all -inline -glob $lines .ends*] \
+        [lindex $lines end]
+} -result {{{.subckt kiln_opamp VDD VSS INP INN OUT IBIAS}} {{.ends kiln_opamp}} {.ends kiln_opamp}}
+
+test write-line-count {one line per drawn unit} -body {
+    set sizes [netlist::read_sizes [case good.tcl]]
+    set units 0
+    foreach name [topology::names] { incr units [dict get $sizes $name units] }
+    list $units [dict size $found] [llength [lsearch -all -glob $lines X*]]
+} -result {39 39 39}
+
+test write-units {two units give _1 and _2 at half the width each} -body {
+    set result {}
+    foreach name {XM1_1 XM1_2 XM3_1 XM3_2 XMDL_1 XMDL_2} {
+        set line [dict get $found $name]
+        lappend result [parameter $line W] [parameter $line nf]
+    }
+    list $result [dict exists $found XM1] [dict exists $found XM1_3]
+} -result {{27 6 27 6 19.52 4 19.52 4 4.88 1 4.88 1} 0 0}
+
+test write-units-odd {MDP at 9 um in two units gives 4.5 um each} -body {
+    lmap name {XMDP_1 XMDP_2} { parameter [dict get $found $name] W }
+} -result {4.5 4.5}
+
+test write-units-mim {three capacitor units each keep the full plate} -body {
+    lmap name {XCC_1 XCC_2 XCC_3} {
+        set line [dict get $found $name]
+        list [parameter $line W] [parameter $line L]
+    }
+} -result {{27.6 27.6} {27.6 27.6} {27.6 27.6}}
+
+test write-one-unit {a single unit keeps its name and width} -body {
+    set line [dict get $found XMP]
+    list [lrange $line 1 5] [parameter $line W] [parameter $line L] [parameter $line nf]
+} -result {{OUT X VDD VDD sky130_fd_pr__pfet_01v8} 404 0.5 50}
+
+test write-resistor {a resistor has its ends, the VSS body and its length} -body {
+    dict get $found XRZ
+} -result {XRZ nc OUT VSS sky130_fd_pr__res_xhigh_po_1p41 L=0.95}
+
+test write-no-m {no m= anywhere} -body {
+    lsearch -all -inline -regexp -nocase $lines {\ym\s*=}
+} -result {}
+
+test write-models {every instance uses one allowed kit model} -body {
+    set bad {}
+    dict for {name line} $found {
+        set models [lsearch -all -inline -glob $line sky130*]
+        set ok [expr {[llength $models] == 1}]
+        foreach model $models {
+            if {![llength [lmap pattern $::allowed {
+                    if {[string match $pattern $model]} { set pattern } else continue }]]} {
+                set ok 0
+            }
+        }
+        if {!$ok} { lappend bad $line }
+    }
+    set bad
+} -result {}
+
+test write-nets {every instance is on the nets of its device} -body {
+    set bad {}
+    dict for {instance line} $found {
+        regsub {_[0-9]+$} [string range $instance 1 end] "" name
+        set nets [topology::nets $name]
+        if {[lrange $line 1 [llength $nets]] ne $nets} { lappend bad $instance }
+    }
+    set bad
+} -result {}
+
+test write-no-width {a transistor without a width fails and leaves no file} -body {
+    set path [file join [scratch] kiln_opamp.spice]
+    set sizes [netlist::read_sizes [case no_width.tcl]]
+    list [expr {[failure { netlist::write $sizes $path }] ne "no error"}] [file exists $path]
+} -result {1 0}
+
+test write-units-zero {a device in no units fails} -body {
+    set path [file join [scratch] kiln_opamp.spice]
+    set sizes [netlist::read_sizes [case units_zero.tcl]]
+    failure { netlist::write $sizes $path }
+} -match glob -result {*MB*}
+
+test write-wide-width {a 1004.3 um MP is written at 1004.3 um} -body {
+    parameter [dict get [instances [netlist_of wide_mp.tcl]] XMP] W
+} -result 1004.3
+
+# ==================================================================
+# Summary
+# ==================================================================
+
+foreach dir $scratch_dirs { file delete -force $dir }
+foreach {name text} $known_bugs {
+    puts "knownBug $name: $text"
+}
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
+cleanupTests
+exit $failed

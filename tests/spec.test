@@ -1,0 +1,217 @@
+# ------------------------------------------------------------------
+# spec.test   limits and specification readers
+# ------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases spec]
+foreach file {topology spec tables linear predict sizing netlist report check} {
+    source [file join $root lib kilnsize $file.tcl]
+}
+cd $root
+
+# ==================================================================
+# Helpers
+# ==================================================================
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+# Error text of a script, or "no error"
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} { return $message }
+    return "no error"
+}
+
+# Tests that show a fault in lib/ run only with -constraints knownBug
+set known_bugs {}
+proc known_bug {name text} {
+    lappend ::known_bugs $name $text
+}
+
+set limits [spec::read_limits signoff/opamp.limits.toml]
+
+# ==================================================================
+# Locked limits file
+# ==================================================================
+
+test limits-top {top-level keys of the locked file} -body {
+    list [dict get $limits kind] [dict get $limits kit]
+} -result {analog sky130}
+
+test limits-corners {three corners with their process, supply and temperature} -body {
+    lmap corner [dict get $limits corner] {
+        dict values [dict filter $corner key name process vdd temp]
+    }
+} -result {{tt tt 1.8 27} {ss_hot ss 1.8 125} {ff_cold ff 1.8 -40}}
+
+test limits-corner-defaults {corners get nom resistors and capacitors unless given} -body {
+    lmap corner [spec::corners $limits] {
+        list [dict get $corner name] [dict get $corner res] [dict get $corner cap]
+    }
+} -result {{tt nom nom} {ss_hot high high} {ff_cold low low}}
+
+test limits-rows {every row in file order} -body {
+    lmap row [dict get $limits spec] { dict get $row name }
+} -result {dc_gain gbw phase_margin supply_current range_low range_high offset_sigma gbw_prediction pm_prediction two_load_rout two_load_aol phase_margin_70 psrr_1k cmrr_1k noise_1m slew_rise slew_fall area}
+
+test limits-stretch {only the last seven rows are stretch rows} -body {
+    lmap row [dict get $limits spec] {
+        expr {[dict exists $row stretch] ? [dict get $row stretch] : "-"}
+    }
+} -result {- - - - - - - - - - - true true true true true true true}
+
+test limits-row-values {limits, units and an array value} -body {
+    set gain [spec::row $limits dc_gain]
+    set offset [spec::row $limits offset_sigma]
+    list [dict get $gain min] [dict get $gain unit] [dict get $offset max] \
+        [dict get $offset samples] [dict get $offset corners] \
+        [dict get [spec::row $limits supply_current] max]
+} -result {60 dB 2 40 {tt ss_hot ff_cold} 400}
+
+test limits-string-comma {a string with commas and an equals sign is one value} -body {
+    dict get [spec::row $limits dc_gain] about
+} -result {open-loop DC gain at mid-rail output, R_L = 10 kOhm to 0.9 V, C_L = 10 pF}
+
+test limits-row-missing {a row that is not in the file fails} -body {
+    failure { spec::row $limits no_such_row }
+} -result {limits: no row no_such_row}
+
+# ==================================================================
+# Value forms
+# ==================================================================
+
+test values-forms {numbers, booleans, arrays and comments} -body {
+    set v [spec::read_limits [case values.toml]]
+    list [dict get $v kind] [dict get $v count] [dict get $v small] [dict get $v minus] \
+        [dict get $v plus] [dict get $v flag] [dict get $v off] [dict get $v names] \
+        [llength [dict get $v empty]] [dict get $v about]
+} -result {analog 1000 0.0015 -40 5 true false {tt ss_hot} 0 {a # inside a string, and a comma}}
+
+test values-corners {two corners of a small file} -body {
+    lmap corner [spec::corners [spec::read_limits [case values.toml]]] {
+        list [dict get $corner name] [dict get $corner temp] [dict get $corner res]
+    }
+} -result {{tt 27 nom} {ff_cold -40 low}}
+
+# ==================================================================
+# Limits files that must fail
+# ==================================================================
+
+test limits-missing {missing file fails} -body {
+    failure { spec::read_limits [case no_such.toml] }
+} -match glob -result {limits: cannot read *no_such.toml}
+
+test limits-garbled {a line without an equals sign fails with its line number} -body {
+    failure { spec::read_limits [case garbled.toml] }
+} -match glob -result {limits: *garbled.toml:4: cannot read 'process   "tt"'}
+
+test limits-value-form {a number with a unit fails} -body {
+    failure { spec::read_limits [case value_form.toml] }
+} -match glob -result {limits: *value_form.toml:6: cannot read value '27C'}
+
+test limits-single-quotes {a literal string fails} -body {
+    failure { spec::read_limits [case single_quotes.toml] }
+} -match glob -result {limits: *single_quotes.toml:3: cannot read value ''tt''}
+
+test limits-open-string {a string with no closing quote fails} -body {
+    failure { spec::read_limits [case open_string.toml] }
+} -match glob -result {limits: *open_string.toml:3: cannot read value '"tt'}
+
+test limits-twice {a key given twice in one table fails} -body {
+    failure { spec::read_limits [case twice.toml] }
+} -match glob -result {limits: *twice.toml:7: temp given twice}
+
+test limits-twice-top {a key given twice before the first table fails} -body {
+    failure { spec::read_limits [case twice_top.toml] }
+} -match glob -result {limits: *twice_top.toml:4: kit given twice}
+
+test limits-twice-array {a key that is also an array of tables fails} -body {
+    failure { spec::read_limits [case twice_array.toml] }
+} -match glob -result {limits: *corner*}
+
+test limits-table-header {a plain [table] header fails} -body {
+    failure { spec::read_limits [case table_header.toml] }
+} -match glob -result {limits: *table_header.toml:2: only \[\[table\]\] arrays are read, not '\[corner\]'}
+
+test limits-broken-header {an array header with one closing bracket fails} -body {
+    failure { spec::read_limits [case broken_header.toml] }
+} -match glob -result {limits: *broken_header.toml:2: only *}
+
+# ==================================================================
+# Corners
+# ==================================================================
+
+test corners-nokit {a corner of process nokit fails naming it} -body {
+    failure { spec::corners [spec::read_limits [case nokit.toml]] }
+} -result {limits: corner odd: unknown process nokit}
+
+test corners-kit-processes {every process of the kit is taken} -body {
+    lmap process {tt ss ff sf fs} {
+        dict get [lindex [spec::corners [dict create corner [list \
+            [dict create name c process $process vdd 1.8 temp 27]]]] 0] process
+    }
+} -result {tt ss ff sf fs}
+
+test corners-res-nokit {a resistor corner that is not in the kit fails} -body {
+    failure { spec::corners [spec::read_limits [case res_nokit.toml]] }
+} -match glob -result {limits: corner odd: *nokit*}
+
+test corners-none {a file with no corners fails} -body {
+    failure { spec::corners [spec::read_limits [case no_corner.toml]] }
+} -result {limits: no [[corner]] entries}
+
+test corners-no-temp {a corner without temp fails} -body {
+    failure { spec::corners [spec::read_limits [case no_temp.toml]] }
+} -result {limits: a corner has no temp}
+
+# ==================================================================
+# Load-and-feedback specification
+# ==================================================================
+
+test spec-reference {the reference specification} -body {
+    set spec [spec::read_spec specs/reference.tcl]
+    lmap key {vdd rload vload cload beta ibias limits} { dict get $spec $key }
+} -result {1.8 10e3 0.9 10e-12 1 10e-6 signoff/opamp.limits.toml}
+
+test spec-missing-key {a specification without cload fails} -body {
+    failure { spec::read_spec [case no_cload.tcl] }
+} -match glob -result {spec: *no_cload.tcl has no cload}
+
+test spec-not-number {cload written with a unit fails} -body {
+    failure { spec::read_spec [case text_cload.tcl] }
+} -match glob -result {spec: *text_cload.tcl: cload is not a number}
+
+test spec-missing-file {missing file fails} -body {
+    failure { spec::read_spec [case no_such.tcl] }
+} -match glob -result {spec: cannot read *no_such.tcl}
+
+test spec-no-spec {a file that sets no spec fails} -body {
+    failure { spec::read_spec [case no_spec.tcl] }
+} -match glob -result {spec: *no_spec.tcl sets no spec}
+
+test spec-broken {a file that is not valid Tcl fails} -body {
+    failure { spec::read_spec [case broken.tcl] }
+} -match glob -result {spec: *broken.tcl: missing close-brace}
+
+test spec-exec {a file that runs a program fails} -body {
+    failure { spec::read_spec [case exec.tcl] }
+} -match glob -result {spec: *exec.tcl: invalid command name "exec"}
+
+test spec-no-limits {a specification without limits fails} -body {
+    failure { spec::read_spec [case no_limits.tcl] }
+} -match glob -result {spec: *no_limits.tcl has no limits}
+
+# ==================================================================
+# Summary
+# ==================================================================
+
+foreach {name text} $known_bugs {
+    puts "knownBug $name: $text"
+}
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
+cleanupTests
+exit $failed
