@@ -171,6 +171,31 @@ test deck-missing-bench {a bench that does not exist fails} -body {
 # ==================================================================
 
 foreach dir $scratch_dirs { file delete -force $dir }
+# ==================================================================
+# Prediction bounds
+# ==================================================================
+
+test judge-gbw-past "GBW 20.1 % off fails, above and below" -body {
+    list [check::judge gbw_mhz 12.01 10.0] [check::judge gbw_mhz 7.99 10.0]
+} -result {{gbw_mhz off by 20.1 %} {gbw_mhz off by 20.1 %}}
+
+test judge-pm-inside "phase margin 19.9 % off passes, above and below" -body {
+    list [check::judge pm_deg 71.94 60.0] [check::judge pm_deg 48.06 60.0]
+} -result {{} {}}
+
+test judge-sign "a signed figure of the wrong sign fails, either way round" -body {
+    list [check::judge vos_sys_mv 1.4 -1.3] [check::judge vos_sys_mv -1.4 1.3] \
+        [check::judge high_vs_mid_db -1.1 -0.9] [check::judge low_vs_mid_db 0.2 -0.6]
+} -result {{vos_sys_mv has the wrong sign} {vos_sys_mv has the wrong sign} {} {low_vs_mid_db has the wrong sign}}
+
+test judge-zero "a zero simulated GBW fails" -body {
+    check::judge gbw_mhz 8.0 0
+} -result {simulated gbw_mhz is zero}
+
+test judge-unsigned "a figure without a bound passes whatever its error" -body {
+    check::judge idd_ua 300 100
+} -result {}
+
 foreach {name text} $known_bugs {
     puts "knownBug $name: $text"
 }

@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------
 
 namespace eval check {
-    variable benches {ol range supply}
+    variable benches {ol range supply op}
     variable compared {
         ol      {gain_db gain_db gbw_mhz gbw_mhz pm_deg pm_deg}
         range   {low_vs_mid_db low_vs_mid_db high_vs_mid_db high_vs_mid_db}
         supply  {idd_ua idd_ua}
+        op      {vf_v vf_v iq_ua iq_ua itail_ua itail_ua vos_sys_mv vos_sys_mv}
     }
 }
 
@@ -44,6 +45,22 @@ proc check::deck {corner bench netlist} {
     set title [lindex $lines 0]
     return [join [list "$title, [dict get $corner name] (kilnsize check)" [header $corner] \
         ".include [file normalize $netlist]" {*}[lrange $lines 1 end]] \n]
+}
+
+# A prediction fails the self-check where GBW or phase margin lie more than
+# 20 % off, or a signed figure has the wrong sign.
+proc check::judge {key predicted simulated} {
+    switch -- $key {
+        gbw_mhz - pm_deg {
+            if {$simulated == 0} { return "simulated $key is zero" }
+            set error [expr {abs($predicted - $simulated) / abs($simulated)}]
+            if {$error > 0.2} { return [format "%s off by %.1f %%" $key [expr {100 * $error}]] }
+        }
+        vos_sys_mv - low_vs_mid_db - high_vs_mid_db {
+            if {$predicted * $simulated < 0} { return "$key has the wrong sign" }
+        }
+    }
+    return ""
 }
 
 # name = value lines of a log; anything that ngspice calls an error fails
@@ -110,13 +127,16 @@ proc check::run {o} {
                 }
                 set s [dict get $simulated $key]
                 set p [dict get $predicted $pkey]
-                lappend rows [format "%-8s %-16s %10.3f %10.3f %8.1f" $name $key $p $s \
-                    [expr {$s != 0 ? 100.0 * ($p - $s) / abs($s) : 0}]]
+                set verdict [judge $key $p $s]
+                lappend rows [format "%-8s %-16s %10.3f %10.3f %8.1f %s" $name $key $p $s \
+                    [expr {$s != 0 ? 100.0 * ($p - $s) / abs($s) : 0}] \
+                    [expr {$verdict eq "" ? "" : "FAIL $verdict"}]]
+                if {$verdict ne ""} { incr failed }
             }
         }
     }
     puts [format "%-8s %-16s %10s %10s %8s" corner figure predicted simulated err_pct]
     puts [join $rows \n]
     report::write_file [file join $out check.txt] [join $rows \n]\n
-    if {$failed} { error "check: $failed bench runs failed" }
+    if {$failed} { error "check: $failed runs or figures failed" }
 }

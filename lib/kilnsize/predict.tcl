@@ -327,7 +327,9 @@ proc predict::offset {tab sizes spec op} {
     dict set result vos_mirror_mv [expr {1e3 * $mirror}]
     dict set result vos_battery_mv [expr {1e3 * sqrt($battery)}]
     dict set result vos_sigma_mv [expr {1e3 * sqrt($pair * $pair + $mirror * $mirror + $battery)}]
-    set dv [expr {[dict get $n d1] - [dict get $n X]}]
+    # X above d1 leaves M4 short of what M2 draws, so X falls and OUT rises
+    # above INP: the figure is V(OUT) - V(INP) of a follower.
+    set dv [expr {[dict get $n X] - [dict get $n d1]}]
     dict set result vos_sys_mv [expr {1e3 * ([dict get $d M4 gds] + [dict get $d M2 gds]) * $dv / $gm1}]
     return $result
 }
