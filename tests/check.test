@@ -143,9 +143,8 @@ test header-no-pdk {no PDK_ROOT fails} -body {
     set message
 } -result {check: PDK_ROOT is not set}
 
-# check::header itself takes process nokit and names a parameter file the
-# kit does not have. The nokit corner is stopped before that, by
-# spec::corners, when the limits are read.
+# A nokit corner is stopped by spec::corners when the limits are read, and
+# by check::header if it gets that far.
 test header-nokit {process nokit fails, naming the file the kit lacks} -body {
     set corner [dict replace $ss_hot name odd process nokit]
     failure { check::header $corner }

@@ -235,7 +235,7 @@ test deck-no-temp {corner without a temperature fails} -body {
 
 test sweep-nokit {unknown process fails and names the corner} -body {
     failure { tables::sweep {name bad process nokit vdd 1.8 temp 27} [scratch] }
-} -result {tables: corner bad: the kit has no process section nokit}
+} -result {tables: corner bad: the kit has no parameters_fet_nokit.spice}
 
 test sweep-error-line {an ngspice error line fails though the exit is 0} -body {
     set dir [scratch]

@@ -12,28 +12,9 @@ namespace eval check {
     }
 }
 
-# Model header of one corner, the kit's continuous models with the corner's
-# resistor and capacitor parameter sets.
 proc check::header {corner} {
-    if {![info exists ::env(PDK_ROOT)]} { error "check: PDK_ROOT is not set" }
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
-    set lines {}
-    foreach p {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
-        lappend lines ".param $p"
-    }
-    lappend lines ".include [file join $lib parameters_fet_[dict get $corner process].spice]"
-    lappend lines ".include [file join $lib parameters_res_[dict get $corner res].spice]"
-    lappend lines ".include [file join $lib parameters_cap_[dict get $corner cap].spice]"
-    foreach m {global fet bjt diodes resistors capacitors} {
-        lappend lines ".include [file join $lib models_$m.spice]"
-    }
-    set word {nom typical high high low low}
-    lappend lines ".include [file join [file dirname $lib] rescap res_[dict get $word [dict get $corner res]]__cap_[dict get $word [dict get $corner cap]].spice]"
-    foreach line $lines {
-        if {[regexp {^\.include (.*)$} $line -> file] && ![file exists $file]} {
-            error "check: corner [dict get $corner name]: the kit has no [file tail $file]"
-        }
-    }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "check: PDK_ROOT is not set" }
+    if {[catch {tables::models $corner} lines]} { error "check: $lines" }
     lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
     return [join $lines \n]
 }

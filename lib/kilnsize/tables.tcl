@@ -57,6 +57,37 @@ proc tables::operating {type index param} {
     return "@m.x[string index $type 0]$index.m$model\[$param\]"
 }
 
+# Model lines of a corner: the kit's continuous models with the corner's
+# own resistor and capacitor sets, which the .lib sections of the kit give
+# at nominal only.
+proc tables::models {corner} {
+    set name [corner_field $corner name]
+    set process [corner_field $corner process]
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "nom"}]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "nom"}]
+    set combined [file dirname [library]]
+    set continuous [file join $combined continuous]
+    set word {nom typical high high low low}
+    set lines {}
+    foreach p {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
+        lappend lines ".param $p"
+    }
+    set files [list [file join $continuous parameters_fet_$process.spice] \
+        [file join $continuous parameters_res_$res.spice] \
+        [file join $continuous parameters_cap_$cap.spice]]
+    foreach m {global fet bjt diodes resistors capacitors} {
+        lappend files [file join $continuous models_$m.spice]
+    }
+    if {[dict exists $word $res] && [dict exists $word $cap]} {
+        lappend files [file join $combined rescap res_[dict get $word $res]__cap_[dict get $word $cap].spice]
+    }
+    foreach file $files {
+        if {![file exists $file]} { error "corner $name: the kit has no [file tail $file]" }
+        lappend lines ".include $file"
+    }
+    return $lines
+}
+
 proc tables::deck {corner} {
     variable lengths
     variable width
@@ -68,35 +99,13 @@ proc tables::deck {corner} {
     foreach key {name process vdd temp} {
         set $key [corner_field $corner $key]
     }
-    set library [library]
+    library
 
     set out {}
     lappend out "* kilnsize tables: gm/ID sweep of corner $name\
         (sky130A $process, $vdd V, $temp C)"
-    # The continuous models with the corner's own resistor and capacitor
-    # sets, which the .lib sections of the kit only give at nominal.
-    set models_dir [file join [file dirname $library] continuous]
-    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "nom"}]
-    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "nom"}]
-    foreach part {process res cap} {
-        set value [set $part]
-        set file [file join $models_dir parameters_[dict get {process fet res res cap cap} $part]_$value.spice]
-        if {![file exists $file]} {
-            error "tables: corner $name: the kit has no $part section $value"
-        }
-    }
-    foreach p {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
-        lappend out ".param $p"
-    }
-    lappend out ".include [file join $models_dir parameters_fet_$process.spice]"
-    lappend out ".include [file join $models_dir parameters_res_$res.spice]"
-    lappend out ".include [file join $models_dir parameters_cap_$cap.spice]"
-    foreach m {global fet bjt diodes resistors capacitors} {
-        lappend out ".include [file join $models_dir models_$m.spice]"
-    }
-    set rescap [file join [file dirname $library] rescap]
-    set word {nom typical high high low low}
-    lappend out ".include [file join $rescap res_[dict get $word $res]__cap_[dict get $word $cap].spice]"
+    if {[catch {models $corner} lines]} { error "tables: $lines" }
+    lappend out {*}$lines
     lappend out ".temp $temp"
     lappend out ""
 
