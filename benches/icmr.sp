@@ -11,18 +11,23 @@ IBIAS vdd ibias 10u
 VINP  inp 0 0.9
 XDUT  vdd 0 inp out out ibias kiln_opamp
 
-.control
-dc vinp 0.3 1.7 0.005
-let error = abs(v(out) - v(inp))
+* Starting point of the DC solution, near the tt operating point. From all
+* zeros Newton fails on this cell, and gmin stepping can end at a state
+* outside the rails (Y near 200 V through the resistors' substrate model).
+.nodeset v(xdut.x)=0.86 v(xdut.y)=0.61 v(xdut.xr)=0.86 v(xdut.yr)=0.61 v(xdut.sv)=0.8
++ v(xdut.d1)=0.65 v(xdut.tail)=0.24 v(xdut.fd)=0.62 v(xdut.nt)=0.64 v(xdut.nbp)=0.52
++ v(xdut.nc)=0.9
 
-* The range is where the output follows within 10 mV, found from mid-rail
-* outwards so that a glitch outside the range does not shorten it.
-let mid = 120
-if error[mid] > 0.01
-  echo "icmr: the follower misses 0.9 V by $&error[mid] V"
+.control
+* The range is where the output follows within 10 mV, swept from mid-rail
+* outwards so that each sweep starts from the nodeset.
+dc vinp 0.9 1.7 0.005
+let error = abs(v(out) - v(inp))
+if error[0] > 0.01
+  echo "icmr: the follower misses 0.9 V by $&error[0] V"
   quit 1
 end
-let k = mid
+let k = 0
 while k < length(error) - 1
   if error[k + 1] > 0.01
     break
@@ -30,15 +35,19 @@ while k < length(error) - 1
   let k = k + 1
 end
 let high_v = v(inp)[k]
-let k = mid
-while k > 0
-  if error[k - 1] > 0.01
+print high_v
+
+dc vinp 0.9 0.3 -0.005
+let error = abs(v(out) - v(inp))
+let k = 0
+while k < length(error) - 1
+  if error[k + 1] > 0.01
     break
   end
-  let k = k - 1
+  let k = k + 1
 end
 let low_v = v(inp)[k]
-print high_v low_v
+print low_v
 .endc
 
 .end

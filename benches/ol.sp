@@ -22,6 +22,13 @@ RL    out mid 10k
 VMID  mid 0 0.9
 CL    out 0 10p
 
+* Starting point of the DC solution, near the tt operating point. From all
+* zeros Newton fails on this cell, and gmin stepping can end at a state
+* outside the rails (Y near 200 V through the resistors' substrate model).
+.nodeset v(xdut.x)=0.86 v(xdut.y)=0.61 v(xdut.xr)=0.86 v(xdut.yr)=0.61 v(xdut.sv)=0.8
++ v(xdut.d1)=0.65 v(xdut.tail)=0.24 v(xdut.fd)=0.62 v(xdut.nt)=0.64 v(xdut.nbp)=0.52
++ v(xdut.nc)=0.9
+
 .control
 * output at mid-rail
 op

@@ -42,6 +42,19 @@ CFHIGH innhigh 0 1
 RLHIGH outhigh mid 10k
 CLHIGH outhigh 0 10p
 
+* Starting point of the DC solution, near the tt operating point. From all
+* zeros Newton fails on this cell, and gmin stepping can end at a state
+* outside the rails (Y near 200 V through the resistors' substrate model).
+.nodeset v(xlow.x)=0.86 v(xlow.y)=0.61 v(xlow.xr)=0.86 v(xlow.yr)=0.61 v(xlow.sv)=0.8
++ v(xlow.d1)=0.65 v(xlow.tail)=0.24 v(xlow.fd)=0.62 v(xlow.nt)=0.64 v(xlow.nbp)=0.52
++ v(xlow.nc)=0.2
+.nodeset v(xmid.x)=0.86 v(xmid.y)=0.61 v(xmid.xr)=0.86 v(xmid.yr)=0.61 v(xmid.sv)=0.8
++ v(xmid.d1)=0.65 v(xmid.tail)=0.24 v(xmid.fd)=0.62 v(xmid.nt)=0.64 v(xmid.nbp)=0.52
++ v(xmid.nc)=0.9
+.nodeset v(xhigh.x)=0.86 v(xhigh.y)=0.61 v(xhigh.xr)=0.86 v(xhigh.yr)=0.61 v(xhigh.sv)=0.8
++ v(xhigh.d1)=0.65 v(xhigh.tail)=0.24 v(xhigh.fd)=0.62 v(xhigh.nt)=0.64 v(xhigh.nbp)=0.52
++ v(xhigh.nc)=1.6
+
 .control
 * each output at its level
 op

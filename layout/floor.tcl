@@ -145,9 +145,12 @@ proc floor::build {rows ports} {
 
     foreach item $placed {
         lassign $item unit x y
-        getcell [dict get $unit def] child 0 0 parent $x $y
-        identify [dict get $unit name]
-        select clear
+        foreach cell [dict get $unit cells] {
+            lassign $cell def name dx dy
+            getcell $def child 0 0 parent [expr {$x + $dx}] [expr {$y + $dy}]
+            identify $name
+            select clear
+        }
         foreach shape [dict get $unit shapes] {
             lassign $shape layer x0 y0 x1 y1
             lappend wiring [list $layer [expr {$x0 + $x}] [expr {$y0 + $y}] \

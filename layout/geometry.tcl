@@ -98,12 +98,13 @@ proc geom::stack12 {x y dir} {
 # Painting
 # ==================================================================
 
-# Metal goes down before the cuts so that no paint lands on a via.
+# Metal and tap go down before the contacts and cuts so that no paint
+# lands on one.
 proc geom::draw {shapes} {
     foreach pass {metal cut} {
         foreach shape $shapes {
             lassign $shape layer x0 y0 x1 y1
-            set cut [string match via* $layer]
+            set cut [expr {[string match via* $layer] || $layer in {psc nsc}}]
             if {($pass eq "cut") != $cut} { continue }
             box values $x0 $y0 $x1 $y1
             paint $layer
@@ -184,8 +185,10 @@ proc geom::columns {rects layer} {
     return [lsort -integer -index 0 [dict values $spans]]
 }
 
-proc geom::all_bounds {rects} {
+proc geom::all_bounds {rects {skip {}}} {
     set all {}
-    dict for {layer list} $rects { lappend all {*}$list }
+    dict for {layer list} $rects {
+        if {$layer ni $skip} { lappend all {*}$list }
+    }
     return [bounds $all]
 }

@@ -68,8 +68,8 @@ proc kiln::centroid {a b dummy sizes} {
     return $order
 }
 
-# Matched rows never wrap, so the widest of them sets the width at
-# which rows of other units wrap.
+# A matched row is one ringed unit and never wraps, so the widest of
+# them sets the width at which rows of other units wrap.
 proc kiln::rows {sizes} {
     variable floorplan
     variable row_limit
@@ -82,10 +82,13 @@ proc kiln::rows {sizes} {
     foreach {style spec} $floorplan {
         set units {}
         if {$style eq "matched"} {
+            set members {}
             foreach item [centroid {*}$spec $sizes] {
                 lassign $item device name
-                lappend units [make_unit $name $device [dict get $sizes $device]]
+                lappend members [list $name [topology::kind $device] \
+                    [dict get $sizes $device] [topology::nets $device]]
             }
+            lappend units [unit::guarded [join [lrange $spec 0 1] _] $members]
             set limit [expr {max($limit, [floor::width $units])}]
         } else {
             foreach device [topology::names] {

@@ -5,10 +5,12 @@
 # A unit is one kit generator cell with the wiring that brings each
 # terminal to a stub: a point from which a metal3 wire runs straight
 # down to the net's track in the channel below the row. All unit
-# coordinates are local to the cell origin.
+# coordinates are local to the cell origin. A matched row is placed
+# as one unit that holds several cells and their shared ring.
 #
 #   name    instance id (the netlist name without its X)
 #   def     generated cell
+#   cells   {def name dx dy} of each cell placed
 #   cell    cell outline, wells included
 #   shapes  hook-up wiring
 #   stubs   {net x ytop} for each terminal
@@ -16,6 +18,19 @@
 
 namespace eval unit {
     variable saved {}
+
+    # shared ring of a matched row, internal units: tap width,
+    # clearance from the device bodies, margin of well past the tap,
+    # least gap between bodies, and how far the contacts stop short
+    # of a corner
+    variable ring
+    array set ring {
+        tap      34
+        clear    68
+        margin   36
+        gap      56
+        corner   79
+    }
 }
 
 # ==================================================================
@@ -64,8 +79,8 @@ proc unit::finish {name def cell shapes stubs {keepout {}}} {
         lassign $stub net x ytop
         lappend rects [list [expr {$x - $geo(stub)}] $ytop [expr {$x + $geo(stub)}] $ytop]
     }
-    return [dict create name $name def $def cell $cell shapes $shapes \
-        stubs $stubs outline [geom::bounds $rects]]
+    return [dict create name $name def $def cells [list [list $def $name 0 0]] \
+        cell $cell shapes $shapes stubs $stubs outline [geom::bounds $rects]]
 }
 
 # Left contact column of the generator's guard ring and the metal1
@@ -91,10 +106,12 @@ proc unit::ring_column {rects contact} {
 # ==================================================================
 
 # Gate contacts on top only. Below the cell the drain columns meet a
-# metal2 bar and the source columns a metal1 bar further down, so
-# the drain stub leaves to the left of the ring and the source stub
-# to the right. The bulk is the guard ring.
-proc unit::mos {name kind size nets} {
+# metal2 bar and the source columns a metal1 bar further down. A unit
+# with its own ring sends the drain stub out left of the ring and the
+# source stub out right of it, and the ring is the bulk. A unit drawn
+# with guard 0 keeps its stubs over itself and starts its hook-up 120
+# below base, the foot of the ring that its row shares.
+proc unit::mos {name kind size nets {guard 1} {base ""}} {
     upvar #0 ::geom::size geo
     lassign $nets drain gate source bulk
     set rail [dict get {nfet VSS pfet VDD} $kind]
@@ -109,7 +126,7 @@ proc unit::mos {name kind size nets} {
         error "layout: $name has $nf fingers at l $l, under 0.26 um the generator alternates gate contacts"
     }
     set model [dict get $topology::models $kind]
-    set def [generate $name $model [list w $w l $l nf $nf m 1 guard 1 topc 1 botc 0 \
+    set def [generate $name $model [list w $w l $l nf $nf m 1 guard $guard topc 1 botc 0 \
         viagl 100 viagr 0 viagt 0 viagb 0] {w l nf}]
     set rects [rects $def]
     set cell [geom::all_bounds $rects]
@@ -120,6 +137,10 @@ proc unit::mos {name kind size nets} {
     set columns [geom::columns $rects $diffc]
     if {[llength $columns] != $nf + 1} {
         error "layout: $name shows [llength $columns] contact columns for $nf fingers"
+    }
+    set channels [geom::columns $rects [dict get {nfet nmos pfet pmos} $kind]]
+    if {[llength $channels] != $nf} {
+        error "layout: $name shows [llength $channels] gates for $nf fingers"
     }
     set strips {}
     set top_of_strips -1000000000
@@ -140,17 +161,31 @@ proc unit::mos {name kind size nets} {
         error "layout: $name gate contacts are not in one row above the device"
     }
 
-    lassign [ring_column $rects $tap] x_ring ring_y0 ring_y1 x_ring_right
     set pitch $geo(pitch)
-    set y_drain [expr {[lindex $cell 1] - 120}]
+    if {$base eq ""} { set base [lindex $cell 1] }
+    set y_drain [expr {$base - 120}]
     set y_source [expr {$y_drain - 160}]
     set y_gate [expr {$gy0 + 32}]
-    set y_bulk [expr {$ring_y0 + 100}]
-    set x_gate [expr {($gx0 + $gx1) / 2}]
-    set x_drain [expr {$x_ring - $pitch}]
-    set x_source [expr {$x_ring_right + $pitch}]
-    if {$x_gate - $x_ring < $pitch || $x_source - $x_gate < $pitch} {
-        error "layout: $name is too narrow for its gate stub"
+    set drain_reach 60
+    set source_reach 23
+    if {$guard} {
+        lassign [ring_column $rects $tap] x_ring ring_y0 ring_y1 x_ring_right
+        set y_bulk [expr {$ring_y0 + 100}]
+        set x_gate [expr {($gx0 + $gx1) / 2}]
+        set x_drain [expr {$x_ring - $pitch}]
+        set x_source [expr {$x_ring_right + $pitch}]
+        if {$x_gate - $x_ring < $pitch || $x_source - $x_gate < $pitch} {
+            error "layout: $name is too narrow for its gate stub"
+        }
+    } else {
+        # pads stay within the via1 pads of the outer columns, so that
+        # units may stand at the least diffusion spacing
+        set drain_reach 32
+        set first [lindex $columns 0]
+        set last [lindex $columns end]
+        set lo [expr {([lindex $first 0] + [lindex $first 2]) / 2 + 41}]
+        set hi [expr {([lindex $last 0] + [lindex $last 2]) / 2 - 41}]
+        lassign [spread $name [list $drain $gate $source] $lo $hi] x_drain x_gate x_source
     }
     set shapes {}
 
@@ -176,24 +211,200 @@ proc unit::mos {name kind size nets} {
         }
         incr index
     }
-    lappend shapes [geom::shape m2 [expr {min($x_drain - 80, [lindex $drains 0] - 60)}] \
-        [expr {$y_drain - 37}] [expr {[lindex $drains end] + 60}] [expr {$y_drain + 37}]]
+    lappend shapes [geom::shape m2 \
+        [expr {min($x_drain - ($guard ? 80 : 73), [lindex $drains 0] - $drain_reach)}] \
+        [expr {$y_drain - 37}] \
+        [expr {max($x_drain + 73, [lindex $drains end] + $drain_reach)}] \
+        [expr {$y_drain + 37}]]
     lappend shapes {*}[geom::via2 $x_drain $y_drain h]
 
     # sources
-    lappend shapes [geom::shape m1 [expr {[lindex $sources 0] - 23}] [expr {$y_source - 32}] \
-        [expr {$x_source + 56}] [expr {$y_source + 32}]]
+    lappend shapes [geom::shape m1 [expr {min($x_source - 56, [lindex $sources 0] - $source_reach)}] \
+        [expr {$y_source - 32}] [expr {max($x_source + 56, [lindex $sources end] + $source_reach)}] \
+        [expr {$y_source + 32}]]
     lappend shapes {*}[geom::stack12 $x_source $y_source h]
-
-    # guard ring
-    lappend shapes {*}[geom::stack12 $x_ring $y_bulk v]
 
     set stubs [list \
         [list $gate $x_gate [expr {$y_gate + 34}]] \
         [list $drain $x_drain [expr {$y_drain + 34}]] \
-        [list $source $x_source [expr {$y_source + 34}]] \
-        [list $bulk $x_ring [expr {$y_bulk + 34}]]]
-    return [finish $name $def $cell $shapes $stubs]
+        [list $source $x_source [expr {$y_source + 34}]]]
+
+    # guard ring
+    if {$guard} {
+        lappend shapes {*}[geom::stack12 $x_ring $y_bulk v]
+        lappend stubs [list $bulk $x_ring [expr {$y_bulk + 34}]]
+    }
+    set unit [finish $name $def $cell $shapes $stubs]
+    dict set unit gates $channels
+    dict set unit body [geom::all_bounds $rects {nwell pwell}]
+    return $unit
+}
+
+# Stub places over a unit without its own ring: the distinct nets
+# spread evenly from lo to hi in the order given, and equal nets
+# share one place.
+proc unit::spread {name nets lo hi} {
+    upvar #0 ::geom::size geo
+    set distinct {}
+    foreach net $nets {
+        if {$net ni $distinct} { lappend distinct $net }
+    }
+    set count [llength $distinct]
+    set places [dict create]
+    if {$count == 1} {
+        dict set places [lindex $distinct 0] [expr {($lo + $hi) / 2}]
+    } else {
+        set step [expr {($hi - $lo) / ($count - 1)}]
+        if {$step < $geo(pitch)} {
+            error "layout: $name is too narrow for $count stubs over itself"
+        }
+        set i 0
+        foreach net $distinct {
+            dict set places $net [expr {$lo + $i * $step}]
+            incr i
+        }
+    }
+    return [lmap net $nets { dict get $places $net }]
+}
+
+# ==================================================================
+# Matched rows
+# ==================================================================
+
+# The units of a matched row, dummies included, are drawn without
+# rings and stand left to right at one pitch from the outer gate of a
+# unit to the first gate of the next. One tap ring encloses the row:
+# p+ on VSS around NMOS, n+ in one n-well on VDD around PMOS, tied at
+# both ends. Members are {name kind size nets} in row order.
+proc unit::guarded {name members} {
+    variable ring
+    set kind [lindex $members 0 1]
+    foreach member $members {
+        if {[lindex $member 1] ne $kind} {
+            error "layout: row $name mixes [lindex $member 1] with $kind"
+        }
+    }
+    if {$kind ni {nfet pfet}} { error "layout: row $name holds $kind, not transistors" }
+    set rail [dict get {nfet VSS pfet VDD} $kind]
+
+    # Spacing and ring clearance count from the device body: the wells
+    # that the generator draws merge into the row's own.
+    set lowest ""
+    foreach member $members {
+        lassign $member unit_name unit_kind size nets
+        set y0 [lindex [dict get [mos $unit_name $kind $size $nets 0] body] 1]
+        if {$lowest eq "" || $y0 < $lowest} { set lowest $y0 }
+    }
+    set base [expr {$lowest - $ring(clear) - $ring(tap) - $ring(margin)}]
+    set units {}
+    foreach member $members {
+        lassign $member unit_name unit_kind size nets
+        lappend units [mos $unit_name $kind $size $nets 0 $base]
+    }
+
+    # one pitch for every neighbour pair, worked in doubled units so
+    # that gate centres stay whole
+    set pitch2 0
+    foreach left [lrange $units 0 end-1] right [lrange $units 1 end] {
+        set reach [expr {2 * [lindex [dict get $left body] 2] - [gate_sum $left end] \
+            + 2 * $ring(gap) + [gate_sum $right 0] - 2 * [lindex [dict get $right body] 0]}]
+        set pitch2 [expr {max($pitch2, $reach)}]
+    }
+    incr pitch2 [expr {$pitch2 % 2}]
+    set offsets {}
+    set offset2 0
+    set previous {}
+    foreach unit $units {
+        if {[llength $previous]} {
+            incr offset2 [expr {[gate_sum $previous end] - [gate_sum $unit 0] + $pitch2}]
+        }
+        if {$offset2 % 2} { error "layout: row $name has a gate off the grid" }
+        lappend offsets [expr {$offset2 / 2}]
+        set previous $unit
+    }
+
+    # members in place
+    set cells {}
+    set shapes {}
+    set stubs {}
+    set bounds {}
+    foreach unit $units dx $offsets {
+        lassign [dict get $unit body] x0 y0 x1 y1
+        lappend bounds [list [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
+        lappend cells [list [dict get $unit def] [dict get $unit name] $dx 0]
+        foreach shape [dict get $unit shapes] {
+            lassign $shape layer a b c d
+            lappend shapes [list $layer [expr {$a + $dx}] $b [expr {$c + $dx}] $d]
+        }
+        foreach stub [dict get $unit stubs] {
+            lassign $stub net x ytop
+            lappend stubs [list $net [expr {$x + $dx}] $ytop]
+        }
+    }
+
+    # ring, inner edges of the tap
+    lassign [geom::bounds $bounds] x0 y0 x1 y1
+    set x0 [expr {$x0 - $ring(clear)}]
+    set y0 [expr {$y0 - $ring(clear)}]
+    set x1 [expr {$x1 + $ring(clear)}]
+    set y1 [expr {$y1 + $ring(clear)}]
+    lassign [dict get {nfet {psd psc} pfet {nsd nsc}} $kind] tap contact
+    lappend shapes {*}[ring_shapes $tap $contact $x0 $y0 $x1 $y1]
+    set outer [expr {$ring(tap) + $ring(margin)}]
+    set cell [list [expr {$x0 - $outer}] [expr {$y0 - $outer}] \
+        [expr {$x1 + $outer}] [expr {$y1 + $outer}]]
+    if {$kind eq "pfet"} { lappend shapes [list nwell {*}$cell] }
+
+    # ties at both ends, 100 above the foot of the column metal as on
+    # the units' own rings
+    set half [expr {$ring(tap) / 2}]
+    set y_tie [expr {$y0 + 88}]
+    foreach x [list [expr {$x0 - $half}] [expr {$x1 + $half}]] {
+        lappend shapes {*}[geom::stack12 $x $y_tie v]
+        lappend stubs [list $rail $x [expr {$y_tie + 34}]]
+    }
+
+    set row [finish $name "" $cell $shapes $stubs]
+    dict set row cells $cells
+    return $row
+}
+
+proc unit::gate_sum {unit index} {
+    lassign [lindex [dict get $unit gates] $index] x0 y0 x1 y1
+    return [expr {$x0 + $x1}]
+}
+
+# Tap, local interconnect and contacts of a ring around the inner box
+# x0 y0 x1 y1, with metal1 on both side columns. The contacts stop
+# short of each corner, as on the kit's own rings.
+proc unit::ring_shapes {tap contact x0 y0 x1 y1} {
+    variable ring
+    set t $ring(tap)
+    set half [expr {$t / 2}]
+    set c $ring(corner)
+    set shapes {}
+    foreach layer [list $tap li] {
+        lappend shapes [geom::shape $layer [expr {$x0 - $t}] [expr {$y0 - $t}] [expr {$x1 + $t}] $y0]
+        lappend shapes [geom::shape $layer [expr {$x0 - $t}] $y1 [expr {$x1 + $t}] [expr {$y1 + $t}]]
+        lappend shapes [geom::shape $layer [expr {$x0 - $t}] $y0 $x0 $y1]
+        lappend shapes [geom::shape $layer $x1 $y0 [expr {$x1 + $t}] $y1]
+    }
+
+    set xl [expr {$x0 - $half}]
+    set xr [expr {$x1 + $half}]
+    set yb [expr {$y0 - $half}]
+    set yt [expr {$y1 + $half}]
+    lappend shapes [geom::shape $contact [expr {$xl + $c}] [expr {$y0 - $t}] [expr {$xr - $c}] $y0]
+    lappend shapes [geom::shape $contact [expr {$xl + $c}] $y1 [expr {$xr - $c}] [expr {$y1 + $t}]]
+    lappend shapes [geom::shape $contact [expr {$x0 - $t}] [expr {$yb + $c}] $x0 [expr {$yt - $c}]]
+    lappend shapes [geom::shape $contact $x1 [expr {$yb + $c}] [expr {$x1 + $t}] [expr {$yt - $c}]]
+
+    foreach x [list [expr {$x0 - $t}] $x1] {
+        lappend shapes [geom::shape m1 [expr {$x - 6}] [expr {$y0 - 12}] \
+            [expr {$x + $t + 6}] [expr {$y1 + 12}]]
+        lappend shapes [geom::shape viali $x $y0 [expr {$x + $t}] $y1]
+    }
+    return $shapes
 }
 
 # ==================================================================

@@ -195,6 +195,28 @@ test judge-unsigned "a figure without a bound passes whatever its error" -body {
     check::judge idd_ua 300 100
 } -result {}
 
+# ==================================================================
+# Servo loop break
+# ==================================================================
+
+test servo-variant "the gates on sv move to svg behind the break" -body {
+    set path [file join [scratch] cell.spice]
+    netlist::write [netlist::read_sizes [file join $root views kiln_opamp.sizes.tcl]] $path
+    set text [check::servo_variant $path]
+    list [regexp -line {^\.subckt kiln_opamp_servo VDD VSS INP INN OUT IBIAS INJ$} $text] \
+        [regexp -all -line {^X(MFY|MFYR|MFC) \S+ svg } $text] \
+        [regexp -all -line {^X\S+ \S+ sv } $text] \
+        [regexp -line {^Lbreak sv svg 1e9$} $text] [regexp -line {^Cinject svg INJ 1$} $text]
+} -result {1 3 0 1 1}
+
+test servo-variant-none "a cell with nothing gated by sv fails" -body {
+    set path [file join [scratch] plain.spice]
+    set fh [open $path w]
+    puts $fh ".subckt kiln_opamp VDD VSS INP INN OUT IBIAS\nXM1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1\n.ends kiln_opamp"
+    close $fh
+    failure { check::servo_variant $path }
+} -result {check: no gate on sv to break}
+
 foreach {name text} $known_bugs {
     puts "knownBug $name: $text"
 }

@@ -14,20 +14,20 @@ set sizes {
     MDL   {w 9.76 l 2 nf 1 units 2}
     MP    {w 404 l 0.5 nf 50 units 1}
     MN    {w 134.6 l 0.5 nf 20 units 1}
-    RF    {model sky130_fd_pr__res_xhigh_po_0p35 l 16.2 units 1}
+    RF    {model sky130_fd_pr__res_xhigh_po_0p35 l 8.15 units 1}
     CF    {w 26.9 l 26.9 units 2}
     MFX   {w 8 l 2 nf 2 units 1}
-    MFY   {w 4 l 2 nf 1 units 1}
+    MFY   {w 2 l 4 nf 1 units 1}
     MPR   {w 40.4 l 0.5 nf 5 units 1}
     MNR   {w 13.46 l 0.5 nf 2 units 1}
-    RFR   {model sky130_fd_pr__res_xhigh_po_0p35 l 16.2 units 1}
+    RFR   {model sky130_fd_pr__res_xhigh_po_0p35 l 8.15 units 1}
     MFXR  {w 8 l 2 nf 2 units 1}
-    MFYR  {w 4 l 2 nf 1 units 1}
+    MFYR  {w 2 l 4 nf 1 units 1}
     MQR   {w 4.8 l 2 nf 1 units 1}
     MSK   {w 2.4 l 2 nf 1 units 1}
-    MFC   {w 4 l 2 nf 1 units 1}
+    MFC   {w 2 l 4 nf 1 units 1}
     MFD   {w 8 l 2 nf 2 units 1}
-    CS    {w 29.9 l 29.9 units 1}
-    CC    {w 27.6 l 27.6 units 3}
+    CS    {w 29.9 l 29.9 units 3}
+    CC    {w 27.7 l 27.7 units 3}
     RZ    {model sky130_fd_pr__res_xhigh_po_1p41 l 0.95 units 1}
 }

@@ -3,12 +3,13 @@
 # ------------------------------------------------------------------
 
 namespace eval check {
-    variable benches {ol range supply op}
+    variable benches {ol range supply op servo}
     variable compared {
         ol      {gain_db gain_db gbw_mhz gbw_mhz pm_deg pm_deg}
         range   {low_vs_mid_db low_vs_mid_db high_vs_mid_db high_vs_mid_db}
         supply  {idd_ua idd_ua}
         op      {vf_v vf_v iq_ua iq_ua itail_ua itail_ua vos_sys_mv vos_sys_mv}
+        servo   {servo_ugf_mhz servo_ugf_mhz servo_pm_deg servo_pm_deg}
     }
 }
 
@@ -19,20 +20,53 @@ proc check::header {corner} {
     return [join $lines \n]
 }
 
+# The cell again with the servo loop broken: the gates on sv move to svg,
+# which a large inductor holds at the DC level of sv, and a large capacitor
+# feeds the test signal from the extra port INJ.
+proc check::servo_variant {netlist} {
+    set fh [open $netlist]
+    set text [read $fh]
+    close $fh
+    set gated {}
+    foreach name [topology::names] {
+        if {[topology::kind $name] in {nfet pfet} && [lindex [topology::nets $name] 1] eq "sv"} {
+            lappend gated $name
+        }
+    }
+    set out {}
+    set moved 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt kiln_opamp (.*)$} $line -> ports]} {
+            set line ".subckt kiln_opamp_servo $ports INJ"
+        } elseif {[regexp {^\.ends} $line]} {
+            lappend out "Lbreak sv svg 1e9" "Cinject svg INJ 1"
+            set line ".ends kiln_opamp_servo"
+        } elseif {[regexp {^X([A-Za-z0-9]+?)(_\d+)? (\S+) sv (.*)$} $line -> name unit drain rest] && $name in $gated} {
+            set line "X$name$unit $drain svg $rest"
+            incr moved
+        }
+        lappend out $line
+    }
+    if {$moved == 0} { error "check: no gate on sv to break" }
+    return [join $out \n]
+}
+
 proc check::deck {corner bench netlist} {
     set fh [open [file join benches $bench.sp]]
     set lines [split [read $fh] \n]
     close $fh
     set title [lindex $lines 0]
     return [join [list "$title, [dict get $corner name] (kilnsize check)" [header $corner] \
-        ".include [file normalize $netlist]" {*}[lrange $lines 1 end]] \n]
+        ".include [file normalize $netlist]" \
+        ".include [file normalize [file join [file dirname $netlist] kiln_opamp_servo.spice]]" \
+        {*}[lrange $lines 1 end]] \n]
 }
 
 # A prediction fails the self-check where GBW or phase margin lie more than
 # 20 % off, or a signed figure has the wrong sign.
 proc check::judge {key predicted simulated} {
     switch -- $key {
-        gbw_mhz - pm_deg {
+        gbw_mhz - pm_deg - servo_pm_deg {
             if {$simulated == 0} { return "simulated $key is zero" }
             set error [expr {abs($predicted - $simulated) / abs($simulated)}]
             if {$error > 0.2} { return [format "%s off by %.1f %%" $key [expr {100 * $error}]] }
@@ -72,6 +106,7 @@ proc check::run {o} {
     file mkdir $out
     set netlist [file join $out kiln_opamp.spice]
     netlist::write $sizes $netlist
+    report::write_file [file join $out kiln_opamp_servo.spice] [servo_variant $netlist]
 
     # one run folder for each corner and bench, all started together
     set script {}

@@ -253,16 +253,23 @@ proc predict::gain {tab sizes spec op f {cx_extra 0}} {
 
 # DC gain, unity-gain frequency and phase margin at beta = 1
 proc predict::loop {tab sizes spec op {cx_extra 0}} {
+    return [crossing [list apply {{tab sizes spec op cx_extra f} {
+        predict::gain $tab $sizes $spec $op $f $cx_extra
+    }} $tab $sizes $spec $op $cx_extra]]
+}
+
+# DC gain, unity-gain frequency and phase margin of a loop gain whose
+# phase starts at 0; the command takes the frequency as its last word
+proc predict::crossing {command} {
     variable pi
-    set a0 [gain $tab $sizes $spec $op 1.0 $cx_extra]
+    set a0 [{*}$command 1.0]
     set gain_db [expr {20 * log10([linear::mag $a0])}]
     if {$gain_db <= 0} { error "predict: no unity-gain crossing, the DC gain is [format %.1f $gain_db] dB" }
     set previous {}
-    set unwrap 0.0
     set last_phase [linear::phase $a0]
     for {set k 0} {$k <= 180} {incr k} {
         set f [expr {pow(10, 1 + $k / 20.0)}]
-        set a [gain $tab $sizes $spec $op $f $cx_extra]
+        set a [{*}$command $f]
         set m [expr {20 * log10([linear::mag $a])}]
         set p [linear::phase $a]
         while {$p - $last_phase > $pi} { set p [expr {$p - 2 * $pi}] }
@@ -278,6 +285,47 @@ proc predict::loop {tab sizes spec op {cx_extra 0}} {
         set previous [list $f $m $p]
     }
     error "predict: no unity-gain crossing below 10 GHz"
+}
+
+# Servo loop broken at the gates of MFY, MFYR and MFC, which stay as load
+# on sv. The direct path through MFYR into YR is positive feedback once the
+# MFC-MFD mirror lags, so both paths are in the network.
+proc predict::servo_gain {tab sizes spec op f} {
+    variable pi
+    set d [dict get $op devices]
+    set s [expr {2 * $pi * $f}]
+    set c [linear::circuit {sv fd XR YR}]
+
+    # injected gate voltage of 1 V on MFC and MFYR
+    linear::inject c fd [list [expr {-[dict get $d MFC gm]}] 0]
+    linear::inject c YR [list [expr {-[dict get $d MFYR gm]}] 0]
+
+    # mirror node
+    set cfd [expr {[dict get $d MFD cgg] + [dict get $d MFX cgg] + [dict get $d MFXR cgg]}]
+    linear::admittance c fd 0 [list [expr {[dict get $d MFD gm] + [dict get $d MFD gds] + [dict get $d MFC gds]}] \
+        [expr {$s * $cfd}]]
+
+    # replica battery
+    linear::vccs c 0 XR 0 fd [dict get $d MFXR gm]
+    linear::admittance c XR 0 [list [dict get $d MFXR gds] [expr {$s * ([dict get $d MPR cgg] - [dict get $d MPR cgd])}]]
+    linear::admittance c XR YR [list [expr {1.0 / [resistance $tab $sizes RFR]}] 0]
+    linear::admittance c YR 0 [list [expr {[dict get $d MNR gm] + [dict get $d MNR gds] + [dict get $d MFYR gds] \
+        + [dict get $d MQR gds]}] [expr {$s * [dict get $d MNR cgg]}]]
+
+    # servo node with its capacitor and the gates beyond the break
+    set csv [expr {[capacitance $tab $sizes CS] + [dict get $d MFY cgg] + [dict get $d MFYR cgg] + [dict get $d MFC cgg]}]
+    linear::vccs c 0 sv 0 XR [dict get $d MPR gm]
+    linear::admittance c sv 0 [list [expr {[dict get $d MPR gds] + [dict get $d MSK gds]}] [expr {$s * $csv}]]
+    linear::admittance c sv XR [list 0 [expr {$s * [dict get $d MPR cgd]}]]
+
+    set v [dict get [linear::solve $c] sv]
+    return [list [expr {-[lindex $v 0]}] [expr {-[lindex $v 1]}]]
+}
+
+proc predict::servo {tab sizes spec op} {
+    return [crossing [list apply {{tab sizes spec op f} {
+        predict::servo_gain $tab $sizes $spec $op $f
+    }} $tab $sizes $spec $op]]
 }
 
 # ==================================================================
@@ -367,6 +415,9 @@ proc predict::figures {tab sizes spec {cx_extra ""}} {
         if_ua [expr {[dict get $op currents f] * 1e6}]]
 
     set result [dict merge $result [range_rows $tab $sizes $spec $op]]
+    set servo [servo $tab $sizes $spec $op]
+    dict set result servo_ugf_mhz [expr {[dict get $servo gbw_hz] / 1e6}]
+    dict set result servo_pm_deg [dict get $servo pm_deg]
 
     set result [dict merge $result [offset $tab $sizes $spec $op]]
     set d [dict get $op devices]

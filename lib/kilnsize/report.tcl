@@ -75,7 +75,8 @@ proc report::predict_csv {figures} {
 proc report::predict_table {figures} {
     set corners [dict keys $figures]
     set keys {gain_db gbw_mhz pm_deg low_vs_mid_db high_vs_mid_db mp_half_high_vs_mid_db idd_ua vos_sigma_mv
-              vos_sys_mv gm3_gm1 vf_v iq_ua if_ua itail_ua icmr_low_v icmr_high_v headroom_worst_v}
+              vos_sys_mv gm3_gm1 vf_v iq_ua if_ua itail_ua servo_ugf_mhz servo_pm_deg
+              icmr_low_v icmr_high_v headroom_worst_v}
     set lines [list [format "%-18s%s" figure [join [lmap c $corners {format %12s $c}] ""]]]
     foreach key $keys {
         set row [format %-18s $key]

@@ -18,12 +18,16 @@ namespace eval sizing {
         l_bias      2
         l_tail      1
         l_battery   2
+        l_servo     4
+        w_servo     2
+        servo_pm    60
+        cs_units_max 6
         gbw_margin  1.3
         range_margin 1.0
         pm_target   65
         vf_min      0.1
         sigma_target 1.6e-3
-        if_max      4e-6
+        if_max      8e-6
         cs_side     30
     }
 }
@@ -148,7 +152,7 @@ proc sizing::size {tabs spec limits {overrides {}}} {
     dict set s MN  [fet 60 $lo $k]
     dict set s MP  [fet 200 $lo $k]
     set lbat [dict get $c l_battery]
-    foreach name {MFY MFYR MFC} { dict set s $name [fet 4 $lbat] }
+    foreach name {MFY MFYR MFC} { dict set s $name [fet [dict get $c w_servo] [dict get $c l_servo]] }
     foreach name {MFX MFXR MFD} { dict set s $name [fet 8 $lbat] }
     replica s $k
     dict set s RF [resistor $tt sky130_fd_pr__res_xhigh_po_0p35 40e3]
@@ -189,6 +193,22 @@ proc sizing::size {tabs spec limits {overrides {}}} {
     set rf [expr {$vf_high / [dict get $c if_max]}]
     dict set s RF [resistor $tt sky130_fd_pr__res_xhigh_po_0p35 $rf]
     dict set s RFR [dict get $s RF]
+
+    # Servo capacitor, in whole units, for the servo loop's phase margin
+    set unit [mim $tt 1.8e-12 [dict get $c cs_side]]
+    for {set units 1} {$units <= [dict get $c cs_units_max]} {incr units} {
+        dict set unit units $units
+        dict set s CS $unit
+        set servo_pm 1e9
+        foreach {name tab} $tabs {
+            set op [predict::op $tab $s $spec]
+            set servo_pm [expr {min($servo_pm, [dict get [predict::servo $tab $s $spec $op] pm_deg])}]
+        }
+        if {$servo_pm >= [dict get $c servo_pm]} break
+    }
+    if {$servo_pm < [dict get $c servo_pm]} {
+        infeasible "servo" "the servo loop reaches [format %.1f $servo_pm] deg with [dict get $c cs_units_max] capacitor units"
+    }
 
     # Mirror load. The narrowest width that leaves M1 its headroom, then
     # wider while that brings the diode towards X (less systematic offset)

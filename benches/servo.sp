@@ -1,0 +1,35 @@
+kiln_opamp servo loop gain
+* ------------------------------------------------------------------
+* servo.sp   servo loop broken at the gates it drives
+* ------------------------------------------------------------------
+
+* supply and bias
+VDD   vdd 0 {vdd}
+IBIAS vdd ibias 10u
+
+* follower at mid-rail; the cell variant has the servo loop broken by a
+* large inductor, with the test signal fed through a large capacitor
+VINP  inp 0 0.9
+VINJ  inj 0 dc 0 ac 1
+XDUT  vdd 0 inp out out ibias inj kiln_opamp_servo
+
+* Starting point of the DC solution, near the tt operating point. From all
+* zeros Newton fails on this cell, and gmin stepping can end at a state
+* outside the rails (Y near 200 V through the resistors' substrate model).
+.nodeset v(xdut.x)=0.86 v(xdut.y)=0.61 v(xdut.xr)=0.86 v(xdut.yr)=0.61 v(xdut.sv)=0.8
++ v(xdut.d1)=0.65 v(xdut.tail)=0.24 v(xdut.fd)=0.62 v(xdut.nt)=0.64 v(xdut.nbp)=0.52
++ v(xdut.nc)=0.9
+
+.control
+ac dec 20 10 1g
+let loop = -v(xdut.sv)/v(xdut.svg)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac unity_hz when loop_db=0 > measures.txt
+meas ac phase_unity find loop_phase when loop_db=0 >> measures.txt
+let servo_ugf_mhz = unity_hz/1e6
+let servo_pm_deg = 180 + phase_unity
+print servo_ugf_mhz servo_pm_deg
+.endc
+
+.end
