@@ -141,3 +141,47 @@ the shortest simulation that shows it.
        input range at every corner, and a loop phase margin bench of at
        least 60 degrees per code) stands in the pending row
        kilnsize:vga:gate_phase.
+
+3. Findings while building
+==========================
+
+The following faults were found in the first built version and fixed in the
+circuit or the benches. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Case
+     - Fix and coverage
+   * - 1
+     - The servo loop was unstable. A power-up transient of the follower at
+       tt left OUT swinging between 0.901 and 0.910 V 100 us after the
+       supply settled, with sv moving between 0.59 and 0.70 V. An AC loop
+       gain with the loop broken at sv gave 53 dB, a unity-gain frequency of
+       17.6 MHz and a phase margin of about -13 degrees. The DC benches did
+       not show it, because an operating point does not oscillate. The path
+       from sv through MFYR into YR is positive feedback once the MFC-MFD
+       mirror lags.
+     - ``predict::servo`` solves the servo loop with both paths, and the
+       sizing adds servo capacitor units until its phase margin is 60
+       degrees or more at every corner (MFY, MFYR and MFC at 2 um / 4 um,
+       I_F at most 8 uA). ``kilnsize check`` compares the prediction with
+       the broken-loop AC run (``benches/servo.sp``), and the project row
+       servo_settles (``benches/startup.sp``) limits the output ripple after
+       power-up to 100 uV at every corner.
+   * - 2
+     - From all nodes at 0 V, Newton does not converge on this cell, and
+       gmin stepping ended, in about one run in a hundred, at states outside
+       the rails (Y near 200 V through the resistors' substrate model, XR
+       near -1800 V). Such runs gave offsets of 57 and 846 mV.
+     - Every DC bench sets a nodeset near the tt operating point. At ff_cold
+       the runs still fall back to gmin stepping from it. In the sign-off
+       run of this commit all 120 offset samples ended inside the rails.
+       A run that ends outside them fails its row, because the benches check
+       that OUT sits at its level.
+   * - 3
+     - With ngspice's default tolerance the follower's offset moved by about
+       0.5 mV between two correct solutions of the same sample.
+     - The offset and supply benches run with reltol = 1e-6.

@@ -6,7 +6,7 @@ namespace eval kiln {
     variable here [file dirname [file normalize [info script]]]
 
     # narrowest row limit for unmatched units, um
-    variable row_limit 60
+    variable row_limit 70
 
     # rows from the top: matched groups as {a b dummy}, other units
     # by kind in topology order
