@@ -293,6 +293,22 @@ test unity-below-0db {a DC gain of -6 dB has no crossing and fails} -body {
 # Summary
 # ==================================================================
 
+# ==================================================================
+# Least headroom
+# ==================================================================
+
+test least-order "the least value is found first or last" -body {
+    list [predict::least {M1 0.08 M5 0.15 MP 0.8}] [predict::least {MP 0.8 M5 0.15 M1 0.08}]
+} -result {{M1 0.08} {M1 0.08}}
+
+test least-negative "a negative headroom is the least" -body {
+    predict::least {M3 0.4 MN -0.01 M4 0.0}
+} -result {MN -0.01}
+
+test least-empty "an empty set fails" -body {
+    failure { predict::least {} }
+} -result {predict: nothing to compare}
+
 foreach {name text} $known_bugs {
     puts "knownBug $name: $text"
 }

@@ -16,8 +16,30 @@ cd $root
 # Helpers
 # ==================================================================
 
+# The cases are variants of good.tcl, each with one edit, written to a
+# scratch folder so that the full set of sizes stands in one file.
+set variants {
+    broken.tcl     {"\n\}" "\n"}
+    no_rz.tcl      {"    RZ    {model sky130_fd_pr__res_xhigh_po_1p41 l 0.95 units 1}\n" ""}
+    no_sizes.tcl   {"set sizes \{" "set size \{"}
+    units_zero.tcl {"MB    {w 4 l 2 nf 1 units 1}" "MB    {w 4 l 2 nf 1 units 0}"}
+    no_width.tcl   {"MB    {w 4 l 2 nf 1 units 1}" "MB    {l 2 nf 1 units 1}"}
+    wide_mp.tcl    {"MP    {w 404 l 0.5 nf 50 units 1}" "MP    {w 1004.3 l 0.5 nf 110 units 1}"}
+}
+
 proc case {name} {
-    return [file join $::cases $name]
+    set good [file join $::cases good.tcl]
+    if {![dict exists $::variants $name]} { return [file join $::cases $name] }
+    set fh [open $good]
+    set text [read $fh]
+    close $fh
+    set edited [string map [dict get $::variants $name] $text]
+    if {$edited eq $text} { error "case $name: the edit does not apply to good.tcl" }
+    set path [file join [scratch] $name]
+    set fh [open $path w]
+    puts -nonewline $fh $edited
+    close $fh
+    return $path
 }
 
 # Error text of a script, or "no error"

@@ -185,7 +185,7 @@ test predict-csv-empty {no figures give the header alone} -body {
 # sizes.tcl
 # ==================================================================
 
-set sizes [netlist::read_sizes [case sizes.tcl]]
+set sizes [netlist::read_sizes [file join $root tests cases netlist good.tcl]]
 
 test sizes-first-line {the written file names its generator first} -body {
     lindex [split [report::sizes_text $sizes "kilnsize size specs/reference.tcl"] \n] 0

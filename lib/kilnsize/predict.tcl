@@ -332,6 +332,16 @@ proc predict::servo {tab sizes spec op} {
 # Figures at one corner
 # ==================================================================
 
+# key and value of the least value of a dict
+proc predict::least {values} {
+    if {[dict size $values] == 0} { error "predict: nothing to compare" }
+    set best ""
+    dict for {key value} $values {
+        if {$best eq "" || $value < [lindex $best 1]} { set best [list $key $value] }
+    }
+    return $best
+}
+
 # gain with the output held at 0.2 and 1.6 V, against mid-rail
 proc predict::range_rows {tab sizes spec {op {}}} {
     if {$op eq ""} { set op [op $tab $sizes $spec] }
@@ -433,12 +443,13 @@ proc predict::figures {tab sizes spec {cx_extra ""}} {
         + [dict get $d M1 vgs] - [dict get $d M1 vdsat] - 0.05}]
 
     # headroom of every device
-    set worst 1e9
+    set margins {}
     foreach {name v} [dict get $op vds] {
         set margin [expr {$v - [dict get $d $name vdsat]}]
         dict set result headroom_$name $margin
-        if {$margin < $worst} { set worst $margin; set worst_name $name }
+        dict set margins $name $margin
     }
+    lassign [least $margins] worst_name worst
     dict set result headroom_worst_v $worst
     dict set result headroom_worst_device $worst_name
     return $result
