@@ -14,11 +14,12 @@ CORNERS  := $(shell awk '/^\[\[corner\]\]/ {c = 1} c && /^name/ {gsub(/"/, "", $
 TABLE_FILES := $(CORNERS:%=$(TABLES)/%.csv)
 LIB      := $(wildcard lib/kilnsize/*.tcl)
 LAYOUT   := $(wildcard layout/*.tcl)
+VIEW_LIB := $(addprefix lib/kilnsize/,topology.tcl spec.tcl netlist.tcl)
 SUITES   := $(sort $(wildcard tests/*.test))
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all tables sizes netlist layout views check test suites signoff pending fault-views clean
+.PHONY: all tables sizes netlist layout views check test suites signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -44,12 +45,12 @@ $(OUT)/sizes.tcl: $(TABLE_FILES) $(LIB) $(SPEC) $(LIMITS)
 
 netlist: $(OUT)/kiln_opamp.spice
 
-$(OUT)/kiln_opamp.spice: $(OUT)/sizes.tcl lib/kilnsize/netlist.tcl lib/kilnsize/topology.tcl
+$(OUT)/kiln_opamp.spice: $(OUT)/sizes.tcl $(VIEW_LIB)
 	$(KILNSIZE) netlist -sizes $< -out $@
 
 layout: $(OUT)/kiln_opamp.gds
 
-$(OUT)/kiln_opamp.gds: $(OUT)/sizes.tcl $(LAYOUT) lib/kilnsize/topology.tcl
+$(OUT)/kiln_opamp.gds: $(OUT)/sizes.tcl $(LAYOUT) $(VIEW_LIB)
 	KILN_SIZES=$< KILN_OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    layout/kiln_opamp.tcl < /dev/null > $(OUT)/magic.log 2>&1 || \
 	    { tail -30 $(OUT)/magic.log; exit 1; }
@@ -59,16 +60,6 @@ $(OUT)/kiln_opamp.gds: $(OUT)/sizes.tcl $(LAYOUT) lib/kilnsize/topology.tcl
 views: netlist
 	cp $(OUT)/sizes.tcl views/kiln_opamp.sizes.tcl
 	cp $(OUT)/kiln_opamp.spice views/kiln_opamp.spice
-
-# A fault build: the committed sizes, patched, give the views again
-# without sizing or the self-check.
-fault-views:
-	mkdir -p $(OUT)
-	cp views/kiln_opamp.sizes.tcl $(OUT)/sizes.tcl
-	$(KILNSIZE) netlist -sizes $(OUT)/sizes.tcl -out $(OUT)/kiln_opamp.spice
-	KILN_SIZES=$(OUT)/sizes.tcl KILN_OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    layout/kiln_opamp.tcl < /dev/null > $(OUT)/magic.log 2>&1 || \
-	    { tail -30 $(OUT)/magic.log; exit 1; }
 
 # ==================================================================
 # Checks

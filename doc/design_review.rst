@@ -71,9 +71,9 @@ the extracted netlist.
      - A sizing fault planted in the equations is sized around (C_C quartered
        cuts the tail and keeps the phase margin).
      - medium
-     - The netlist and the layout are written from sizes.tcl alone
-       (``make fault-views`` rebuilds them from the committed sizes without
-       sizing). The three faults are not built yet.
+     - The netlist and the layout are written from sizes.tcl alone, by
+       ``kilnsize netlist`` and ``layout/kiln_opamp.tcl``, with no sizing
+       step. The three faults are not built yet.
      - pending rows kilnsize:fault:*
    * - 6
      - The tail has 0.18 V at ff_cold and 0.16 V at the slow cold crossing;

@@ -122,6 +122,7 @@ proc kiln::main {} {
     set sizes_path [file normalize [setting KILN_SIZES build/opamp/sizes.tcl]]
     set out [file normalize [setting KILN_OUT build/opamp]]
     foreach file [list [file join $root lib/kilnsize/topology.tcl] \
+            [file join $root lib/kilnsize/spec.tcl] \
             [file join $root lib/kilnsize/netlist.tcl] \
             [file join $here geometry.tcl] [file join $here units.tcl] \
             [file join $here floor.tcl]] {

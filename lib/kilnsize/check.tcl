@@ -4,12 +4,13 @@
 
 namespace eval check {
     variable benches {ol range supply op servo}
+    # figures that a bench prints under the name the prediction uses
     variable compared {
-        ol      {gain_db gain_db gbw_mhz gbw_mhz pm_deg pm_deg}
-        range   {low_vs_mid_db low_vs_mid_db high_vs_mid_db high_vs_mid_db}
-        supply  {idd_ua idd_ua}
-        op      {vf_v vf_v iq_ua iq_ua itail_ua itail_ua vos_sys_mv vos_sys_mv}
-        servo   {servo_ugf_mhz servo_ugf_mhz servo_pm_deg servo_pm_deg}
+        ol      {gain_db gbw_mhz pm_deg}
+        range   {low_vs_mid_db high_vs_mid_db}
+        supply  {idd_ua}
+        op      {vf_v iq_ua itail_ua vos_sys_mv}
+        servo   {servo_ugf_mhz servo_pm_deg}
     }
 }
 
@@ -128,21 +129,23 @@ proc check::run {o} {
         set predicted [predict::figures [dict get $tabs $name] $sizes $spec]
         foreach bench $benches {
             set dir [file join $out $name $bench]
-            set status [string trim [read [set fh [open [file join $dir status]]]]][close $fh]
+            set fh [open [file join $dir status]]
+            set status [string trim [read $fh]]
+            close $fh
             if {$status ne "0"} {
                 puts "check: $name $bench: ngspice exit $status, see [file join $dir run.log]"
                 incr failed
                 continue
             }
             set simulated [figures [file join $dir run.log]]
-            foreach {key pkey} [dict get $compared $bench] {
+            foreach key [dict get $compared $bench] {
                 if {![dict exists $simulated $key]} {
                     puts "check: $name $bench: no $key in the log"
                     incr failed
                     continue
                 }
                 set s [dict get $simulated $key]
-                set p [dict get $predicted $pkey]
+                set p [dict get $predicted $key]
                 set verdict [judge $key $p $s]
                 lappend rows [format "%-8s %-16s %10.3f %10.3f %8.1f %s" $name $key $p $s \
                     [expr {$s != 0 ? 100.0 * ($p - $s) / abs($s) : 0}] \

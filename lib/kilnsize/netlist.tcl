@@ -6,23 +6,7 @@ namespace eval netlist {}
 
 # sizes.tcl sets the dict 'sizes' and nothing else is needed from it
 proc netlist::read_sizes {path} {
-    if {![file readable $path]} { error "sizes: cannot read $path" }
-    set interp [interp create -safe]
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    if {[catch {$interp eval $text} message]} {
-        interp delete $interp
-        error "sizes: $path: $message"
-    }
-    foreach var {sizes} {
-        if {![$interp eval [list info exists $var]]} {
-            interp delete $interp
-            error "sizes: $path sets no $var"
-        }
-    }
-    set sizes [$interp eval {set sizes}]
-    interp delete $interp
+    set sizes [spec::read_variable $path sizes sizes]
     foreach name [topology::names] {
         if {![dict exists $sizes $name]} { error "sizes: no entry for $name" }
     }

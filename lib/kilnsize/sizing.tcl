@@ -95,8 +95,7 @@ proc sizing::size {tabs spec limits {overrides {}}} {
     variable pi
     set c [dict merge $choices $overrides]
     set tt [lindex $tabs 1]
-    set corners [dict keys $tabs]
-    set slow [slow_corner $tabs]
+    set slow [slow_corner $tabs [dict get $c l_pair]]
     set ib [dict get $spec ibias]
     set k [dict get $c k]
     set iqk [expr {[dict get $c iq] / $k}]
@@ -134,15 +133,14 @@ proc sizing::size {tabs spec limits {overrides {}}} {
     set id1 [expr {[dict get $c itail] / 2.0}]
     set p [tables::at_gmid $tt nfet $lp [dict get $c gmid_pair] 0.3 0.2]
     set w1 [round_to [expr {$id1 / [dict get $p id]}] 1.0]
-    set sigma1 [expr {sqrt(2) * 3.356e-3 / sqrt($w1 * $lp)}]
-    while {$sigma1 > 0.8 * [dict get $c sigma_target]} {
+    set avt [dict get $predict::avt nfet]
+    while {sqrt(2) * $avt / sqrt($w1 * $lp) > 0.8 * [dict get $c sigma_target]} {
         set w1 [expr {$w1 + 2}]
-        set sigma1 [expr {sqrt(2) * 3.356e-3 / sqrt($w1 * $lp)}]
     }
     foreach name {M1 M2} { dict set s $name [fet $w1 $lp 1 2] }
     dict set s MDP [dummy [dict get $s M1]]
 
-    # mirror load, narrowest that leaves M1 its headroom
+    # mirror load, widened below
     set lm [dict get $c l_mirror]
     foreach name {M3 M4} { dict set s $name [fet 2 $lm 1 2] }
     dict set s MDL [dummy [dict get $s M3]]
@@ -260,9 +258,7 @@ proc sizing::size {tabs spec limits {overrides {}}} {
     }
     for {set round 0} {$round < 30} {incr round} {
         dict set s CC [mim $tt $cc]
-        set gm2 [expr {[dict get $tt_op devices MP gm] + [dict get $tt_op devices MN gm]}]
-        set rz [expr {(1 + [dict get $spec cload] / $cc) / $gm2}]
-        dict set s RZ [resistor $tt sky130_fd_pr__res_xhigh_po_1p41 $rz]
+        dict set s RZ [resistor $tt sky130_fd_pr__res_xhigh_po_1p41 [expr {(1 + [dict get $spec cload] / $cc) / $gm2}]]
         set figures [all_corners $tabs $s $spec {}]
         set pm [worst $figures pm_deg]
         set gbw [dict get $figures $slow gbw_mhz]
@@ -323,10 +319,10 @@ proc sizing::battery_low {tabs sizes spec} {
 }
 
 # the corner with the lowest pair transconductance density
-proc sizing::slow_corner {tabs} {
+proc sizing::slow_corner {tabs {l 2}} {
     set best ""
     foreach {name tab} $tabs {
-        set g [dict get [tables::at_id $tab nfet 2 1e-6 0.3 0.2] gm]
+        set g [dict get [tables::at_id $tab nfet $l 1e-6 0.3 0.2] gm]
         if {$best eq "" || $g < $best} { set best $g; set slow $name }
     }
     return $slow

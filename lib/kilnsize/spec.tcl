@@ -119,22 +119,29 @@ proc spec::row {limits name} {
 # Load-and-feedback specification
 # ==================================================================
 
-proc spec::read_spec {path} {
-    if {![file readable $path]} { error "spec: cannot read $path" }
-    set interp [interp create -safe]
+# One variable of a Tcl file, evaluated in a safe interpreter; errors start
+# with the word 'what'
+proc spec::read_variable {path var what} {
+    if {![file readable $path]} { error "$what: cannot read $path" }
     set fh [open $path]
     set text [read $fh]
     close $fh
+    set interp [interp create -safe]
     if {[catch {$interp eval $text} message]} {
         interp delete $interp
-        error "spec: $path: $message"
+        error "$what: $path: $message"
     }
-    if {![$interp eval {info exists spec}]} {
+    if {![$interp eval [list info exists $var]]} {
         interp delete $interp
-        error "spec: $path sets no spec"
+        error "$what: $path sets no $var"
     }
-    set result [$interp eval {set spec}]
+    set value [$interp eval [list set $var]]
     interp delete $interp
+    return $value
+}
+
+proc spec::read_spec {path} {
+    set result [read_variable $path spec spec]
     foreach key {vdd rload vload cload beta ibias} {
         if {![dict exists $result $key]} { error "spec: $path has no $key" }
         if {![string is double -strict [dict get $result $key]]} {
