@@ -81,26 +81,45 @@ proc predict::capacitance {tab sizes name} {
 # Operating point
 # ==================================================================
 
-# Output stage with the battery vf, output vo and load current il into OUT
+# Output stage with the battery vf, output vo and load current il into OUT.
+# The search uses I_D alone, and the full points are looked up once.
 proc predict::output_stage {tab sizes vdd vf vo il} {
     set lo [expr {$vf + 0.05}]
     set hi [expr {$vdd - 0.05}]
-    set fn {
-        set pn [at_vgs $tab MN $sizes [expr {$vx - $vf}] $vo 0]
-        set pp [at_vgs $tab MP $sizes [expr {$vdd - $vx}] [expr {$vdd - $vo}] 0]
-        set f [expr {[dict get $pn id] - [dict get $pp id] - $il}]
-    }
-    set vx $lo; eval $fn; set flo $f
-    set vx $hi; eval $fn; set fhi $f
+    set flo [stage_error $tab $sizes $vdd $vf $vo $il $lo]
+    set fhi [stage_error $tab $sizes $vdd $vf $vo $il $hi]
     if {$flo > 0 || $fhi < 0} {
         error "predict: output stage cannot hold [format %.2f $vo] V"
     }
-    for {set i 0} {$i < 40} {incr i} {
-        set vx [expr {0.5 * ($lo + $hi)}]
-        eval $fn
-        if {$f > 0} { set hi $vx } else { set lo $vx }
+
+    # regula falsi, with the retained end's value halved (Illinois)
+    set side 0
+    for {set i 0} {$i < 60 && $hi - $lo > 1e-7} {incr i} {
+        set vx [expr {($lo * $fhi - $hi * $flo) / ($fhi - $flo)}]
+        set f [stage_error $tab $sizes $vdd $vf $vo $il $vx]
+        if {$f > 0} {
+            set hi $vx
+            set fhi $f
+            if {$side == 1} { set flo [expr {$flo / 2.0}] }
+            set side 1
+        } else {
+            set lo $vx
+            set flo $f
+            if {$side == -1} { set fhi [expr {$fhi / 2.0}] }
+            set side -1
+        }
+        if {$f == 0} break
     }
+    set pn [at_vgs $tab MN $sizes [expr {$vx - $vf}] $vo 0]
+    set pp [at_vgs $tab MP $sizes [expr {$vdd - $vx}] [expr {$vdd - $vo}] 0]
     return [dict create vx $vx vy [expr {$vx - $vf}] mp $pp mn $pn]
+}
+
+# current of MN less that of MP and the load, with X at vx
+proc predict::stage_error {tab sizes vdd vf vo il vx} {
+    set n [tables::lookup $tab nfet [size $sizes MN l] id [expr {$vx - $vf}] $vo 0]
+    set p [tables::lookup $tab pfet [size $sizes MP l] id [expr {$vdd - $vx}] [expr {$vdd - $vo}] 0]
+    return [expr {$n * [size $sizes MN w] - $p * [size $sizes MP w] - $il}]
 }
 
 proc predict::op {tab sizes spec {vo {}}} {
@@ -258,33 +277,62 @@ proc predict::loop {tab sizes spec op {cx_extra 0}} {
     }} $tab $sizes $spec $op $cx_extra]]
 }
 
-# DC gain, unity-gain frequency and phase margin of a loop gain whose
-# phase starts at 0; the command takes the frequency as its last word
+# DC gain, unity-gain frequency, phase margin and the frequency at which
+# the phase has fallen by 135 deg (the second pole of a two-pole loop) of
+# a loop gain whose phase starts at 0; the command takes the frequency as
+# its last word. A scan of five points a decade brackets each crossing and
+# bisection in log f refines it.
 proc predict::crossing {command} {
     variable pi
     set a0 [{*}$command 1.0]
     set gain_db [expr {20 * log10([linear::mag $a0])}]
     if {$gain_db <= 0} { error "predict: no unity-gain crossing, the DC gain is [format %.1f $gain_db] dB" }
-    set previous {}
-    set last_phase [linear::phase $a0]
-    for {set k 0} {$k <= 180} {incr k} {
-        set f [expr {pow(10, 1 + $k / 20.0)}]
-        set a [{*}$command $f]
-        set m [expr {20 * log10([linear::mag $a])}]
-        set p [linear::phase $a]
-        while {$p - $last_phase > $pi} { set p [expr {$p - 2 * $pi}] }
-        while {$p - $last_phase < -$pi} { set p [expr {$p + 2 * $pi}] }
-        set last_phase $p
-        if {$previous ne "" && $m <= 0} {
-            lassign $previous f0 m0 p0
-            set t [expr {$m0 / ($m0 - $m)}]
-            set fu [expr {pow(10, log10($f0) + $t * (log10($f) - log10($f0)))}]
-            set pu [expr {$p0 + $t * ($p - $p0)}]
-            return [dict create gain_db $gain_db gbw_hz $fu pm_deg [expr {180.0 + $pu * 180 / $pi}]]
+    set target [expr {-0.75 * $pi}]
+    set last [list 1.0 $gain_db [linear::phase $a0]]
+    set result [dict create gain_db $gain_db]
+    for {set k 0} {$k <= 45} {incr k} {
+        set point [unwrapped $command [expr {pow(10, 1 + $k / 5.0)}] [lindex $last 2]]
+        if {![dict exists $result f2_hz] && [lindex $point 2] <= $target} {
+            dict set result f2_hz [refine $command $last $point 2 $target]
         }
-        set previous [list $f $m $p]
+        if {![dict exists $result gbw_hz] && [lindex $point 1] <= 0} {
+            set unity [refine $command $last $point 1 0.0 1]
+            dict set result gbw_hz [lindex $unity 0]
+            dict set result pm_deg [expr {180.0 + [lindex $unity 2] * 180 / $pi}]
+        }
+        if {[dict exists $result gbw_hz] && [dict exists $result f2_hz]} { break }
+        set last $point
     }
-    error "predict: no unity-gain crossing below 10 GHz"
+    if {![dict exists $result gbw_hz]} { error "predict: no unity-gain crossing below 10 GHz" }
+    return $result
+}
+
+# frequency, gain in dB and phase unwrapped against the phase before
+proc predict::unwrapped {command f before} {
+    variable pi
+    set a [{*}$command $f]
+    set p [linear::phase $a]
+    while {$p - $before > $pi} { set p [expr {$p - 2 * $pi}] }
+    while {$p - $before < -$pi} { set p [expr {$p + 2 * $pi}] }
+    return [list $f [expr {20 * log10([linear::mag $a])}] $p]
+}
+
+# Bisection between two scan points on field 1 (gain) or 2 (phase) for
+# the level; gives the frequency, or the whole point with 'whole'
+proc predict::refine {command low high field level {whole 0}} {
+    for {set i 0} {$i < 10} {incr i} {
+        set f [expr {sqrt([lindex $low 0] * [lindex $high 0])}]
+        set point [unwrapped $command $f [lindex $low 2]]
+        if {[lindex $point $field] > $level} { set low $point } else { set high $point }
+    }
+    set a [lindex $low $field]
+    set b [lindex $high $field]
+    set t [expr {$a != $b ? ($a - $level) / ($a - $b) : 0.0}]
+    set point {}
+    foreach x [lindex $low] y [lindex $high] i {0 1 2} {
+        lappend point [expr {$i == 0 ? pow(10, log10($x) + $t * (log10($y) - log10($x))) : $x + $t * ($y - $x)}]
+    }
+    return [expr {$whole ? $point : [lindex $point 0]}]
 }
 
 # Servo loop broken at the gates of MFY, MFYR and MFC, which stay as load

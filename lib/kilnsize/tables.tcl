@@ -532,27 +532,34 @@ proc tables::read {path} {
     }
 
     # Rows
+    # Points and axes are arrays, keyed by axis values normalized so that
+    # 0.5 and 0.50 are one point.
     set width [llength $columns]
-    set points {}
-    set axes [dict create type {} l {} vsb {} vds {} vgs {}]
+    set format "%4\[a-z\][string repeat ,%g [expr {$width - 1}]]%c"
+    foreach column {type l vsb vds vgs} { array set axis_$column {} }
     foreach line [lrange $lines $number end] {
         incr number
         set line [string trim $line]
-        if {$line eq "" || [string match #* $line]} { continue }
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
         set fields [split $line ,]
         if {[llength $fields] != $width} {
             error "tables: $path line $number: [llength $fields] fields,\
                 expected $width"
         }
-        set type [lindex $fields 0]
-        if {$type ni {nfet pfet}} {
-            error "tables: $path line $number: type '$type' is not nfet or pfet"
-        }
-        foreach column [lrange $columns 1 end] field [lrange $fields 1 end] {
-            if {![string is double -strict $field]
-                    || [string match -nocase *nan* $field]
-                    || [string match -nocase *inf* $field]} {
-                error "tables: $path line $number: $column '$field' is not a number"
+        # A whole good line scans to exactly its fields and holds no letter
+        # but the exponent's, so the field checks run only to name a fault.
+        if {[scan $line $format type l vsb vds vgs a b c d e f g h] != $width
+                || [regexp {[a-df-zA-DF-Z]} [string range $line 5 end]]} {
+            set type [lindex $fields 0]
+            if {$type ni {nfet pfet}} {
+                error "tables: $path line $number: type '$type' is not nfet or pfet"
+            }
+            foreach column [lrange $columns 1 end] field [lrange $fields 1 end] {
+                if {![string is double -strict $field]
+                        || [string match -nocase *nan* $field]
+                        || [string match -nocase *inf* $field]} {
+                    error "tables: $path line $number: $column '$field' is not a number"
+                }
             }
         }
         lassign $fields type l vsb vds vgs
@@ -563,42 +570,43 @@ proc tables::read {path} {
         if {$l <= 0} {
             error "tables: $path line $number: L is $l, must be above 0"
         }
-
-        # Axis keys are normalized so 0.5 and 0.50 are one point
-        set key [list $type]
-        foreach column {l vsb vds vgs} value [list $l $vsb $vds $vgs] {
-            set norm [expr {double($value)}]
-            dict set axes $column $norm 1
-            lappend key $norm
-        }
-        dict set axes type $type 1
-        if {[dict exists $points $key]} {
+        set l [expr {double($l)}]
+        set vsb [expr {double($vsb)}]
+        set vds [expr {double($vds)}]
+        set vgs [expr {double($vgs)}]
+        set axis_type($type) 1
+        set axis_l($l) 1
+        set axis_vsb($vsb) 1
+        set axis_vds($vds) 1
+        set axis_vgs($vgs) 1
+        set key "$type $l $vsb $vds $vgs"
+        if {[info exists points($key)]} {
             error "tables: $path line $number: second row for\
-                $type L $l V_SB $vsb V_DS $vds V_GS $vgs"
+                $type L [lindex $fields 1] V_SB [lindex $fields 2] V_DS [lindex $fields 3] V_GS [lindex $fields 4]"
         }
-        dict set points $key [lrange $fields 5 end]
+        set points($key) [lrange $fields 5 end]
     }
 
     # Grid
-    if {[dict size $points] == 0} { error "tables: $path: no rows" }
+    if {[array size points] == 0} { error "tables: $path: no rows" }
     foreach type {nfet pfet} {
-        if {![dict exists $axes type $type]} {
+        if {![info exists axis_type($type)]} {
             error "tables: $path: incomplete grid, no $type rows"
         }
     }
     foreach column {l vsb vds vgs} {
-        set grid($column) [lsort -real [dict keys [dict get $axes $column]]]
+        set grid($column) [lsort -real [array names axis_$column]]
     }
     set expected [expr {2 * [llength $grid(l)] * [llength $grid(vsb)]
                         * [llength $grid(vds)] * [llength $grid(vgs)]}]
-    if {[dict size $points] != $expected} {
+    if {[array size points] != $expected} {
         foreach type {nfet pfet} {
             foreach l $grid(l) {
                 foreach vsb $grid(vsb) {
                     foreach vds $grid(vds) {
                         foreach vgs $grid(vgs) {
-                            if {![dict exists $points [list $type $l $vsb $vds $vgs]]} {
-                                error "tables: $path: incomplete grid, [dict size $points]\
+                            if {![info exists points([list $type $l $vsb $vds $vgs])]} {
+                                error "tables: $path: incomplete grid, [array size points]\
                                     of $expected points, first missing $type L $l\
                                     V_SB $vsb V_DS $vds V_GS $vgs"
                             }
@@ -621,9 +629,9 @@ proc tables::read {path} {
                     set previous ""
                     set reached 0
                     foreach vgs $grid(vgs) {
-                        set values [dict get $points [list $type $l $vsb $vds $vgs]]
+                        set values $points($type $l $vsb $vds $vgs)
                         foreach quantity $quantities value $values {
-                            lappend flat($quantity) [expr {double($value)}]
+                            lappend flat($quantity) $value
                         }
                         set id [lindex $values 0]
                         if {$previous ne "" && $previous > $id_floor && $id < $previous} {
