@@ -53,7 +53,7 @@ proc amplifier {args} {
     set p [dict merge {gm 270e-6 gmp 2e-3 gmn 1e-3 g1 2.7e-6 rload 10e3 cload 10e-12
                        cc 4e-12 rz 333.3333333333333 g3 270e-6 cm 0} $args]
     dict with p {}
-    set zero {gm 0 gds 0 cgg 0 cgd 0}
+    set zero {gm 0 gds 0 cgg 0 cgd 0 cm 0}
     set devices {}
     foreach name {M1 M2 M3 M4 M5 MFX MFY MP MN} { dict set devices $name $zero }
     dict set devices M1 gm $gm
@@ -259,6 +259,20 @@ test pm-order {a larger C_C gives more phase margin and less GBW} -body {
     set large [loop cc 6e-12]
     list [expr {[dict get $large pm_deg] > [dict get $small pm_deg]}] \
         [expr {[dict get $large gbw_hz] < [dict get $small gbw_hz]}]
+} -result {1 1}
+
+# A transconductance of 1 mS with 1 pF of transcapacitance into 1 kOhm
+# gives -(gm - j w cm) R, which lags the inverted input by atan(w cm/gm):
+# 45 deg at w = gm/cm, that is 159.15 MHz.
+test vccs-transcapacitance {gm - j w cm lags by atan(w cm / gm)} -body {
+    set f [expr {1e-3 / (2 * $pi * 1e-12)}]
+    set circuit [linear::circuit {in out}]
+    linear::inject circuit in {1e6 0}
+    linear::admittance circuit in 0 {1e6 0}
+    linear::vccs circuit out 0 in 0 1e-3 [expr {-2 * $pi * $f * 1e-12}]
+    linear::admittance circuit out 0 {1e-3 0}
+    set h [dict get [linear::solve $circuit] out]
+    list [near [linear::mag $h] [expr {sqrt(2)}] 1e-6] [near [degrees $h] 135.0 1e-4]
 } -result {1 1}
 
 # ==================================================================

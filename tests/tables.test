@@ -89,7 +89,7 @@ test read-truncated {rows missing at the end fail} -body {
 
 test read-truncated-line {a row cut short fails} -body {
     failure { tables::read [case truncated_line.csv] }
-} -match glob -result {*line 61: 6 fields, expected 12}
+} -match glob -result {*line 61: 6 fields, expected 13}
 
 test read-no-pfet {a table without PFET rows fails} -body {
     failure { tables::read [case no_pfet.csv] }
@@ -161,13 +161,13 @@ test lookup-names {unknown type and quantity fail} -body {
     list [failure { tables::lookup $good nmos 0.5 id 0.5 0.9 0 }] \
         [failure { tables::lookup $good nfet 0.5 ro 0.5 0.9 0 }]
 } -result {{tables: type 'nmos' is not nfet or pfet}\
-    {tables: unknown quantity 'ro', expected one of id gm gds vth vdsat cgg cgd}}
+    {tables: unknown quantity 'ro', expected one of id gm gds vth vdsat cgg cgd cm}}
 
 test at-id {V_GS at a current density} -body {
     set point [tables::at_id $good nfet 0.5 2.5e-6 0.9 0]
     list [near [dict get $point vgs] 0.8] [near [dict get $point id] 2.5e-6] \
         [near [dict get $point gm] 1.8e-5] [lsort [dict keys $point]]
-} -result {1 1 1 {cgd cgg gds gm id vdsat vgs vth}}
+} -result {1 1 1 {cgd cgg cm gds gm id vdsat vgs vth}}
 
 test at-id-pfet {V_GS at a current density of a PFET} -body {
     near [dict get [tables::at_id $good pfet 1 1.05e-7 0.9 0] vgs] 0.6
@@ -254,7 +254,7 @@ test sweep-tt-file {tt sweep writes the full grid} -body {
         [dict get $table lengths] [llength [dict get $table vgs]] \
         [lindex [dict get $table vds] 0] [llength [dict get $table vds]] \
         [dict get $table vsb]
-} -result {1 type,l,vsb,vds,vgs,id_per_um,gm_per_um,gds_per_um,vth,vdsat,cgg_per_um,cgd_per_um\
+} -result {1 type,l,vsb,vds,vgs,id_per_um,gm_per_um,gds_per_um,vth,vdsat,cgg_per_um,cgd_per_um,cm_per_um\
     157680 {0.15 0.25 0.5 1.0 2.0 4.0} 73 0.05 36 {0.0 0.1 0.2 0.3 0.4}}
 
 test sweep-tt-nfet {tt NFET L = 0.5 um is plausible} -body {
@@ -285,6 +285,19 @@ test sweep-tt-caps {tt capacitances include overlap and C_gd < C_gg} -body {
         set cgd [tables::lookup $table $type 0.5 cgd 1.2 0.9 0]
         set gds [tables::lookup $table $type 0.5 gds 1.2 0.9 0]
         lappend result [expr {$cgd > 1e-17 && $cgd < $cgg && $cgg < 1e-14 && $gds > 0}]
+    }
+    set result
+} -result {1 1}
+
+# In saturation the drain charge takes about a third of the intrinsic
+# gate charge, so cm lies between a tenth and a half of C_gg.
+test sweep-tt-transcapacitance {tt cm is positive and a fraction of C_gg in saturation} -body {
+    set table [tt_table]
+    set result {}
+    foreach type {nfet pfet} {
+        set point [tables::at_id $table $type 2 1e-6 0.9 0]
+        set ratio [expr {[dict get $point cm] / [dict get $point cgg]}]
+        lappend result [expr {$ratio > 0.1 && $ratio < 0.5}]
     }
     set result
 } -result {1 1}

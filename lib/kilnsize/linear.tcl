@@ -59,11 +59,12 @@ proc linear::admittance {circuitVar a b y} {
     addto c $j $i [sub {0 0} $y]
 }
 
-# current gm*(v(cp) - v(cn)) flows out of node p, through the device, into node n
-proc linear::vccs {circuitVar p n cp cn gm} {
+# current gm*(v(cp) - v(cn)) flows out of node p, through the device, into
+# node n; gm may be complex
+proc linear::vccs {circuitVar p n cp cn gm {gm_im 0.0}} {
     upvar $circuitVar c
-    set y [list $gm 0.0]
-    set ny [list [expr {-$gm}] 0.0]
+    set y [list $gm $gm_im]
+    set ny [list [expr {-$gm}] [expr {-$gm_im}]]
     foreach {node sign} [list $p 1 $n -1] {
         set i [index $c $node]
         if {$i < 0} { continue }

@@ -33,14 +33,14 @@ proc predict::at_vgs {tab name sizes vgs vds vsb} {
     set w [size $sizes $name w]
     set l [size $sizes $name l]
     set point [dict create vgs $vgs]
-    foreach q {id gm gds vth vdsat cgg cgd} {
+    foreach q $tables::quantities {
         dict set point $q [tables::lookup $tab $type $l $q $vgs $vds $vsb]
     }
     return [scale $point $w]
 }
 
 proc predict::scale {point w} {
-    foreach q {id gm gds cgg cgd} {
+    foreach q $tables::scaled {
         dict set point $q [expr {[dict get $point $q] * $w}]
     }
     return $point
@@ -218,29 +218,33 @@ proc predict::op {tab sizes spec {vo {}}} {
 # Small-signal open-loop gain
 # ==================================================================
 
-# v(OUT)/v(INP) at frequency f, INN held at AC ground by the DC servo
+# v(OUT)/v(INP) at frequency f, INN held at AC ground by the DC servo.
+# Each transconductance lags by its transcapacitance, gm - j w cm.
 proc predict::gain {tab sizes spec op f {cx_extra 0}} {
     variable pi
     set d [dict get $op devices]
     set s [expr {2 * $pi * $f}]
     set c [linear::circuit {d1 X Y nc OUT tail}]
+    foreach name {M1 M2 M3 M4 MP MN} {
+        set lag($name) [expr {-$s * [dict get $d $name cm]}]
+    }
     foreach {n q} {g1 gm gds1 gds} { set $n [dict get $d M1 $q] }
     set g2 [dict get $d M2 gm]
     set gds2 [dict get $d M2 gds]
 
     # input pair and tail
-    linear::vccs c d1 tail 0 tail $g1
+    linear::vccs c d1 tail 0 tail $g1 $lag(M1)
     linear::admittance c d1 tail [list $gds1 0]
-    linear::vccs c X tail 0 tail $g2
+    linear::vccs c X tail 0 tail $g2 $lag(M2)
     linear::admittance c X tail [list $gds2 0]
-    linear::inject c X [list [expr {-$g2}] 0]
-    linear::inject c tail [list $g2 0]
+    linear::inject c X [list [expr {-$g2}] [expr {-$lag(M2)}]]
+    linear::inject c tail [list $g2 $lag(M2)]
     linear::admittance c tail 0 [list [dict get $d M5 gds] 0]
 
     # mirror
     set g3 [dict get $d M3 gm]
-    linear::admittance c d1 0 [list [expr {$g3 + [dict get $d M3 gds]}] 0]
-    linear::vccs c 0 X 0 d1 [dict get $d M4 gm]
+    linear::admittance c d1 0 [list [expr {$g3 + [dict get $d M3 gds]}] $lag(M3)]
+    linear::vccs c 0 X 0 d1 [dict get $d M4 gm] $lag(M4)
     linear::admittance c X 0 [list [dict get $d M4 gds] 0]
     set cd1 [expr {[dict get $d M3 cgg] + [dict get $d M4 cgg] - [dict get $d M4 cgd] + [dict get $d M1 cgd]}]
     linear::admittance c d1 0 [list 0 [expr {$s * $cd1}]]
@@ -258,8 +262,8 @@ proc predict::gain {tab sizes spec op f {cx_extra 0}} {
     linear::admittance c X OUT [list 0 [expr {$s * $cgdp}]]
     linear::admittance c Y 0 [list 0 [expr {$s * ([dict get $d MN cgg] - $cgdn)}]]
     linear::admittance c Y OUT [list 0 [expr {$s * $cgdn}]]
-    linear::vccs c 0 OUT 0 X [dict get $d MP gm]
-    linear::vccs c OUT 0 Y 0 [dict get $d MN gm]
+    linear::vccs c 0 OUT 0 X [dict get $d MP gm] $lag(MP)
+    linear::vccs c OUT 0 Y 0 [dict get $d MN gm] $lag(MN)
     linear::admittance c OUT 0 [list [expr {[dict get $d MP gds] + [dict get $d MN gds] + 1.0 / [dict get $spec rload]}] \
         [expr {$s * [dict get $spec cload]}]]
 

@@ -23,9 +23,9 @@ namespace eval tables {
 
     # CSV layout
     variable columns    {type l vsb vds vgs id_per_um gm_per_um gds_per_um
-                         vth vdsat cgg_per_um cgd_per_um}
-    variable quantities {id gm gds vth vdsat cgg cgd}
-    variable scaled     {id gm gds cgg cgd}
+                         vth vdsat cgg_per_um cgd_per_um cm_per_um}
+    variable quantities {id gm gds vth vdsat cgg cgd cm}
+    variable scaled     {id gm gds cgg cgd cm}
 
     # I_D must rise with V_GS above this current density (A/um)
     variable id_floor   1e-9
@@ -156,14 +156,18 @@ proc tables::deck {corner} {
     # Saved op-point values
     # BSIM4 reports cgg and cgd without the overlap terms, so they are
     # added here (cgd is dQg/dVd, hence the minus). At L = 0.5 um both
-    # sums came within 2 % of an AC probe of the gate current.
+    # sums came within 2 % of an AC probe of the gate current. The
+    # transcapacitance cm = dQg/dVd - dQd/dVg is the part of the drain
+    # current that lags the gate beyond the gate-drain capacitance. It is
+    # about a third of the intrinsic gate capacitance in saturation, and it
+    # cost the pair 12 deg at 40 MHz on node X of the first build.
     set saves {v(g) v(d) v(bn)}
     set lets {}
     set writes {v(g) v(d) v(bn)}
     foreach type {nfet pfet} {
         for {set i 1} {$i <= [llength $lengths]} {incr i} {
             set tag [string index $type 0]$i
-            foreach param {id gm gds vth vdsat cgg cgd cgso cgdo cgbo} {
+            foreach param {id gm gds vth vdsat cgg cgd cdg cgso cgdo cgbo} {
                 lappend saves [operating $type $i $param]
             }
             foreach param {id gm gds vth vdsat} {
@@ -174,7 +178,9 @@ proc tables::deck {corner} {
                 + [operating $type $i cgbo]"
             lappend lets "let cgd_$tag = [operating $type $i cgdo]\
                 - [operating $type $i cgd]"
-            foreach param {id gm gds vth vdsat cgg cgd} {
+            lappend lets "let cm_$tag = [operating $type $i cgd]\
+                - [operating $type $i cdg]"
+            foreach param {id gm gds vth vdsat cgg cgd cm} {
                 lappend writes ${param}_$tag
             }
         }
@@ -536,6 +542,7 @@ proc tables::read {path} {
     # 0.5 and 0.50 are one point.
     set width [llength $columns]
     set format "%4\[a-z\][string repeat ,%g [expr {$width - 1}]]%c"
+    set sinks [lrepeat [expr {$width + 1}] ignored]
     foreach column {type l vsb vds vgs} { array set axis_$column {} }
     foreach line [lrange $lines $number end] {
         incr number
@@ -548,7 +555,7 @@ proc tables::read {path} {
         }
         # A whole good line scans to exactly its fields and holds no letter
         # but the exponent's, so the field checks run only to name a fault.
-        if {[scan $line $format type l vsb vds vgs a b c d e f g h] != $width
+        if {[scan $line $format {*}$sinks] != $width
                 || [regexp {[a-df-zA-DF-Z]} [string range $line 5 end]]} {
             set type [lindex $fields 0]
             if {$type ni {nfet pfet}} {
