@@ -10,7 +10,7 @@ JOBS     ?= $(shell getconf _NPROCESSORS_ONLN)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KILNSIZE := tclsh bin/kilnsize
 
-CORNERS  := $(shell awk '/^\[\[corner\]\]/ {c = 1} c && /^name/ {gsub(/"/, "", $$3); print $$3; c = 0}' $(LIMITS))
+CORNERS  := $(shell $(KILNSIZE) corners -spec $(SPEC))
 TABLE_FILES := $(CORNERS:%=$(TABLES)/%.csv)
 LIB      := $(wildcard lib/kilnsize/*.tcl)
 LAYOUT   := $(wildcard layout/*.tcl)
@@ -31,7 +31,7 @@ all: netlist layout
 tables:
 	$(MAKE) -j $(JOBS) $(TABLE_FILES)
 
-$(TABLES)/%.csv: lib/kilnsize/tables.tcl $(LIMITS)
+$(TABLES)/%.csv: lib/kilnsize/tables.tcl $(LIMITS) $(SPEC)
 	$(KILNSIZE) tables -spec $(SPEC) -out $(TABLES) -corner $*
 
 sizes: $(OUT)/sizes.tcl

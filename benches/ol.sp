@@ -3,6 +3,8 @@ kiln_opamp open-loop gain and phase
 * ol.sp   open-loop gain, unity-gain frequency, phase margin
 * ------------------------------------------------------------------
 
+.param rload=10k cload=10p
+
 * supply and bias
 VDD   vdd 0 {vdd}
 IBIAS vdd ibias 10u
@@ -18,9 +20,9 @@ RFB   out inn 1G
 CFB   inn 0 1
 
 * load
-RL    out mid 10k
+RL    out mid {rload}
 VMID  mid 0 0.9
-CL    out 0 10p
+CL    out 0 {cload}
 
 * Starting point of the DC solution, near the tt operating point. From all
 * zeros Newton fails on this cell, and gmin stepping can end at a state

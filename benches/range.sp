@@ -4,6 +4,7 @@ kiln_opamp gain across the output range
 * ------------------------------------------------------------------
 
 .param out_low=0.2 out_mid=0.9 out_high=1.6
+.param rload=10k cload=10p
 
 * supply and bias
 VDD    vdd 0 {vdd}
@@ -23,24 +24,24 @@ ELOW   fblow shlow outlow 0 1
 VSLOW  shlow 0 {0.9 - out_low}
 RFLOW  fblow innlow 1G
 CFLOW  innlow 0 1
-RLLOW  outlow mid 10k
-CLLOW  outlow 0 10p
+RLLOW  outlow mid {rload}
+CLLOW  outlow 0 {cload}
 
 XMID   vdd 0 inp innmid outmid ibmid kiln_opamp
 EMID   fbmid shmid outmid 0 1
 VSMID  shmid 0 {0.9 - out_mid}
 RFMID  fbmid innmid 1G
 CFMID  innmid 0 1
-RLMID  outmid mid 10k
-CLMID  outmid 0 10p
+RLMID  outmid mid {rload}
+CLMID  outmid 0 {cload}
 
 XHIGH  vdd 0 inp innhigh outhigh ibhigh kiln_opamp
 EHIGH  fbhigh shhigh outhigh 0 1
 VSHIGH shhigh 0 {0.9 - out_high}
 RFHIGH fbhigh innhigh 1G
 CFHIGH innhigh 0 1
-RLHIGH outhigh mid 10k
-CLHIGH outhigh 0 10p
+RLHIGH outhigh mid {rload}
+CLHIGH outhigh 0 {cload}
 
 * Starting point of the DC solution, near the tt operating point. From all
 * zeros Newton fails on this cell, and gmin stepping can end at a state

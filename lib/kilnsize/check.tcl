@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------
 
 namespace eval check {
-    variable benches {ol range supply op servo}
+    variable benches {ol range supply op servo pole}
+    # the rows do not apply at the named crossings
+    variable crossing_benches {op}
     # figures that a bench prints under the name the prediction uses
     variable compared {
         ol      {gain_db gbw_mhz pm_deg}
@@ -11,7 +13,10 @@ namespace eval check {
         supply  {idd_ua}
         op      {vf_v iq_ua itail_ua vos_sys_mv}
         servo   {servo_ugf_mhz servo_pm_deg}
+        pole    {f2_mhz sigma}
     }
+    # simulated figures written back beside the prediction
+    variable recorded {iq_ua iq_sim_ua f2_mhz f2_sim_mhz sigma sigma_sim}
 }
 
 proc check::header {corner} {
@@ -52,10 +57,20 @@ proc check::servo_variant {netlist} {
     return [join $out \n]
 }
 
-proc check::deck {corner bench netlist} {
+# A bench's own .param line for the load is replaced by the load of the
+# specification, so that a family member is checked at its own load.
+proc check::deck {corner bench netlist {spec {}}} {
     set fh [open [file join benches $bench.sp]]
     set lines [split [read $fh] \n]
     close $fh
+    if {$spec ne ""} {
+        set lines [lmap line $lines {
+            if {[regexp {^\.param rload=} $line]} {
+                set line ".param rload=[dict get $spec rload] cload=[dict get $spec cload]"
+            }
+            set line
+        }]
+    }
     set title [lindex $lines 0]
     return [join [list "$title, [dict get $corner name] (kilnsize check)" [header $corner] \
         ".include [file normalize $netlist]" \
@@ -63,11 +78,12 @@ proc check::deck {corner bench netlist} {
         {*}[lrange $lines 1 end]] \n]
 }
 
-# A prediction fails the self-check where GBW or phase margin lie more than
-# 20 % off, or a signed figure has the wrong sign.
+# A prediction fails the self-check where GBW, phase margin, the second
+# pole, sigma or I_Q lie more than 20 % off, or a signed figure has the
+# wrong sign.
 proc check::judge {key predicted simulated} {
     switch -- $key {
-        gbw_mhz - pm_deg - servo_pm_deg {
+        gbw_mhz - pm_deg - servo_pm_deg - f2_mhz - sigma - iq_ua {
             if {$simulated == 0} { return "simulated $key is zero" }
             set error [expr {abs($predicted - $simulated) / abs($simulated)}]
             if {$error > 0.2} { return [format "%s off by %.1f %%" $key [expr {100 * $error}]] }
@@ -96,12 +112,34 @@ proc check::figures {log} {
     return $result
 }
 
+# Benches of each corner, as {corner benches ...}
+proc check::plan {spec selected} {
+    variable crossing_benches
+    set result {}
+    foreach corner [spec::corners [spec::read_limits [dict get $spec limits]]] {
+        lappend result $corner $selected
+    }
+    set across [lmap bench $selected { expr {$bench in $crossing_benches ? $bench : [continue]} }]
+    if {[llength $across]} {
+        foreach corner [spec::crossings [spec::corners [spec::read_limits [dict get $spec limits]]] $spec] {
+            lappend result $corner $across
+        }
+    }
+    return $result
+}
+
 proc check::run {o} {
     variable benches
     variable compared
     set spec [spec::read_spec [dict get $o spec]]
-    set corners [spec::corners [spec::read_limits [dict get $spec limits]]]
-    set tabs [report::load_tables $spec [dict get $o tables]]
+    set selected [dict get $o benches]
+    if {$selected eq ""} { set selected $benches }
+    foreach bench $selected {
+        if {$bench ni $benches} { error "check: no bench $bench (benches: $benches)" }
+    }
+    set plan [plan $spec $selected]
+    set tabs [dict merge [report::load_tables $spec [dict get $o tables]] \
+        [report::load_tables $spec [dict get $o tables] crossings]]
     set sizes [netlist::read_sizes [dict get $o sizes]]
     set out [dict get $o out]
     file mkdir $out
@@ -111,11 +149,11 @@ proc check::run {o} {
 
     # one run folder for each corner and bench, all started together
     set script {}
-    foreach corner $corners {
-        foreach bench $benches {
+    foreach {corner list} $plan {
+        foreach bench $list {
             set dir [file join $out [dict get $corner name] $bench]
             file mkdir $dir
-            report::write_file [file join $dir run.sp] [deck $corner $bench $netlist]
+            report::write_file [file join $dir run.sp] [deck $corner $bench $netlist $spec]
             lappend script "(cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1; echo \$? > status) &"
         }
     }
@@ -124,10 +162,11 @@ proc check::run {o} {
 
     set failed 0
     set rows {}
-    foreach corner $corners {
+    set record {}
+    foreach {corner list} $plan {
         set name [dict get $corner name]
         set predicted [predict::figures [dict get $tabs $name] $sizes $spec]
-        foreach bench $benches {
+        foreach bench $list {
             set dir [file join $out $name $bench]
             set fh [open [file join $dir status]]
             set status [string trim [read $fh]]
@@ -147,15 +186,35 @@ proc check::run {o} {
                 set s [dict get $simulated $key]
                 set p [dict get $predicted $key]
                 set verdict [judge $key $p $s]
-                lappend rows [format "%-8s %-16s %10.3f %10.3f %8.1f %s" $name $key $p $s \
+                lappend rows [format "%-10s %-16s %10.3f %10.3f %8.1f %s" $name $key $p $s \
                     [expr {$s != 0 ? 100.0 * ($p - $s) / abs($s) : 0}] \
                     [expr {$verdict eq "" ? "" : "FAIL $verdict"}]]
                 if {$verdict ne ""} { incr failed }
+                dict set record $name $key $s
             }
         }
     }
-    puts [format "%-8s %-16s %10s %10s %8s" corner figure predicted simulated err_pct]
+    puts [format "%-10s %-16s %10s %10s %8s" corner figure predicted simulated err_pct]
     puts [join $rows \n]
     report::write_file [file join $out check.txt] [join $rows \n]\n
+    record_simulated [file dirname [dict get $o sizes]] $record
     if {$failed} { error "check: $failed runs or figures failed" }
+}
+
+# Simulated I_Q, f2 and sigma join the prediction beside the sizes, as
+# iq_sim_ua, f2_sim_mhz and sigma_sim, where a predict.csv stands there.
+proc check::record_simulated {dir record} {
+    variable recorded
+    set path [file join $dir predict.csv]
+    if {![file exists $path]} { return }
+    set figures [report::read_predict $path]
+    dict for {corner values} $record {
+        foreach {key name} $recorded {
+            if {[dict exists $values $key] && [dict exists $figures $corner]} {
+                dict set figures $corner $name [dict get $values $key]
+            }
+        }
+    }
+    report::write_file $path [report::predict_csv $figures]
+    report::write_file [file join $dir predict.txt] [report::predict_table $figures]
 }

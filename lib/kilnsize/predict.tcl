@@ -14,6 +14,13 @@ namespace eval predict {
 # Device look-ups, scaled to the drawn width
 # ==================================================================
 
+# supply of the table's own corner, which is below the specification's at
+# a low-supply crossing
+proc predict::supply {tab spec} {
+    if {[dict exists $tab corner vdd]} { return [dict get $tab corner vdd] }
+    return [dict get $spec vdd]
+}
+
 proc predict::size {sizes name key} {
     return [dict get $sizes $name $key]
 }
@@ -123,7 +130,7 @@ proc predict::stage_error {tab sizes vdd vf vo il vx} {
 }
 
 proc predict::op {tab sizes spec {vo {}}} {
-    set vdd [dict get $spec vdd]
+    set vdd [supply $tab $spec]
     set ib [dict get $spec ibias]
     set vcm [dict get $spec vload]
     if {$vo eq ""} { set vo $vcm }
@@ -446,7 +453,7 @@ proc predict::offset {tab sizes spec op} {
 
 # battery of the replica alone, before any other part is sized
 proc predict::battery {tab sizes spec} {
-    set vdd [dict get $spec vdd]
+    set vdd [supply $tab $spec]
     set ib [dict get $spec ibias]
     set w [dict map {k v} $sizes { expr {[dict exists $v w] ? [dict get $v w] : 0} }]
     set i_mbn [expr {$ib * [dict get $w MBN] / [dict get $w MB]}]
@@ -465,7 +472,7 @@ proc predict::figures {tab sizes spec {cx_extra ""}} {
     set op [op $tab $sizes $spec]
     set loop [loop $tab $sizes $spec $op $cx_extra]
     set mid [dict get $loop gain_db]
-    set vdd [dict get $spec vdd]
+    set vdd [supply $tab $spec]
     set result [dict create \
         gain_db $mid \
         gbw_mhz [expr {[dict get $loop gbw_hz] / 1e6}] \
@@ -475,6 +482,10 @@ proc predict::figures {tab sizes spec {cx_extra ""}} {
         iq_ua [expr {[dict get $op currents q] * 1e6}] \
         itail_ua [expr {[dict get $op currents tail] * 1e6}] \
         if_ua [expr {[dict get $op currents f] * 1e6}]]
+    if {[dict exists $loop f2_hz]} {
+        dict set result f2_mhz [expr {[dict get $loop f2_hz] / 1e6}]
+        dict set result sigma [expr {[dict get $loop f2_hz] / [dict get $loop gbw_hz]}]
+    }
 
     set result [dict merge $result [range_rows $tab $sizes $spec $op]]
     set servo [servo $tab $sizes $spec $op]

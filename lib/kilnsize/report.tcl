@@ -24,8 +24,17 @@ proc report::sweep_all {corners out {only ""}} {
     if {$only ne "" && ![info exists found]} { error "tables: no corner $only in the limits" }
 }
 
-proc report::load_tables {spec dir} {
+# Locked corners and named crossings of a specification, in that order
+proc report::all_corners {spec} {
     set corners [spec::corners [spec::read_limits [dict get $spec limits]]]
+    return [concat $corners [spec::crossings $corners $spec]]
+}
+
+# Tables of the locked corners, or with 'crossings' of the named
+# crossings; each table holds its corner
+proc report::load_tables {spec dir {which locked}} {
+    set corners [spec::corners [spec::read_limits [dict get $spec limits]]]
+    if {$which eq "crossings"} { set corners [spec::crossings $corners $spec] }
     set tabs {}
     foreach corner $corners {
         set name [dict get $corner name]
@@ -35,6 +44,7 @@ proc report::load_tables {spec dir} {
         }
         set table [tables::read $path]
         dict set table passives [tables::read_passives [file join $dir $name.passives.csv]]
+        dict set table corner $corner
         dict set tabs $name $table
     }
     return $tabs
@@ -72,27 +82,59 @@ proc report::predict_csv {figures} {
     return [join $lines \n]\n
 }
 
+# corner -> figure -> value from a predict.csv
+proc report::read_predict {path} {
+    if {![file readable $path]} { error "predict: cannot read $path" }
+    set fh [open $path]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    if {[lindex $lines 0] ne "corner,figure,value"} { error "predict: $path has no header" }
+    set figures {}
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] corner key value
+        if {[llength [split $line ,]] != 3 || ![string is double -strict $value]} {
+            error "predict: $path: cannot read '$line'"
+        }
+        dict set figures $corner $key $value
+    }
+    return $figures
+}
+
+# A figure that a corner lacks (the range rows at a crossing, a simulated
+# figure before kilnsize check) is printed as a dash.
 proc report::predict_table {figures} {
     set corners [dict keys $figures]
-    set keys {gain_db gbw_mhz pm_deg low_vs_mid_db high_vs_mid_db mp_half_high_vs_mid_db idd_ua vos_sigma_mv
-              vos_sys_mv gm3_gm1 vf_v iq_ua if_ua itail_ua servo_ugf_mhz servo_pm_deg
+    set keys {gain_db gbw_mhz pm_deg sigma_chosen sigma sigma_sim f2_mhz f2_sim_mhz
+              low_vs_mid_db high_vs_mid_db mp_half_high_vs_mid_db idd_ua vos_sigma_mv
+              vos_sys_mv gm3_gm1 vf_v vgsp_v vgsn_v iq_ua iq_square_ua iq_table_ua iq_sim_ua
+              iop_max_ua ion_max_ua if_ua itail_ua servo_ugf_mhz servo_pm_deg
               icmr_low_v icmr_high_v headroom_worst_v}
-    set lines [list [format "%-18s%s" figure [join [lmap c $corners {format %12s $c}] ""]]]
+    set lines [list [format "%-22s%s" figure [join [lmap c $corners {format %12s $c}] ""]]]
     foreach key $keys {
-        set row [format %-18s $key]
+        set row [format %-22s $key]
+        set any 0
         foreach corner $corners {
-            append row [format %12.4g [dict get $figures $corner $key]]
+            if {[dict exists $figures $corner $key]} {
+                append row [format %12.4g [dict get $figures $corner $key]]
+                set any 1
+            } else {
+                append row [format %12s -]
+            }
         }
-        lappend lines $row
+        if {$any} { lappend lines $row }
     }
     lappend lines "" "V_DS - V_DSsat of every device (V)"
     set names [lsort [lmap k [dict keys [dict get $figures [lindex $corners 0]]] {
         if {[string match headroom_M* $k]} { string range $k 9 end } else continue
     }]]
     foreach name $names {
-        set row [format %-18s $name]
+        set row [format %-22s $name]
         foreach corner $corners {
-            append row [format %12.3f [dict get $figures $corner headroom_$name]]
+            if {[dict exists $figures $corner headroom_$name]} {
+                append row [format %12.3f [dict get $figures $corner headroom_$name]]
+            } else {
+                append row [format %12s -]
+            }
         }
         lappend lines $row
     }

@@ -107,6 +107,29 @@ proc spec::corners {limits} {
     return $result
 }
 
+# The named crossings: the slow corner at the coldest temperature of the
+# table, and the fast corner at the hottest one and the low end of the
+# supply range. Each keeps its own resistor and capacitor set.
+proc spec::crossings {corners spec} {
+    set temps [lmap corner $corners { dict get $corner temp }]
+    set cold [tcl::mathfunc::min {*}$temps]
+    set hot [tcl::mathfunc::max {*}$temps]
+    set low [expr {1.0 - [dict get $spec supply_range]}]
+    set result {}
+    foreach corner $corners {
+        switch -- [dict get $corner process] {
+            ss {
+                lappend result [dict replace $corner name ss_cold temp $cold]
+            }
+            ff {
+                set vdd [format %.4g [expr {[dict get $corner vdd] * $low}]]
+                lappend result [dict replace $corner name ff_hot_low temp $hot vdd $vdd]
+            }
+        }
+    }
+    return $result
+}
+
 # A binding row by name, as {min .. max ..}
 proc spec::row {limits name} {
     foreach row [dict get $limits spec] {
@@ -142,12 +165,15 @@ proc spec::read_variable {path var what} {
 
 proc spec::read_spec {path} {
     set result [read_variable $path spec spec]
-    foreach key {vdd rload vload cload beta ibias} {
+    foreach key {vdd rload vload cload beta ibias supply_range} {
         if {![dict exists $result $key]} { error "spec: $path has no $key" }
         if {![string is double -strict [dict get $result $key]]} {
             error "spec: $path: $key is not a number"
         }
     }
     if {![dict exists $result limits]} { error "spec: $path has no limits" }
+    if {[dict get $result supply_range] < 0 || [dict get $result supply_range] >= 0.5} {
+        error "spec: $path: supply_range [dict get $result supply_range] is not a fraction below 0.5"
+    }
     return $result
 }

@@ -1,10 +1,11 @@
 # check test case: the reference load with the nokit corners
 set spec {
-    vdd     1.8
-    rload   10e3
-    vload   0.9
-    cload   10e-12
-    beta    1
-    ibias   10e-6
-    limits  tests/cases/check/nokit.toml
+    vdd          1.8
+    rload        10e3
+    vload        0.9
+    cload        10e-12
+    beta         1
+    ibias        10e-6
+    supply_range 0.1
+    limits       tests/cases/check/nokit.toml
 }

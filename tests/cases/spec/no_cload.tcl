@@ -1,9 +1,10 @@
 # spec test case: the reference load without cload
 set spec {
-    vdd     1.8
-    rload   10e3
-    vload   0.9
-    beta    1
-    ibias   10e-6
-    limits  signoff/opamp.limits.toml
+    vdd          1.8
+    rload        10e3
+    vload        0.9
+    beta         1
+    ibias        10e-6
+    supply_range 0.1
+    limits       signoff/opamp.limits.toml
 }

@@ -1,9 +1,10 @@
 # spec test case: the reference load without the limits file
 set spec {
-    vdd     1.8
-    rload   10e3
-    vload   0.9
-    cload   10e-12
-    beta    1
-    ibias   10e-6
+    vdd          1.8
+    rload        10e3
+    vload        0.9
+    cload        10e-12
+    beta         1
+    ibias        10e-6
+    supply_range 0.1
 }

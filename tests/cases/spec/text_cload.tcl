@@ -1,10 +1,11 @@
 # spec test case: cload written with its unit
 set spec {
-    vdd     1.8
-    rload   10e3
-    vload   0.9
-    cload   10pF
-    beta    1
-    ibias   10e-6
-    limits  signoff/opamp.limits.toml
+    vdd          1.8
+    rload        10e3
+    vload        0.9
+    cload        10pF
+    beta         1
+    ibias        10e-6
+    supply_range 0.1
+    limits       signoff/opamp.limits.toml
 }
