@@ -47,7 +47,7 @@ proc check::servo_variant {netlist} {
         } elseif {[regexp {^\.ends} $line]} {
             lappend out "Lbreak sv svg 1e9" "Cinject svg INJ 1"
             set line ".ends kiln_opamp_servo"
-        } elseif {[regexp {^X([A-Za-z0-9]+?)(_\d+)? (\S+) sv (.*)$} $line -> name unit drain rest] && $name in $gated} {
+        } elseif {[regexp {^X([A-Za-z0-9]+?)((?:_\d+)*) (\S+) sv (.*)$} $line -> name unit drain rest] && $name in $gated} {
             set line "X$name$unit $drain svg $rest"
             incr moved
         }
@@ -72,10 +72,37 @@ proc check::deck {corner bench netlist {spec {}}} {
         }]
     }
     set title [lindex $lines 0]
+    set lines [probes $lines $netlist]
     return [join [list "$title, [dict get $corner name] (kilnsize check)" [header $corner] \
         ".include [file normalize $netlist]" \
         ".include [file normalize [file join [file dirname $netlist] kiln_opamp_servo.spice]]" \
         {*}[lrange $lines 1 end]] \n]
+}
+
+# A probe of a device of the cell, @m.xdut.xNAME.MODEL[q], becomes the sum
+# over the fingers that the netlist writes for it
+proc check::probes {lines netlist} {
+    set fh [open $netlist]
+    set text [read $fh]
+    close $fh
+    set result {}
+    set pattern {@m\.xdut\.x(\w+)\.(\w+)\[(\w+)\]}
+    foreach line $lines {
+        # last match first, so the earlier indices hold
+        set found [regexp -all -inline -indices $pattern $line]
+        for {set i [expr {[llength $found] - 4}]} {$i >= 0} {incr i -4} {
+            lassign [lrange $found $i [expr {$i + 3}]] all name model q
+            set name [string range $line {*}$name]
+            set model [string range $line {*}$model]
+            set q [string range $line {*}$q]
+            set names [netlist::instances $text $name]
+            if {[llength $names] == 0} { error "check: no instance of [string toupper $name] in $netlist" }
+            set sum "([join [lmap inst $names { string cat "@m.xdut.[string tolower $inst].$model\[$q\]" }] { + }])"
+            set line [string replace $line {*}$all $sum]
+        }
+        lappend result $line
+    }
+    return $result
 }
 
 # A prediction fails the self-check where GBW, phase margin, the second

@@ -17,7 +17,12 @@ proc netlist::fmt {value} {
     return [format %.6g $value]
 }
 
-# One line per drawn unit, so the netlist and the layout hold the same devices
+# One line per drawn unit, and for a transistor one line per finger of
+# the unit. A finger of nf = 1 is what Magic extracts and what the tables
+# hold. It also picks the kit's model bin by its own width, where a
+# multi-finger instance takes the bin of its total width and
+# extrapolates that bin's width terms to the finger (a 6.98 um pfet in
+# two fingers at L = 1 um reached a negative vsat).
 proc netlist::device_lines {name size} {
     set kind [topology::kind $name]
     set nets [topology::nets $name]
@@ -30,9 +35,16 @@ proc netlist::device_lines {name size} {
         set inst [expr {$units > 1 ? "X${name}_$u" : "X$name"}]
         switch -- $kind {
             nfet - pfet {
-                set w [expr {double([dict get $size w]) / $units}]
-                lappend lines "$inst [join $nets] [dict get $topology::models $kind]\
-                    W=[fmt $w] L=[fmt [dict get $size l]] nf=[dict get $size nf]"
+                set nf [dict get $size nf]
+                if {![string is integer -strict $nf] || $nf < 1} {
+                    error "sizes: $name has nf '$nf'"
+                }
+                set w [expr {double([dict get $size w]) / $units / $nf}]
+                for {set f 1} {$f <= $nf} {incr f} {
+                    set finger [expr {$nf > 1 ? "${inst}_$f" : $inst}]
+                    lappend lines "$finger [join $nets] [dict get $topology::models $kind]\
+                        W=[fmt $w] L=[fmt [dict get $size l]] nf=1"
+                }
             }
             res {
                 lappend lines "$inst [join $nets] VSS [dict get $size model]\
@@ -45,6 +57,11 @@ proc netlist::device_lines {name size} {
         }
     }
     return $lines
+}
+
+# Instance names of one device in a netlist that netlist::write made
+proc netlist::instances {text name} {
+    return [regexp -all -inline -line -nocase "^X${name}(?:_\\d+)*(?= )" $text]
 }
 
 proc netlist::write {sizes path {generator "kilnsize netlist"}} {

@@ -53,14 +53,23 @@ proc predict::scale {point w} {
     return $point
 }
 
+# drain current of a device at its gate and drain voltages
+proc predict::current {tab name sizes vgs vds {vsb 0}} {
+    set type [topology::kind $name]
+    set id [tables::lookup $tab $type [size $sizes $name l] id $vgs $vds $vsb]
+    return [expr {$id * [size $sizes $name w]}]
+}
+
 # V_GS of a diode-connected device (V_DS = V_GS)
 proc predict::diode {tab name sizes id {vsb 0}} {
+    set type [topology::kind $name]
+    set l [size $sizes $name l]
+    set density [expr {$id / [size $sizes $name w]}]
     set vds 0.6
     for {set i 0} {$i < 6} {incr i} {
-        set p [at_id $tab $name $sizes $id $vds $vsb]
-        set vds [dict get $p vgs]
+        set vds [tables::vgs_at_id $tab $type $l $density $vds $vsb]
     }
-    return $p
+    return [at_id $tab $name $sizes $id $vds $vsb]
 }
 
 # ==================================================================
@@ -138,26 +147,32 @@ proc predict::op {tab sizes spec {vo {}}} {
     set w [dict map {k v} $sizes { expr {[dict exists $v w] ? [dict get $v w] : 0} }]
     set d {}
 
-    # bias branch currents
-    set i_mbn [expr {$ib * [dict get $w MBN] / [dict get $w MB]}]
-    set i_pd5 [expr {$i_mbn * [dict get $w MPD5] / [dict get $w MPB]}]
-    set i_tail [expr {$i_pd5 * [dict get $w M5] / [dict get $w MD5]}]
-    set i_qr [expr {$i_mbn * [dict get $w MQR] / [dict get $w MPB]}]
-    set i_sk [expr {$ib * [dict get $w MSK] / [dict get $w MB]}]
+    # Bias branch. Each copy carries the current of its own drain voltage at
+    # the gate voltage of its diode, which the drain voltages of the
+    # diodes below settle in a few rounds.
     dict set d MB [diode $tab MB $sizes $ib]
-    dict set d MPB [diode $tab MPB $sizes $i_mbn]
-    dict set d MD5 [diode $tab MD5 $sizes $i_pd5]
     set v_nb [dict get $d MB vgs]
-    set v_nbp [expr {$vdd - [dict get $d MPB vgs]}]
-    set v_nt [dict get $d MD5 vgs]
+    set v_nbp [expr {$vdd / 2.0}]
+    set v_nt [expr {$vdd / 3.0}]
+    set v_yr [expr {$vdd / 3.0}]
+    for {set i 0} {$i < 4} {incr i} {
+        set i_mbn [current $tab MBN $sizes $v_nb $v_nbp]
+        dict set d MPB [diode $tab MPB $sizes $i_mbn]
+        set v_nbp [expr {$vdd - [dict get $d MPB vgs]}]
+        set i_pd5 [current $tab MPD5 $sizes [expr {$vdd - $v_nbp}] [expr {$vdd - $v_nt}]]
+        dict set d MD5 [diode $tab MD5 $sizes $i_pd5]
+        set v_nt [dict get $d MD5 vgs]
+        set i_qr [current $tab MQR $sizes [expr {$vdd - $v_nbp}] [expr {$vdd - $v_yr}]]
+        dict set d MNR [diode $tab MNR $sizes $i_qr]
+        set v_yr [dict get $d MNR vgs]
+    }
 
     # servo replica
-    dict set d MNR [diode $tab MNR $sizes $i_qr]
-    set v_yr [dict get $d MNR vgs]
     set rf [resistance $tab $sizes RF]
-    set v_sv 0.7
-    set v_y 0.6
+    set v_sv [expr {$vdd / 2.0}]
+    set v_y [expr {$vdd / 3.0}]
     for {set i 0} {$i < 8} {incr i} {
+        set i_sk [current $tab MSK $sizes $v_nb $v_sv]
         dict set d MPR [at_id $tab MPR $sizes $i_sk [expr {$vdd - $v_sv}] 0]
         set v_xr [expr {$vdd - [dict get $d MPR vgs]}]
         set vf [expr {$v_xr - $v_yr}]
@@ -183,12 +198,13 @@ proc predict::op {tab sizes spec {vo {}}} {
     dict set d MFX [at_id $tab MFX $sizes $i_fx [expr {$vdd - $v_x}] 0]
     dict set d MFXR [at_id $tab MFXR $sizes $i_fx [expr {$vdd - $v_xr}] 0]
 
-    # input stage
-    set i_d1 [expr {$i_tail / 2.0}]
-    dict set d M3 [diode $tab M3 $sizes $i_d1]
-    set v_d1 [expr {$vdd - [dict get $d M3 vgs]}]
-    set v_tail 0.2
+    # input stage, with the tail at its own drain voltage
+    set v_tail [expr {$vdd / 9.0}]
     for {set i 0} {$i < 8} {incr i} {
+        set i_tail [current $tab M5 $sizes $v_nt [expr {max($v_tail, 0.05)}]]
+        set i_d1 [expr {$i_tail / 2.0}]
+        dict set d M3 [diode $tab M3 $sizes $i_d1]
+        set v_d1 [expr {$vdd - [dict get $d M3 vgs]}]
         dict set d M1 [at_id $tab M1 $sizes $i_d1 [expr {max($v_d1 - $v_tail, 0.05)}] $v_tail]
         set v_tail [expr {$vcm - [dict get $d M1 vgs]}]
     }
@@ -219,6 +235,37 @@ proc predict::op {tab sizes spec {vo {}}} {
             fd $v_fd nt $v_nt nbp $v_nbp IBIAS $v_nb OUT $vo] \
         currents [dict create tail $i_tail q [dict get $d MP id] qn [dict get $d MN id] \
             replica $i_qr servo $i_sk f $i_f]]
+}
+
+# ==================================================================
+# Square law of the output stage
+# ==================================================================
+
+# Square-law equivalent of a table point (notes, section "Class-AB
+# common-source output stages: quiescent current"): V_t = V_GS - 2 I_D/g_m
+# and beta = g_m^2/(2 I_D), so the law holds exactly at the point.
+proc predict::fit {point} {
+    set id [dict get $point id]
+    set gm [dict get $point gm]
+    if {$id <= 0 || $gm <= 0} { error "predict: no square-law fit without current" }
+    return [dict create vt [expr {[dict get $point vgs] - 2 * $id / $gm}] \
+        beta [expr {$gm * $gm / (2 * $id)}]]
+}
+
+# Gate voltages and current of two devices in series across vdd - vf with
+# equal currents, for fitted {vt beta} of each: sqrt(beta_n) (V_GSn - V_tn)
+# = sqrt(beta_p) (V_GSp - V_tp) and V_GSp + V_GSn = vdd - vf.
+proc predict::square_law {vdd vf n p} {
+    set headroom [expr {$vdd - $vf - [dict get $n vt] - [dict get $p vt]}]
+    if {$headroom <= 0} {
+        error "predict: V_tn + V_tp leave [format %.3f $headroom] V for the battery's [format %.3f $vf] V"
+    }
+    set rn [expr {sqrt([dict get $n beta])}]
+    set rp [expr {sqrt([dict get $p beta])}]
+    set ovn [expr {$headroom * $rp / ($rn + $rp)}]
+    set ovp [expr {$headroom * $rn / ($rn + $rp)}]
+    return [dict create vgsn [expr {[dict get $n vt] + $ovn}] vgsp [expr {[dict get $p vt] + $ovp}] \
+        iq [expr {[dict get $n beta] / 2.0 * $ovn * $ovn}]]
 }
 
 # ==================================================================
@@ -354,26 +401,29 @@ proc predict::servo_gain {tab sizes spec op f} {
     set d [dict get $op devices]
     set s [expr {2 * $pi * $f}]
     set c [linear::circuit {sv fd XR YR}]
+    foreach name {MFC MFYR MFD MFXR MNR MPR} {
+        set lag($name) [expr {-$s * [dict get $d $name cm]}]
+    }
 
     # injected gate voltage of 1 V on MFC and MFYR
-    linear::inject c fd [list [expr {-[dict get $d MFC gm]}] 0]
-    linear::inject c YR [list [expr {-[dict get $d MFYR gm]}] 0]
+    linear::inject c fd [list [expr {-[dict get $d MFC gm]}] [expr {-$lag(MFC)}]]
+    linear::inject c YR [list [expr {-[dict get $d MFYR gm]}] [expr {-$lag(MFYR)}]]
 
     # mirror node
     set cfd [expr {[dict get $d MFD cgg] + [dict get $d MFX cgg] + [dict get $d MFXR cgg]}]
     linear::admittance c fd 0 [list [expr {[dict get $d MFD gm] + [dict get $d MFD gds] + [dict get $d MFC gds]}] \
-        [expr {$s * $cfd}]]
+        [expr {$s * $cfd + $lag(MFD)}]]
 
     # replica battery
-    linear::vccs c 0 XR 0 fd [dict get $d MFXR gm]
+    linear::vccs c 0 XR 0 fd [dict get $d MFXR gm] $lag(MFXR)
     linear::admittance c XR 0 [list [dict get $d MFXR gds] [expr {$s * ([dict get $d MPR cgg] - [dict get $d MPR cgd])}]]
     linear::admittance c XR YR [list [expr {1.0 / [resistance $tab $sizes RFR]}] 0]
     linear::admittance c YR 0 [list [expr {[dict get $d MNR gm] + [dict get $d MNR gds] + [dict get $d MFYR gds] \
-        + [dict get $d MQR gds]}] [expr {$s * [dict get $d MNR cgg]}]]
+        + [dict get $d MQR gds]}] [expr {$s * [dict get $d MNR cgg] + $lag(MNR)}]]
 
     # servo node with its capacitor and the gates beyond the break
     set csv [expr {[capacitance $tab $sizes CS] + [dict get $d MFY cgg] + [dict get $d MFYR cgg] + [dict get $d MFC cgg]}]
-    linear::vccs c 0 sv 0 XR [dict get $d MPR gm]
+    linear::vccs c 0 sv 0 XR [dict get $d MPR gm] $lag(MPR)
     linear::admittance c sv 0 [list [expr {[dict get $d MPR gds] + [dict get $d MSK gds]}] [expr {$s * $csv}]]
     linear::admittance c sv XR [list 0 [expr {$s * [dict get $d MPR cgd]}]]
 
@@ -451,21 +501,57 @@ proc predict::offset {tab sizes spec op} {
     return $result
 }
 
-# battery of the replica alone, before any other part is sized
+# Battery of the replica alone, from the bias copies at their own drain
+# voltages, before the rest of the amplifier is solved
 proc predict::battery {tab sizes spec} {
     set vdd [supply $tab $spec]
     set ib [dict get $spec ibias]
-    set w [dict map {k v} $sizes { expr {[dict exists $v w] ? [dict get $v w] : 0} }]
-    set i_mbn [expr {$ib * [dict get $w MBN] / [dict get $w MB]}]
-    set i_qr [expr {$i_mbn * [dict get $w MQR] / [dict get $w MPB]}]
-    set i_sk [expr {$ib * [dict get $w MSK] / [dict get $w MB]}]
-    set v_yr [dict get [diode $tab MNR $sizes $i_qr] vgs]
-    set v_sv 0.7
+    set v_nb [dict get [diode $tab MB $sizes $ib] vgs]
+    set v_nbp [expr {$vdd / 2.0}]
+    set v_yr [expr {$vdd / 3.0}]
+    set v_sv [expr {$vdd / 2.0}]
+    for {set i 0} {$i < 4} {incr i} {
+        set i_mbn [current $tab MBN $sizes $v_nb $v_nbp]
+        set v_nbp [expr {$vdd - [dict get [diode $tab MPB $sizes $i_mbn] vgs]}]
+        set i_qr [current $tab MQR $sizes [expr {$vdd - $v_nbp}] [expr {$vdd - $v_yr}]]
+        set v_yr [dict get [diode $tab MNR $sizes $i_qr] vgs]
+    }
+    set i_sk [current $tab MSK $sizes $v_nb $v_sv]
     set mpr [at_id $tab MPR $sizes $i_sk [expr {$vdd - $v_sv}] 0]
     return [expr {$vdd - [dict get $mpr vgs] - $v_yr}]
 }
 
-proc predict::figures {tab sizes spec {cx_extra ""}} {
+# Quiescent point of the output stage by the square law: V_t and beta of
+# MN and MP fitted at the operating points of their replicas, scaled by
+# width, and the battery that the driver sets
+proc predict::quiescent {tab sizes spec op} {
+    set vdd [supply $tab $spec]
+    set d [dict get $op devices]
+    set n [fit [dict get $d MNR]]
+    set p [fit [dict get $d MPR]]
+    dict set n beta [expr {[dict get $n beta] * [size $sizes MN w] / [size $sizes MNR w]}]
+    dict set p beta [expr {[dict get $p beta] * [size $sizes MP w] / [size $sizes MPR w]}]
+    return [square_law $vdd [dict get $op vf] $n $p]
+}
+
+# Largest currents that MP and MN give 0.2 V from their rails (notes,
+# section "Class-AB common-source output stages: maximum output
+# currents"), with the gate drive that the driver reaches: X down to the
+# tail node plus V_DSsat of M2, up to V_DSsat of M4 below VDD, and Y one
+# battery below X
+proc predict::drive {tab sizes spec op} {
+    set vdd [supply $tab $spec]
+    set d [dict get $op devices]
+    set x_low [expr {[dict get $op nodes tail] + [dict get $d M2 vdsat]}]
+    set x_high [expr {$vdd - [dict get $d M4 vdsat]}]
+    return [dict create \
+        iop_max [current $tab MP $sizes [expr {$vdd - $x_low}] 0.2] \
+        ion_max [current $tab MN $sizes [expr {$x_high - [dict get $op vf]}] 0.2]]
+}
+
+# Every predicted figure at one corner; without 'rows' the range rows,
+# which need the rails of a locked corner, are left out
+proc predict::figures {tab sizes spec {cx_extra ""} {rows 1}} {
     variable cx_wiring
     if {$cx_extra eq ""} { set cx_extra $cx_wiring }
 
@@ -487,7 +573,17 @@ proc predict::figures {tab sizes spec {cx_extra ""}} {
         dict set result sigma [expr {[dict get $loop f2_hz] / [dict get $loop gbw_hz]}]
     }
 
-    set result [dict merge $result [range_rows $tab $sizes $spec $op]]
+    if {$rows} { set result [dict merge $result [range_rows $tab $sizes $spec $op]] }
+
+    # quiescent current by the square law, and the drive at the rails
+    set square [quiescent $tab $sizes $spec $op]
+    dict set result vgsn_v [dict get $square vgsn]
+    dict set result vgsp_v [dict get $square vgsp]
+    dict set result iq_square_ua [expr {[dict get $square iq] * 1e6}]
+    dict set result iq_table_ua [expr {[dict get $op currents q] * 1e6}]
+    set drive [drive $tab $sizes $spec $op]
+    dict set result iop_max_ua [expr {[dict get $drive iop_max] * 1e6}]
+    dict set result ion_max_ua [expr {[dict get $drive ion_max] * 1e6}]
     set servo [servo $tab $sizes $spec $op]
     dict set result servo_ugf_mhz [expr {[dict get $servo gbw_hz] / 1e6}]
     dict set result servo_pm_deg [dict get $servo pm_deg]

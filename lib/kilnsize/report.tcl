@@ -151,7 +151,8 @@ proc report::size_command {o} {
     set spec [spec::read_spec [dict get $o spec]]
     set limits [spec::read_limits [dict get $spec limits]]
     set tabs [load_tables $spec [dict get $o tables]]
-    set result [sizing::size $tabs $spec $limits]
+    set crossings [load_tables $spec [dict get $o tables] crossings]
+    set result [sizing::size $tabs $spec $limits {} $crossings]
 
     # everything is computed before the first file is written
     set sizes [dict get $result sizes]

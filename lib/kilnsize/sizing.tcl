@@ -5,31 +5,70 @@
 namespace eval sizing {
     variable pi [expr {acos(-1)}]
 
-    # design choices that the specification leaves open
+    # Margins, densities and ratios that the specification leaves open.
+    # Every current and length of the amplifier follows from these and
+    # from the specification.
     variable choices {
-        itail       30e-6
-        iq          60e-6
-        k           10
-        gmid_pair   20
-        finger_out  10.0
-        l_pair      2
-        l_mirror    2
-        l_out       0.5
-        l_bias      2
-        l_tail      1
-        l_battery   2
-        l_servo     4
-        w_servo     2
-        servo_pm    60
-        cs_units_max 6
-        gbw_margin  1.3
-        range_margin 1.0
-        pm_target   65
-        vf_min      0.1
-        sigma_target 1.6e-3
-        if_max      8e-6
-        cs_side     30
+        gbw_margin      1.2
+        pm_margin       5
+        pm_step         1
+        gain_margin     3
+        range_margin    1.0
+        drive_margin    2
+        vf_min          0.1
+        vf_cross_min    0.02
+        headroom_min    0.1
+        tail_overdrive  0.1
+        gmid_pair       20
+        gmid_bias       10
+        cc_ratio        4
+        pole_ratio      3
+        rout_ratio      2
+        load_fraction   0.5
+        copy_error      0.05
+        sigma_target    1.6e-3
+        gm3_gm1_max     0.6
+        k               10
+        if_ratio        0.8
+        cf_ratio        8
+        servo_pm        60
+        cs_units_max    6
+        cs_side         30
+        finger_out      10.0
+        min_length      0.25
+        mirror_length   1
+        passes          40
     }
+    # gbw_margin      f0 is the GBW row plus 20 % at the slow corner
+    # pm_margin       deg above the phase-margin row at every corner
+    # pm_step         deg above the target that a raised sigma aims at
+    # gain_margin     dB above the DC-gain row at every corner
+    # range_margin    dB above each range row
+    # drive_margin    largest output current against the load's at the range ends
+    # vf_min          battery floor at the locked corners (V)
+    # vf_cross_min    battery floor at the named crossings (V)
+    # headroom_min    V_DS - V_DSsat left to the tail and the pair (V)
+    # tail_overdrive  overdrive of the tail diode (V)
+    # gmid_pair       weak inversion of the pair at the slow corner (1/V)
+    # gmid_bias       bias and battery devices, moderate inversion (1/V)
+    # cc_ratio        C_C against the node-X capacitance, for the pole split
+    # pole_ratio      mirror pole and pair transit frequency against GBW
+    # rout_ratio      output devices' own resistance against R_L
+    # load_fraction   battery sources' g_ds against that of M2 and M4
+    # copy_error      current error of a mirror copy from its V_DS
+    # sigma_target    offset sigma, below the row for a 40-sample spread (V)
+    # gm3_gm1_max     mirror against pair transconductance, for offset
+    # k               replica ratio of the servo
+    # if_ratio        largest battery current as a fraction of I_BIAS
+    # cf_ratio        C_F against the gate capacitance of MN
+    # servo_pm        phase margin of the servo loop (deg)
+    # cs_units_max    servo capacitor units at most
+    # cs_side         side of a MIM unit (um)
+    # finger_out      finger width of the output devices (um)
+    # min_length      shortest table length used; the kit's 0.15 um pfet
+    #                 has an odd threshold
+    # mirror_length   shortest mirror length, for its offset (um)
+    # passes          pass limit of the sizing loop
 }
 
 proc sizing::round_to {value step} {
@@ -70,7 +109,7 @@ proc sizing::resistor {tab model r} {
 }
 
 # ==================================================================
-# Sizing
+# Picks
 # ==================================================================
 
 proc sizing::all_corners {tabs sizes spec script} {
@@ -90,115 +129,102 @@ proc sizing::worst {figures key {sense min}} {
     return $best
 }
 
-proc sizing::size {tabs spec limits {overrides {}}} {
+# the corner with the lowest pair transconductance density
+proc sizing::slow_corner {tabs {l 2}} {
+    set best ""
+    foreach {name tab} $tabs {
+        set g [dict get [tables::at_id $tab nfet $l 1e-6 0.3 0.2] gm]
+        if {$best eq "" || $g < $best} { set best $g; set slow $name }
+    }
+    return $slow
+}
+
+# table lengths from the shortest one used
+proc sizing::lengths {tabs c {floor 0}} {
+    set first [lindex [dict values $tabs] 0]
+    set floor [expr {max($floor, [dict get $c min_length])}]
+    return [lmap l [dict get $first lengths] { expr {$l >= $floor - 1e-9 ? $l : [continue]} }]
+}
+
+# ==================================================================
+# Output-stage density
+# ==================================================================
+
+# Current per um of MN that leaves the battery vf at one corner, MP
+# carrying the same current on ratio times the width. The fits are
+# renewed at each new density until it settles.
+proc sizing::stage_density {tab vdd vf ratio l {density 1e-6}} {
+    set vo [expr {$vdd / 2.0}]
+    for {set i 0} {$i < 40} {incr i} {
+        set n [predict::fit [tables::at_id $tab nfet $l $density $vo 0]]
+        set p [predict::fit [tables::at_id $tab pfet $l [expr {$density / $ratio}] $vo 0]]
+        # per um of MN, with MP's beta on ratio um
+        dict set p beta [expr {[dict get $p beta] * $ratio}]
+        set next [dict get [predict::square_law $vdd $vf $n $p] iq]
+        if {abs($next / $density - 1) < 1e-4} { return $next }
+        set density $next
+    }
+    error "sizing: the output-stage density at V_F [format %.3f $vf] V did not settle"
+}
+
+# ==================================================================
+# Sizing
+# ==================================================================
+
+proc sizing::size {tabs spec limits {overrides {}} {crossings {}}} {
     variable choices
     variable pi
     set c [dict merge $choices $overrides]
+    foreach row {dc_gain gbw phase_margin range_low range_high} {
+        set limit($row) [dict get [spec::row $limits $row] min]
+    }
+    set pm_target [expr {$limit(phase_margin) + [dict get $c pm_margin]}]
+    set state [dict create \
+        f0 [expr {$limit(gbw) * 1e6 * [dict get $c gbw_margin]}] \
+        pm_target $pm_target \
+        gain_target [expr {$limit(dc_gain) + [dict get $c gain_margin]}] \
+        range_target [expr {max($limit(range_low), $limit(range_high)) + [dict get $c range_margin]}] \
+        supply_max [dict get [spec::row $limits supply_current] max] \
+        slew [slew_row $limits] \
+        slow [slow_corner $tabs] \
+        l_pair [lindex [lengths $tabs $c] 0] \
+        l_mirror [lindex [lengths $tabs $c [dict get $c mirror_length]] 0] \
+        l_out [lindex [lengths $tabs $c] 0] \
+        sigma [expr {tan($pm_target * $pi / 180)}] \
+        cc [expr {[dict get $spec cload] / 2.0}] \
+        v_tail [expr {[dict get $spec vload] / 4.0}] \
+        gbw_scale 1.0 wn_scale 1.0 wp_scale 1.0 iq_floor 0.0]
+    dict set state sigma_start [dict get $state sigma]
+    dict set state cc_noise [noise_cc $tabs $limits $c [dict get $state f0]]
+
+    # Steps 1 to 7 in one loop: each pass sizes the whole amplifier from
+    # the state, predicts it at every corner and corrects the state.
+    set converged 0
+    for {set pass 1} {$pass <= [dict get $c passes]} {incr pass} {
+        if {![dict exists $state stage_l] || [dict get $state stage_l] != [dict get $state l_out]} {
+            dict set state stage [output_densities $tabs $crossings $spec $c [dict get $state l_out]]
+            dict set state stage_l [dict get $state l_out]
+        }
+        set s [build $tabs $crossings $spec $c $state]
+        set figures [all_corners $tabs $s $spec {}]
+        lassign [correct $tabs $s $spec $c $state $figures] state converged
+        if {$converged} break
+    }
+    if {!$converged} {
+        error "sizing: the loop did not converge in [dict get $c passes] passes\
+            (sigma [format %.3g [dict get $state sigma]], worst phase margin\
+            [format %.1f [worst $figures pm_deg]] deg against [dict get $state pm_target])"
+    }
+    dict set state passes $pass
+
+    # servo capacitor, in whole units, for the servo loop's phase margin
     set tt [lindex $tabs 1]
-    set slow [slow_corner $tabs [dict get $c l_pair]]
-    set ib [dict get $spec ibias]
-    set k [dict get $c k]
-    set iqk [expr {[dict get $c iq] / $k}]
-    set s {}
-
-    # bias branch
-    set lb [dict get $c l_bias]
-    dict set s MB   [fet 4 $lb]
-    dict set s MBN  [fet 4 $lb]
-    dict set s MPB  [fet 8 $lb]
-    dict set s MPD5 [fet 8 $lb]
-    dict set s MQR  [fet [expr {8 * $iqk / $ib}] $lb]
-    dict set s MSK  [fet [expr {4 * $iqk / $ib}] $lb]
-
-    # tail diode at 0.1 V overdrive or less, tail by ratio
-    set lt [dict get $c l_tail]
-    set wd 10.0
-    while 1 {
-        set ok 1
-        foreach {name tab} $tabs {
-            set p [tables::at_id $tab nfet $lt [expr {$ib / $wd}] 0.6 0]
-            if {[dict get $p vgs] - [dict get $p vth] > 0.1} { set ok 0 }
-        }
-        if {$ok} break
-        set wd [expr {$wd * 1.25}]
-        if {$wd > 200} { infeasible "headroom" "tail diode cannot reach 0.1 V overdrive" }
-    }
-    dict set s MD5 [fet $wd $lt]
-    set ratio [expr {round([dict get $c itail] / $ib)}]
-    dict set s M5 [dict create w [expr {[dict get $s MD5 w] * $ratio}] l $lt \
-        nf [expr {[dict get $s MD5 nf] * $ratio}] units 1]
-
-    # pair in weak inversion
-    set lp [dict get $c l_pair]
-    set id1 [expr {[dict get $c itail] / 2.0}]
-    set p [tables::at_gmid $tt nfet $lp [dict get $c gmid_pair] 0.3 0.2]
-    set w1 [round_to [expr {$id1 / [dict get $p id]}] 1.0]
-    set avt [dict get $predict::avt nfet]
-    while {sqrt(2) * $avt / sqrt($w1 * $lp) > 0.8 * [dict get $c sigma_target]} {
-        set w1 [expr {$w1 + 2}]
-    }
-    foreach name {M1 M2} { dict set s $name [fet $w1 $lp 1 2] }
-    dict set s MDP [dummy [dict get $s M1]]
-
-    # mirror load, widened below
-    set lm [dict get $c l_mirror]
-    foreach name {M3 M4} { dict set s $name [fet 2 $lm 1 2] }
-    dict set s MDL [dummy [dict get $s M3]]
-
-    # first guesses for the rest, refined below
-    set lo [dict get $c l_out]
-    dict set s MN  [fet 60 $lo $k]
-    dict set s MP  [fet 200 $lo $k]
-    set lbat [dict get $c l_battery]
-    foreach name {MFY MFYR MFC} { dict set s $name [fet [dict get $c w_servo] [dict get $c l_servo]] }
-    foreach name {MFX MFXR MFD} { dict set s $name [fet 8 $lbat] }
-    replica s $k
-    dict set s RF [resistor $tt sky130_fd_pr__res_xhigh_po_0p35 40e3]
-    dict set s RFR [dict get $s RF]
-    dict set s CF [mim $tt 2e-12]
-    dict set s CS [mim $tt 1.8e-12 [dict get $c cs_side]]
-    dict set s CC [mim $tt 4e-12]
-    dict set s RZ [resistor $tt sky130_fd_pr__res_xhigh_po_1p41 1.6e3]
-
-    # output stage: battery first, then MN for range_low, then the
-    # narrowest MP for range_high
-    set target [expr {-6.0 + [dict get $c range_margin]}]
-    set vf_min [dict get $c vf_min]
-    set wn 20.0
-    set wp 60.0
-    for {set round 0} {$round < 60} {incr round} {
-        dict set s MN [fet $wn $lo $k 1 [dict get $c finger_out]]
-        dict set s MP [fet $wp $lo $k 1 [dict get $c finger_out]]
-        replica s $k
-        if {[battery_low $tabs $s $spec] < $vf_min} {
-            set wn [expr {$wn * 1.1}]
-            set wp [expr {$wp * 1.1}]
-        } elseif {[worst_range $tabs $s $spec low_vs_mid_db] < $target} {
-            set wn [expr {$wn * 1.15}]
-        } elseif {[worst_range $tabs $s $spec high_vs_mid_db] < $target} {
-            set wp [expr {$wp * 1.1}]
-        } else {
-            break
-        }
-        if {$wn > 2000 || $wp > 4000} {
-            infeasible "range_high" "the output devices pass 2000 um (MN) or 4000 um (MP)"
-        }
-    }
-    set vf_high -1e9
-    foreach {name tab} $tabs {
-        set vf_high [expr {max($vf_high, [predict::battery $tab $s $spec])}]
-    }
-    set rf [expr {$vf_high / [dict get $c if_max]}]
-    dict set s RF [resistor $tt sky130_fd_pr__res_xhigh_po_0p35 $rf]
-    dict set s RFR [dict get $s RF]
-
-    # Servo capacitor, in whole units, for the servo loop's phase margin
     set unit [mim $tt 1.8e-12 [dict get $c cs_side]]
     for {set units 1} {$units <= [dict get $c cs_units_max]} {incr units} {
         dict set unit units $units
         dict set s CS $unit
         set servo_pm 1e9
-        foreach {name tab} $tabs {
+        foreach {name tab} [dict merge $tabs $crossings] {
             set op [predict::op $tab $s $spec]
             set servo_pm [expr {min($servo_pm, [dict get [predict::servo $tab $s $spec $op] pm_deg])}]
         }
@@ -208,73 +234,16 @@ proc sizing::size {tabs spec limits {overrides {}}} {
         infeasible "servo" "the servo loop reaches [format %.1f $servo_pm] deg with [dict get $c cs_units_max] capacitor units"
     }
 
-    # Mirror load. The narrowest width that leaves M1 its headroom, then
-    # wider while that brings the diode towards X (less systematic offset)
-    # and g_m3/g_m1 and the offset sigma stay within bounds.
-    set wm [dict get $s M3 w]
-    while 1 {
-        set ok 1
-        set sys 0
-        set ratio 0
-        set sigma 0
-        foreach {name tab} $tabs {
-            set op [predict::op $tab $s $spec]
-            set f [predict::offset $tab $s $spec $op]
-            if {[dict get $op vds M1] - [dict get $op devices M1 vdsat] < 0.1} { set ok 0 }
-            set sys [expr {max($sys, abs([dict get $f vos_sys_mv]))}]
-            set ratio [expr {max($ratio, [dict get $f gm3_gm1])}]
-            set sigma [expr {max($sigma, [dict get $f vos_sigma_mv])}]
-        }
-        if {$ratio > 0.6 || $sigma > 1e3 * [dict get $c sigma_target]} {
-            if {[info exists last]} { set s $last; break }
-            infeasible "offset_sigma" "g_m3/g_m1 [format %.2f $ratio], sigma [format %.2f $sigma] mV"
-        }
-        if {$ok && $sys < 1.0} break
-        if {$ok} { set last $s }
-        set wm [expr {$wm + 1}]
-        if {$wm > 60} {
-            if {[info exists last]} { set s $last; break }
-            infeasible "headroom" "the mirror load cannot leave M1 in saturation"
-        }
-        foreach name {M3 M4} { dict set s $name [fet $wm $lm 1 2] }
-        dict set s MDL [dummy [dict get $s M3]]
-    }
-
-    # battery bypass well above the gate of MN
-    set tt_op [predict::op $tt $s $spec]
-    dict set s CF [mim $tt [expr {8 * [dict get $tt_op devices MN cgg]}]]
-
-    # Miller capacitor for GBW at the slow corner, zero on the second pole
-    set gbw_target [expr {[dict get [spec::row $limits gbw] min] * 1e6 * [dict get $c gbw_margin]}]
-    set slow_op [predict::op [dict get $tabs $slow] $s $spec]
-    set cc [expr {[dict get $slow_op devices M1 gm] / (2 * $pi * $gbw_target)}]
-    set gm2 [expr {[dict get $tt_op devices MP gm] + [dict get $tt_op devices MN gm]}]
-    for {set round 0} {$round < 4} {incr round} {
-        dict set s CC [mim $tt $cc]
-        dict set s RZ [resistor $tt sky130_fd_pr__res_xhigh_po_1p41 [expr {(1 + [dict get $spec cload] / $cc) / $gm2}]]
-        set slow_tab [dict get $tabs $slow]
-        set gbw [dict get [predict::loop $slow_tab $s $spec [predict::op $slow_tab $s $spec]] gbw_hz]
-        set cc [expr {$cc * $gbw / $gbw_target}]
-    }
-    for {set round 0} {$round < 30} {incr round} {
-        dict set s CC [mim $tt $cc]
-        dict set s RZ [resistor $tt sky130_fd_pr__res_xhigh_po_1p41 [expr {(1 + [dict get $spec cload] / $cc) / $gm2}]]
-        set figures [all_corners $tabs $s $spec {}]
-        set pm [worst $figures pm_deg]
-        set gbw [dict get $figures $slow gbw_mhz]
-        if {$pm >= [dict get $c pm_target]} break
-        if {$gbw < [dict get [spec::row $limits gbw] min]} break
-        set cc [expr {$cc * 1.1}]
-    }
-    if {$pm < [dict get $c pm_target]} {
-        infeasible "phase_margin" "predicted [format %.1f $pm] deg after raising C_C to [format %.2f [expr {$cc * 1e12}]] pF"
-    }
-    if {$gbw < [dict get [spec::row $limits gbw] min]} {
-        infeasible "gbw" "predicted [format %.2f $gbw] MHz at $slow once the phase margin is met"
-    }
-
-    # rows that the sizing did not steer
+    # figures of the sized amplifier; the named crossings have no rows
+    set figures [all_corners $tabs $s $spec {}]
     check_rows $figures $limits
+    foreach {name tab} $crossings {
+        dict set figures $name [predict::figures $tab $s $spec "" 0]
+    }
+    dict for {name f} $figures {
+        dict set figures $name sigma_chosen [dict get $state sigma]
+        dict set figures $name sizing_passes [dict get $state passes]
+    }
 
     # range_high with MP at half width, the planted fault's case
     set half $s
@@ -283,7 +252,501 @@ proc sizing::size {tabs spec limits {overrides {}}} {
         set rows [predict::range_rows $tab $half $spec]
         dict set figures $name mp_half_high_vs_mid_db [dict get $rows high_vs_mid_db]
     }
-    return [dict create sizes $s figures $figures choices $c]
+    return [dict create sizes $s figures $figures choices $c state $state]
+}
+
+# the least slew rate that the rows ask for (V/s), or 0 without a row
+proc sizing::slew_row {limits} {
+    set rate 0
+    foreach row [dict get $limits spec] {
+        if {[dict get $row name] in {slew_rise slew_fall} && [dict exists $row min]} {
+            set rate [expr {max($rate, [dict get $row min] * 1e6)}]
+        }
+    }
+    return $rate
+}
+
+# ==================================================================
+# One pass
+# ==================================================================
+
+proc sizing::build {tabs crossings spec c state} {
+    variable pi
+    set tt [lindex $tabs 1]
+    set slow [dict get $state slow]
+    set vdd [dict get $spec vdd]
+    set ib [dict get $spec ibias]
+    set k [dict get $c k]
+    set s {}
+
+    # Bias and tail length: the tail copies its diode from the diode's own
+    # V_GS down to the tail node, the largest V_DS step of any mirror here.
+    set lb [copy_length $tabs $c [dict get $state v_tail]]
+    set wb [width_at_gmid $tt nfet $lb [dict get $c gmid_bias] $ib]
+    set wpb [width_at_gmid $tt pfet $lb [dict get $c gmid_bias] $ib]
+    dict set s MB   [fet $wb $lb]
+    dict set s MBN  [fet $wb $lb]
+    dict set s MPB  [fet $wpb $lb]
+    dict set s MPD5 [fet $wpb $lb]
+
+    # tail diode at tail_overdrive or less at every corner
+    set wd $wb
+    while 1 {
+        set ok 1
+        foreach {name tab} $tabs {
+            set p [tables::at_id $tab nfet $lb [expr {$ib / $wd}] 0.6 0]
+            if {[dict get $p vgs] - [dict get $p vth] > [dict get $c tail_overdrive]} { set ok 0 }
+        }
+        if {$ok} break
+        set wd [expr {$wd * 1.25}]
+        if {$wd > 100 * $wb} {
+            infeasible "headroom" "the tail diode cannot reach [dict get $c tail_overdrive] V of overdrive"
+        }
+    }
+    dict set s MD5 [fet $wd $lb]
+
+    # Input stage. C_C comes from the last pass (pole split or noise),
+    # g_m1 from C_C for GBW at the slow corner, and the pair runs at the
+    # gm/ID of weak inversion, or lower where the slew row asks for it.
+    set lp [dict get $state l_pair]
+    set gmid [pair_gmid $tabs $c $spec $state $lb [expr {$ib / [dict get $s MD5 w]}]]
+    set gm1 [expr {2 * $pi * [dict get $state f0] * [dict get $state cc] * [dict get $state gbw_scale]}]
+    set id1 [expr {$gm1 / $gmid}]
+    set p [tables::at_gmid [dict get $tabs $slow] nfet $lp $gmid 0.5 0.2]
+    set w1 [expr {$id1 / [dict get $p id]}]
+    set area [expr {2 * pow([dict get $predict::avt nfet] / (0.8 * [dict get $c sigma_target]), 2)}]
+    set w1 [expr {max($w1, $area / $lp)}]
+    foreach name {M1 M2} { dict set s $name [fet $w1 $lp 1 2] }
+    dict set s MDP [dummy [dict get $s M1]]
+
+    # tail by whole fingers of its diode
+    set nf5 [expr {max(1, round(2 * $id1 / $ib * [dict get $s MD5 nf]))}]
+    set wf5 [expr {double([dict get $s MD5 w]) / [dict get $s MD5 nf]}]
+    dict set s M5 [dict create w [expr {$wf5 * $nf5}] l $lb nf $nf5 units 1]
+
+    # Output stage. The densities hold the battery floor at every corner
+    # and crossing by the square law, with MP and MN at equal fitted beta,
+    # and the current gives g_m2 for f2 = sigma f0 at every corner.
+    set lo [dict get $state l_out]
+    lassign [dict get $state stage] density ratio
+    set iq [quiescent $tabs $spec $c $state $density $ratio $lo $gm1]
+    dict set s MN [fet [expr {$iq / $density * [dict get $state wn_scale]}] $lo $k 1 [dict get $c finger_out]]
+    dict set s MP [fet [expr {$iq / $density * $ratio * [dict get $state wp_scale]}] $lo $k 1 [dict get $c finger_out]]
+    replica s $k
+
+    # replica currents I_Q/k from the bias
+    set iqk [expr {$iq / $k}]
+    dict set s MQR [fet [expr {$wpb * $iqk / $ib}] $lb]
+    dict set s MSK [fet [expr {$wb * $iqk / $ib}] $lb]
+
+    # mirror load, longer where its offset needs it at this pair
+    set lm [dict get $state l_mirror]
+    while {[catch {mirror_width $tabs $spec $c $id1 $lp [dict get $s M1 w] $lm $density $ratio $lo} wm]} {
+        set lm [next_length [lengths $tabs $c] $lm]
+        if {$lm eq ""} { error $wm $::errorInfo $::errorCode }
+    }
+    foreach name {M3 M4} { dict set s $name [fet $wm $lm 1 2] }
+    dict set s MDL [dummy [dict get $s M3]]
+
+    # Battery sources at moderate inversion for the largest I_F, long
+    # enough that their g_ds loads X and Y less than M2 and M4 do.
+    set ifmax [expr {[dict get $c if_ratio] * $ib}]
+    foreach {type names} {pfet {MFX MFXR MFD} nfet {MFY MFYR MFC}} {
+        set lf [battery_length $tabs $c $type $ifmax $id1 $lp [dict get $s M1 w] $lm [dict get $s M3 w]]
+        set wf [width_at_gmid $tt $type $lf [dict get $c gmid_bias] $ifmax]
+        foreach name $names { dict set s $name [fet $wf $lf] }
+    }
+
+    # battery resistor for the largest V_F at I_F max, bypass on MN's gate
+    set vf_high 0
+    foreach {name tab} [dict merge $tabs $crossings] {
+        set vf_high [expr {max($vf_high, [predict::battery $tab $s $spec])}]
+    }
+    dict set s RF [resistor $tt sky130_fd_pr__res_xhigh_po_0p35 [expr {$vf_high / $ifmax}]]
+    dict set s RFR [dict get $s RF]
+    set mn [tables::at_id $tt nfet $lo $density [expr {$vdd / 2}] 0]
+    dict set s CF [mim $tt [expr {[dict get $c cf_ratio] * [dict get $mn cgg] * [dict get $s MN w]}]]
+    dict set s CS [mim $tt 1.8e-12 [dict get $c cs_side]]
+
+    # Miller capacitor, and R_Z with its zero on f2 at tt
+    dict set s CC [mim $tt [dict get $state cc]]
+    lassign [second_pole $tt $s $spec] f2 gm2
+    set cc [predict::capacitance $tt $s CC]
+    dict set s RZ [resistor $tt sky130_fd_pr__res_xhigh_po_1p41 [expr {1.0 / $gm2 + 1.0 / (2 * $pi * $f2 * $cc)}]]
+    return $s
+}
+
+# Current per um of MP and MN, which start at equal width, the narrowest
+# that holds the battery floor at every corner and crossing. Each is
+# widened later only as far as its end of the output range needs, so the
+# node-X capacitance stays the least that the rows allow.
+proc sizing::output_densities {tabs crossings spec c lo} {
+    return [list [battery_density $tabs $crossings $spec $c $lo 1.0] 1.0]
+}
+
+proc sizing::battery_density {tabs crossings spec c lo ratio} {
+    set density 1e9
+    dict for {name tab} [dict merge $tabs $crossings] {
+        set floor [dict get $c [expr {[dict exists $crossings $name] ? "vf_cross_min" : "vf_min"}]]
+        if {[catch {stage_density $tab [predict::supply $tab $spec] $floor $ratio $lo} d]} {
+            infeasible "range_low" "the output stage cannot hold the battery floor at $name: $d"
+        }
+        set density [expr {min($density, $d)}]
+    }
+    return $density
+}
+
+# Quiescent current for g_m2 = g_mp + g_mn that puts f2 at sigma times
+# the GBW of each corner. The node-X capacitance grows with the current,
+# so the two settle together.
+proc sizing::quiescent {tabs spec c state density ratio lo gm1} {
+    variable pi
+    set vo [expr {[dict get $spec vdd] / 2}]
+    set cl [dict get $spec cload]
+    set cc [dict get $state cc]
+    set iq 10e-6
+    for {set i 0} {$i < 6} {incr i} {
+        set need 0
+        foreach {name tab} $tabs {
+            set n [tables::at_id $tab nfet $lo $density $vo 0]
+            set p [tables::at_id $tab pfet $lo [expr {$density / $ratio}] $vo 0]
+            set gmid [expr {([dict get $n gm] + [dict get $p gm]) / $density}]
+            set c1 [expr {$iq / $density * ([dict get $n cgg] + $ratio * [dict get $p cgg]) + $predict::cx_wiring}]
+            set c2 [expr {$cl + $iq / $density * ([dict get $n cgd] + $ratio * [dict get $p cgd])}]
+            set f0 [expr {[dict get $state f0] * [pair_ratio $tabs $state $name]}]
+            set f2 [expr {[dict get $state sigma] * $f0}]
+            set gm2 [expr {2 * $pi * $f2 * ($c1 * $c2 + $cc * ($c1 + $c2)) / $cc}]
+            set need [expr {max($need, $gm2 / $gmid)}]
+        }
+        set need [expr {max($need, [dict get $state iq_floor])}]
+        if {abs($need / $iq - 1) < 1e-3} break
+        set iq $need
+    }
+    return $need
+}
+
+# GBW of a corner against the slow corner's, from the pair's transconductance
+proc sizing::pair_ratio {tabs state name} {
+    set lp [dict get $state l_pair]
+    set slow [dict get [tables::at_id [dict get $tabs [dict get $state slow]] nfet $lp 1e-7 0.5 0.2] gm]
+    set here [dict get [tables::at_id [dict get $tabs $name] nfet $lp 1e-7 0.5 0.2] gm]
+    return [expr {$here / $slow}]
+}
+
+# second pole of the sized amplifier at tt from its operating point
+proc sizing::second_pole {tab s spec} {
+    variable pi
+    set op [predict::op $tab $s $spec]
+    set d [dict get $op devices]
+    set gm2 [expr {[dict get $d MP gm] + [dict get $d MN gm]}]
+    set c1 [expr {[dict get $d MP cgg] + [dict get $d MN cgg] + $predict::cx_wiring}]
+    set c2 [expr {[dict get $spec cload] + [dict get $d MP cgd] + [dict get $d MN cgd]}]
+    set cc [predict::capacitance $tab $s CC]
+    return [list [expr {$gm2 * $cc / (2 * $pi * ($c1 * $c2 + $cc * ($c1 + $c2)))}] $gm2]
+}
+
+# ==================================================================
+# Corrections between passes
+# ==================================================================
+
+# The state for the next pass, and whether this pass meets every target
+proc sizing::correct {tabs s spec c state figures} {
+    variable pi
+    set tt [lindex $tabs 1]
+    set converged 1
+    set lengths [lengths $tabs $c]
+    set slow [dict get $state slow]
+    set op [predict::op [dict get $tabs $slow] $s $spec]
+    set d [dict get $op devices]
+    dict set state v_tail [dict get $op nodes tail]
+    dict set state l_mirror [dict get $s M3 l]
+
+    # Phase margin by sigma, from the single non-dominant pole case. Sigma
+    # starts at tan of the target and is only raised: the zero of R_Z
+    # cancels f2 at tt alone, so a margin above the target is kept rather
+    # than traded for current.
+    set pm [worst $figures pm_deg]
+    set target [dict get $state pm_target]
+    if {$pm < $target} {
+        set converged 0
+        set goal [expr {$target + [dict get $c pm_step]}]
+        set factor [expr {tan($goal * $pi / 180) / tan(min(max($pm, 1.0), 89.0) * $pi / 180)}]
+        dict set state sigma [expr {[dict get $state sigma] * min(1.5, max(1.05, $factor))}]
+    }
+
+    # GBW at the slow corner
+    set error [expr {[dict get $state f0] / ([dict get $figures $slow gbw_mhz] * 1e6)}]
+    if {abs($error - 1) > 0.02} {
+        set converged 0
+        dict set state gbw_scale [expr {[dict get $state gbw_scale] * $error}]
+    }
+
+    # C_C against the node-X capacitance
+    set c1 [expr {[dict get $d MP cgg] + [dict get $d MN cgg] + $predict::cx_wiring}]
+    set cc [expr {max([dict get $c cc_ratio] * $c1, [dict get $state cc_noise])}]
+    if {abs($cc / [dict get $state cc] - 1) > 0.05} {
+        set converged 0
+        dict set state cc $cc
+    }
+
+    # range ends, by wider output devices at the same current
+    foreach {key scale} {low_vs_mid_db wn_scale high_vs_mid_db wp_scale} {
+        set short [expr {[dict get $state range_target] - [worst $figures $key]}]
+        if {$short > 0} {
+            set converged 0
+            dict set state $scale [expr {[dict get $state $scale] * ($short > 1 ? 1.3 : 1.1)}]
+        }
+    }
+
+    # largest output currents against the load at the range ends
+    set vload [dict get $spec vload]
+    set rload [dict get $spec rload]
+    set vdd [dict get $spec vdd]
+    set margin [dict get $c drive_margin]
+    if {[worst $figures iop_max_ua] * 1e-6 < $margin * ($vdd - 0.2 - $vload) / $rload} {
+        set converged 0
+        dict set state wp_scale [expr {[dict get $state wp_scale] * 1.1}]
+    }
+    if {[worst $figures ion_max_ua] * 1e-6 < $margin * ($vload - 0.2) / $rload} {
+        set converged 0
+        dict set state wn_scale [expr {[dict get $state wn_scale] * 1.1}]
+    }
+
+    # output length for the output resistance against R_L at every corner
+    set gds 0
+    dict for {name tab} $tabs {
+        set each [dict get [predict::op $tab $s $spec] devices]
+        set gds [expr {max($gds, [dict get $each MP gds] + [dict get $each MN gds])}]
+    }
+    if {1.0 / $gds < [dict get $c rout_ratio] * [dict get $spec rload]} {
+        set next [next_length $lengths [dict get $state l_out]]
+        if {$next ne ""} {
+            set converged 0
+            dict set state l_out $next
+        }
+    }
+
+    # DC gain: the longer of the pair and mirror where g_ds at X is larger,
+    # while its own pole stays pole_ratio above GBW at every corner once
+    # the length doubles (a quarter of today's), then more output current
+    set gain [worst $figures gain_db]
+    if {$gain < [dict get $state gain_target]} {
+        set converged 0
+        lassign [internal_poles $tabs $s $spec $figures] pair_ratio mirror_ratio
+        set pair [next_length $lengths [dict get $state l_pair]]
+        set mirror [next_length $lengths [dict get $state l_mirror]]
+        set limit [expr {4 * [dict get $c pole_ratio]}]
+        if {$pair_ratio < $limit} { set pair "" }
+        if {$mirror_ratio < $limit} { set mirror "" }
+        if {$pair ne "" && ($mirror eq "" || [dict get $d M2 gds] >= [dict get $d M4 gds])} {
+            dict set state l_pair $pair
+        } elseif {$mirror ne ""} {
+            dict set state l_mirror $mirror
+        } else {
+            set short [expr {[dict get $state gain_target] - $gain}]
+            set iq [expr {[dict get $d MP id] * pow(10, $short / 20.0) * 1.02}]
+            dict set state iq_floor [expr {max([dict get $state iq_floor], $iq)}]
+        }
+    }
+
+    # the supply row stops a loop that would buy its margins with current
+    set idd [worst $figures idd_ua max]
+    if {$idd > [dict get $state supply_max]} {
+        infeasible "phase_margin" "a pass reaches [format %.1f $pm] deg and [format %.3g $gain] dB\
+            with [format %.0f $idd] uA, above the supply row's [dict get $state supply_max] uA"
+    }
+    return [list $state $converged]
+}
+
+# Least ratio over the corners of the pair's transit frequency and of the
+# mirror pole to the corner's GBW
+proc sizing::internal_poles {tabs s spec figures} {
+    variable pi
+    set pair 1e9
+    set mirror 1e9
+    dict for {name tab} $tabs {
+        set d [dict get [predict::op $tab $s $spec] devices]
+        set gbw [expr {[dict get $figures $name gbw_mhz] * 1e6}]
+        set ft [expr {[dict get $d M1 gm] / (2 * $pi * [dict get $d M1 cgg])}]
+        set cd1 [expr {[dict get $d M3 cgg] + [dict get $d M4 cgg] + [dict get $d M1 cgd]}]
+        set fm [expr {[dict get $d M3 gm] / (2 * $pi * $cd1)}]
+        set pair [expr {min($pair, $ft / $gbw)}]
+        set mirror [expr {min($mirror, $fm / $gbw)}]
+    }
+    return [list $pair $mirror]
+}
+
+proc sizing::next_length {lengths l} {
+    foreach length $lengths {
+        if {$length > $l + 1e-9} { return $length }
+    }
+    return ""
+}
+
+# ==================================================================
+# Parts of a pass
+# ==================================================================
+
+# Shortest length at which a copy at gmid_bias carries copy_error less
+# current at the tail node than its diode does, at every corner
+proc sizing::copy_length {tabs c v_tail} {
+    foreach l [lengths $tabs $c] {
+        set ok 1
+        foreach {name tab} $tabs {
+            set p [tables::at_gmid $tab nfet $l [dict get $c gmid_bias] 0.6 0]
+            set diode [tables::at_id $tab nfet $l [dict get $p id] [dict get $p vgs] 0]
+            set copy [tables::lookup $tab nfet $l id [dict get $diode vgs] [expr {max($v_tail, 0.05)}] 0]
+            if {1 - $copy / [dict get $diode id] > [dict get $c copy_error]} { set ok 0; break }
+        }
+        if {$ok} { return $l }
+    }
+    return [lindex [lengths $tabs $c] end]
+}
+
+proc sizing::width_at_gmid {tab type l gmid current} {
+    set p [tables::at_gmid $tab $type $l $gmid 0.6 0]
+    return [expr {$current / [dict get $p id]}]
+}
+
+# gm/ID of the pair at the slow corner: weak inversion, or lower for the
+# slew row (I_tail/C_C = 4 pi f0/(gm/ID)). The slew figure is checked
+# once against the tail's headroom; where that fails, gm/ID goes back up
+# until the tail fits and the slew row is left to be reported as missed.
+proc sizing::pair_gmid {tabs c spec state lb density_tail} {
+    variable pi
+    set gmid [dict get $c gmid_pair]
+    if {[dict get $state slew] > 0} {
+        set gmid [expr {min($gmid, 4 * $pi * [dict get $state f0] / [dict get $state slew])}]
+    }
+    while {![tail_fits $tabs $c $spec $state $lb $gmid $density_tail]} {
+        set gmid [expr {$gmid * 1.05}]
+        if {$gmid > 2 * [dict get $c gmid_pair]} {
+            infeasible "headroom" "the tail keeps no [dict get $c headroom_min] V at any gm/ID of the pair"
+        }
+    }
+    return $gmid
+}
+
+# M5 keeps headroom_min beyond V_DSsat at every corner with the pair at
+# the density of its gm/ID at the slow corner
+proc sizing::tail_fits {tabs c spec state lb gmid density_tail} {
+    set lp [dict get $state l_pair]
+    set p [tables::at_gmid [dict get $tabs [dict get $state slow]] nfet $lp $gmid 0.5 0.2]
+    set density [dict get $p id]
+    foreach {name tab} $tabs {
+        set v_tail 0.2
+        for {set i 0} {$i < 4} {incr i} {
+            set m1 [tables::at_id $tab nfet $lp $density 0.5 [expr {max($v_tail, 0)}]]
+            set v_tail [expr {[dict get $spec vload] - [dict get $m1 vgs]}]
+            if {$v_tail <= 0.05} { return 0 }
+        }
+        set m5 [tables::at_id $tab nfet $lb $density_tail $v_tail 0]
+        if {$v_tail - [dict get $m5 vdsat] < [dict get $c headroom_min]} { return 0 }
+    }
+    return 1
+}
+
+# Mirror width: M3 at the V_SG of MP at tt, so that d1 sits on X and the
+# systematic offset vanishes there, but wide enough to leave M1 its
+# headroom and narrow enough for g_m3/g_m1 and the offset target.
+proc sizing::mirror_width {tabs spec c id1 lp w1 lm density ratio lo} {
+    set tt [lindex $tabs 1]
+    set vdd [dict get $spec vdd]
+    set vsg [dict get [tables::at_id $tt pfet $lo [expr {$density / $ratio}] [expr {$vdd / 2}] 0] vgs]
+    set at_x [tables::lookup $tt pfet $lm id $vsg $vsg 0]
+
+    # narrowest width for M1's headroom at every corner
+    set least 0
+    dict for {name tab} $tabs {
+        set cvdd [predict::supply $tab $spec]
+        set m1 [pair_point $tab $spec $lp [expr {$id1 / $w1}]]
+        set top [expr {$cvdd - [dict get $m1 tail] - [dict get $m1 vdsat] - [dict get $c headroom_min]}]
+        set floor [expr {$top > 0 ? [tables::lookup $tab pfet $lm id $top $top 0] : 0}]
+        if {$floor <= 0} { error "sizing: the mirror leaves M1 no headroom at $name" }
+        set least [expr {max($least, $id1 / $floor)}]
+    }
+    if {![mirror_fits $tabs $spec $c $id1 $lp $w1 $lm $least]} {
+        error "sizing: at L = $lm the mirror needs [format %.1f $least] um for M1's headroom,\
+            above the width that keeps g_m3/g_m1 and the offset"
+    }
+
+    # widest width towards the one that puts d1 on X
+    set wanted [expr {$at_x > 0 ? $id1 / $at_x : 1e9}]
+    if {$wanted <= $least} { return $least }
+    if {[mirror_fits $tabs $spec $c $id1 $lp $w1 $lm $wanted]} { return $wanted }
+    set low $least
+    set high $wanted
+    for {set i 0} {$i < 14} {incr i} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[mirror_fits $tabs $spec $c $id1 $lp $w1 $lm $middle]} { set low $middle } else { set high $middle }
+    }
+    return $low
+}
+
+# g_m3/g_m1 and the offset sigma of pair and mirror within bounds at every corner
+proc sizing::mirror_fits {tabs spec c id1 lp w1 lm wm} {
+    set pair [expr {sqrt(2) * [dict get $predict::avt nfet] / sqrt($w1 * $lp)}]
+    dict for {name tab} $tabs {
+        set m1 [pair_point $tab $spec $lp [expr {$id1 / $w1}]]
+        if {[catch {tables::at_id $tab pfet $lm [expr {$id1 / $wm}] 1.0 0} m3]} { return 0 }
+        set gm_ratio [expr {[dict get $m3 gm] * $wm / ([dict get $m1 gm] * $w1)}]
+        set mirror [expr {$gm_ratio * sqrt(2) * [dict get $predict::avt pfet] / sqrt($wm * $lm)}]
+        if {$gm_ratio > [dict get $c gm3_gm1_max] || hypot($pair, $mirror) > [dict get $c sigma_target]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# pair device per um at a density, with its tail node; {gm vgs vdsat tail}
+# are per um of width where scaled
+proc sizing::pair_point {tab spec lp density} {
+    set v_tail 0.2
+    for {set i 0} {$i < 4} {incr i} {
+        set p [tables::at_id $tab nfet $lp $density 0.5 [expr {max($v_tail, 0)}]]
+        set v_tail [expr {[dict get $spec vload] - [dict get $p vgs]}]
+    }
+    dict set p tail $v_tail
+    return $p
+}
+
+# Battery length of one type: g_ds of its source (MFX or MFY) at I_F max
+# against that of M2 and M4 together, at every corner, each type taking
+# half of load_fraction. The shortest such length keeps the servo's
+# mirror pole on fd high.
+proc sizing::battery_length {tabs c type ifmax id1 lp w1 lm wm} {
+    set tt [lindex $tabs 1]
+    set vds [expr {$type eq "pfet" ? 0.9 : 0.6}]
+    foreach l [lengths $tabs $c] {
+        set ok 1
+        set density [dict get [tables::at_gmid $tt $type $l [dict get $c gmid_bias] 0.6 0] id]
+        dict for {name tab} $tabs {
+            set source [tables::at_id $tab $type $l $density $vds 0]
+            set load [expr {$ifmax * [dict get $source gds] / $density}]
+            set m2 [tables::at_id $tab nfet $lp [expr {$id1 / $w1}] 0.6 0.2]
+            set m4 [tables::at_id $tab pfet $lm [expr {$id1 / $wm}] 0.9 0]
+            set first [expr {[dict get $m2 gds] * $w1 + [dict get $m4 gds] * $wm}]
+            if {$load > 0.5 * [dict get $c load_fraction] * $first} { set ok 0; break }
+        }
+        if {$ok} { return $l }
+    }
+    return [lindex [lengths $tabs $c] end]
+}
+
+# C_C for the g_m1 that the thermal noise of the pair and mirror needs,
+# 2 4kT (2/3)(1 + g_m3/g_m1)/g_m1 below the noise row at the hottest corner
+proc sizing::noise_cc {tabs limits c f0} {
+    variable pi
+    set row ""
+    foreach r [dict get $limits spec] {
+        if {[dict get $r name] eq "noise_1m" && [dict exists $r max]} { set row $r }
+    }
+    if {$row eq ""} { return 0 }
+    set en [expr {[dict get $row max] * 1e-9}]
+    set hot [tcl::mathfunc::max {*}[lmap {name tab} $tabs { dict get $tab corner temp }]]
+    set kt4 [expr {4 * 1.380649e-23 * ($hot + 273.15)}]
+    set gm1 [expr {2 * $kt4 * 2.0 / 3 * (1 + [dict get $c gm3_gm1_max]) / ($en * $en)}]
+    return [expr {$gm1 / (2 * $pi * $f0)}]
 }
 
 # one finger of the row it ends, at each end
@@ -301,40 +764,12 @@ proc sizing::replica {sizesVar k} {
     }
 }
 
-proc sizing::worst_range {tabs sizes spec key} {
-    set worst 1e9
-    foreach {name tab} $tabs {
-        if {[catch {predict::range_rows $tab $sizes $spec} f]} { return -99.0 }
-        set worst [expr {min($worst, [dict get $f $key])}]
-    }
-    return $worst
-}
-
-proc sizing::battery_low {tabs sizes spec} {
-    set low 1e9
-    foreach {name tab} $tabs {
-        set low [expr {min($low, [predict::battery $tab $sizes $spec])}]
-    }
-    return $low
-}
-
-# the corner with the lowest pair transconductance density
-proc sizing::slow_corner {tabs {l 2}} {
-    set best ""
-    foreach {name tab} $tabs {
-        set g [dict get [tables::at_id $tab nfet $l 1e-6 0.3 0.2] gm]
-        if {$best eq "" || $g < $best} { set best $g; set slow $name }
-    }
-    return $slow
-}
-
 proc sizing::check_rows {figures limits} {
     foreach {row key} {dc_gain gain_db gbw gbw_mhz phase_margin pm_deg supply_current idd_ua
                        range_low low_vs_mid_db range_high high_vs_mid_db offset_sigma vos_sigma_mv} {
         set spec [spec::row $limits $row]
         dict for {corner f} $figures {
             set v [dict get $f $key]
-            if {$key eq "vos_sigma_mv"} { set v [expr {$v}] }
             if {[dict exists $spec min] && $v < [dict get $spec min]} {
                 infeasible $row "predicted [format %.5g $v] at $corner, limit [dict get $spec min]"
             }

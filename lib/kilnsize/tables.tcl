@@ -770,31 +770,60 @@ proc tables::point {table type l vgs vds vsb} {
 }
 
 proc tables::at_id {table type l id_per_um vds vsb} {
+    return [point $table $type $l [vgs_at_id $table $type $l $id_per_um $vds $vsb] $vds $vsb]
+}
+
+# V_GS at a current density, by bisection on the grid of V_GS where I_D
+# rises above id_floor, and linear between the two points around it
+proc tables::vgs_at_id {table type l id_per_um vds vsb} {
     variable id_floor
     if {![string is double -strict $id_per_um] || $id_per_um <= 0} {
         error "tables: I_D '$id_per_um' A/um must be a positive number"
     }
-    set curve [curves $table $type $l]
+    set flat [dict get [curves $table $type $l] id]
     set axis [dict get $table vgs]
     set nvgs [llength $axis]
     set pairs [plane $table $vds $vsb]
-    set id [along [dict get $curve id] $pairs $nvgs]
-
-    # Search down from the top, where I_D is known to be monotonic
-    for {set k [expr {$nvgs - 1}]} {$k > 0} {incr k -1} {
-        set high [lindex $id $k]
-        set low [lindex $id $k-1]
-        if {$high <= $id_floor} { break }
-        if {$low <= $id_per_um && $id_per_um <= $high} {
-            set t [expr {$high > $low ? ($id_per_um - $low) / ($high - $low) : 0.0}]
-            set a [lindex $axis $k-1]
-            set vgs [expr {$a + $t * ([lindex $axis $k] - $a)}]
-            return [point $table $type $l $vgs $vds $vsb]
+    set high [expr {$nvgs - 1}]
+    set top [sum_at $flat $pairs $high]
+    if {$top > $id_floor && $id_per_um <= $top} {
+        set low $high
+        set bottom $top
+        # the lowest grid point still above the floor and above the target
+        set lower 0
+        while {$high - $lower > 1} {
+            set middle [expr {($high + $lower) / 2}]
+            set value [sum_at $flat $pairs $middle]
+            if {$value > $id_floor && $value >= $id_per_um} {
+                set high $middle
+            } else {
+                set lower $middle
+            }
         }
+        set b [sum_at $flat $pairs $high]
+        set a [sum_at $flat $pairs $lower]
+        if {$a <= $id_per_um && $id_per_um <= $b && $b > $id_floor} {
+            set t [expr {$b > $a ? ($id_per_um - $a) / ($b - $a) : 0.0}]
+            set v [lindex $axis $lower]
+            return [expr {$v + $t * ([lindex $axis $high] - $v)}]
+        }
+    }
+    set id [along $flat $pairs $nvgs]
+    for {set k [expr {$nvgs - 1}]} {$k > 0} {incr k -1} {
+        if {[lindex $id $k] <= $id_floor} { break }
     }
     error "tables: I_D $id_per_um A/um of $type L $l is outside the table\
         at V_DS $vds V_SB $vsb ([format %.3g [lindex $id $k]] to\
         [format %.3g [lindex $id end]] A/um)"
+}
+
+# one quantity at grid index k of V_GS, weighted over the (vds, vsb) plane
+proc tables::sum_at {flat pairs k} {
+    set sum 0.0
+    foreach {offset weight} $pairs {
+        set sum [expr {$sum + $weight * [lindex $flat [expr {$offset + $k}]]}]
+    }
+    return $sum
 }
 
 proc tables::at_gmid {table type l gmid vds vsb} {
