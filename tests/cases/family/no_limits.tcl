@@ -1,0 +1,15 @@
+# ------------------------------------------------------------------
+# no_limits.tcl   limits file that does not exist
+# ------------------------------------------------------------------
+
+set spec {
+    vdd          1.8
+    rload        10e3
+    vload        0.9
+    cload        10e-12
+    beta         1
+    ibias        10e-6
+    supply_range 0.1
+    limits       tests/cases/family/no_such.limits.toml
+    expect       sized
+}
