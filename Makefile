@@ -12,14 +12,16 @@ KILNSIZE := tclsh bin/kilnsize
 
 CORNERS  := $(shell $(KILNSIZE) corners -spec $(SPEC))
 TABLE_FILES := $(CORNERS:%=$(TABLES)/%.csv)
-LIB      := $(wildcard lib/kilnsize/*.tcl)
+LIB      := $(filter-out lib/kilnsize/family.tcl,$(wildcard lib/kilnsize/*.tcl))
 LAYOUT   := $(wildcard layout/*.tcl)
 VIEW_LIB := $(addprefix lib/kilnsize/,topology.tcl spec.tcl netlist.tcl)
 SUITES   := $(sort $(wildcard tests/*.test))
+MEMBERS  := $(sort $(wildcard tests/cases/specs/*.tcl))
+FAMILY   := $(MEMBERS:tests/cases/specs/%.tcl=build/family/%/done)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all tables sizes netlist layout views check test suites signoff pending clean
+.PHONY: all tables sizes netlist layout views check family test suites signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -68,6 +70,36 @@ views: netlist
 check: $(OUT)/sizes.tcl
 	$(KILNSIZE) check -spec $(SPEC) -tables $(TABLES) -sizes $<
 
+# ==================================================================
+# Specification family
+# ==================================================================
+
+# Every member is sized, netlisted and self-checked in its own folder, and
+# bin/family judges the folders against signoff/pending. The recipe keeps
+# each exit code in a .status file and always succeeds, so that an
+# infeasible member or a failed check reaches the summary as a result.
+family: $(TABLE_FILES)
+	@[ -z "$(FAMILY)" ] || $(MAKE) --no-print-directory -j $(JOBS) $(FAMILY)
+	tclsh bin/family -specs tests/cases/specs -out build/family -pending signoff/pending
+
+.SECONDEXPANSION:
+build/family/%/done: tests/cases/specs/%.tcl $$(wildcard tests/cases/specs/$$*.limits.toml) \
+                     $(TABLE_FILES) $(LIB) benches/ol.sp benches/range.sp
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@echo "family: $* started"
+	@$(KILNSIZE) size -spec $< -out $(@D) -tables $(TABLES) -views "" > $(@D)/size.log 2>&1; \
+	echo $$? > $(@D)/size.status
+	@if [ "$$(cat $(@D)/size.status)" = 0 ]; then \
+	    $(KILNSIZE) netlist -sizes $(@D)/sizes.tcl -out $(@D)/kiln_opamp.spice \
+	        > $(@D)/netlist.log 2>&1; \
+	    echo $$? > $(@D)/netlist.status; \
+	    $(KILNSIZE) check -spec $< -tables $(TABLES) -sizes $(@D)/sizes.tcl \
+	        -out $(@D)/check -benches "ol range" > $(@D)/check.log 2>&1; \
+	    echo $$? > $(@D)/check.status; \
+	fi
+	@echo "family: $* finished, sizing exit $$(cat $(@D)/size.status)"
+	@touch $@
+
 suites: $(TABLE_FILES) $(OUT)/kiln_opamp.gds
 	tclsh tests/all.tcl
 
@@ -79,7 +111,7 @@ pending:
 
 # Each step is timed, and the pending list is printed whatever the verdict.
 test:
-	@set -e; for goal in tables sizes netlist check layout suites; do \
+	@set -e; for goal in tables sizes netlist check family layout suites; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$goal; \
 	    echo "== time: $$goal $$(($$(date +%s) - start)) s"; \

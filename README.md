@@ -32,7 +32,7 @@ Two commands do all the set-up on a machine of the project's kind (ngspice, Magi
 KLayout and the sky130A PDK under `PDK_ROOT`):
 
     make          # tables, sizes, netlist and layout of the reference specification
-    make test     # the above, the self-check, the tcltest suites and signoff run
+    make test     # the above, the self-check, the family, the tcltest suites and signoff run
 
 `make test` needs the `signoff` command, which the project uses as its sign-off and does not
 supply. Only a run whose last line reads SIGNOFF PASS is signed off. While rows of
@@ -52,11 +52,60 @@ supply. Only a run whose last line reads SIGNOFF PASS is signed off. While rows 
 The commands run as `tclsh bin/kilnsize ...` from the project's root. A specification that
 cannot be met stops `kilnsize size` with a message that names the row, and no file is written.
 
-## 4. Repository
+## 4. Specification family
+
+Because the tool is the product, CI sizes a family of specifications besides the reference. Each
+member is a file in `tests/cases/specs/` with the keys of `specs/reference.tcl`, and names its own
+limits file beside it (NAME.limits.toml). That file holds the locked corners and rows with the
+member's GBW and phase-margin minimum, and its about text of dc_gain names the member's load. The
+extra key `expect` states whether the tool is meant to size the member (sized) or to stop on it
+(infeasible). The readers of the tool ignore it.
+
+The members are listed in the following table.
+
+| Member     | R_L     | C_L    | GBW min | PM min | Expect     |
+|------------|---------|--------|---------|--------|------------|
+| rl_5k      | 5 kOhm  | 10 pF  | 5 MHz   | 60 deg | sized      |
+| rl_2k      | 2 kOhm  | 10 pF  | 5 MHz   | 60 deg | sized      |
+| light_fast | 50 kOhm | 2 pF   | 12 MHz  | 60 deg | sized      |
+| heavy_slow | 20 kOhm | 30 pF  | 2 MHz   | 75 deg | sized      |
+| cl_30p     | 10 kOhm | 30 pF  | 5 MHz   | 65 deg | sized      |
+| mid_8m     | 20 kOhm | 5 pF   | 8 MHz   | 70 deg | sized      |
+| cl_500p    | 10 kOhm | 500 pF | 12 MHz  | 75 deg | infeasible |
+
+No two-stage amplifier of this kind can meet cl_500p inside the supply row. At 75 deg the second
+pole must lie near 3.7 times the GBW (about 45 MHz), which asks for about 140 mS in the output
+stage. That is about 5 mA even at the weak-inversion limit of g_m/I_D (near 30 /V), against
+400 uA.
+
+`make family` runs one make job for each member. The job sizes the member with the reference's
+tables, writes its netlist and, if it was sized, self-checks it with the ol and range benches at the
+three locked corners, with the member's R_L and C_L in the benches. Every step leaves its log and
+its exit code (NAME.status) in build/family/NAME/. `bin/family` then reads the folders and writes
+build/family/summary.csv, with one line for each member and locked corner: the load, the predicted
+and simulated gain_db, gbw_mhz, pm_deg, low_vs_mid_db and high_vs_mid_db, the GBW and phase-margin
+prediction errors in percent, and the outcome.
+
+The outcomes are given in the following table.
+
+| Outcome        | Condition                                                                      |
+|----------------|--------------------------------------------------------------------------------|
+| met            | sized, both predictions within 20 % of simulation at every locked corner, no failing row in check.txt, and the simulated figures meet the member's dc_gain, gbw, phase_margin, range_low and range_high rows |
+| miss           | a member meant to be sized that stops as infeasible, or misses any of the above |
+| infeasible ROW | a member meant to be infeasible that stops at ROW                              |
+
+A miss is not a CI failure. It stands in `signoff/pending` as `kilnsize:family:NAME` with what the
+run saw. `bin/family` exits 1, and so fails CI, where the run and the pending list disagree (a
+miss without its row, or a family row whose member met, stopped as meant or does not exist). It
+also exits 1 on a member file that is missing or cannot be read, a missing log, status file or
+check.txt, a check.txt without every row, a sizing that stops on anything but the infeasible
+message, a failed netlist, an intended-infeasible member that was sized, or no member at all.
+
+## 5. Repository
 
 | Folder    | Contents                                                         |
 |-----------|------------------------------------------------------------------|
-| bin/      | kilnsize entry script                                            |
+| bin/      | kilnsize entry script, family summary                            |
 | lib/      | Tcl package: spec, tables, prediction, sizing, netlist, check    |
 | specs/    | load-and-feedback specifications                                 |
 | layout/   | Magic Tcl generator and the KLayout layout check                 |
@@ -64,12 +113,12 @@ cannot be met stops `kilnsize size` with a message that names the row, and no fi
 | signoff/  | opamp.toml, the locked limits tables, pending                    |
 | views/    | committed sizes and schematic, each with its generator named     |
 | doc/      | design review as built                                           |
-| tests/    | tcltest suites, cases/ (own inputs)                              |
+| tests/    | tcltest suites, cases/ (own inputs), cases/specs/ (family)       |
 
 The locked tables are copied with `rsync -rl --exclude pending ../shared/lock/ .` and are never
 edited here.
 
-## 5. CI time
+## 6. CI time
 
 .ci/run installs what is missing and calls `make test`. The steps were timed in one run of
 .ci/run on a clean clone with an empty HOME, on the 8-core development machine. The times are
@@ -87,7 +136,21 @@ given in the following table.
 | signoff run opamp                         | 56 s  |
 | total                                     | 3 min 16 s |
 
-## 6. Figures
+The family step came later and is not in that run. It was timed alone with `make family` from
+scratch (build/tables present) while other flows shared the machine, at a load average of 6 to 8.
+The times are given in the following table.
+
+| Run                                        | Wall  | CPU   |
+|--------------------------------------------|-------|-------|
+| `taskset -c 0-3 make family JOBS=4`        | 125 s | 360 s |
+| `taskset -c 4-5 make family JOBS=2`        | 198 s | 326 s |
+
+Sizing a member takes about 36 CPU-seconds whatever its outcome, and the self-check of a sized
+member about 36 more, so the time grows with the number of members that the tool sizes. With
+six of the seven members sized, the family would need about 470 CPU-seconds, or about 4 minutes on
+two cores.
+
+## 7. Figures
 
 The following figures come from `signoff run signoff/opamp.toml` in the same CI run, on the
 extracted netlist. The worst corner is named, and signoff's own table is written to
