@@ -46,19 +46,34 @@ CLHIGH outhigh 0 {cload}
 * Starting point of the DC solution, near the tt operating point. From all
 * zeros Newton fails on this cell, and gmin stepping can end at a state
 * outside the rails (Y near 200 V through the resistors' substrate model).
-.nodeset v(xlow.x)=0.86 v(xlow.y)=0.61 v(xlow.xr)=0.86 v(xlow.yr)=0.61 v(xlow.sv)=0.8
-+ v(xlow.d1)=0.65 v(xlow.tail)=0.24 v(xlow.fd)=0.62 v(xlow.nt)=0.64 v(xlow.nbp)=0.52
+.nodeset v(xlow.x)=0.83 v(xlow.y)=0.58 v(xlow.xr)=0.83 v(xlow.yr)=0.58 v(xlow.sv)=0.68
++ v(xlow.d1)=0.64 v(xlow.tail)=0.23 v(xlow.fd)=0.69 v(xlow.nt)=0.60 v(xlow.nbp)=0.61
 + v(xlow.nc)=0.2
-.nodeset v(xmid.x)=0.86 v(xmid.y)=0.61 v(xmid.xr)=0.86 v(xmid.yr)=0.61 v(xmid.sv)=0.8
-+ v(xmid.d1)=0.65 v(xmid.tail)=0.24 v(xmid.fd)=0.62 v(xmid.nt)=0.64 v(xmid.nbp)=0.52
+.nodeset v(xmid.x)=0.83 v(xmid.y)=0.58 v(xmid.xr)=0.83 v(xmid.yr)=0.58 v(xmid.sv)=0.68
++ v(xmid.d1)=0.64 v(xmid.tail)=0.23 v(xmid.fd)=0.69 v(xmid.nt)=0.60 v(xmid.nbp)=0.61
 + v(xmid.nc)=0.9
-.nodeset v(xhigh.x)=0.86 v(xhigh.y)=0.61 v(xhigh.xr)=0.86 v(xhigh.yr)=0.61 v(xhigh.sv)=0.8
-+ v(xhigh.d1)=0.65 v(xhigh.tail)=0.24 v(xhigh.fd)=0.62 v(xhigh.nt)=0.64 v(xhigh.nbp)=0.52
+.nodeset v(xhigh.x)=0.83 v(xhigh.y)=0.58 v(xhigh.xr)=0.83 v(xhigh.yr)=0.58 v(xhigh.sv)=0.68
++ v(xhigh.d1)=0.64 v(xhigh.tail)=0.23 v(xhigh.fd)=0.69 v(xhigh.nt)=0.60 v(xhigh.nbp)=0.61
 + v(xhigh.nc)=1.6
 
 .control
 * each output at its level
 op
+* A Newton start from the nodesets can end on a state outside the rails
+* (Y near 200 V through the resistors' substrate model, seen once in 120
+* offset samples at ff_cold). Gmin stepping from the same start then
+* finds the amplifier's own state; a second miss fails the run.
+let outside = (v(xlow.x) gt v(vdd) + 0.05) or (v(xlow.x) lt -0.05) or (v(xlow.y) gt v(vdd) + 0.05) or (v(xlow.y) lt -0.05) or (v(xlow.d1) gt v(vdd) + 0.05) or (v(xlow.d1) lt -0.05) or (v(xlow.tail) gt v(vdd) + 0.05) or (v(xlow.tail) lt -0.05) or (v(xmid.x) gt v(vdd) + 0.05) or (v(xmid.x) lt -0.05) or (v(xmid.y) gt v(vdd) + 0.05) or (v(xmid.y) lt -0.05) or (v(xmid.d1) gt v(vdd) + 0.05) or (v(xmid.d1) lt -0.05) or (v(xmid.tail) gt v(vdd) + 0.05) or (v(xmid.tail) lt -0.05) or (v(xhigh.x) gt v(vdd) + 0.05) or (v(xhigh.x) lt -0.05) or (v(xhigh.y) gt v(vdd) + 0.05) or (v(xhigh.y) lt -0.05) or (v(xhigh.d1) gt v(vdd) + 0.05) or (v(xhigh.d1) lt -0.05) or (v(xhigh.tail) gt v(vdd) + 0.05) or (v(xhigh.tail) lt -0.05)
+if outside
+  echo "range: a state outside the rails, solved again by gmin stepping"
+  option noopiter
+  op
+  let outside = (v(xlow.x) gt v(vdd) + 0.05) or (v(xlow.x) lt -0.05) or (v(xlow.y) gt v(vdd) + 0.05) or (v(xlow.y) lt -0.05) or (v(xlow.d1) gt v(vdd) + 0.05) or (v(xlow.d1) lt -0.05) or (v(xlow.tail) gt v(vdd) + 0.05) or (v(xlow.tail) lt -0.05) or (v(xmid.x) gt v(vdd) + 0.05) or (v(xmid.x) lt -0.05) or (v(xmid.y) gt v(vdd) + 0.05) or (v(xmid.y) lt -0.05) or (v(xmid.d1) gt v(vdd) + 0.05) or (v(xmid.d1) lt -0.05) or (v(xmid.tail) gt v(vdd) + 0.05) or (v(xmid.tail) lt -0.05) or (v(xhigh.x) gt v(vdd) + 0.05) or (v(xhigh.x) lt -0.05) or (v(xhigh.y) gt v(vdd) + 0.05) or (v(xhigh.y) lt -0.05) or (v(xhigh.d1) gt v(vdd) + 0.05) or (v(xhigh.d1) lt -0.05) or (v(xhigh.tail) gt v(vdd) + 0.05) or (v(xhigh.tail) lt -0.05)
+  if outside
+    echo "range: the operating point stays outside the rails"
+    quit 1
+  end
+end
 let low_error = v(outlow) - (0.9 - v(shlow))
 let mid_error = v(outmid) - (0.9 - v(shmid))
 let high_error = v(outhigh) - (0.9 - v(shhigh))

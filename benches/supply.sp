@@ -14,8 +14,8 @@ XDUT  vdd 0 inp out out ibias kiln_opamp
 * Starting point of the DC solution, near the tt operating point. From all
 * zeros Newton fails on this cell, and gmin stepping can end at a state
 * outside the rails (Y near 200 V through the resistors' substrate model).
-.nodeset v(xdut.x)=0.86 v(xdut.y)=0.61 v(xdut.xr)=0.86 v(xdut.yr)=0.61 v(xdut.sv)=0.8
-+ v(xdut.d1)=0.65 v(xdut.tail)=0.24 v(xdut.fd)=0.62 v(xdut.nt)=0.64 v(xdut.nbp)=0.52
+.nodeset v(xdut.x)=0.83 v(xdut.y)=0.58 v(xdut.xr)=0.83 v(xdut.yr)=0.58 v(xdut.sv)=0.68
++ v(xdut.d1)=0.64 v(xdut.tail)=0.23 v(xdut.fd)=0.69 v(xdut.nt)=0.60 v(xdut.nbp)=0.61
 + v(xdut.nc)=0.9
 
 * The default tolerance leaves about 0.5 mV of error on OUT
@@ -23,6 +23,21 @@ XDUT  vdd 0 inp out out ibias kiln_opamp
 
 .control
 op
+* A Newton start from the nodesets can end on a state outside the rails
+* (Y near 200 V through the resistors' substrate model, seen once in 120
+* offset samples at ff_cold). Gmin stepping from the same start then
+* finds the amplifier's own state; a second miss fails the run.
+let outside = (v(xdut.x) gt v(vdd) + 0.05) or (v(xdut.x) lt -0.05) or (v(xdut.y) gt v(vdd) + 0.05) or (v(xdut.y) lt -0.05) or (v(xdut.d1) gt v(vdd) + 0.05) or (v(xdut.d1) lt -0.05) or (v(xdut.tail) gt v(vdd) + 0.05) or (v(xdut.tail) lt -0.05)
+if outside
+  echo "supply: a state outside the rails, solved again by gmin stepping"
+  option noopiter
+  op
+  let outside = (v(xdut.x) gt v(vdd) + 0.05) or (v(xdut.x) lt -0.05) or (v(xdut.y) gt v(vdd) + 0.05) or (v(xdut.y) lt -0.05) or (v(xdut.d1) gt v(vdd) + 0.05) or (v(xdut.d1) lt -0.05) or (v(xdut.tail) gt v(vdd) + 0.05) or (v(xdut.tail) lt -0.05)
+  if outside
+    echo "supply: the operating point stays outside the rails"
+    quit 1
+  end
+end
 let idd_ua = -i(vdd)*1e6
 print idd_ua
 .endc
