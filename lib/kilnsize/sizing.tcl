@@ -10,6 +10,7 @@ namespace eval sizing {
     # from the specification.
     variable choices {
         gbw_margin      1.2
+        gbw_band        0.1
         pm_margin       5
         pm_step         1
         gain_margin     3
@@ -19,16 +20,16 @@ namespace eval sizing {
         vf_cross_min    0.02
         headroom_min    0.1
         tail_overdrive  0.1
-        gmid_pair       20
+        inversion       0.8
         gmid_bias       10
+        gmid_source     5
         cc_ratio        4
-        pole_ratio      3
-        rout_ratio      2
+        mirror_pole     4
         load_fraction   0.5
         copy_error      0.05
         sigma_target    1.6e-3
         gm3_gm1_max     0.6
-        k               10
+        replica_ratio   0.6
         if_ratio        0.8
         cf_ratio        8
         servo_pm        60
@@ -40,6 +41,7 @@ namespace eval sizing {
         passes          40
     }
     # gbw_margin      f0 is the GBW row plus 20 % at the slow corner
+    # gbw_band        GBW at the slow corner may lie this far above f0
     # pm_margin       deg above the phase-margin row at every corner
     # pm_step         deg above the target that a raised sigma aims at
     # gain_margin     dB above the DC-gain row at every corner
@@ -49,16 +51,19 @@ namespace eval sizing {
     # vf_cross_min    battery floor at the named crossings (V)
     # headroom_min    V_DS - V_DSsat left to the tail and the pair (V)
     # tail_overdrive  overdrive of the tail diode (V)
-    # gmid_pair       weak inversion of the pair at the slow corner (1/V)
-    # gmid_bias       bias and battery devices, moderate inversion (1/V)
+    # inversion       the pair's gm/ID against its weak-inversion plateau
+    #                 at the slow corner
+    # gmid_bias       bias devices, moderate inversion (1/V)
+    # gmid_source     battery current sources, strong inversion, where a
+    #                 V_T error gives the least current error (1/V)
     # cc_ratio        C_C against the node-X capacitance, for the pole split
-    # pole_ratio      mirror pole and pair transit frequency against GBW
-    # rout_ratio      output devices' own resistance against R_L
+    # mirror_pole     mirror pole against the fastest corner's GBW, as far
+    #                 as the mirror widens for its systematic offset
     # load_fraction   battery sources' g_ds against that of M2 and M4
     # copy_error      current error of a mirror copy from its V_DS
     # sigma_target    offset sigma, below the row for a 40-sample spread (V)
     # gm3_gm1_max     mirror against pair transconductance, for offset
-    # k               replica ratio of the servo
+    # replica_ratio   replica current I_Q/k against I_BIAS
     # if_ratio        largest battery current as a fraction of I_BIAS
     # cf_ratio        C_F against the gate capacitance of MN
     # servo_pm        phase margin of the servo loop (deg)
@@ -191,11 +196,15 @@ proc sizing::size {tabs spec limits {overrides {}} {crossings {}}} {
         l_mirror [lindex [lengths $tabs $c [dict get $c mirror_length]] 0] \
         l_out [lindex [lengths $tabs $c] 0] \
         sigma [expr {tan($pm_target * $pi / 180)}] \
-        cc [expr {[dict get $spec cload] / 2.0}] \
+        cc 0.0 \
         v_tail [expr {[dict get $spec vload] / 4.0}] \
-        gbw_scale 1.0 wn_scale 1.0 wp_scale 1.0 iq_floor 0.0]
+        gbw_scale 1.0 wn_scale 1.0 wp_scale 1.0 iq_floor 0.0 area_scale 1.0 driver phase_margin]
     dict set state sigma_start [dict get $state sigma]
     dict set state cc_noise [noise_cc $tabs $limits $c [dict get $state f0]]
+
+    # C_C starts at the noise row's, or a quarter of C_L without one; the
+    # loop sets it from the node-X capacitance
+    dict set state cc [expr {[dict get $state cc_noise] > 0 ? [dict get $state cc_noise] : [dict get $spec cload] / 4.0}]
 
     # Steps 1 to 7 in one loop: each pass sizes the whole amplifier from
     # the state, predicts it at every corner and corrects the state.
@@ -205,9 +214,9 @@ proc sizing::size {tabs spec limits {overrides {}} {crossings {}}} {
             dict set state stage [output_densities $tabs $crossings $spec $c [dict get $state l_out]]
             dict set state stage_l [dict get $state l_out]
         }
-        set s [build $tabs $crossings $spec $c $state]
+        lassign [build $tabs $crossings $spec $c $state] s currents
         set figures [all_corners $tabs $s $spec {}]
-        lassign [correct $tabs $s $spec $c $state $figures] state converged
+        lassign [correct $tabs $s $spec $c $state $figures $currents] state converged
         if {$converged} break
     }
     if {!$converged} {
@@ -276,7 +285,6 @@ proc sizing::build {tabs crossings spec c state} {
     set slow [dict get $state slow]
     set vdd [dict get $spec vdd]
     set ib [dict get $spec ibias]
-    set k [dict get $c k]
     set s {}
 
     # Bias and tail length: the tail copies its diode from the diode's own
@@ -312,9 +320,18 @@ proc sizing::build {tabs crossings spec c state} {
     set gmid [pair_gmid $tabs $c $spec $state $lb [expr {$ib / [dict get $s MD5 w]}]]
     set gm1 [expr {2 * $pi * [dict get $state f0] * [dict get $state cc] * [dict get $state gbw_scale]}]
     set id1 [expr {$gm1 / $gmid}]
-    set p [tables::at_gmid [dict get $tabs $slow] nfet $lp $gmid 0.5 0.2]
-    set w1 [expr {$id1 / [dict get $p id]}]
-    set area [expr {2 * pow([dict get $predict::avt nfet] / (0.8 * [dict get $c sigma_target]), 2)}]
+
+    # The pair's gate area for its share of the offset target, by width so
+    # that the pair stays fast. It is longer only where its source would
+    # leave the V_SB axis of the tables.
+    set area [expr {2 * pow([dict get $predict::avt nfet] / (0.8 * [dict get $c sigma_target]), 2) * [dict get $state area_scale]}]
+    while 1 {
+        set p [tables::at_gmid [dict get $tabs $slow] nfet $lp $gmid 0.5 0.2]
+        set w1 [expr {$id1 / [dict get $p id]}]
+        set next [next_length [lengths $tabs $c] $lp]
+        if {[tail_inside $tabs $spec $lp [dict get $p id]] || $next eq ""} break
+        set lp $next
+    }
     set w1 [expr {max($w1, $area / $lp)}]
     foreach name {M1 M2} { dict set s $name [fet $w1 $lp 1 2] }
     dict set s MDP [dummy [dict get $s M1]]
@@ -329,7 +346,11 @@ proc sizing::build {tabs crossings spec c state} {
     # and the current gives g_m2 for f2 = sigma f0 at every corner.
     set lo [dict get $state l_out]
     lassign [dict get $state stage] density ratio
-    set iq [quiescent $tabs $spec $c $state $density $ratio $lo $gm1]
+    lassign [quiescent $tabs $spec $c $state $density $ratio $lo] iq iq_sigma
+
+    # replica ratio for a replica current near replica_ratio I_BIAS, so the
+    # servo loop keeps its speed whatever I_Q is
+    set k [expr {max(1, round($iq / ([dict get $c replica_ratio] * $ib)))}]
     dict set s MN [fet [expr {$iq / $density * [dict get $state wn_scale]}] $lo $k 1 [dict get $c finger_out]]
     dict set s MP [fet [expr {$iq / $density * $ratio * [dict get $state wp_scale]}] $lo $k 1 [dict get $c finger_out]]
     replica s $k
@@ -341,7 +362,7 @@ proc sizing::build {tabs crossings spec c state} {
 
     # mirror load, longer where its offset needs it at this pair
     set lm [dict get $state l_mirror]
-    while {[catch {mirror_width $tabs $spec $c $id1 $lp [dict get $s M1 w] $lm $density $ratio $lo} wm]} {
+    while {[catch {mirror_width $tabs $spec $c $state $id1 $lp [dict get $s M1 w] $lm $density $ratio $lo} wm]} {
         set lm [next_length [lengths $tabs $c] $lm]
         if {$lm eq ""} { error $wm $::errorInfo $::errorCode }
     }
@@ -350,10 +371,20 @@ proc sizing::build {tabs crossings spec c state} {
 
     # Battery sources at moderate inversion for the largest I_F, long
     # enough that their g_ds loads X and Y less than M2 and M4 do.
+    # Each pair of them (MFX and MFD, MFY and MFC) puts a current error on X
+    # or Y that the pair reads as (g_m/g_m1) sqrt(2) A_VT/sqrt(WL), and that
+    # error takes a quarter of the offset target at most, by length.
     set ifmax [expr {[dict get $c if_ratio] * $ib}]
     foreach {type names} {pfet {MFX MFXR MFD} nfet {MFY MFYR MFC}} {
         set lf [battery_length $tabs $c $type $ifmax $id1 $lp [dict get $s M1 w] $lm [dict get $s M3 w]]
-        set wf [width_at_gmid $tt $type $lf [dict get $c gmid_bias] $ifmax]
+        set share [expr {[dict get $c gmid_source] * $ifmax / $gm1 * sqrt(2) * [dict get $predict::avt $type] \
+            / (0.25 * [dict get $c sigma_target])}]
+        while 1 {
+            set wf [width_at_gmid $tt $type $lf [dict get $c gmid_source] $ifmax]
+            set next [next_length [lengths $tabs $c] $lf]
+            if {$wf * $lf >= $share * $share * [dict get $state area_scale] || $next eq ""} break
+            set lf $next
+        }
         foreach name $names { dict set s $name [fet $wf $lf] }
     }
 
@@ -373,7 +404,7 @@ proc sizing::build {tabs crossings spec c state} {
     lassign [second_pole $tt $s $spec] f2 gm2
     set cc [predict::capacitance $tt $s CC]
     dict set s RZ [resistor $tt sky130_fd_pr__res_xhigh_po_1p41 [expr {1.0 / $gm2 + 1.0 / (2 * $pi * $f2 * $cc)}]]
-    return $s
+    return [list $s [dict create iq $iq iq_sigma $iq_sigma]]
 }
 
 # Current per um of MP and MN, which start at equal width, the narrowest
@@ -397,32 +428,34 @@ proc sizing::battery_density {tabs crossings spec c lo ratio} {
 }
 
 # Quiescent current for g_m2 = g_mp + g_mn that puts f2 at sigma times
-# the GBW of each corner. The node-X capacitance grows with the current,
-# so the two settle together.
-proc sizing::quiescent {tabs spec c state density ratio lo gm1} {
+# the GBW of each corner, and the current that the loop asks for, which
+# the DC gain may hold higher. The node-X capacitance grows with the
+# current, so the two settle together; past the output devices' own speed
+# they never do, and the current that comes out is then above any supply.
+proc sizing::quiescent {tabs spec c state density ratio lo} {
     variable pi
     set vo [expr {[dict get $spec vdd] / 2}]
     set cl [dict get $spec cload]
     set cc [dict get $state cc]
+    set wn [expr {[dict get $state wn_scale] / $density}]
+    set wp [expr {[dict get $state wp_scale] * $ratio / $density}]
     set iq 10e-6
-    for {set i 0} {$i < 6} {incr i} {
+    for {set i 0} {$i < 12} {incr i} {
         set need 0
-        foreach {name tab} $tabs {
+        dict for {name tab} $tabs {
             set n [tables::at_id $tab nfet $lo $density $vo 0]
             set p [tables::at_id $tab pfet $lo [expr {$density / $ratio}] $vo 0]
             set gmid [expr {([dict get $n gm] + [dict get $p gm]) / $density}]
-            set c1 [expr {$iq / $density * ([dict get $n cgg] + $ratio * [dict get $p cgg]) + $predict::cx_wiring}]
-            set c2 [expr {$cl + $iq / $density * ([dict get $n cgd] + $ratio * [dict get $p cgd])}]
-            set f0 [expr {[dict get $state f0] * [pair_ratio $tabs $state $name]}]
-            set f2 [expr {[dict get $state sigma] * $f0}]
+            set c1 [expr {$iq * ($wn * [dict get $n cgg] + $wp * [dict get $p cgg]) / $density * $density + $predict::cx_wiring}]
+            set c2 [expr {$cl + $iq * ($wn * [dict get $n cgd] + $wp * [dict get $p cgd])}]
+            set f2 [expr {[dict get $state sigma] * [dict get $state f0] * [pair_ratio $tabs $state $name]}]
             set gm2 [expr {2 * $pi * $f2 * ($c1 * $c2 + $cc * ($c1 + $c2)) / $cc}]
             set need [expr {max($need, $gm2 / $gmid)}]
         }
-        set need [expr {max($need, [dict get $state iq_floor])}]
         if {abs($need / $iq - 1) < 1e-3} break
         set iq $need
     }
-    return $need
+    return [list [expr {max($need, [dict get $state iq_floor])}] $need]
 }
 
 # GBW of a corner against the slow corner's, from the pair's transconductance
@@ -450,7 +483,7 @@ proc sizing::second_pole {tab s spec} {
 # ==================================================================
 
 # The state for the next pass, and whether this pass meets every target
-proc sizing::correct {tabs s spec c state figures} {
+proc sizing::correct {tabs s spec c state figures currents} {
     variable pi
     set tt [lindex $tabs 1]
     set converged 1
@@ -460,6 +493,7 @@ proc sizing::correct {tabs s spec c state figures} {
     set d [dict get $op devices]
     dict set state v_tail [dict get $op nodes tail]
     dict set state l_mirror [dict get $s M3 l]
+    dict set state l_pair [dict get $s M1 l]
 
     # Phase margin by sigma, from the single non-dominant pole case. Sigma
     # starts at tan of the target and is only raised: the zero of R_Z
@@ -471,14 +505,19 @@ proc sizing::correct {tabs s spec c state figures} {
         set converged 0
         set goal [expr {$target + [dict get $c pm_step]}]
         set factor [expr {tan($goal * $pi / 180) / tan(min(max($pm, 1.0), 89.0) * $pi / 180)}]
-        dict set state sigma [expr {[dict get $state sigma] * min(1.5, max(1.05, $factor))}]
+        # where the DC gain holds the current above sigma's, sigma starts
+        # from the one that current stands for
+        set held [expr {[dict get $currents iq] / [dict get $currents iq_sigma]}]
+        dict set state sigma [expr {[dict get $state sigma] * $held * min(1.5, max(1.05, $factor))}]
+        dict set state driver phase_margin
     }
 
-    # GBW at the slow corner
+    # GBW at the slow corner, from f0 up to gbw_band above it; the band
+    # holds the step of one finger of the tail
     set error [expr {[dict get $state f0] / ([dict get $figures $slow gbw_mhz] * 1e6)}]
-    if {abs($error - 1) > 0.02} {
+    if {$error > 1.0 || $error < 1.0 / (1 + [dict get $c gbw_band])} {
         set converged 0
-        dict set state gbw_scale [expr {[dict get $state gbw_scale] * $error}]
+        dict set state gbw_scale [expr {[dict get $state gbw_scale] * $error * (1 + 0.3 * [dict get $c gbw_band])}]
     }
 
     # C_C against the node-X capacitance
@@ -489,12 +528,28 @@ proc sizing::correct {tabs s spec c state figures} {
         dict set state cc $cc
     }
 
+    # The square law sets the battery floor; where the servo leaves V_F a
+    # little under it at a locked corner, both output devices widen.
+    if {[worst $figures vf_v] < [dict get $c vf_min]} {
+        set converged 0
+        foreach scale {wn_scale wp_scale} { dict set state $scale [expr {[dict get $state $scale] * 1.02}] }
+    }
+
+    # offset: a larger pair, whose share of the target the area sets
+    set vos [worst $figures vos_sigma_mv max]
+    if {$vos > 1e3 * [dict get $c sigma_target]} {
+        set converged 0
+        dict set state area_scale [expr {[dict get $state area_scale] * max(1.1, pow($vos / (1e3 * [dict get $c sigma_target]), 2))}]
+        dict set state driver offset_sigma
+    }
+
     # range ends, by wider output devices at the same current
     foreach {key scale} {low_vs_mid_db wn_scale high_vs_mid_db wp_scale} {
         set short [expr {[dict get $state range_target] - [worst $figures $key]}]
         if {$short > 0} {
             set converged 0
             dict set state $scale [expr {[dict get $state $scale] * ($short > 1 ? 1.3 : 1.1)}]
+            dict set state driver [expr {$key eq "low_vs_mid_db" ? "range_low" : "range_high"}]
         }
     }
 
@@ -512,66 +567,65 @@ proc sizing::correct {tabs s spec c state figures} {
         dict set state wn_scale [expr {[dict get $state wn_scale] * 1.1}]
     }
 
-    # output length for the output resistance against R_L at every corner
-    set gds 0
-    dict for {name tab} $tabs {
-        set each [dict get [predict::op $tab $s $spec] devices]
-        set gds [expr {max($gds, [dict get $each MP gds] + [dict get $each MN gds])}]
-    }
-    if {1.0 / $gds < [dict get $c rout_ratio] * [dict get $spec rload]} {
-        set next [next_length $lengths [dict get $state l_out]]
-        if {$next ne ""} {
-            set converged 0
-            dict set state l_out $next
-        }
-    }
-
     # DC gain: the longer of the pair and mirror where g_ds at X is larger,
-    # while its own pole stays pole_ratio above GBW at every corner once
-    # the length doubles (a quarter of today's), then more output current
+    # where the phase that its slower pole costs fits in the margin above
+    # the target at every corner, then longer output devices where their
+    # own resistance is below R_L, then more output-stage current
     set gain [worst $figures gain_db]
     if {$gain < [dict get $state gain_target]} {
         set converged 0
-        lassign [internal_poles $tabs $s $spec $figures] pair_ratio mirror_ratio
+        lassign [longer_costs $tabs $s $spec $figures $target] pair_fits mirror_fits
         set pair [next_length $lengths [dict get $state l_pair]]
         set mirror [next_length $lengths [dict get $state l_mirror]]
-        set limit [expr {4 * [dict get $c pole_ratio]}]
-        if {$pair_ratio < $limit} { set pair "" }
-        if {$mirror_ratio < $limit} { set mirror "" }
+        if {!$pair_fits} { set pair "" }
+        if {!$mirror_fits} { set mirror "" }
+        set out [next_length $lengths [dict get $state l_out]]
+        set rout [expr {1.0 / ([dict get $d MP gds] + [dict get $d MN gds])}]
         if {$pair ne "" && ($mirror eq "" || [dict get $d M2 gds] >= [dict get $d M4 gds])} {
             dict set state l_pair $pair
         } elseif {$mirror ne ""} {
             dict set state l_mirror $mirror
+        } elseif {$out ne "" && $rout < [dict get $spec rload]} {
+            # the output devices, not the load, set the second stage's gain
+            dict set state l_out $out
         } else {
             set short [expr {[dict get $state gain_target] - $gain}]
             set iq [expr {[dict get $d MP id] * pow(10, $short / 20.0) * 1.02}]
             dict set state iq_floor [expr {max([dict get $state iq_floor], $iq)}]
+            dict set state driver dc_gain
         }
     }
 
     # the supply row stops a loop that would buy its margins with current
     set idd [worst $figures idd_ua max]
     if {$idd > [dict get $state supply_max]} {
-        infeasible "phase_margin" "a pass reaches [format %.1f $pm] deg and [format %.3g $gain] dB\
+        infeasible [dict get $state driver] "a pass reaches [format %.1f $pm] deg and [format %.3g $gain] dB\
             with [format %.0f $idd] uA, above the supply row's [dict get $state supply_max] uA"
     }
     return [list $state $converged]
 }
 
-# Least ratio over the corners of the pair's transit frequency and of the
-# mirror pole to the corner's GBW
-proc sizing::internal_poles {tabs s spec figures} {
+# Whether the pair and the mirror can each take the next length: a doubled
+# length puts the pair's transit frequency and the mirror pole at a
+# quarter, and the phase that this adds at each corner's GBW must fit in
+# that corner's margin above the target. The pair lags by atan(f/(3 f_T))
+# (its drain takes a third of the channel charge), the mirror by its
+# pole-zero doublet, atan(f/f_m) - atan(f/(2 f_m)).
+proc sizing::longer_costs {tabs s spec figures target} {
     variable pi
-    set pair 1e9
-    set mirror 1e9
+    set pair 1
+    set mirror 1
     dict for {name tab} $tabs {
         set d [dict get [predict::op $tab $s $spec] devices]
-        set gbw [expr {[dict get $figures $name gbw_mhz] * 1e6}]
+        set f [expr {[dict get $figures $name gbw_mhz] * 1e6}]
+        set room [expr {([dict get $figures $name pm_deg] - $target) * $pi / 180}]
         set ft [expr {[dict get $d M1 gm] / (2 * $pi * [dict get $d M1 cgg])}]
         set cd1 [expr {[dict get $d M3 cgg] + [dict get $d M4 cgg] + [dict get $d M1 cgd]}]
         set fm [expr {[dict get $d M3 gm] / (2 * $pi * $cd1)}]
-        set pair [expr {min($pair, $ft / $gbw)}]
-        set mirror [expr {min($mirror, $fm / $gbw)}]
+        set lag_pair [expr {atan($f / (3 * $ft / 4)) - atan($f / (3 * $ft))}]
+        set lag_mirror [expr {atan($f / ($fm / 4)) - atan($f / ($fm / 2)) - atan($f / $fm) + atan($f / (2 * $fm))}]
+        if {$lag_pair > $room} { set pair 0 }
+        if {$lag_mirror > $room} { set mirror 0 }
     }
     return [list $pair $mirror]
 }
@@ -614,13 +668,14 @@ proc sizing::width_at_gmid {tab type l gmid current} {
 # until the tail fits and the slew row is left to be reported as missed.
 proc sizing::pair_gmid {tabs c spec state lb density_tail} {
     variable pi
-    set gmid [dict get $c gmid_pair]
+    set plateau [tables::gmid_max [dict get $tabs [dict get $state slow]] nfet [dict get $state l_pair] 0.5 0.2]
+    set gmid [expr {[dict get $c inversion] * $plateau}]
     if {[dict get $state slew] > 0} {
         set gmid [expr {min($gmid, 4 * $pi * [dict get $state f0] / [dict get $state slew])}]
     }
     while {![tail_fits $tabs $c $spec $state $lb $gmid $density_tail]} {
         set gmid [expr {$gmid * 1.05}]
-        if {$gmid > 2 * [dict get $c gmid_pair]} {
+        if {$gmid > 0.98 * $plateau} {
             infeasible "headroom" "the tail keeps no [dict get $c headroom_min] V at any gm/ID of the pair"
         }
     }
@@ -633,27 +688,23 @@ proc sizing::tail_fits {tabs c spec state lb gmid density_tail} {
     set lp [dict get $state l_pair]
     set p [tables::at_gmid [dict get $tabs [dict get $state slow]] nfet $lp $gmid 0.5 0.2]
     set density [dict get $p id]
-    foreach {name tab} $tabs {
-        set v_tail 0.2
-        for {set i 0} {$i < 4} {incr i} {
-            set m1 [tables::at_id $tab nfet $lp $density 0.5 [expr {max($v_tail, 0)}]]
-            set v_tail [expr {[dict get $spec vload] - [dict get $m1 vgs]}]
-            if {$v_tail <= 0.05} { return 0 }
-        }
-        set m5 [tables::at_id $tab nfet $lb $density_tail $v_tail 0]
+    dict for {name tab} $tabs {
+        set v_tail [dict get [pair_point $tab $spec $lp $density] tail]
+        if {$v_tail <= 0.05} { return 0 }
+        set m5 [tables::at_id $tab nfet $lb $density_tail [expr {min($v_tail, [lindex [dict get $tab vsb] end])}] 0]
         if {$v_tail - [dict get $m5 vdsat] < [dict get $c headroom_min]} { return 0 }
     }
     return 1
 }
 
-# Mirror width: M3 at the V_SG of MP at tt, so that d1 sits on X and the
-# systematic offset vanishes there, but wide enough to leave M1 its
-# headroom and narrow enough for g_m3/g_m1 and the offset target.
-proc sizing::mirror_width {tabs spec c id1 lp w1 lm density ratio lo} {
+# Mirror width: the narrowest that leaves M1 its headroom at every corner,
+# which keeps the mirror pole highest, then wider for the systematic
+# offset as far as the mirror pole allows. No row limits the systematic
+# offset (the offset row is a sigma), and the tool reports it.
+proc sizing::mirror_width {tabs spec c state id1 lp w1 lm density ratio lo} {
+    set f0 [dict get $state f0]
     set tt [lindex $tabs 1]
     set vdd [dict get $spec vdd]
-    set vsg [dict get [tables::at_id $tt pfet $lo [expr {$density / $ratio}] [expr {$vdd / 2}] 0] vgs]
-    set at_x [tables::lookup $tt pfet $lm id $vsg $vsg 0]
 
     # narrowest width for M1's headroom at every corner
     set least 0
@@ -670,17 +721,29 @@ proc sizing::mirror_width {tabs spec c id1 lp w1 lm density ratio lo} {
             above the width that keeps g_m3/g_m1 and the offset"
     }
 
-    # widest width towards the one that puts d1 on X
-    set wanted [expr {$at_x > 0 ? $id1 / $at_x : 1e9}]
-    if {$wanted <= $least} { return $least }
-    if {[mirror_fits $tabs $spec $c $id1 $lp $w1 $lm $wanted]} { return $wanted }
-    set low $least
-    set high $wanted
-    for {set i 0} {$i < 14} {incr i} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[mirror_fits $tabs $spec $c $id1 $lp $w1 $lm $middle]} { set low $middle } else { set high $middle }
+    # Systematic offset (V_SG3 - V_SGp)(g_ds2 + g_ds4)/g_m1 at tt with X
+    # one V_SG of MP below VDD; the mirror widens towards d1 on X while
+    # that is above the offset target, its pole stays mirror_pole above
+    # the fastest corner's GBW, and it fits the offset bounds.
+    set vsgp [dict get [tables::at_id $tt pfet $lo [expr {$density / $ratio}] [expr {$vdd / 2}] 0] vgs]
+    set m1 [pair_point $tt $spec $lp [expr {$id1 / $w1}]]
+    set fast 0
+    dict for {name tab} $tabs { set fast [expr {max($fast, $f0 * [pair_ratio $tabs $state $name])}] }
+    set wm $least
+    while 1 {
+        set m3 [tables::at_id $tt pfet $lm [expr {$id1 / $wm}] 1.0 0]
+        set m4 [tables::at_id $tt pfet $lm [expr {$id1 / $wm}] $vsgp 0]
+        set sys [expr {([dict get $m3 vgs] - $vsgp) * ([dict get $m1 gds] * $w1 + [dict get $m4 gds] * $wm) \
+            / ([dict get $m1 gm] * $w1)}]
+        if {$sys <= [dict get $c sigma_target]} break
+        set next [expr {$wm * 1.1}]
+        if {[catch {tables::at_id $tt pfet $lm [expr {$id1 / $next}] 1.0 0} wider]} break
+        set pole [expr {[dict get $wider gm] / (4 * acos(-1) * [dict get $wider cgg])}]
+        if {$pole < [dict get $c mirror_pole] * $fast} break
+        if {![mirror_fits $tabs $spec $c $id1 $lp $w1 $lm $next]} break
+        set wm $next
     }
-    return $low
+    return $wm
 }
 
 # g_m3/g_m1 and the offset sigma of pair and mirror within bounds at every corner
@@ -701,13 +764,23 @@ proc sizing::mirror_fits {tabs spec c id1 lp w1 lm wm} {
 # pair device per um at a density, with its tail node; {gm vgs vdsat tail}
 # are per um of width where scaled
 proc sizing::pair_point {tab spec lp density} {
+    set top [lindex [dict get $tab vsb] end]
     set v_tail 0.2
     for {set i 0} {$i < 4} {incr i} {
-        set p [tables::at_id $tab nfet $lp $density 0.5 [expr {max($v_tail, 0)}]]
+        set p [tables::at_id $tab nfet $lp $density 0.5 [expr {min(max($v_tail, 0), $top)}]]
         set v_tail [expr {[dict get $spec vload] - [dict get $p vgs]}]
     }
     dict set p tail $v_tail
     return $p
+}
+
+# whether the pair's source stays inside the V_SB axis of the tables at
+# every corner, at a density
+proc sizing::tail_inside {tabs spec lp density} {
+    dict for {name tab} $tabs {
+        if {[dict get [pair_point $tab $spec $lp $density] tail] >= [lindex [dict get $tab vsb] end]} { return 0 }
+    }
+    return 1
 }
 
 # Battery length of one type: g_ds of its source (MFX or MFY) at I_F max
@@ -719,7 +792,7 @@ proc sizing::battery_length {tabs c type ifmax id1 lp w1 lm wm} {
     set vds [expr {$type eq "pfet" ? 0.9 : 0.6}]
     foreach l [lengths $tabs $c] {
         set ok 1
-        set density [dict get [tables::at_gmid $tt $type $l [dict get $c gmid_bias] 0.6 0] id]
+        set density [dict get [tables::at_gmid $tt $type $l [dict get $c gmid_source] 0.6 0] id]
         dict for {name tab} $tabs {
             set source [tables::at_id $tab $type $l $density $vds 0]
             set load [expr {$ifmax * [dict get $source gds] / $density}]

@@ -556,6 +556,7 @@ proc tables::read {path} {
         # A whole good line scans to exactly its fields and holds no letter
         # but the exponent's, so the field checks run only to name a fault.
         if {[scan $line $format {*}$sinks] != $width
+                || [string range $line 0 4] ni {nfet, pfet,}
                 || [regexp {[a-df-zA-DF-Z]} [string range $line 5 end]]} {
             set type [lindex $fields 0]
             if {$type ni {nfet pfet}} {
@@ -824,6 +825,20 @@ proc tables::sum_at {flat pairs k} {
         set sum [expr {$sum + $weight * [lindex $flat [expr {$offset + $k}]]}]
     }
     return $sum
+}
+
+# Greatest gm/ID above id_floor at (vds, vsb), the weak-inversion plateau
+proc tables::gmid_max {table type l vds vsb} {
+    variable id_floor
+    set curve [curves $table $type $l]
+    set nvgs [llength [dict get $table vgs]]
+    set pairs [plane $table $vds $vsb]
+    set most 0.0
+    foreach id [along [dict get $curve id] $pairs $nvgs] gm [along [dict get $curve gm] $pairs $nvgs] {
+        if {$id > $id_floor} { set most [expr {max($most, $gm / $id)}] }
+    }
+    if {$most <= 0} { error "tables: $type L $l carries no current above $id_floor A/um at V_DS $vds V_SB $vsb" }
+    return $most
 }
 
 proc tables::at_gmid {table type l gmid vds vsb} {
