@@ -106,8 +106,8 @@ proc check::probes {lines netlist} {
 }
 
 # A prediction fails the self-check where GBW, phase margin, the second
-# pole, sigma or I_Q lie more than 20 % off, or a signed figure has the
-# wrong sign.
+# pole, sigma or I_Q lie more than 20 % off, a range row more than 1 dB,
+# or a signed figure has the wrong sign.
 proc check::judge {key predicted simulated} {
     switch -- $key {
         gbw_mhz - pm_deg - servo_pm_deg - f2_mhz - sigma - iq_ua {
@@ -115,8 +115,18 @@ proc check::judge {key predicted simulated} {
             set error [expr {abs($predicted - $simulated) / abs($simulated)}]
             if {$error > 0.2} { return [format "%s off by %.1f %%" $key [expr {100 * $error}]] }
         }
-        vos_sys_mv - low_vs_mid_db - high_vs_mid_db {
+        vos_sys_mv {
             if {$predicted * $simulated < 0} { return "$key has the wrong sign" }
+        }
+        low_vs_mid_db - high_vs_mid_db {
+            # A sign means something only away from 0 dB; the bound in dB
+            # catches a swapped sense of any row beyond 0.5 dB.
+            if {abs($predicted - $simulated) > 1.0} {
+                return [format "%s off by %.2f dB" $key [expr {$predicted - $simulated}]]
+            }
+            if {$predicted * $simulated < 0 && min(abs($predicted), abs($simulated)) >= 0.5} {
+                return "$key has the wrong sign"
+            }
         }
     }
     return ""

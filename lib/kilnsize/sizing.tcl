@@ -452,6 +452,10 @@ proc sizing::quiescent {tabs spec c state density ratio lo} {
             set gm2 [expr {2 * $pi * $f2 * ($c1 * $c2 + $cc * ($c1 + $c2)) / $cc}]
             set need [expr {max($need, $gm2 / $gmid)}]
         }
+        if {$need > 1e-6 * [dict get $state supply_max]} {
+            infeasible phase_margin "f2 at sigma [format %.3g [dict get $state sigma]] times the GBW\
+                needs more than the supply row's [dict get $state supply_max] uA in the output stage"
+        }
         if {abs($need / $iq - 1) < 1e-3} break
         set iq $need
     }
