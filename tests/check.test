@@ -166,11 +166,6 @@ test deck-missing-bench {a bench that does not exist fails} -body {
 } -result 1
 
 # ==================================================================
-# Summary
-# ==================================================================
-
-foreach dir $scratch_dirs { file delete -force $dir }
-# ==================================================================
 # Prediction bounds
 # ==================================================================
 
@@ -209,6 +204,19 @@ test servo-variant "the gates on sv move to svg behind the break" -body {
         [regexp -line {^Lbreak sv svg 1e9$} $text] [regexp -line {^Cinject svg INJ 1$} $text]
 } -result {1 3 0 1 1}
 
+# MFY in two fingers and MFC in two units of two fingers: 2 + 1 + 4 gates
+test servo-variant-fingers "every finger of the gates on sv moves to svg" -body {
+    set sizes [netlist::read_sizes [file join $root views kiln_opamp.sizes.tcl]]
+    dict set sizes MFY nf 2
+    dict set sizes MFC units 2
+    dict set sizes MFC nf 2
+    set path [file join [scratch] fingers.spice]
+    netlist::write $sizes $path
+    set text [check::servo_variant $path]
+    list [regexp -all -line {^X(MFY|MFYR|MFC)(_\d+)* \S+ svg } $text] \
+        [regexp -all -line {^XMFC_2_2 fd svg VSS VSS } $text] [regexp -all -line {^X\S+ \S+ sv } $text]
+} -result {7 1 0}
+
 test servo-variant-none "a cell with nothing gated by sv fails" -body {
     set path [file join [scratch] plain.spice]
     set fh [open $path w]
@@ -217,6 +225,182 @@ test servo-variant-none "a cell with nothing gated by sv fails" -body {
     failure { check::servo_variant $path }
 } -result {check: no gate on sv to break}
 
+# ==================================================================
+# Second pole, sigma and I_Q bounds
+# ==================================================================
+
+test judge-pole-inside {f2, sigma and I_Q exactly 20 % off pass, above and below} -body {
+    list [check::judge f2_mhz 12.0 10.0] [check::judge f2_mhz 8.0 10.0] \
+        [check::judge sigma 2.4 2.0] [check::judge sigma 1.6 2.0] \
+        [check::judge iq_ua 72.0 60.0] [check::judge iq_ua 48.0 60.0]
+} -result {{} {} {} {} {} {}}
+
+test judge-pole-past {f2, sigma and I_Q 20.1 % off fail, above and below} -body {
+    list [check::judge f2_mhz 12.01 10.0] [check::judge f2_mhz 7.99 10.0] \
+        [check::judge sigma 2.402 2.0] [check::judge sigma 1.598 2.0] \
+        [check::judge iq_ua 72.06 60.0] [check::judge iq_ua 47.94 60.0]
+} -result {{f2_mhz off by 20.1 %} {f2_mhz off by 20.1 %} {sigma off by 20.1 %} {sigma off by 20.1 %} {iq_ua off by 20.1 %} {iq_ua off by 20.1 %}}
+
+test judge-pole-zero {a zero simulated sigma or I_Q fails} -body {
+    list [check::judge sigma 2.1 0] [check::judge iq_ua 70 0]
+} -result {{simulated sigma is zero} {simulated iq_ua is zero}}
+
+# ==================================================================
+# Probes over fingers
+# ==================================================================
+
+# MP in three fingers, M1 in two units of two fingers, MB alone
+set small [file join [scratch] small.spice]
+set fh [open $small w]
+puts $fh {* small netlist
+.subckt kiln_opamp VDD VSS INP INN OUT IBIAS
+XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XMBN nbp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM1_1_1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.5 L=2 nf=1
+XM1_1_2 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.5 L=2 nf=1
+XM1_2_1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.5 L=2 nf=1
+XM1_2_2 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.5 L=2 nf=1
+XMP_1 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_2 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_3 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMPR sv XR VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+.ends kiln_opamp}
+close $fh
+
+test probes-fingers {a probe of MP becomes the sum over its three fingers} -body {
+    check::probes {{let iq_ua = 1e6 * abs(@m.xdut.xmp.msky130_fd_pr__pfet_01v8[id])}} $small
+} -result {{let iq_ua = 1e6 * abs((@m.xdut.xmp_1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmp_2.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmp_3.msky130_fd_pr__pfet_01v8[id]))}}
+
+test probes-two {two probes on one line, units with fingers and a single device} -body {
+    check::probes {{let r = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm] / @m.xdut.xmb.msky130_fd_pr__nfet_01v8[gm]}} $small
+} -result {{let r = (@m.xdut.xm1_1_1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xm1_1_2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xm1_2_1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xm1_2_2.msky130_fd_pr__nfet_01v8[gm]) / (@m.xdut.xmb.msky130_fd_pr__nfet_01v8[gm])}}
+
+test probes-untouched {lines without a probe of the cell stay as they are} -body {
+    set lines {{let vf_v = v(xdut.x) - v(xdut.y)} {let i = @m.xbias.xmp.msky130_fd_pr__pfet_01v8[id]} {}}
+    expr {[check::probes $lines $small] eq $lines}
+} -result 1
+
+test probes-absent {a probe of a device that is not in the netlist fails} -body {
+    failure { check::probes {{let x = @m.xdut.xmn.msky130_fd_pr__nfet_01v8[id]}} $small }
+} -match glob -result {check: no instance of MN in *small.spice}
+
+set cell [file join [scratch] kiln_opamp.spice]
+set cell_sizes [netlist::read_sizes [file join $root views kiln_opamp.sizes.tcl]]
+netlist::write $cell_sizes $cell
+
+test deck-op-probes {the op deck sums I_D over every finger of MP and M5} -body {
+    set deck [check::deck $ss_hot op $cell]
+    set short {}
+    foreach name {MP M5} {
+        set fingers [expr {[dict get $cell_sizes $name nf] * [dict get $cell_sizes $name units]}]
+        set found [regexp -all "@m\\.xdut\\.x[string tolower $name]_\\d+\\." $deck]
+        if {$found != $fingers} { lappend short $name $fingers $found }
+    }
+    list $short [regexp -all {@m\.xdut\.x(mp|m5)\.} $deck]
+} -result {{} 0}
+
+# ==================================================================
+# Load line of the benches
+# ==================================================================
+
+set member [spec::read_spec tests/cases/specs/rl_2k.tcl]
+
+test deck-load {the bench's load line takes the specification's R_L and C_L} -body {
+    list [lsearch -all -inline -glob [split [check::deck $ss_hot ol $cell $member] \n] .param*] \
+        [lsearch -all -inline -glob [split [check::deck $ss_hot range $cell $member] \n] ".param r*"]
+} -result {{{.param MC_MM_SWITCH=0} {.param MC_PR_SWITCH=0} {.param corner_factor=1} {.param process_mc_factor=1} {.param mismatch_factor=1} {.param vdd=1.8} {.param rload=2e3 cload=10e-12}} {{.param rload=2e3 cload=10e-12}}}
+
+test deck-load-kept {without a specification the bench keeps its own load, and other .param lines stay} -body {
+    list [lsearch -all -inline -glob [split [check::deck $ss_hot ol $cell] \n] ".param r*"] \
+        [lsearch -all -inline -glob [split [check::deck $ss_hot range $cell $member] \n] ".param out*"]
+} -result {{{.param rload=10k cload=10p}} {{.param out_low=0.2 out_mid=0.9 out_high=1.6}}}
+
+# ==================================================================
+# Plan of the benches
+# ==================================================================
+
+set reference [spec::read_spec specs/reference.tcl]
+
+proc plan_names {plan} {
+    lmap {corner benches} $plan { list [dict get $corner name] $benches }
+}
+
+test plan-all {every bench at the locked corners and op alone at the crossings} -body {
+    plan_names [check::plan $reference $check::benches]
+} -result {{tt {ol range supply op servo pole}} {ss_hot {ol range supply op servo pole}} {ff_cold {ol range supply op servo pole}} {ss_cold op} {ff_hot_low op}}
+
+test plan-selected {a list without op runs at the locked corners alone} -body {
+    plan_names [check::plan $reference {ol range}]
+} -result {{tt {ol range}} {ss_hot {ol range}} {ff_cold {ol range}}}
+
+test plan-op {op in the list runs at the crossings too} -body {
+    plan_names [check::plan $reference {ol op}]
+} -result {{tt {ol op}} {ss_hot {ol op}} {ff_cold {ol op}} {ss_cold op} {ff_hot_low op}}
+
+test plan-crossing-header {the ff_hot_low bench runs at 125 C and 1.62 V} -body {
+    set corner [lindex [check::plan $reference {op}] end-1]
+    lrange [split [check::header $corner] \n] end-1 end
+} -result {{.temp 125} {.param vdd=1.62}}
+
+test run-no-bench {kilnsize check with a bench that does not exist stops and writes nothing} -body {
+    set out [file join [scratch] check]
+    lassign [kilnsize check -out $out -benches "ol nosuch"] code output
+    list $code $output [file exists $out]
+} -result {1 {kilnsize: check: no bench nosuch (benches: ol range supply op servo pole)} 0}
+
+# ==================================================================
+# Simulated figures beside the prediction
+# ==================================================================
+
+proc predict_file {text} {
+    set dir [scratch]
+    set fh [open [file join $dir predict.csv] w]
+    puts -nonewline $fh $text
+    close $fh
+    return $dir
+}
+
+test record-simulated {I_Q, f2 and sigma of the corners in predict.csv join it under their own names} -body {
+    set dir [predict_file [report::predict_csv {
+        tt      {iq_ua 70.52 f2_mhz 40.85 sigma 4.941 gain_db 69.15}
+        ss_cold {iq_ua 69.2 f2_mhz 50.73 sigma 5.721}
+    }]]
+    check::record_simulated $dir {
+        tt         {iq_ua 61.5 f2_mhz 38.2 sigma 4.6 gain_db 68.0}
+        ss_cold    {iq_ua 66.1}
+        ff_hot_low {iq_ua 70.0}
+    }
+    set fh [open [file join $dir predict.txt]]
+    set table [read $fh]
+    close $fh
+    list [report::read_predict [file join $dir predict.csv]] \
+        [regexp -line {^iq_sim_ua\s+61\.5\s+66\.1$} $table] [regexp -line {^sigma_sim\s+4\.6\s+-$} $table]
+} -result {{tt {iq_ua 70.52 f2_mhz 40.85 sigma 4.941 gain_db 69.15 iq_sim_ua 61.5 f2_sim_mhz 38.2 sigma_sim 4.6} ss_cold {iq_ua 69.2 f2_mhz 50.73 sigma 5.721 iq_sim_ua 66.1}} 1 1}
+
+test record-missing {without a predict.csv nothing is written} -body {
+    set dir [scratch]
+    list [failure { check::record_simulated $dir {tt {iq_ua 61.5}} }] [glob -nocomplain -directory $dir *]
+} -result {{no error} {}}
+
+test record-garbled {a garbled predict.csv fails and is left as it was} -body {
+    set text "corner,figure,value\ntt,iq_ua,70.5x\n"
+    set dir [predict_file $text]
+    set message [failure { check::record_simulated $dir {tt {iq_ua 61.5}} }]
+    set fh [open [file join $dir predict.csv]]
+    set after [read $fh]
+    close $fh
+    list $message [expr {$after eq $text}] [file exists [file join $dir predict.txt]]
+} -match glob -result {{predict: *predict.csv: cannot read 'tt,iq_ua,70.5x'} 1 0}
+
+test record-no-header {a predict.csv without its header fails} -body {
+    failure { check::record_simulated [predict_file "tt,iq_ua,70.5\n"] {tt {iq_ua 61.5}} }
+} -match glob -result {predict: *predict.csv has no header}
+
+# ==================================================================
+# Summary
+# ==================================================================
+
+foreach dir $scratch_dirs { file delete -force $dir }
 foreach {name text} $known_bugs {
     puts "knownBug $name: $text"
 }

@@ -304,8 +304,33 @@ test unity-below-0db {a DC gain of -6 dB has no crossing and fails} -body {
 } -match glob -result {predict: no unity-gain crossing*}
 
 # ==================================================================
-# Summary
+# Second pole from the loop phase
 # ==================================================================
+
+# A0 / ((1 + j f/f1) (1 + j f/f2)) with A0 = 1e4, f1 = 1 kHz, f2 = 10 MHz
+proc two_pole {f} {
+    linear::div {1e4 0.0} [linear::mul [list 1.0 [expr {$f / 1e3}]] [list 1.0 [expr {$f / 1e7}]]]
+}
+
+# The phase reaches -135 deg where atan(f/f1) + atan(f/f2) = 135 deg, that
+# is f^2 - (f1 + f2) f - f1 f2 = 0:
+#
+#   f = ((f1 + f2) + sqrt((f1 + f2)^2 + 4 f1 f2)) / 2 = 10.0020 MHz
+#
+# |A| = 1 where x^2 (1 + x^2) = 1 for x = f/f2 (f >> f1), x^2 = 0.618034,
+# so f_u = 7.8615 MHz, PM = 180 - 89.9927 - atan(0.786151) = 51.83 deg and
+# f2/f_u = 1.2723.
+test crossing-second-pole {the -135 deg point of a two-pole loop is 10.002 MHz} -body {
+    set result [predict::crossing two_pole]
+    list [near [dict get $result gain_db] 80.0 0.001] [near [dict get $result f2_hz] 10.002e6 0.001e6] \
+        [near [dict get $result gbw_hz] 7.8615e6 0.001e6] [near [dict get $result pm_deg] 51.83 0.01] \
+        [format %.4f [expr {[dict get $result f2_hz] / [dict get $result gbw_hz]}]]
+} -result {1 1 1 1 1.2723}
+
+test crossing-one-pole {a one-pole loop never reaches -135 deg and has no f2} -body {
+    set result [predict::crossing {apply {{f} { linear::div {1e4 0.0} [list 1.0 [expr {$f / 1e3}]] }}}]
+    list [lsort [dict keys $result]] [near [dict get $result gbw_hz] 10e6 0.001e6]
+} -result {{gain_db gbw_hz pm_deg} 1}
 
 # ==================================================================
 # Least headroom
@@ -315,6 +340,10 @@ test least-order "the least value is found first or last" -body {
     list [predict::least {M1 0.08 M5 0.15 MP 0.8}] [predict::least {MP 0.8 M5 0.15 M1 0.08}]
 } -result {{M1 0.08} {M1 0.08}}
 
+test least-middle "the least value in the middle, in both orders" -body {
+    list [predict::least {MP 0.8 M1 0.08 M5 0.15}] [predict::least {M5 0.15 M1 0.08 MP 0.8}]
+} -result {{M1 0.08} {M1 0.08}}
+
 test least-negative "a negative headroom is the least" -body {
     predict::least {M3 0.4 MN -0.01 M4 0.0}
 } -result {MN -0.01}
@@ -322,6 +351,10 @@ test least-negative "a negative headroom is the least" -body {
 test least-empty "an empty set fails" -body {
     failure { predict::least {} }
 } -result {predict: nothing to compare}
+
+# ==================================================================
+# Summary
+# ==================================================================
 
 foreach {name text} $known_bugs {
     puts "knownBug $name: $text"

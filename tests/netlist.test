@@ -133,21 +133,25 @@ test write-subckt {subcircuit header and end} -body {
         [lindex $lines end]
 } -result {{{.subckt kiln_opamp VDD VSS INP INN OUT IBIAS}} {{.ends kiln_opamp}} {.ends kiln_opamp}}
 
-test write-line-count {one line per drawn unit} -body {
+test write-line-count {one line per finger of each transistor unit, one per passive unit} -body {
     set sizes [netlist::read_sizes [case good.tcl]]
-    set units 0
-    foreach name [topology::names] { incr units [dict get $sizes $name units] }
-    list $units [dict size $found] [llength [lsearch -all -glob $lines X*]]
-} -result {39 39 39}
+    set lines_expected 0
+    foreach name [topology::names] {
+        set size [dict get $sizes $name]
+        set fingers [expr {[dict exists $size nf] ? [dict get $size nf] : 1}]
+        incr lines_expected [expr {[dict get $size units] * $fingers}]
+    }
+    list $lines_expected [dict size $found] [llength [lsearch -all -glob $lines X*]]
+} -result {159 159 159}
 
-test write-units {two units give _1 and _2 at half the width each} -body {
+test write-units {two units of six fingers give XM1_1_1 to XM1_2_6 at w/12 each} -body {
     set result {}
-    foreach name {XM1_1 XM1_2 XM3_1 XM3_2 XMDL_1 XMDL_2} {
+    foreach name {XM1_1_1 XM1_1_6 XM1_2_1 XM1_2_6 XM3_1_1 XM3_2_4 XMDL_1 XMDL_2} {
         set line [dict get $found $name]
         lappend result [parameter $line W] [parameter $line nf]
     }
-    list $result [dict exists $found XM1] [dict exists $found XM1_3]
-} -result {{27 6 27 6 19.52 4 19.52 4 4.88 1 4.88 1} 0 0}
+    list $result [lmap name {XM1 XM1_1 XM1_3 XM1_1_7 XM1_3_1 XMDL XMDL_1_1} { dict exists $found $name }]
+} -result {{4.5 1 4.5 1 4.5 1 4.5 1 4.88 1 4.88 1 4.88 1 4.88 1} {0 0 0 0 0 0 0}}
 
 test write-units-odd {MDP at 9 um in two units gives 4.5 um each} -body {
     lmap name {XMDP_1 XMDP_2} { parameter [dict get $found $name] W }
@@ -160,10 +164,46 @@ test write-units-mim {three capacitor units each keep the full plate} -body {
     }
 } -result {{27.6 27.6} {27.6 27.6} {27.6 27.6}}
 
-test write-one-unit {a single unit keeps its name and width} -body {
-    set line [dict get $found XMP]
+test write-one-unit {a single unit of one finger keeps its name and width} -body {
+    set line [dict get $found XMB]
     list [lrange $line 1 5] [parameter $line W] [parameter $line L] [parameter $line nf]
-} -result {{OUT X VDD VDD sky130_fd_pr__pfet_01v8} 404 0.5 50}
+} -result {{IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8} 4 2 1}
+
+test write-one-unit-fingers {MP in one unit of 50 fingers gives XMP_1 to XMP_50 at 8.08 um} -body {
+    set names [lsort -dictionary [lmap name [dict keys $found] {
+        if {[string match XMP_* $name]} { set name } else continue
+    }]]
+    set shapes [lsort -unique [lmap name $names {
+        set line [dict get $found $name]
+        list [lrange $line 1 5] [parameter $line W] [parameter $line L] [parameter $line nf]
+    }]]
+    list [llength $names] [lindex $names 0] [lindex $names end] $shapes [dict exists $found XMP]
+} -result {50 XMP_1 XMP_50 {{{OUT X VDD VDD sky130_fd_pr__pfet_01v8} 8.08 0.5 1}} 0}
+
+test write-finger-widths {the fingers of every transistor add up to its width} -body {
+    set sizes [netlist::read_sizes [case good.tcl]]
+    set bad {}
+    foreach name [topology::names] {
+        if {[topology::kind $name] ni {nfet pfet}} continue
+        set total 0.0
+        dict for {instance line} $found {
+            if {[regexp "^X${name}(_\\d+)*\$" $instance]} {
+                set total [expr {$total + [parameter $line W]}]
+            }
+        }
+        set w [dict get $sizes $name w]
+        if {abs($total - $w) > 1e-9 * $w} { lappend bad [list $name $w $total] }
+    }
+    set bad
+} -result {}
+
+test write-nf-one {every transistor line has nf=1} -body {
+    set bad {}
+    dict for {instance line} $found {
+        if {[regexp {sky130_fd_pr__[np]fet_01v8} $line] && [parameter $line nf] ne "1"} { lappend bad $instance }
+    }
+    set bad
+} -result {}
 
 test write-resistor {a resistor has its ends, the VSS body and its length} -body {
     dict get $found XRZ
@@ -192,7 +232,7 @@ test write-models {every instance uses one allowed kit model} -body {
 test write-nets {every instance is on the nets of its device} -body {
     set bad {}
     dict for {instance line} $found {
-        regsub {_[0-9]+$} [string range $instance 1 end] "" name
+        regsub {(_[0-9]+)+$} [string range $instance 1 end] "" name
         set nets [topology::nets $name]
         if {[lrange $line 1 [llength $nets]] ne $nets} { lappend bad $instance }
     }
@@ -211,9 +251,60 @@ test write-units-zero {a device in no units fails} -body {
     failure { netlist::write $sizes $path }
 } -match glob -result {*MB*}
 
-test write-wide-width {a 1004.3 um MP is written at 1004.3 um} -body {
-    parameter [dict get [instances [netlist_of wide_mp.tcl]] XMP] W
-} -result 1004.3
+# 1004.3 um in 110 fingers is 9.13 um a finger
+test write-wide-width {a 1004.3 um MP is written as 110 fingers of 9.13 um} -body {
+    set wide [instances [netlist_of wide_mp.tcl]]
+    set widths {}
+    dict for {instance line} $wide {
+        if {[string match XMP_* $instance]} { lappend widths [parameter $line W] }
+    }
+    list [llength $widths] [lsort -unique $widths] [format %.6g [tcl::mathop::+ {*}$widths]]
+} -result {110 9.13 1004.3}
+
+# ==================================================================
+# Instance names
+# ==================================================================
+
+# MP in three fingers, M1 in two units of two fingers, MB alone, and
+# neighbours whose names start with the same letters
+set small {* small netlist
+.subckt kiln_opamp VDD VSS INP INN OUT IBIAS
+XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XMBN nbp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
+XM1_1_1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.5 L=2 nf=1
+XM1_1_2 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.5 L=2 nf=1
+XM1_2_1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.5 L=2 nf=1
+XM1_2_2 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.5 L=2 nf=1
+XMP_1 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_2 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_3 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMPR sv XR VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMPB_1 nbp nbp VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1
+* XMN_1 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+.ends kiln_opamp
+}
+
+test instances-fingers {one unit of three fingers} -body {
+    netlist::instances $small MP
+} -result {XMP_1 XMP_2 XMP_3}
+
+test instances-units-fingers {two units of two fingers} -body {
+    netlist::instances $small M1
+} -result {XM1_1_1 XM1_1_2 XM1_2_1 XM1_2_2}
+
+test instances-single {a single device, not its neighbours} -body {
+    list [netlist::instances $small MB] [netlist::instances $small MPB] [netlist::instances $small MPR]
+} -result {XMB XMPB_1 XMPR}
+
+test instances-absent {a device that is not in the netlist, or only in a comment, has no instance} -body {
+    list [netlist::instances $small MN] [netlist::instances $small M2]
+} -result {{} {}}
+
+test instances-written {the instances of a written netlist are its lines for the device} -body {
+    set text [join $lines \n]
+    list [llength [netlist::instances $text MP]] [llength [netlist::instances $text M1]] \
+        [netlist::instances $text MD5] [netlist::instances $text CC]
+} -result {50 12 {XMD5_1 XMD5_2 XMD5_3} {XCC_1 XCC_2 XCC_3}}
 
 # ==================================================================
 # Summary

@@ -158,6 +158,34 @@ test sigma-table {phase margin for sigma = 0.5, 1, 2, 3 and 5} -body {
     list $code $rows
 } -result {0 {0.5 26.6 1 45.0 2 63.4 3 71.6 5 78.7}}
 
+test sigma-atan {every row of the table is atan(sigma) in degrees} -body {
+    lassign [kilnsize sigma] code output
+    set bad {}
+    foreach line [split $output \n] {
+        regexp {^sigma = (\S+)\s+pm_deg = (\S+)$} $line -> sigma pm
+        set exact [expr {atan($sigma) * 180 / acos(-1)}]
+        if {abs($pm - $exact) > 0.05} { lappend bad $sigma $pm $exact }
+    }
+    list $code [llength [split $output \n]] $bad
+} -result {0 5 {}}
+
+# ==================================================================
+# Corners and their tables
+# ==================================================================
+
+test corners-command {kilnsize corners names the locked corners, then the crossings} -body {
+    kilnsize corners
+} -result {0 {tt ss_hot ff_cold ss_cold ff_hot_low}}
+
+test corners-family {a member with its own limits file has the same five corners} -body {
+    kilnsize corners -spec tests/cases/specs/mid_8m.tcl
+} -result {0 {tt ss_hot ff_cold ss_cold ff_hot_low}}
+
+test load-crossings-missing {a folder without the crossing tables fails naming the first} -body {
+    set spec [spec::read_spec specs/reference.tcl]
+    failure { report::load_tables $spec [scratch] crossings }
+} -match glob -result {no table for corner ss_cold at *ss_cold.csv (run kilnsize tables first)}
+
 # ==================================================================
 # predict.csv
 # ==================================================================

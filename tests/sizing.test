@@ -45,7 +45,7 @@ proc seconds {start} {
 # Infeasible specification, in the background
 # ==================================================================
 
-# bin/kilnsize needs about 80 s to give up on this one, so it is started
+# bin/kilnsize needs about 30 s to give up on this one, so it is started
 # first and runs beside the reference sizing below. The 300 s limit only
 # keeps a hung run from holding the suite, and its exit code 124 fails.
 set infeasible_out [scratch]
@@ -77,10 +77,12 @@ set spec [spec::read_spec specs/reference.tcl]
 set limits [spec::read_limits [dict get $spec limits]]
 
 set start [clock milliseconds]
-if {[catch {report::load_tables $spec build/tables} loaded]} {
+if {[catch {
+    list [report::load_tables $spec build/tables] [report::load_tables $spec build/tables crossings]
+} loaded]} {
     set tables_error $loaded
 } else {
-    set loaded_tabs $loaded
+    lassign $loaded loaded_tabs loaded_crossings
     set tables_seconds [seconds $start]
 }
 
@@ -90,10 +92,18 @@ proc tabs {} {
     return $::loaded_tabs
 }
 
+proc crossings {} {
+    tabs
+    return $::loaded_crossings
+}
+
+set locked_names   {tt ss_hot ff_cold}
+set crossing_names {ss_cold ff_hot_low}
+
 proc reference {} {
     if {![info exists ::reference_result]} {
         set start [clock milliseconds]
-        if {[catch {sizing::size [tabs] $::spec $::limits} result]} {
+        if {[catch {sizing::size [tabs] $::spec $::limits {} [crossings]} result]} {
             set ::reference_result [list error $result]
         } else {
             set ::reference_result [list ok $result]
@@ -120,10 +130,11 @@ set predicted {
 }
 set simulated {gbw_prediction pm_prediction two_load_rout two_load_aol}
 
-# Rows missed by FIGURES (corner -> figures), as {row corner value}
-proc misses {figures} {
+# Rows missed by FIGURES (corner -> figures) at the locked corners, as
+# {row corner value}. The corners must be NAMES in that order, and the
+# rows do not apply at the named crossings.
+proc misses {figures names} {
     set result {}
-    set names [lmap corner [spec::corners $::limits] { dict get $corner name }]
     if {[dict keys $figures] ne $names} {
         lappend result [list corners [dict keys $figures] $names]
     }
@@ -137,6 +148,7 @@ proc misses {figures} {
         }
         set key [dict get $::predicted $name]
         dict for {corner f} $figures {
+            if {$corner ni $::locked_names} { continue }
             set v [dict get $f $key]
             if {([dict exists $row min] && $v < [dict get $row min]) ||
                 ([dict exists $row max] && $v > [dict get $row max])} {
@@ -147,11 +159,13 @@ proc misses {figures} {
     return $result
 }
 
-# Corners with V_F below 0.1 V, as {corner value}
+# Locked corners with V_F below 0.1 V, as {corner value}
 proc low_battery {figures} {
     set result {}
     dict for {corner f} $figures {
-        if {[dict get $f vf_v] < 0.1} { lappend result [list $corner [dict get $f vf_v]] }
+        if {$corner in $::locked_names && [dict get $f vf_v] < 0.1} {
+            lappend result [list $corner [dict get $f vf_v]]
+        }
     }
     return $result
 }
@@ -160,19 +174,19 @@ proc low_battery {figures} {
 # Reference sizing
 # ==================================================================
 
-test tables-present {the tables of the three corners are in build/tables} -body {
-    dict keys [tabs]
-} -result {tt ss_hot ff_cold}
+test tables-present {the tables of the three corners and two crossings are in build/tables} -body {
+    list [dict keys [tabs]] [dict keys [crossings]]
+} -result {{tt ss_hot ff_cold} {ss_cold ff_hot_low}}
 
 test tables-missing {a folder without tables fails} -body {
     failure { report::load_tables $spec [scratch] }
 } -match glob -result {no table for corner tt at *tt.csv (run kilnsize tables first)}
 
-test size-rows {predicted figures meet every binding row at every corner} -body {
-    misses [dict get [reference] figures]
+test size-rows {predicted figures meet every binding row at every locked corner} -body {
+    misses [dict get [reference] figures] [concat $locked_names $crossing_names]
 } -result {}
 
-test size-battery {V_F is 0.1 V or more at every corner} -body {
+test size-battery {V_F is 0.1 V or more at every locked corner} -body {
     low_battery [dict get [reference] figures]
 } -result {}
 
@@ -184,8 +198,89 @@ test size-written {sizes as written to sizes.tcl predict the same pass} -body {
     dict for {name tab} [tabs] {
         dict set figures $name [predict::figures $tab $sizes $spec]
     }
-    list [misses $figures] [low_battery $figures]
+    list [misses $figures $locked_names] [low_battery $figures]
 } -result {{} {}}
+
+test size-crossing-battery {V_F stays above zero at both named crossings} -body {
+    set figures [dict get [reference] figures]
+    lmap name $crossing_names { expr {[dict get $figures $name vf_v] > 0} }
+} -result {1 1}
+
+test size-crossing-figures {every corner has the pole, square-law and drive figures, the crossings no range rows} -body {
+    set figures [dict get [reference] figures]
+    set missing {}
+    foreach corner [dict keys $figures] {
+        foreach key {f2_mhz sigma iq_square_ua iq_table_ua vgsp_v vgsn_v iop_max_ua ion_max_ua} {
+            if {![dict exists $figures $corner $key]} { lappend missing $corner $key }
+        }
+    }
+    set range [lmap corner [dict keys $figures] {
+        llength [lmap key {low_vs_mid_db high_vs_mid_db mp_half_high_vs_mid_db} {
+            if {[dict exists $figures $corner $key]} { set key } else continue
+        }]
+    }]
+    list $missing $range
+} -result {{} {3 3 3 0 0}}
+
+# The square law holds V_GSp + V_GSn = V_DD - V_F, and ff_hot_low runs
+# at 1.8 V x 0.9 = 1.62 V.
+test size-square-law-supply {V_GSp, V_GSn and V_F add up to the supply of each corner} -body {
+    set figures [dict get [reference] figures]
+    lmap corner [dict keys $figures] {
+        set f [dict get $figures $corner]
+        format %.4f [expr {[dict get $f vgsp_v] + [dict get $f vgsn_v] + [dict get $f vf_v]}]
+    }
+} -result {1.8000 1.8000 1.8000 1.8000 1.6200}
+
+# Each copy carries the table's current at its own V_GS and V_DS, within
+# the settling of the operating point
+test op-copies {the tail and bias copies carry the table current at their own drain voltages} -body {
+    set sizes [dict get [reference] sizes]
+    set off {}
+    dict for {name tab} [tabs] {
+        set op [predict::op $tab $sizes $spec]
+        set v [dict get $op nodes]
+        set vdd [predict::supply $tab $spec]
+        foreach {device vgs vds} [list \
+                M5   [dict get $v nt]                [expr {max([dict get $v tail], 0.05)}] \
+                MBN  [dict get $v IBIAS]             [dict get $v nbp] \
+                MPD5 [expr {$vdd - [dict get $v nbp]}] [expr {$vdd - [dict get $v nt]}]] {
+            set table [predict::current $tab $device $sizes $vgs $vds]
+            set used [dict get $op devices $device id]
+            if {abs($used / $table - 1) > 1e-5} { lappend off $name $device $used $table }
+        }
+    }
+    set off
+} -result {}
+
+# ==================================================================
+# Sigma and the sizing loop
+# ==================================================================
+
+# Single non-dominant pole case of the notes: phase margin = atan(sigma),
+# so the 60 deg row plus the 5 deg margin starts at tan(65 deg) = 2.1445.
+test sigma-start-60 {a 60 deg row starts sigma at tan(65 deg)} -body {
+    set state [dict get [reference] state]
+    list [dict get $state pm_target] [format %.4f [dict get $state sigma_start]]
+} -result {65 2.1445}
+
+test sigma-raised-only {sigma is the start or above and is reported at every corner} -body {
+    set result [reference]
+    set sigma [dict get $result state sigma]
+    list [expr {$sigma >= [dict get $result state sigma_start]}] \
+        [lsort -unique [lmap {corner f} [dict get $result figures] { expr {[dict get $f sigma_chosen] == $sigma} }]]
+} -result {1 1}
+
+test loop-passes {the reference settles within the pass limit and reports its passes} -body {
+    set result [reference]
+    set passes [dict get $result state passes]
+    list [expr {$passes >= 1 && $passes <= [dict get $result choices passes]}] \
+        [lsort -unique [lmap {corner f} [dict get $result figures] { expr {[dict get $f sizing_passes] == $passes} }]]
+} -result {1 1}
+
+test loop-no-converge {a pass limit of one stops the reference with the loop's message} -body {
+    failure { sizing::size [tabs] $spec $limits {passes 1} [crossings] }
+} -match glob -result {sizing: the loop did not converge in 1 passes (sigma *, worst phase margin * deg against 65)}
 
 # ==================================================================
 # Picks of a worst and of the slow corner
@@ -272,23 +367,297 @@ test rows-missing-figure {a corner without a figure fails} -body {
 } -result 1
 
 # ==================================================================
+# Made-up tables
+# ==================================================================
+
+# A table from rows of the CSV columns, read back by tables::read
+proc table_of {rows {corner {}}} {
+    set path [file join [scratch] made.csv]
+    set fh [open $path w]
+    puts $fh [join $tables::columns ,]
+    foreach row $rows {
+        puts $fh [join [lmap v $row { expr {[string is double -strict $v] ? [format %.10g $v] : $v} }] ,]
+    }
+    close $fh
+    set table [tables::read $path]
+    if {$corner ne ""} { dict set table corner $corner }
+    return $table
+}
+
+# Square-law devices at L = 0.5 um, I_D = beta/2 (V_GS - V_t)^2 per um
+# with beta = 2e-4 A/V^2, V_tn = 0.5 V and V_tp = 0.6 V, none below V_t
+# and none of it dependent on V_DS. The V_GS grid holds every gate
+# voltage that the cases below reach, so each fit lands on a grid point
+# and gives V_t and beta back exactly.
+proc square_table {{corner {}}} {
+    set rows {}
+    foreach type {nfet pfet} vt {0.5 0.6} {
+        foreach vds {0.1 0.9} {
+            foreach vgs {0.3 0.5 0.505 0.54 0.55 0.56 0.6 0.605 0.64 0.65 0.66 0.7 0.9} {
+                set ov [expr {max($vgs - $vt, 0.0)}]
+                lappend rows [list $type 0.5 0 $vds $vgs [expr {1e-4 * $ov * $ov}] [expr {2e-4 * $ov}] \
+                    [expr {1e-5 * $ov}] $vt 0.05 1e-15 2.5e-16 3e-16]
+            }
+        }
+    }
+    return [table_of $rows $corner]
+}
+
+# Both types at L = 0.5, 1 and 2 um with I_D = f(V_GS) (1 + lambda V_DS)
+# and g_ds = lambda f(V_GS). g_m/I_D falls through 10 /V at V_GS = 0.6 V,
+# where f = 200 nA/um.
+proc copy_table {lambdas} {
+    set rows {}
+    foreach type {nfet pfet} {
+        foreach l {0.5 1 2} lambda $lambdas {
+            foreach vsb {0 0.2} {
+                foreach vds {0.05 0.9} {
+                    foreach vgs {0.3 0.45 0.6 0.75 0.9} f {2e-9 3e-8 2e-7 8e-7 2e-6} gmid {25 18 10 5 3} {
+                        set k [expr {1 + $lambda * $vds}]
+                        lappend rows [list $type $l $vsb $vds $vgs [expr {$f * $k}] [expr {$gmid * $f * $k}] \
+                            [expr {$f * $lambda}] 0.5 0.1 1e-15 2.5e-16 3e-16]
+                    }
+                }
+            }
+        }
+    }
+    return [table_of $rows]
+}
+
+# Both types at L = 0.5 and 2 um with g_m/I_D of gmid_out at 0.5 um and
+# 20 /V at 2 um everywhere, and no capacitance
+proc ratio_table {gmid_out corner} {
+    set rows {}
+    foreach type {nfet pfet} {
+        foreach l {0.5 2} gmid [list $gmid_out 20] {
+            foreach vsb {0 0.2} {
+                foreach vds {0.1 0.9} {
+                    foreach vgs {0.3 0.6 0.9} id {1e-9 1e-7 1e-5} {
+                        lappend rows [list $type $l $vsb $vds $vgs $id [expr {$gmid * $id}] \
+                            [expr {1e-2 * $id}] 0.5 0.1 0 0 0]
+                    }
+                }
+            }
+        }
+    }
+    return [table_of $rows $corner]
+}
+
+# Procedures replaced for the length of a script, as {name args body ...}
+proc with_stubs {stubs script} {
+    foreach {name arguments body} $stubs {
+        rename $name ${name}_saved
+        proc $name $arguments $body
+    }
+    set code [catch {uplevel 1 $script} result options]
+    foreach {name arguments body} $stubs {
+        rename $name {}
+        rename ${name}_saved $name
+    }
+    return -options $options $result
+}
+
+proc near {value expected {tolerance 1e-6}} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+set square [square_table]
+
+# ==================================================================
+# Output-stage density
+# ==================================================================
+
+# V_DD - V_tn - V_tp = 1.8 - 0.5 - 0.6 = 0.7 V. A 0.69 V battery leaves
+# 10 mV, split evenly at equal beta: I = 1e-4 x 0.005^2 = 2.5 nA/um.
+# A 0.71 V battery leaves -10 mV.
+test density-fits {a battery 10 mV short of V_DD - V_tn - V_tp gives 2.5 nA/um} -body {
+    near [sizing::stage_density $square 1.8 0.69 1.0 0.5] 2.5e-9
+} -result 1
+
+test density-no-headroom {a battery 10 mV past V_DD - V_tn - V_tp fails} -body {
+    failure { sizing::stage_density $square 1.8 0.71 1.0 0.5 }
+} -result {predict: V_tn + V_tp leave -0.010 V for the battery's 0.710 V}
+
+# At the 0.6 V floor the overdrives are half of 1.8 - 0.6 - 1.1 = 0.1 V,
+# 250 nA/um, and at 1.78 V half of 0.08 V, 1e-4 x 0.04^2 = 160 nA/um.
+test battery-density-orders {the least density over the corners, in both orders} -body {
+    set c [dict merge $sizing::choices {vf_min 0.6 vf_cross_min 0.58}]
+    set a [dict replace $square corner {name a vdd 1.8}]
+    set b [dict replace $square corner {name b vdd 1.78}]
+    list [near [sizing::battery_density [list a $a b $b] {} {vdd 1.8} $c 0.5 1.0] 1.6e-7] \
+        [near [sizing::battery_density [list b $b a $a] {} {vdd 1.8} $c 0.5 1.0] 1.6e-7]
+} -result {1 1}
+
+# A crossing at its own floor of 0.58 V gets 1e-4 x 0.06^2 = 360 nA/um,
+# so the 250 nA/um of the locked corner stands. At 0.62 V the crossing
+# gets 160 nA/um and sets the density.
+test battery-density-crossing {a crossing is held at vf_cross_min} -body {
+    set c [dict merge $sizing::choices {vf_min 0.6 vf_cross_min 0.58}]
+    set a [dict replace $square corner {name a vdd 1.8}]
+    list [near [sizing::battery_density [list a $a] [list x $a] {vdd 1.8} $c 0.5 1.0] 2.5e-7] \
+        [near [sizing::battery_density [list a $a] [list x $a] {vdd 1.8} [dict replace $c vf_cross_min 0.62] 0.5 1.0] 1.6e-7]
+} -result {1 1}
+
+test battery-density-infeasible {a crossing without headroom stops the range_low row} -body {
+    set c [dict merge $sizing::choices {vf_min 0.6 vf_cross_min 0.71}]
+    set a [dict replace $square corner {name a vdd 1.8}]
+    catch {sizing::battery_density [list a $a] [list x $a] {vdd 1.8} $c 0.5 1.0} message options
+    list [dict get $options -errorcode] $message
+} -result {{KILNSIZE INFEASIBLE range_low} {infeasible: row range_low cannot be met: the output stage cannot hold the battery floor at x: predict: V_tn + V_tp leave -0.010 V for the battery's 0.710 V}}
+
+# ==================================================================
+# Lengths
+# ==================================================================
+
+# The diode sits at V_GS = V_DS = 0.6 V, the copy at the same V_GS and
+# V_DS = 0.1 V, so it carries 1 - (1 + 0.1 lambda)/(1 + 0.6 lambda) less:
+#
+#   L = 0.5 um, lambda 0.2    0.1/1.12   = 8.93 %
+#   L = 1 um,   lambda 0.1    0.05/1.06  = 4.72 %
+#   L = 2 um,   lambda 0.05   0.025/1.03 = 2.43 %
+#
+# At a 50 mV tail, 0.55 lambda/(1 + 0.6 lambda) is 5.19 % at 1 um.
+test copy-length {the 5 % bound falls between 0.5 and 1 um, or 1 and 2 um at a 50 mV tail} -body {
+    set table [copy_table {0.2 0.1 0.05}]
+    list [sizing::copy_length [list a $table] $sizing::choices 0.1] \
+        [sizing::copy_length [list a $table] $sizing::choices 0.05]
+} -result {1.0 2.0}
+
+test copy-length-bound {a bound of 4.72 % keeps 1 um and 4.71 % moves to 2 um} -body {
+    set table [copy_table {0.2 0.1 0.05}]
+    list [sizing::copy_length [list a $table] [dict replace $sizing::choices copy_error 0.0472] 0.1] \
+        [sizing::copy_length [list a $table] [dict replace $sizing::choices copy_error 0.0471] 0.1]
+} -result {1.0 2.0}
+
+# lambda doubled at every length gives 8.93 % at 1 um and 4.72 % at 2 um
+test copy-length-orders {the corner that needs the longer copy sets it, in both orders} -body {
+    set short [copy_table {0.2 0.1 0.05}]
+    set long [copy_table {0.4 0.2 0.1}]
+    list [sizing::copy_length [list a $short b $long] $sizing::choices 0.1] \
+        [sizing::copy_length [list b $long a $short] $sizing::choices 0.1]
+} -result {2.0 2.0}
+
+# A source at the density of g_m/I_D = 10 /V has g_ds/I_D = lambda/(1 + lambda V_DS),
+# so it loads the node by I_F lambda/(1 + lambda V_DS). M2 at 0.6 V and M4
+# at 0.9 V, both at L = 0.5 um, load X by
+#
+#   I_1 (0.2/1.12 + 0.2/1.18) = 0.34806 I_1
+#
+# and each battery source may take half of load_fraction (0.5) of that,
+# 0.087016 I_1. A PFET source at 0.9 V takes 0.1/1.09 = 0.091743 I_F at
+# 1 um, so 1 um holds up to I_F = 0.94847 I_1. An NFET source at 0.6 V
+# takes 0.1/1.06 = 0.094340 I_F at 1 um, up to I_F = 0.92237 I_1.
+test battery-length-pfet {I_F of 0.948 I_1 keeps 1 um, 0.949 I_1 moves to 2 um} -body {
+    set table [copy_table {0.2 0.1 0.05}]
+    lmap ratio {0.9 0.948 0.949} {
+        sizing::battery_length [list a $table] $sizing::choices pfet [expr {$ratio * 2e-6}] 2e-6 0.5 10 0.5 10
+    }
+} -result {1.0 1.0 2.0}
+
+test battery-length-nfet {I_F of 0.922 I_1 keeps 1 um, 0.923 I_1 moves to 2 um} -body {
+    set table [copy_table {0.2 0.1 0.05}]
+    lmap ratio {0.9 0.922 0.923} {
+        sizing::battery_length [list a $table] $sizing::choices nfet [expr {$ratio * 2e-6}] 2e-6 0.5 10 0.5 10
+    }
+} -result {1.0 1.0 2.0}
+
+test next-length {the next table length, or none past the last} -body {
+    list [sizing::next_length {0.5 1.0 2.0} 0.5] [sizing::next_length {0.5 1.0 2.0} 0.7] \
+        [sizing::next_length {0.5 1.0 2.0} 2.0]
+} -result {1.0 1.0 {}}
+
+# ==================================================================
+# Quiescent current and internal poles
+# ==================================================================
+
+# No device capacitance, so C_1 is the 50 fF of wiring and C_2 = C_L:
+#
+#   g_m2 = 2 pi sigma f0 (C_1 C_2 + C_C (C_1 + C_2)) / C_C
+#        = 2 pi x 12 MHz x (5e-25 + 2e-12 x 10.05e-12) / 2e-12 = 776.60 uS
+#
+# The pair has 20 /V at 2 um in both tables, so f0 is the same. With MP
+# and MN at 20 /V each g_m2/I_Q is 40 /V and I_Q = 19.415 uA; at 10 /V
+# each it is 20 /V and 38.830 uA.
+test quiescent-orders {the greatest need over the corners, in both orders} -body {
+    set a [ratio_table 20 {name a temp 27 vdd 1.8}]
+    set b [ratio_table 10 {name b temp 125 vdd 1.8}]
+    set state {f0 6e6 sigma 2 cc 2e-12 iq_floor 0 l_pair 2 slow a}
+    set load {vdd 1.8 cload 10e-12}
+    list [near [sizing::quiescent [list a $a] $load $sizing::choices $state 1e-6 1.0 0.5 0] 19.415e-6 1e-4] \
+        [near [sizing::quiescent [list a $a b $b] $load $sizing::choices $state 1e-6 1.0 0.5 0] 38.830e-6 1e-4] \
+        [near [sizing::quiescent [list b $b a $a] $load $sizing::choices $state 1e-6 1.0 0.5 0] 38.830e-6 1e-4] \
+        [near [sizing::quiescent [list a $a b $b] $load $sizing::choices [dict replace $state iq_floor 50e-6] 1e-6 1.0 0.5 0] 50e-6]
+} -result {1 1 1 1}
+
+# f_T = g_m1/(2 pi C_gg1) and f_m = g_m3/(2 pi (C_gg3 + C_gg4 + C_gd1)):
+#
+#   corner a   f_T 100 MHz / 5 MHz = 20   f_m 60 MHz / 5 MHz = 12
+#   corner b   f_T 120 MHz / 8 MHz = 15   f_m 128 MHz / 8 MHz = 16
+#
+# so the least ratios are 15 (b) and 12 (a).
+test internal-poles-orders {the least pair and mirror ratios over the corners, in both orders} -body {
+    set pi [expr {acos(-1)}]
+    set a [dict create op [dict create devices [dict create \
+        M1 [dict create gm [expr {2 * $pi * 1e-4}] cgg 1e-12 cgd 0.2e-12] \
+        M3 [dict create gm [expr {2 * $pi * 6e-5}] cgg 0.4e-12] M4 {cgg 0.4e-12}]]]
+    set b [dict create op [dict create devices [dict create \
+        M1 [dict create gm [expr {2 * $pi * 1.2e-4}] cgg 1e-12 cgd 0.2e-12] \
+        M3 [dict create gm [expr {2 * $pi * 1.28e-4}] cgg 0.4e-12] M4 {cgg 0.4e-12}]]]
+    set figures {a {gbw_mhz 5} b {gbw_mhz 8}}
+    with_stubs {predict::op {tab sizes spec {vo {}}} { dict get $tab op }} {
+        lmap tabs [list [list a $a b $b] [list b $b a $a]] {
+            lmap ratio [sizing::internal_poles $tabs {} {} $figures] { format %.4f $ratio }
+        }
+    }
+} -result {{15.0000 12.0000} {15.0000 12.0000}}
+
+# ==================================================================
+# Start of sigma from the phase-margin row
+# ==================================================================
+
+# One pass with the steps replaced, stopped at the first correction. The
+# mid_8m member's row of 70 deg plus the 5 deg margin gives
+# tan(75 deg) = 2 + sqrt(3) = 3.7321.
+test sigma-start-70 {a 70 deg row starts sigma at tan(75 deg), a 60 deg row at tan(65 deg)} -body {
+    set a [ratio_table 20 {name a temp 27 vdd 1.8}]
+    set stubs {
+        sizing::output_densities {args} { return {1e-6 1.0} }
+        sizing::build {args} { return {} }
+        sizing::all_corners {args} { return {} }
+        sizing::correct {tabs s spec c state figures} {
+            return -code error -errorcode [list STATE $state] "stopped at the first correction"
+        }
+    }
+    with_stubs $stubs {
+        lmap path {tests/cases/specs/mid_8m.limits.toml signoff/opamp.limits.toml} {
+            catch {sizing::size [list a $a] $spec [spec::read_limits $path]} message options
+            set state [lindex [dict get $options -errorcode] 1]
+            list [dict get $state pm_target] [format %.4f [dict get $state sigma_start]] \
+                [format %.4f [dict get $state sigma]]
+        }
+    }
+} -result {{75 3.7321 3.7321} {65 2.1445 2.1445}}
+
+# ==================================================================
 # Infeasible specification
 # ==================================================================
 
 # With C_L = 1 nF the output pole g_m2/(2 pi C_L) is near 0.5 MHz, so the
-# 60 deg row cannot hold at the 5 MHz of the gbw row. Either row may be
-# the one named.
+# 60 deg row cannot hold at the 5 MHz of the gbw row. Sigma is raised on
+# every pass, and the supply row stops the loop once the output stage
+# draws more than 400 uA, naming the phase-margin row.
 test infeasible-exit {kilnsize size stops with exit code 1} -body {
     lindex [infeasible_run] 0
 } -result 1
 
-test infeasible-row {the message names the row that cannot be met} -body {
+test infeasible-row {the supply row stops the loop and the phase-margin row is named} -body {
     set output [lindex [infeasible_run] 1]
-    if {![regexp {^kilnsize: infeasible: row (\S+) cannot be met: } $output -> row]} {
+    if {![regexp {^kilnsize: infeasible: row phase_margin cannot be met: a pass reaches (\S+) deg and (\S+) dB with (\d+) uA, above the supply row's 400 uA$} \
+            $output -> pm gain idd]} {
         error "unexpected output: $output"
     }
-    expr {$row in {phase_margin gbw}}
-} -result 1
+    list [expr {$pm < 60}] [expr {$idd > 400}]
+} -result {1 1}
 
 # Every entry of a folder, hidden ones included
 proc entries {dir} {

@@ -205,6 +205,77 @@ test spec-no-limits {a specification without limits fails} -body {
     failure { spec::read_spec [case no_limits.tcl] }
 } -match glob -result {spec: *no_limits.tcl has no limits}
 
+test spec-no-supply-range {a specification without supply_range fails} -body {
+    failure { spec::read_spec [case no_supply_range.tcl] }
+} -match glob -result {spec: *no_supply_range.tcl has no supply_range}
+
+test spec-supply-half {a supply range of 0.5 fails} -body {
+    failure { spec::read_spec [case supply_half.tcl] }
+} -match glob -result {spec: *supply_half.tcl: supply_range 0.5 is not a fraction below 0.5}
+
+test spec-supply-negative {a supply range below zero fails} -body {
+    failure { spec::read_spec [case supply_negative.tcl] }
+} -match glob -result {spec: *supply_negative.tcl: supply_range -0.01 is not a fraction below 0.5}
+
+test spec-supply-inside {a supply range of 0.49 reads} -body {
+    dict get [spec::read_spec [case supply_049.tcl]] supply_range
+} -result 0.49
+
+# ==================================================================
+# Named crossings
+# ==================================================================
+
+set reference [spec::read_spec specs/reference.tcl]
+
+# Fields of each crossing in a fixed order
+proc crossing_fields {crossings} {
+    lmap corner $crossings {
+        lmap key {name process vdd temp res cap} { dict get $corner $key }
+    }
+}
+
+# ss_hot at the coldest temperature of the table (ff_cold, -40 C), ff_cold
+# at the hottest (ss_hot, 125 C) and 1.8 V x (1 - 0.1) = 1.62 V
+test crossings-reference {ss_cold and ff_hot_low of the locked corners} -body {
+    crossing_fields [spec::crossings [spec::corners $limits] $reference]
+} -result {{ss_cold ss 1.8 -40 high high} {ff_hot_low ff 1.62 125 low low}}
+
+test crossings-orders {the coldest and hottest temperatures in any order of the corners} -body {
+    set corners [spec::corners $limits]
+    lmap order {{0 1 2} {2 1 0} {1 2 0}} {
+        set shuffled [lmap i $order { lindex $corners $i }]
+        lsort -index 0 [lmap corner [spec::crossings $shuffled $reference] {
+            list [dict get $corner name] [dict get $corner temp]
+        }]
+    }
+} -result {{{ff_hot_low 125} {ss_cold -40}} {{ff_hot_low 125} {ss_cold -40}} {{ff_hot_low 125} {ss_cold -40}}}
+
+# The extremes come from the whole table, here from the tt corner at
+# both ends in turn, and never from the ss or ff corner's own temperature
+test crossings-extremes-elsewhere {the temperatures come from whichever corner holds them} -body {
+    set ss {name s process ss vdd 1.8 temp 0 res high cap high}
+    set ff {name f process ff vdd 1.8 temp 60 res low cap low}
+    set hot {name t process tt vdd 1.8 temp 100 res nom cap nom}
+    set cold {name t process tt vdd 1.8 temp -10 res nom cap nom}
+    list [lmap corner [spec::crossings [list $ss $ff $hot] $reference] { dict get $corner temp }] \
+        [lmap corner [spec::crossings [list $cold $ss $ff] $reference] { dict get $corner temp }]
+} -result {{0 100} {-10 60}}
+
+test crossings-supply-range {a supply range of 0.2 puts ff_hot_low at 1.44 V} -body {
+    set wide [dict replace $reference supply_range 0.2]
+    lmap corner [spec::crossings [spec::corners $limits] $wide] { dict get $corner vdd }
+} -result {1.8 1.44}
+
+test crossings-no-ss {a table without an ss corner has no ss_cold} -body {
+    crossing_fields [spec::crossings [spec::corners [spec::read_limits [case values.toml]]] $reference]
+} -result {{ff_hot_low ff 1.62 27 low low}}
+
+# tt at 27 C is the coldest corner left
+test crossings-no-ff {a table without an ff corner has no ff_hot_low} -body {
+    set corners [lrange [spec::corners $limits] 0 1]
+    crossing_fields [spec::crossings $corners $reference]
+} -result {{ss_cold ss 1.8 27 high high}}
+
 # ==================================================================
 # Summary
 # ==================================================================

@@ -115,6 +115,60 @@ test read-no-current {a curve that never reaches 1 nA/um fails} -body {
     failure { tables::read [case no_current.csv] }
 } -match glob -result {*pfet L 1.0 V_SB 0.2 V_DS 0.1 never exceeds*}
 
+# Variants of good.csv with one edit each, written to a scratch folder
+proc variant {name edits} {
+    set fh [open [case good.csv]]
+    set text [read $fh]
+    close $fh
+    set edited [string map $edits $text]
+    if {$edited eq $text} { error "variant $name: the edit does not apply to good.csv" }
+    set path [file join [scratch] $name.csv]
+    set fh [open $path w]
+    puts -nonewline $fh $edited
+    close $fh
+    return $path
+}
+
+# the row on line 10 of good.csv
+set row10 "nfet,0.5,0,0.9,0.9,4e-06,2.4e-05,2e-07,0.6,0.25,2e-15,2.5e-16,6e-16"
+
+test read-no-cm-column {a table of twelve columns without cm fails on its header} -body {
+    set fh [open [case good.csv]]
+    set lines [split [string trimright [read $fh] \n] \n]
+    close $fh
+    set path [file join [scratch] no_cm.csv]
+    set fh [open $path w]
+    puts $fh [lindex $lines 0]
+    foreach line [lrange $lines 1 end] { puts $fh [join [lrange [split $line ,] 0 end-1] ,] }
+    close $fh
+    failure { tables::read $path }
+} -match glob -result {*line 2: header is 'type,l,vsb,vds,vgs,id_per_um,gm_per_um,gds_per_um,vth,vdsat,cgg_per_um,cgd_per_um', expected 'type,l,vsb,vds,vgs,id_per_um,gm_per_um,gds_per_um,vth,vdsat,cgg_per_um,cgd_per_um,cm_per_um'}
+
+test read-cm-missing {a row without its cm field fails} -body {
+    failure { tables::read [variant cm_missing [list $row10 [string range $row10 0 end-6]]] }
+} -match glob -result {*line 10: 12 fields, expected 13}
+
+test read-cm-garbled {a garbled cm fails} -body {
+    failure { tables::read [variant cm_garbled [list $row10 ${row10}q]] }
+} -match glob -result {*line 10: cm_per_um '6e-16q' is not a number}
+
+test read-cm-empty {an empty cm fails} -body {
+    failure { tables::read [variant cm_empty [list $row10 [string range $row10 0 end-5]]] }
+} -match glob -result {*line 10: cm_per_um '' is not a number}
+
+test read-cm-nan {a cm of nan fails} -body {
+    failure { tables::read [variant cm_nan [list $row10 [string range $row10 0 end-5]nan]] }
+} -match glob -result {*line 10: cm_per_um 'nan' is not a number}
+
+test read-type-extra {an extra row of type nmos fails naming its line} -body {
+    set path [variant nmos [list $row10 "$row10\nnmos,0.5,0,0.9,0.9,4e-06,2.4e-05,2e-07,0.6,0.25,2e-15,2.5e-16,6e-16"]]
+    failure { tables::read $path }
+} -match glob -result {*line 11: type 'nmos' is not nfet or pfet}
+
+test read-type-short {a row of type nfe fails naming its line} -body {
+    failure { tables::read [variant nfe [list $row10 "nfe[string range $row10 4 end]"]] }
+} -match glob -result {*line 10: type 'nfe' is not nfet or pfet}
+
 # ==================================================================
 # Lookups on the hand-made case
 # ==================================================================
@@ -178,6 +232,62 @@ test at-id-range {current densities just outside the curve fail} -body {
         [failure { tables::at_id $good nfet 0.5 4.01e-6 0.9 0 }] \
         [failure { tables::at_id $good nfet 0.5 1.99e-9 0.9 0 }]
 } -match glob -result {1 {*I_D 4.01e-6 A/um*outside*} {*I_D 1.99e-9 A/um*outside*}}
+
+# V_GS of a current density by a scan down the V_GS grid from the top,
+# where I_D is monotonic, or "outside"
+proc scan_vgs {table type l id vds vsb} {
+    set axis [dict get $table vgs]
+    set values [lmap vgs $axis { tables::lookup $table $type $l id $vgs $vds $vsb }]
+    for {set k [expr {[llength $axis] - 1}]} {$k > 0} {incr k -1} {
+        set high [lindex $values $k]
+        set low [lindex $values $k-1]
+        if {$high <= $tables::id_floor} { break }
+        if {$low <= $id && $id <= $high} {
+            set t [expr {$high > $low ? ($id - $low) / ($high - $low) : 0.0}]
+            set a [lindex $axis $k-1]
+            return [expr {$a + $t * ([lindex $axis $k] - $a)}]
+        }
+    }
+    return outside
+}
+
+# Points where vgs_at_id and the scan differ by more than 1 uV, as
+# {type l density vds vsb bisection scan}
+proc scan_misses {table densities planes} {
+    set result {}
+    foreach type {nfet pfet} {
+        foreach l [dict get $table lengths] {
+            foreach {vds vsb} $planes {
+                foreach density $densities {
+                    set scanned [scan_vgs $table $type $l $density $vds $vsb]
+                    if {[catch {tables::vgs_at_id $table $type $l $density $vds $vsb} found]} {
+                        set found outside
+                    }
+                    if {($found eq "outside") != ($scanned eq "outside")
+                            || ($found ne "outside" && abs($found - $scanned) > 1e-6)} {
+                        lappend result [list $type $l $density $vds $vsb $found $scanned]
+                    }
+                }
+            }
+        }
+    }
+    return $result
+}
+
+test vgs-at-id-scan {bisection agrees with a scan of the grid on the hand-made case} -body {
+    scan_misses $good {3e-10 5e-10 1e-9 1.5e-9 2e-9 1e-8 5e-8 3e-7 1e-6 2.5e-6 3.2e-6 4e-6 4.5e-6} \
+        {0.9 0 0.1 0.2 0.5 0.1 0.3 0.05}
+} -result {}
+
+test vgs-at-id-outside {densities past either end fail with the range of the curve} -body {
+    list [failure { tables::vgs_at_id $good nfet 0.5 4.01e-6 0.9 0 }] \
+        [failure { tables::vgs_at_id $good nfet 0.5 1.99e-9 0.9 0 }] \
+        [failure { tables::vgs_at_id $good nfet 1 3e-10 0.1 0.2 }]
+} -result {{tables: I_D 4.01e-6 A/um of nfet L 0.5 is outside the table at V_DS 0.9 V_SB 0 (2e-09 to 4e-06 A/um)} {tables: I_D 1.99e-9 A/um of nfet L 0.5 is outside the table at V_DS 0.9 V_SB 0 (2e-09 to 4e-06 A/um)} {tables: I_D 3e-10 A/um of nfet L 1 is outside the table at V_DS 0.1 V_SB 0.2 (4e-10 to 8e-07 A/um)}}
+
+test vgs-at-id-bad {a density that is not a positive number fails} -body {
+    list [failure { tables::vgs_at_id $good nfet 0.5 0 0.9 0 }] [failure { tables::vgs_at_id $good nfet 0.5 1e-6x 0.9 0 }]
+} -result {{tables: I_D '0' A/um must be a positive number} {tables: I_D '1e-6x' A/um must be a positive number}}
 
 test at-gmid {V_GS at a gm/ID between grid points} -body {
     # gm and I_D are linear in V_GS between 0.5 and 0.7 V
@@ -301,6 +411,16 @@ test sweep-tt-transcapacitance {tt cm is positive and a fraction of C_gg in satu
     }
     set result
 } -result {1 1}
+
+# Below 1 nA/um ngspice leaves noise of either sign, and the planes
+# between grid points mix it with the curve above.
+test vgs-at-id-scan-tt {bisection agrees with a scan of the grid on the tt sweep} -body {
+    set densities {}
+    foreach decade {-11 -10 -9 -8 -7 -6 -5 -4 -3} {
+        foreach step {1 2 5} { lappend densities [expr {$step * pow(10, $decade)}] }
+    }
+    scan_misses [tt_table] $densities {0.05 0 0.9 0 0.375 0.15 1.8 0.4 0.07 0.33}
+} -result {}
 
 # ==================================================================
 # Passives

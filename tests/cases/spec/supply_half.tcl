@@ -1,0 +1,11 @@
+# spec test case: the reference load with a supply range of 0.5
+set spec {
+    vdd          1.8
+    rload        10e3
+    vload        0.9
+    cload        10e-12
+    beta         1
+    ibias        10e-6
+    supply_range 0.5
+    limits       signoff/opamp.limits.toml
+}
