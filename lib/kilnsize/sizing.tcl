@@ -36,7 +36,7 @@ namespace eval sizing {
         cs_units_max    6
         cs_side         30
         finger_out      10.0
-        min_length      0.25
+        min_length      0.5
         mirror_length   1
         passes          40
     }
@@ -71,7 +71,9 @@ namespace eval sizing {
     # cs_side         side of a MIM unit (um)
     # finger_out      finger width of the output devices (um)
     # min_length      shortest table length used; the kit's 0.15 um pfet
-    #                 has an odd threshold
+    #                 has an odd threshold, and below 0.26 um the kit's
+    #                 device generator alternates the gate contacts of a
+    #                 multi-finger device, which the layout does not take
     # mirror_length   shortest mirror length, for its offset (um)
     # passes          pass limit of the sizing loop
 }
@@ -202,9 +204,9 @@ proc sizing::size {tabs spec limits {overrides {}} {crossings {}}} {
     dict set state sigma_start [dict get $state sigma]
     dict set state cc_noise [noise_cc $tabs $limits $c [dict get $state f0]]
 
-    # C_C starts at the noise row's, or a quarter of C_L without one; the
-    # loop sets it from the node-X capacitance
-    dict set state cc [expr {[dict get $state cc_noise] > 0 ? [dict get $state cc_noise] : [dict get $spec cload] / 4.0}]
+    # C_C starts at the noise row's or a quarter of C_L, whichever is more,
+    # and the loop sets it from the node-X capacitance
+    dict set state cc [expr {max([dict get $state cc_noise], [dict get $spec cload] / 4.0)}]
 
     # Steps 1 to 7 in one loop: each pass sizes the whole amplifier from
     # the state, predicts it at every corner and corrects the state.
@@ -527,7 +529,8 @@ proc sizing::correct {tabs s spec c state figures currents} {
     # C_C against the node-X capacitance
     set c1 [expr {[dict get $d MP cgg] + [dict get $d MN cgg] + $predict::cx_wiring}]
     set cc [expr {max([dict get $c cc_ratio] * $c1, [dict get $state cc_noise])}]
-    if {abs($cc / [dict get $state cc] - 1) > 0.05} {
+    set settled [expr {abs($cc / [dict get $state cc] - 1) <= 0.05}]
+    if {!$settled} {
         set converged 0
         dict set state cc $cc
     }
@@ -600,9 +603,10 @@ proc sizing::correct {tabs s spec c state figures currents} {
         }
     }
 
-    # the supply row stops a loop that would buy its margins with current
+    # The supply row stops a loop that would buy its margins with current,
+    # once C_C has settled (a C_C still on its way can take current back).
     set idd [worst $figures idd_ua max]
-    if {$idd > [dict get $state supply_max]} {
+    if {$idd > [dict get $state supply_max] && $settled} {
         infeasible [dict get $state driver] "a pass reaches [format %.1f $pm] deg and [format %.3g $gain] dB\
             with [format %.0f $idd] uA, above the supply row's [dict get $state supply_max] uA"
     }
