@@ -173,11 +173,6 @@ test no-corner-variable "SIGNOFF_CORNER empty" -body {
 } -match glob -result {1 {pred_err: SIGNOFF_CORNER is not set}}
 
 # ==================================================================
-# Result
-# ==================================================================
-
-set failed $::tcltest::numTests(Failed)
-# ==================================================================
 # Input range margins
 # ==================================================================
 
@@ -209,5 +204,10 @@ test icmr-no-figure "a log without high_v fails" -body {
     list $code [string match "*no line 'high_v*" $output]
 } -result {1 1}
 
+# ==================================================================
+# Result
+# ==================================================================
+
+set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
