@@ -185,3 +185,27 @@ circuit or the benches. No limit was changed.
      - With ngspice's default tolerance the follower's offset moved by about
        0.5 mV between two correct solutions of the same sample.
      - The offset and supply benches run with reltol = 1e-6.
+   * - 4
+     - The icmr bench swept on past the end of the range, where the follower
+       no longer follows. With MFYR at four times its length, a Newton step
+       above 1.26 V at ff_cold overflowed the body model of a resistor
+       (1.2e187 out of range for ^), and the run was void although both ends
+       had been found.
+     - Each sweep of ``benches/icmr.sp`` ends at a breakpoint on its first
+       point that misses by more than 10 mV. A follower that misses at
+       0.9 V, or a sweep that ends inside the range, fails with one Error
+       line that names the case. ``tests/icmr.test`` runs these cases on the
+       built schematic.
+   * - 5
+     - With wire resistance extracted, one point of the downward icmr sweep
+       at ss_hot (0.66 V) converged to a state 40 mV off while its neighbours
+       followed within 2 mV, so the lower end read 0.665 V. With "c"
+       extraction and reltol = 1e-6, the points at 0.47 V and 0.46 V of the
+       same sweep converged to states with X at -0.71 V and 5.8 V, and the
+       lower end read 0.475 V. In both cases the follower follows through
+       these points and down to the end of the sweep at 0.3 V.
+     - The icmr bench runs with reltol = 1e-6, with which the ss_hot sweep on
+       the rc netlist follows to 0.3 V. A sweep that puts OUT, X, Y, XR, YR
+       or sv more than 0.1 V outside the rails fails with one Error line, so
+       a false state no longer shortens the range. On the "c" netlist the
+       ss_hot run fails that way.
