@@ -19,7 +19,7 @@ SUITES   := $(sort $(wildcard tests/*.test))
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all tables sizes netlist layout views check test suites signoff pending clean
+.PHONY: all tables sizes netlist layout redraw views check test suites signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -43,6 +43,10 @@ $(OUT)/sizes.tcl: $(TABLE_FILES) $(LIB) $(SPEC) $(LIMITS)
 # Views from the sizes alone
 # ==================================================================
 
+DRAW = KILN_SIZES=$(OUT)/sizes.tcl KILN_OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/kiln_opamp.tcl < /dev/null > $(OUT)/magic.log 2>&1 || \
+	    { tail -30 $(OUT)/magic.log; exit 1; }
+
 netlist: $(OUT)/kiln_opamp.spice
 
 $(OUT)/kiln_opamp.spice: $(OUT)/sizes.tcl $(VIEW_LIB)
@@ -51,9 +55,13 @@ $(OUT)/kiln_opamp.spice: $(OUT)/sizes.tcl $(VIEW_LIB)
 layout: $(OUT)/kiln_opamp.gds
 
 $(OUT)/kiln_opamp.gds: $(OUT)/sizes.tcl $(LAYOUT) $(VIEW_LIB)
-	KILN_SIZES=$< KILN_OUT=$(OUT) magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    layout/kiln_opamp.tcl < /dev/null > $(OUT)/magic.log 2>&1 || \
-	    { tail -30 $(OUT)/magic.log; exit 1; }
+	$(DRAW)
+
+# Both views again from the sizes.tcl in place, damaged or not. The target
+# has no prerequisites, so no file time can start kilnsize size.
+redraw:
+	$(KILNSIZE) netlist -sizes $(OUT)/sizes.tcl -out $(OUT)/kiln_opamp.spice
+	$(DRAW)
 
 # The committed views are renewed with `make views` after a change, so that
 # signoff's rebuilt check compares them with what CI builds.

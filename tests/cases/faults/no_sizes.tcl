@@ -1,0 +1,5 @@
+# sizes file that sets the wrong variable
+set size {
+    MNR   {w 13.46 l 0.5 nf 2 units 1}
+    MFYR  {w 2 l 4 nf 1 units 1}
+}

@@ -1,0 +1,231 @@
+# ------------------------------------------------------------------
+# faults.test   sizes damage of the planted faults
+# ------------------------------------------------------------------
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root tests faults damage.tcl]
+set cases [file join $root tests cases faults]
+set built [file join $root build opamp sizes.tcl]
+cd $root
+
+# ==================================================================
+# Helpers
+# ==================================================================
+
+# Scratch folders outside the repository
+proc scratch {} {
+    close [file tempfile path]
+    file delete $path
+    file mkdir $path
+    lappend ::scratch_dirs $path
+    return $path
+}
+set scratch_dirs {}
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The sizes dict of a file, read as kilnsize reads it
+proc sizes_of {path} {
+    set reader [interp create -safe]
+    $reader eval [read_file $path]
+    set sizes [$reader eval {set sizes}]
+    interp delete $reader
+    return $sizes
+}
+
+# A copy of FILE in a scratch folder
+proc copy_of {file} {
+    set path [file join [scratch] sizes.tcl]
+    file copy $file $path
+    return $path
+}
+
+# Exit code and output of damage.tcl
+proc damage {args} {
+    set code [catch {exec [info nameofexecutable] $::script {*}$args 2>@1} output options]
+    if {$code} {
+        set state [dict get $options -errorcode]
+        if {[lindex $state 0] ne "CHILDSTATUS"} { error "damage.tcl did not run: $output" }
+        regsub {\nchild process exited abnormally$} $output "" output
+        return [list [lindex $state 2] $output]
+    }
+    return [list 0 $output]
+}
+
+# Differences between two sizes dicts, as {device key before after}
+proc changes {before after} {
+    set result {}
+    foreach device [lsort -unique [concat [dict keys $before] [dict keys $after]]] {
+        set old [expr {[dict exists $before $device] ? [dict get $before $device] : {}}]
+        set new [expr {[dict exists $after $device] ? [dict get $after $device] : {}}]
+        foreach key [lsort -unique [concat [dict keys $old] [dict keys $new]]] {
+            set was [expr {[dict exists $old $key] ? [dict get $old $key] : "none"}]
+            set now [expr {[dict exists $new $key] ? [dict get $new $key] : "none"}]
+            if {$was ne $now} { lappend result [list $device $key $was $now] }
+        }
+    }
+    return $result
+}
+
+# The damage of every [[fault]] in opamp.toml, as {name device key factor}
+proc planted {} {
+    set result {}
+    set name ""
+    foreach line [split [read_file signoff/opamp.toml] \n] {
+        regexp {^name\s*=\s*"([^"]+)"} $line -> name
+        if {[regexp {^build\s*=\s*"tclsh tests/faults/damage.tcl (\S+) (\S+) (\S+) } $line -> device key factor]} {
+            lappend result [list $name $device $key $factor]
+        }
+    }
+    return $result
+}
+
+# ==================================================================
+# Planted faults on the built sizes
+# ==================================================================
+
+test built-sizes "the built sizes file is there" -body {
+    file isfile $built
+} -result 1
+
+test planted-faults "opamp.toml plants MNR and MFYR damage" -body {
+    set devices {}
+    foreach fault [planted] { lappend devices [lindex $fault 1] }
+    lsort $devices
+} -result {MFYR MNR}
+
+# Each fault changes its one value by its factor, and nothing else.
+foreach fault [planted] {
+    lassign $fault name device key factor
+
+    test $name-one-value "$name changes $device $key alone, by $factor" -body {
+        set path [copy_of $built]
+        set before [sizes_of $path]
+        lassign [damage $device $key $factor $path] code output
+        set after [sizes_of $path]
+        set change [changes $before $after]
+        lassign [lindex $change 0] changed_device changed_key was now
+        list $code [llength $change] $changed_device $changed_key \
+            [expr {abs($now / $was / $factor - 1) < 1e-5}]
+    } -result [list 0 1 $device $key 1]
+
+    test $name-lines "$name keeps every other line of the file" -body {
+        set path [copy_of $built]
+        set before [split [read_file $path] \n]
+        damage $device $key $factor $path
+        set after [split [read_file $path] \n]
+        set note [lindex $after 1]
+        set after [lreplace $after 1 1]
+        set differ {}
+        foreach old $before new $after {
+            if {$old ne $new} { lappend differ [lindex $new 0] }
+        }
+        list [lindex $after 0] [string match "# damaged by tests/faults/damage.tcl, a deliberate test bug: $device $key *" $note] $differ
+    } -result [list [lindex [split [read_file $built] \n] 0] 1 $device]
+
+    test $name-netlist "$name moves only the $device lines of the netlist" -body {
+        set path [copy_of $built]
+        set folder [file dirname $path]
+        exec [info nameofexecutable] bin/kilnsize netlist -sizes $path -out [file join $folder clean.spice]
+        damage $device $key $factor $path
+        exec [info nameofexecutable] bin/kilnsize netlist -sizes $path -out [file join $folder damaged.spice]
+        set differ {}
+        foreach old [split [read_file [file join $folder clean.spice]] \n] \
+                new [split [read_file [file join $folder damaged.spice]] \n] {
+            if {$old ne $new} { lappend differ [regsub {_\d+$} [lindex $new 0] ""] }
+        }
+        lsort -unique $differ
+    } -result [list X$device]
+}
+
+test twice "two damages of one value multiply" -body {
+    set path [copy_of $built]
+    set before [dict get [sizes_of $path] MNR w]
+    damage MNR w 0.5 $path
+    damage MNR w 0.5 $path
+    expr {abs([dict get [sizes_of $path] MNR w] / $before - 0.25) < 1e-5}
+} -result 1
+
+# ==================================================================
+# Refused damage
+# ==================================================================
+
+# Every refusal leaves the file as it was.
+foreach {name arguments message} {
+    unknown-device {MXX w 2}     {damage: * has no device MXX}
+    unknown-key    {MNR q 2}     {damage: MNR in * has no key q}
+    zero-factor    {MNR w 0}     {damage: factor 0 must be positive and finite}
+    negative       {MNR w -0.5}  {damage: factor -0.5 must be positive and finite}
+    text-factor    {MNR w half}  {damage: factor 'half' is not a number}
+    text-value     {RF model 2}  {damage: RF model is '*', not a number}
+    half-finger    {MNR nf 0.3}  {damage: MNR nf would become *, not a whole number}
+} {
+    test refuse-$name "refuses $arguments" -body {
+        set path [copy_of $built]
+        set before [read_file $path]
+        lassign [damage {*}$arguments $path] code output
+        list $code [string match $message $output] [expr {[read_file $path] eq $before}]
+    } -result {1 1 1}
+}
+
+test refuse-missing "refuses a missing sizes file" -body {
+    damage MNR w 0.25 [file join [scratch] sizes.tcl]
+} -match glob -result {1 {damage: no file *sizes.tcl}}
+
+test refuse-garbled "refuses a sizes file cut short" -body {
+    set path [copy_of [file join $cases garbled.tcl]]
+    set before [read_file $path]
+    lassign [damage MNR w 0.25 $path] code output
+    list $code $output [expr {[read_file $path] eq $before}]
+} -match glob -result {1 {damage: *sizes.tcl: missing close-brace} 1}
+
+test refuse-no-sizes "refuses a file that sets no sizes" -body {
+    damage MNR w 0.25 [copy_of [file join $cases no_sizes.tcl]]
+} -match glob -result {1 {damage: *sizes.tcl sets no sizes}}
+
+test refuse-odd "refuses sizes that are no dict" -body {
+    damage MNR w 0.25 [copy_of [file join $cases odd.tcl]]
+} -match glob -result {1 {damage: *sizes.tcl: sizes is not a dict}}
+
+test refuse-twice "refuses a device on two lines" -body {
+    damage MNR w 0.25 [copy_of [file join $cases twice.tcl]]
+} -match glob -result {1 {damage: *sizes.tcl has 2 lines for MNR, not one}}
+
+test refuse-arguments "refuses a missing factor" -body {
+    damage MNR w
+} -result {1 {damage: usage: tclsh tests/faults/damage.tcl DEVICE KEY FACTOR ?SIZES?}}
+
+# ==================================================================
+# Views without sizing
+# ==================================================================
+
+# make -W takes a file as just changed, so a newer library or table in a
+# copy of the project is tried here without touching any file.
+test redraw-never-sizes "make redraw never sizes, whatever the file times" -body {
+    set newer {}
+    foreach file [concat [glob lib/kilnsize/*.tcl] [glob -nocomplain build/tables/*.csv] \
+            specs/reference.tcl signoff/opamp.limits.toml] {
+        lappend newer -W $file
+    }
+    set plan [exec make --no-print-directory -n {*}$newer redraw]
+    list [regexp {kilnsize netlist -sizes build/opamp/sizes.tcl} $plan] \
+        [regexp {KILN_SIZES=build/opamp/sizes.tcl .*magic} $plan] \
+        [regexp {kilnsize (size|tables)} $plan]
+} -result {1 1 0}
+
+# ==================================================================
+# Result
+# ==================================================================
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+foreach folder $scratch_dirs { file delete -force $folder }
+exit [expr {$failed > 0}]
