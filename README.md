@@ -52,6 +52,9 @@ supply. Only a run whose last line reads SIGNOFF PASS is signed off. While rows 
 The commands run as `tclsh bin/kilnsize ...` from the project's root. A specification that
 cannot be met stops `kilnsize size` with a message that names the row, and no file is written.
 
+`make redraw` remakes build/opamp/kiln_opamp.spice and the layout from the sizes.tcl that is in
+build/opamp, whatever its age, and never sizes. The planted faults damage that file and redraw.
+
 ## 4. Repository
 
 | Folder    | Contents                                                         |
@@ -60,11 +63,11 @@ cannot be met stops `kilnsize size` with a message that names the row, and no fi
 | lib/      | Tcl package: spec, tables, prediction, sizing, netlist, check    |
 | specs/    | load-and-feedback specifications                                 |
 | layout/   | Magic Tcl generator and the KLayout layout check                 |
-| benches/  | ngspice benches of signoff and of `kilnsize check`               |
+| benches/  | ngspice benches and scripts of signoff and of `kilnsize check`   |
 | signoff/  | opamp.toml, the locked limits tables, pending                    |
 | views/    | committed sizes and schematic, each with its generator named     |
 | doc/      | design review as built                                           |
-| tests/    | tcltest suites, cases/ (own inputs)                              |
+| tests/    | tcltest suites, cases/ (own inputs), faults/ (planted faults)    |
 
 The locked tables are copied with `rsync -rl --exclude pending ../shared/lock/ .` and are never
 edited here.
@@ -87,24 +90,56 @@ given in the following table.
 | signoff run opamp                         | 56 s  |
 | total                                     | 3 min 16 s |
 
+Wire resistance (parasitics = "rc") was turned on after this timing. One `signoff run
+signoff/opamp.toml -j 4` with it, faults included, took 18 min 11 s on the same machine. The
+icmr bench alone ran 14 min at ff_cold and 7 min at ss_hot, against about 2 min for the whole
+run without wire resistance.
+
 ## 6. Figures
 
-The following figures come from `signoff run signoff/opamp.toml` in the same CI run, on the
-extracted netlist. The worst corner is named, and signoff's own table is written to
-build/signoff/opamp/spec/table.md.
+The following figures come from that run, on the extracted netlist with wire resistance. The
+worst corner is named, and signoff's own table is written to build/signoff/opamp/spec/table.md.
 
 | Row              | Limit        | Worst     | Corner  |
 |------------------|--------------|-----------|---------|
-| dc_gain          | 60 dB min    | 64.1 dB   | ss_hot  |
-| gbw              | 5 MHz min    | 5.94 MHz  | ss_hot  |
-| phase_margin     | 60 deg min   | 70.1 deg  | ff_cold |
-| supply_current   | 400 uA max   | 149 uA    | ss_hot  |
-| range_low        | -6 dB min    | -0.63 dB  | ff_cold |
-| range_high       | -6 dB min    | -1.81 dB  | ss_hot  |
+| dc_gain          | 60 dB min    | 63.5 dB   | ss_hot  |
+| gbw              | 5 MHz min    | 5.81 MHz  | ss_hot  |
+| phase_margin     | 60 deg min   | 69.4 deg  | ff_cold |
+| supply_current   | 400 uA max   | 146 uA    | ss_hot  |
+| range_low        | -6 dB min    | -0.70 dB  | ss_hot  |
+| range_high       | -6 dB min    | -2.07 dB  | ss_hot  |
 | offset_sigma     | 2 mV max     | 0.84 mV   | ss_hot  |
-| gbw_prediction   | 20 % max     | 13.8 %    | ff_cold |
-| pm_prediction    | 20 % max     | 4.9 %     | ff_cold |
+| gbw_prediction   | 20 % max     | 17.1 %    | ff_cold |
+| pm_prediction    | 20 % max     | 5.9 %     | ff_cold |
+| icmr_high_inside | 0 mV min     | 120.9 mV  | ff_cold |
+| icmr_low_inside  | 0 mV min     | 335.5 mV  | ff_cold |
+| servo_settles    | 100 uV max   | 2.6 uV    | ff_cold |
+| iq_prediction    | 20 % max     | 12.8 %    | ff_cold |
 
-The two-load rows are open until the twoload bench is built, so the verdict is SIGNOFF OPEN. The
-stretch row for area is missed at 18625 um2 against 15000 um2. Every open item stands in
-`signoff/pending`.
+The two-load rows are open until the twoload bench is built, and the fault mfyr_four_length is
+not caught (section 6.2), so the verdict is SIGNOFF OPEN. The stretch row for area is missed at
+18625 um2 against 15000 um2, and phase_margin_70 at 69.4 deg against 70 deg. Every open item
+stands in `signoff/pending`.
+
+### 6.1 Output-stage quiescent current
+
+The iq bench sums the drain currents of every MP and every MN finger of the extracted cell in an
+unloaded follower at 0.9 V, and the two sums must agree within 2 %. The following table gives the
+MP sum against the prediction of `kilnsize size` and the schematic figure of `kilnsize check`.
+The "c" column comes from a signoff run of the same sizes before wire resistance was turned on.
+
+| Corner  | Predicted | Schematic | Extracted, "c" | Extracted, "rc" | Error, "rc" |
+|---------|-----------|-----------|----------------|-----------------|-------------|
+| tt      | 60.83 uA  | 58.41 uA  | 57.20 uA       | 54.22 uA        | 10.9 %      |
+| ss_hot  | 61.22 uA  | 60.36 uA  | 58.99 uA       | 56.36 uA        | 7.9 %       |
+| ff_cold | 60.96 uA  | 57.64 uA  | 56.62 uA       | 53.15 uA        | 12.8 %      |
+
+### 6.2 Planted faults
+
+Each fault scales one value of the built sizes.tcl with tests/faults/damage.tcl and redraws the
+views with `make redraw`. The outcomes on the rc netlist are given in the following table.
+
+| Fault              | Damage                 | Must fail          | Worst iq_err_pct    | Outcome         |
+|--------------------|------------------------|--------------------|---------------------|-----------------|
+| mnr_quarter_width  | MNR width times 0.25   | spec:iq_prediction | 89.1 % at ss_hot    | caught          |
+| mfyr_four_length   | MFYR length times 4    | spec:iq_prediction | 18.6 % at ss_hot    | passes, pending |
