@@ -8,9 +8,15 @@ namespace eval kiln {
     # narrowest row limit for unmatched units, um
     variable row_limit 70
 
-    # rows from the top: matched groups as {a b dummy}, other units
-    # by kind in topology order
+    # Rows from the top: named devices, matched groups as {a b dummy},
+    # other units by kind in topology order. The output devices take the
+    # first row, next to the pins, so that their supply current reaches
+    # the pins on tracks and trunk lengths of their own. On shared tracks
+    # it set the sources of the bias devices apart and, through the wire
+    # resistance, fed the output back into the first stage (15 dB more DC
+    # gain at tt on the rc netlist).
     variable floorplan {
+        devices {MP MN}
         others  pfet
         matched {M3 M4 MDL}
         matched {M1 M2 MDP}
@@ -75,7 +81,7 @@ proc kiln::rows {sizes} {
     variable row_limit
     set matched {}
     foreach {style spec} $floorplan {
-        if {$style eq "matched"} { lappend matched {*}$spec }
+        if {$style in {matched devices}} { lappend matched {*}$spec }
     }
     set groups {}
     set limit [geom::internal $row_limit]
@@ -90,6 +96,13 @@ proc kiln::rows {sizes} {
             }
             lappend units [unit::guarded [join [lrange $spec 0 1] _] $members]
             set limit [expr {max($limit, [floor::width $units])}]
+        } elseif {$style eq "devices"} {
+            foreach device $spec {
+                set size [dict get $sizes $device]
+                foreach name [unit_names $device $size] {
+                    lappend units [make_unit $name $device $size]
+                }
+            }
         } else {
             foreach device [topology::names] {
                 if {[topology::kind $device] ni $spec || $device in $matched} { continue }

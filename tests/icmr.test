@@ -72,8 +72,8 @@ test schematic-range "both ends are found inside the rails" -body {
 # Follower that does not follow
 # ==================================================================
 
-# 10 Ohm on OUT keeps the output far from 0.9 V, so the first point of the
-# upward sweep already misses.
+# 10 Ohm on OUT keeps the output far from 0.9 V, so the first operating
+# point already misses.
 test no-follower "a follower that misses 0.9 V fails in one line" -body {
     lassign [icmr {"RBREAK out 0 10"}] code log
     set errors [regexp -all -inline -line {^Error.*$} $log]
@@ -82,12 +82,12 @@ test no-follower "a follower that misses 0.9 V fails in one line" -body {
 } -result {1 1 1 0}
 
 # A source on the servo node inside the cell holds it above the supply,
-# as a false DC solution would.
+# as a false DC solution would, and gmin stepping cannot move it.
 test outside-rails "a state outside the rails fails in one line" -body {
     lassign [icmr {"VFALSE xdut.sv 0 2.5"}] code log
     set errors [regexp -all -inline -line {^Error.*$} $log]
     list $code [llength $errors] \
-        [string match "Error: icmr: the upward sweep puts xdut.sv at 2.5 V, above the supply" [lindex $errors 0]]
+        [string match "Error: icmr: the operating point at 0.9 V input stays outside the rails" [lindex $errors 0]]
 } -result {1 1 1}
 
 # ==================================================================

@@ -581,21 +581,26 @@ test next-length {the next table length, or none past the last} -body {
 test quiescent-orders {the greatest need over the corners, in both orders} -body {
     set a [ratio_table 20 {name a temp 27 vdd 1.8}]
     set b [ratio_table 10 {name b temp 125 vdd 1.8}]
-    set state {f0 6e6 sigma 2 cc 2e-12 iq_floor 0 l_pair 2 slow a}
+    set state {f0 6e6 sigma 2 cc 2e-12 iq_floor 0 l_pair 2 slow a wn_scale 1.0 wp_scale 1.0 supply_max 400}
     set load {vdd 1.8 cload 10e-12}
-    list [near [sizing::quiescent [list a $a] $load $sizing::choices $state 1e-6 1.0 0.5 0] 19.415e-6 1e-4] \
-        [near [sizing::quiescent [list a $a b $b] $load $sizing::choices $state 1e-6 1.0 0.5 0] 38.830e-6 1e-4] \
-        [near [sizing::quiescent [list b $b a $a] $load $sizing::choices $state 1e-6 1.0 0.5 0] 38.830e-6 1e-4] \
-        [near [sizing::quiescent [list a $a b $b] $load $sizing::choices [dict replace $state iq_floor 50e-6] 1e-6 1.0 0.5 0] 50e-6]
-} -result {1 1 1 1}
+    set floor [dict replace $state iq_floor 50e-6]
+    list [near [lindex [sizing::quiescent [list a $a] $load $sizing::choices $state 1e-6 1.0 0.5] 0] 19.415e-6 1e-4] \
+        [near [lindex [sizing::quiescent [list a $a b $b] $load $sizing::choices $state 1e-6 1.0 0.5] 0] 38.830e-6 1e-4] \
+        [near [lindex [sizing::quiescent [list b $b a $a] $load $sizing::choices $state 1e-6 1.0 0.5] 0] 38.830e-6 1e-4] \
+        [near [lindex [sizing::quiescent [list a $a b $b] $load $sizing::choices $floor 1e-6 1.0 0.5] 0] 50e-6] \
+        [near [lindex [sizing::quiescent [list a $a b $b] $load $sizing::choices $floor 1e-6 1.0 0.5] 1] 38.830e-6 1e-4]
+} -result {1 1 1 1 1}
 
-# f_T = g_m1/(2 pi C_gg1) and f_m = g_m3/(2 pi (C_gg3 + C_gg4 + C_gd1)):
+# f_T = g_m1/(2 pi C_gg1) and f_m = g_m3/(2 pi (C_gg3 + C_gg4 + C_gd1)).
+# A doubled length puts both at a quarter; the added lag, at each corner's
+# GBW f, is atan(f/(3 f_T/4)) - atan(f/(3 f_T)) for the pair and the
+# change of atan(f/f_m) - atan(f/(2 f_m)) for the mirror:
 #
-#   corner a   f_T 100 MHz / 5 MHz = 20   f_m 60 MHz / 5 MHz = 12
-#   corner b   f_T 120 MHz / 8 MHz = 15   f_m 128 MHz / 8 MHz = 16
-#
-# so the least ratios are 15 (b) and 12 (a).
-test internal-poles-orders {the least pair and mirror ratios over the corners, in both orders} -body {
+#   corner a  f 5 MHz  f_T 100 MHz  f_m 60 MHz   room 75 - 65 = 10 deg
+#             pair 2.86 deg  mirror 6.59 deg      both fit
+#   corner b  f 8 MHz  f_T 120 MHz  f_m 128 MHz  room 70 - 65 = 5 deg
+#             pair 3.81 deg  mirror 5.13 deg      the mirror does not
+test longer-costs-orders {a longer mirror that does not fit one corner's room is refused, in both orders} -body {
     set pi [expr {acos(-1)}]
     set a [dict create op [dict create devices [dict create \
         M1 [dict create gm [expr {2 * $pi * 1e-4}] cgg 1e-12 cgd 0.2e-12] \
@@ -603,13 +608,13 @@ test internal-poles-orders {the least pair and mirror ratios over the corners, i
     set b [dict create op [dict create devices [dict create \
         M1 [dict create gm [expr {2 * $pi * 1.2e-4}] cgg 1e-12 cgd 0.2e-12] \
         M3 [dict create gm [expr {2 * $pi * 1.28e-4}] cgg 0.4e-12] M4 {cgg 0.4e-12}]]]
-    set figures {a {gbw_mhz 5} b {gbw_mhz 8}}
+    set figures {a {gbw_mhz 5 pm_deg 75} b {gbw_mhz 8 pm_deg 70}}
     with_stubs {predict::op {tab sizes spec {vo {}}} { dict get $tab op }} {
-        lmap tabs [list [list a $a b $b] [list b $b a $a]] {
-            lmap ratio [sizing::internal_poles $tabs {} {} $figures] { format %.4f $ratio }
+        lmap tabs [list [list a $a b $b] [list b $b a $a] [list a $a]] {
+            sizing::longer_costs $tabs {} {} $figures 65
         }
     }
-} -result {{15.0000 12.0000} {15.0000 12.0000}}
+} -result {{1 0} {1 0} {1 1}}
 
 # ==================================================================
 # Start of sigma from the phase-margin row
@@ -622,9 +627,9 @@ test sigma-start-70 {a 70 deg row starts sigma at tan(75 deg), a 60 deg row at t
     set a [ratio_table 20 {name a temp 27 vdd 1.8}]
     set stubs {
         sizing::output_densities {args} { return {1e-6 1.0} }
-        sizing::build {args} { return {} }
+        sizing::build {args} { return {{} {}} }
         sizing::all_corners {args} { return {} }
-        sizing::correct {tabs s spec c state figures} {
+        sizing::correct {tabs s spec c state figures currents} {
             return -code error -errorcode [list STATE $state] "stopped at the first correction"
         }
     }
@@ -643,21 +648,21 @@ test sigma-start-70 {a 70 deg row starts sigma at tan(75 deg), a 60 deg row at t
 # ==================================================================
 
 # With C_L = 1 nF the output pole g_m2/(2 pi C_L) is near 0.5 MHz, so the
-# 60 deg row cannot hold at the 5 MHz of the gbw row. Sigma is raised on
-# every pass, and the supply row stops the loop once the output stage
-# draws more than 400 uA, naming the phase-margin row.
+# 60 deg row cannot hold at the 5 MHz of the gbw row. The current that puts
+# f2 at sigma f0 passes the supply row in the first pass, and the sizing
+# stops there, naming the phase-margin row.
 test infeasible-exit {kilnsize size stops with exit code 1} -body {
     lindex [infeasible_run] 0
 } -result 1
 
-test infeasible-row {the supply row stops the loop and the phase-margin row is named} -body {
+test infeasible-row {the supply row stops the first pass and the phase-margin row is named} -body {
     set output [lindex [infeasible_run] 1]
-    if {![regexp {^kilnsize: infeasible: row phase_margin cannot be met: a pass reaches (\S+) deg and (\S+) dB with (\d+) uA, above the supply row's 400 uA$} \
-            $output -> pm gain idd]} {
+    if {![regexp {^kilnsize: infeasible: row phase_margin cannot be met: f2 at sigma (\S+) times the GBW needs more than the supply row's 400 uA in the output stage$} \
+            $output -> sigma]} {
         error "unexpected output: $output"
     }
-    list [expr {$pm < 60}] [expr {$idd > 400}]
-} -result {1 1}
+    format %.2f $sigma
+} -result 2.14
 
 # Every entry of a folder, hidden ones included
 proc entries {dir} {

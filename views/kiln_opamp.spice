@@ -36,85 +36,113 @@ XM5_14 tail nt VSS VSS sky130_fd_pr__nfet_01v8 W=4.78 L=2 nf=1
 XM5_15 tail nt VSS VSS sky130_fd_pr__nfet_01v8 W=4.78 L=2 nf=1
 XM5_16 tail nt VSS VSS sky130_fd_pr__nfet_01v8 W=4.78 L=2 nf=1
 XM5_17 tail nt VSS VSS sky130_fd_pr__nfet_01v8 W=4.78 L=2 nf=1
-XM1_1_1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM1_1_2 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM1_1_3 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM1_1_4 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM1_1_5 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM1_1_6 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM1_2_1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM1_2_2 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM1_2_3 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM1_2_4 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM1_2_5 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM1_2_6 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM2_1_1 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM2_1_2 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM2_1_3 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM2_1_4 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM2_1_5 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM2_1_6 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM2_2_1 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM2_2_2 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM2_2_3 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM2_2_4 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM2_2_5 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM2_2_6 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XMDP_1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XMDP_2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=4.67 L=4 nf=1
-XM3_1_1 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=3.08 L=2 nf=1
-XM3_1_2 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=3.08 L=2 nf=1
-XM3_2_1 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=3.08 L=2 nf=1
-XM3_2_2 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=3.08 L=2 nf=1
-XM4_1_1 X d1 VDD VDD sky130_fd_pr__pfet_01v8 W=3.08 L=2 nf=1
-XM4_1_2 X d1 VDD VDD sky130_fd_pr__pfet_01v8 W=3.08 L=2 nf=1
-XM4_2_1 X d1 VDD VDD sky130_fd_pr__pfet_01v8 W=3.08 L=2 nf=1
-XM4_2_2 X d1 VDD VDD sky130_fd_pr__pfet_01v8 W=3.08 L=2 nf=1
-XMDL_1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 W=3.08 L=2 nf=1
-XMDL_2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 W=3.08 L=2 nf=1
-XMP_1 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_2 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_3 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_4 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_5 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_6 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_7 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_8 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_9 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_10 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_11 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_12 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_13 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_14 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_15 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_16 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_17 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMP_18 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMN_1 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8.7 L=0.25 nf=1
-XMN_2 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8.7 L=0.25 nf=1
-XMN_3 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8.7 L=0.25 nf=1
-XMN_4 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8.7 L=0.25 nf=1
-XMN_5 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8.7 L=0.25 nf=1
-XMN_6 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8.7 L=0.25 nf=1
-XMN_7 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8.7 L=0.25 nf=1
-XMN_8 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8.7 L=0.25 nf=1
-XMN_9 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8.7 L=0.25 nf=1
-XRF X Y VSS sky130_fd_pr__res_xhigh_po_0p35 L=8.25
-XCF X Y sky130_fd_pr__cap_mim_m3_1 W=22.5 L=22.5
+XM5_18 tail nt VSS VSS sky130_fd_pr__nfet_01v8 W=4.78 L=2 nf=1
+XM5_19 tail nt VSS VSS sky130_fd_pr__nfet_01v8 W=4.78 L=2 nf=1
+XM1_1_1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM1_1_2 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM1_1_3 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM1_1_4 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM1_1_5 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM1_1_6 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM1_1_7 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM1_2_1 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM1_2_2 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM1_2_3 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM1_2_4 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM1_2_5 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM1_2_6 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM1_2_7 d1 INN tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_1_1 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_1_2 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_1_3 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_1_4 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_1_5 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_1_6 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_1_7 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_2_1 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_2_2 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_2_3 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_2_4 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_2_5 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_2_6 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM2_2_7 X INP tail VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XMDP_1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XMDP_2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=4.58 L=4 nf=1
+XM3_1 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=4.37 L=2 nf=1
+XM3_2 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8 W=4.37 L=2 nf=1
+XM4_1 X d1 VDD VDD sky130_fd_pr__pfet_01v8 W=4.37 L=2 nf=1
+XM4_2 X d1 VDD VDD sky130_fd_pr__pfet_01v8 W=4.37 L=2 nf=1
+XMDL_1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 W=4.37 L=2 nf=1
+XMDL_2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 W=4.37 L=2 nf=1
+XMP_1 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_2 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_3 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_4 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_5 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_6 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_7 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_8 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_9 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_10 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_11 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_12 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_13 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_14 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_15 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_16 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_17 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_18 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_19 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_20 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_21 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_22 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_23 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMP_24 OUT X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMN_1 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_2 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_3 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_4 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_5 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_6 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_7 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_8 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_9 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_10 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_11 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_12 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_13 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_14 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_15 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_16 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_17 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_18 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_19 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_20 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_21 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_22 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_23 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMN_24 OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XRF X Y VSS sky130_fd_pr__res_xhigh_po_0p35 L=7.9
+XCF_1 X Y sky130_fd_pr__cap_mim_m3_1 W=25.8 L=25.8
+XCF_2 X Y sky130_fd_pr__cap_mim_m3_1 W=25.8 L=25.8
+XCF_3 X Y sky130_fd_pr__cap_mim_m3_1 W=25.8 L=25.8
 XMFX_1 X fd VDD VDD sky130_fd_pr__pfet_01v8 W=3.21 L=4 nf=1
 XMFX_2 X fd VDD VDD sky130_fd_pr__pfet_01v8 W=3.21 L=4 nf=1
 XMFY Y sv VSS VSS sky130_fd_pr__nfet_01v8 W=1.91 L=4 nf=1
-XMPR_1 sv XR VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMPR_2 sv XR VDD VDD sky130_fd_pr__pfet_01v8 W=5.26 L=0.25 nf=1
-XMNR YR YR VSS VSS sky130_fd_pr__nfet_01v8 W=8.7 L=0.25 nf=1
-XRFR XR YR VSS sky130_fd_pr__res_xhigh_po_0p35 L=8.25
+XMPR_1 sv XR VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMPR_2 sv XR VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMPR_3 sv XR VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1
+XMNR_1 YR YR VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMNR_2 YR YR VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XMNR_3 YR YR VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1
+XRFR XR YR VSS sky130_fd_pr__res_xhigh_po_0p35 L=7.9
 XMFXR_1 XR fd VDD VDD sky130_fd_pr__pfet_01v8 W=3.21 L=4 nf=1
 XMFXR_2 XR fd VDD VDD sky130_fd_pr__pfet_01v8 W=3.21 L=4 nf=1
 XMFYR YR sv VSS VSS sky130_fd_pr__nfet_01v8 W=1.91 L=4 nf=1
-XMQR_1 YR nbp VDD VDD sky130_fd_pr__pfet_01v8 W=3.68 L=2 nf=1
-XMQR_2 YR nbp VDD VDD sky130_fd_pr__pfet_01v8 W=3.68 L=2 nf=1
-XMQR_3 YR nbp VDD VDD sky130_fd_pr__pfet_01v8 W=3.68 L=2 nf=1
-XMSK sv IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2.54 L=2 nf=1
+XMQR_1 YR nbp VDD VDD sky130_fd_pr__pfet_01v8 W=3.76 L=2 nf=1
+XMQR_2 YR nbp VDD VDD sky130_fd_pr__pfet_01v8 W=3.76 L=2 nf=1
+XMQR_3 YR nbp VDD VDD sky130_fd_pr__pfet_01v8 W=3.76 L=2 nf=1
+XMSK sv IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2.59 L=2 nf=1
 XMFC fd sv VSS VSS sky130_fd_pr__nfet_01v8 W=1.91 L=4 nf=1
 XMFD_1 fd fd VDD VDD sky130_fd_pr__pfet_01v8 W=3.21 L=4 nf=1
 XMFD_2 fd fd VDD VDD sky130_fd_pr__pfet_01v8 W=3.21 L=4 nf=1
@@ -122,7 +150,8 @@ XCS_1 sv VSS sky130_fd_pr__cap_mim_m3_1 W=29.9 L=29.9
 XCS_2 sv VSS sky130_fd_pr__cap_mim_m3_1 W=29.9 L=29.9
 XCS_3 sv VSS sky130_fd_pr__cap_mim_m3_1 W=29.9 L=29.9
 XCS_4 sv VSS sky130_fd_pr__cap_mim_m3_1 W=29.9 L=29.9
-XCC_1 X nc sky130_fd_pr__cap_mim_m3_1 W=27.8 L=27.8
-XCC_2 X nc sky130_fd_pr__cap_mim_m3_1 W=27.8 L=27.8
-XRZ nc OUT VSS sky130_fd_pr__res_xhigh_po_1p41 L=1.5
+XCC_1 X nc sky130_fd_pr__cap_mim_m3_1 W=24.9 L=24.9
+XCC_2 X nc sky130_fd_pr__cap_mim_m3_1 W=24.9 L=24.9
+XCC_3 X nc sky130_fd_pr__cap_mim_m3_1 W=24.9 L=24.9
+XRZ nc OUT VSS sky130_fd_pr__res_xhigh_po_1p41 L=1.6
 .ends kiln_opamp
