@@ -29,11 +29,14 @@ XDUT  vdd 0 inp out out ibias kiln_opamp
 * with wire resistance fell back to gmin stepping at nearly every 5 mV
 * point (6 minutes at tt), and a ramp in time reads the range too wide
 * where the loop slows near its ends. A point outside the rails is a false
-* solution; it is solved again by gmin stepping, and a second miss fails
-* the run, as does a follower that misses 0.9 V. A failure is echoed as an
-* Error line, which signoff gives as the reason.
+* solution. It is solved again by gmin stepping, and where it stays
+* outside, it counts as a miss, which can only shorten the range; the
+* count is printed as false_points. A follower that misses 0.9 V, or a
+* false state there, fails the run with an Error line, which signoff
+* gives as the reason.
 * Numbers that pass between operating points are variables, because each
 * op starts a plot of its own.
+set false_count = 0
 foreach pass 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   if $pass = 1
     set vin = 0.9
@@ -60,12 +63,18 @@ foreach pass 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
     option noopiter
     op
     let outside_rails = (v(xdut.x) gt v(vdd) + 0.1) or (v(xdut.x) lt -0.1) or (v(xdut.y) gt v(vdd) + 0.1) or (v(xdut.y) lt -0.1) or (v(xdut.sv) gt v(vdd) + 0.1) or (v(xdut.sv) lt -0.1) or (v(out) gt v(vdd) + 0.1) or (v(out) lt -0.1)
-    if outside_rails
+  end
+  let miss = abs(v(out) - v(inp))
+  if outside_rails
+    if $pass = 1
       echo "Error: icmr: the operating point at $vin V input stays outside the rails"
       quit 1
     end
+    echo "icmr: the operating point at $vin V input stays outside the rails and counts as a miss"
+    let miss = 1
+    let count = $false_count + 1
+    set false_count = $&count
   end
-  let miss = abs(v(out) - v(inp))
   if $pass = 1
     if miss > 0.01
       echo "Error: icmr: the follower misses 0.9 V by $&miss V"
@@ -81,7 +90,8 @@ foreach pass 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
 end
 let high_v = $high_end
 let low_v = $inside
-print high_v low_v
+let false_points = $false_count
+print high_v low_v false_points
 .endc
 
 .end

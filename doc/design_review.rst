@@ -41,31 +41,36 @@ the extracted netlist.
        66 degrees where about 55 is true.
      - high
      - ``predict::gain`` solves the small-signal network with the sized
-       devices' g_m, g_ds, C_gg and C_gd from the tables: mirror node d1, X
-       with MP's gate and 50 fF of wiring, Y, the battery, the Miller branch
-       CC and RZ, and the load. The sizing raises C_C until the predicted
-       phase margin is 65 degrees or more at every corner. RZ is set to
-       (1 + C_L/C_C)/g_m2 at tt.
+       devices' g_m, g_ds, C_gg, C_gd and transcapacitance from the tables:
+       mirror node d1, X with MP's gate and 50 fF of wiring, Y, the battery,
+       the Miller branch CC and RZ, and the load. C_C is at least four times
+       the node-X capacitance, R_Z puts its zero on f2 at tt
+       (1/g_m2 + 1/(2 pi f2 C_C)), and the sizing loop raises sigma until
+       the predicted phase margin is the row plus 5 degrees or more at every
+       corner.
      - rows phase_margin and pm_prediction (``benches/ol.sp``,
        ``benches/pred_err.tcl``); ``tests/linear.test``
    * - 3
      - M3 and M4 at MP's density give a mirror term of 2.47 mV, above the
        2 mV row.
      - high
-     - M3 and M4 at L = 2 um with g_m3/g_m1 of 0.6 or less. The predicted
-       sigma adds the pair, the mirror and the battery current sources (an
-       error between MFX and MFY lands on X) from the kit's mismatch
-       coefficients, with a target of 1.6 mV. The systematic offset is
-       reported.
+     - M3 and M4 at L = 1 um or more with g_m3/g_m1 of 0.6 or less. The
+       predicted sigma adds the pair, the mirror and the battery current
+       sources (an error between MFX and MFY lands on X) from the kit's
+       mismatch coefficients, with a target of 1.6 mV. The pair's area and
+       the battery sources' length are sized for their shares of it, and the
+       loop enlarges the pair where the sum still passes. The systematic
+       offset is reported.
      - row offset_sigma, 40 samples at three corners (``benches/offset.sp``);
        vos_sigma_mv and vos_sys_mv in ``build/opamp/predict.txt``
    * - 4
      - MP sized by a fixed V_DS - V_DSsat margin is 400 um wide, and at half
        width still meets range_high, so the halved-PMOS fault passes.
      - high
-     - MP is the narrowest width that meets range_high with 1 dB of margin
-       and the battery floor of 0.1 V. The tool reports range_high with MP at
-       half width (mp_half_high_vs_mid_db). The fault is not built yet.
+     - MP and MN start at the narrowest equal width that holds the battery
+       floor, and each is widened only where its range row misses by the
+       1 dB margin. The tool reports range_high with MP at half width
+       (mp_half_high_vs_mid_db). The fault is not built yet.
      - row range_high; pending row kilnsize:fault:mp_half
    * - 5
      - A sizing fault planted in the equations is sized around (C_C quartered
@@ -80,9 +85,11 @@ the extracted netlist.
        M5 at MB's overdrive loses 13 to 15 % of its current.
      - medium
      - The tables carry V_SB. M5 mirrors its own diode MD5, sized for an
-       overdrive of 0.1 V or less at every corner, and the pair is sized at
-       g_m/I_D = 20. V_DS - V_DSsat of every device is reported at every
-       corner. The crossing study is not built yet.
+       overdrive of 0.1 V or less at every corner, and the pair runs at 0.8
+       of its weak-inversion g_m/I_D, or lower for the slew row only where
+       the tail keeps 0.1 V beyond V_DSsat at every corner. V_DS - V_DSsat
+       of every device is reported at every corner and named crossing. The
+       crossing study is not built yet.
      - headroom table in ``build/opamp/predict.txt``; pending row
        kilnsize:study:crossings
    * - 7
@@ -95,8 +102,9 @@ the extracted netlist.
    * - 8
      - Fault builds that size again put CI near 51 minutes.
      - medium
-     - Fault builds reuse the tables and skip the self-check. Each CI step
-       is timed and the times are in the README.
+     - Fault builds damage the built sizes.tcl and run ``make redraw``,
+       which redraws the netlist and the layout without sizing or
+       self-checking. Each CI step is timed and the times are in the README.
      - ``.ci/run`` log
    * - 9
      - A full-scale VGA co-simulation leaves the op-amp's input range at
@@ -142,7 +150,70 @@ the shortest simulation that shows it.
        least 60 degrees per code) stands in the pending row
        kilnsize:vga:gate_phase.
 
-3. Findings while building
+3. Findings of the sizing-procedure review
+==========================================
+
+The review of the sizing procedure found five more faults. The following
+table gives each one with the fix as it stands in the project and what covers
+it. The sizing is ``sizing::size`` in ``lib/kilnsize/sizing.tcl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 33 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 10
+     - The square law with raw thresholds gives the output devices a
+       negative overdrive near the battery floor, and V_DSsat as the
+       overdrive over-predicts g_m2 by 1.7.
+     - high
+     - MP and MN take their g_m from the tables. The output-stage density
+       is solved from the battery floor by the notes' square-law relation,
+       with V_t = V_GS - 2 I_D/g_m and beta = g_m^2/(2 I_D) fitted again at
+       each new density until it settles (``sizing::stage_density``). The
+       tool reports I_Q by the square law with V_t and beta fitted at the
+       replicas (iq_square_ua), by the tables (iq_ua) and, after ``kilnsize
+       check``, by simulation (iq_sim_ua), with V_GSp(0), V_GSn(0) and V_F.
+     - ``tests/predict.test`` (hand-worked fit and square law); project row
+       iq_prediction on the extracted netlist at every corner
+       (``benches/iq.tcl``); iq_ua in ``kilnsize check``
+   * - 11
+     - The battery of the first output stage fell to 0.03 V at ss -40 C
+       and below zero at 1.62 V, found only after layout.
+     - high
+     - The tables are swept at the named crossings ss_cold and ff_hot_low
+       (``spec::crossings``), and the density holds V_F at 0.1 V or more at
+       the locked corners and 0.02 V or more at the crossings. The crossings
+       are reported beside the corners and self-checked with the op bench.
+     - crossing columns of ``build/opamp/predict.txt``; pending row
+       kilnsize:study:crossings
+   * - 12
+     - The first step needed R_Z and the node-X capacitance of later steps.
+     - medium
+     - Input stage, sigma, output stage, R_Z and the phase prediction form
+       one pass, and the passes repeat under a pass limit until no target
+       asks for a change. A loop that does not settle stops with a message
+       that gives sigma and the worst phase margin.
+     - ``tests/sizing.test`` (a pass limit of 1 stops the reference)
+   * - 13
+     - Slew does not follow the tail current at a fixed GBW.
+     - medium
+     - The slew row caps the pair's g_m/I_D at 4 pi f0/SR at the slow corner,
+       checked once against the tail's headroom. The slew bench is not
+       built yet.
+     - pending rows kilnsize:stretch:slew_*
+   * - 14
+     - Eight members with a full self-check take 11 to 13 CPU minutes.
+     - medium
+     - The members are sized in parallel, and their self-check runs the ol
+       and range benches at the three locked corners only.
+     - ``make family``; CI times in the README
+
+4. Findings while building
 ==========================
 
 The following faults were found in the first built version and fixed in the
@@ -176,11 +247,12 @@ circuit or the benches. No limit was changed.
        gmin stepping ended, in about one run in a hundred, at states outside
        the rails (Y near 200 V through the resistors' substrate model, XR
        near -1800 V). Such runs gave offsets of 57 and 846 mV.
-     - Every DC bench sets a nodeset near the tt operating point. At ff_cold
-       the runs still fall back to gmin stepping from it. In the sign-off
-       run of this commit all 120 offset samples ended inside the rails.
-       A run that ends outside them fails its row, because the benches check
-       that OUT sits at its level.
+     - Every DC bench sets a nodeset near the tt operating point. A Newton
+       start from it still ended outside the rails once, in offset sample 19
+       at ff_cold of the re-sized amplifier (Y at 197 V, 725 mV of offset).
+       Every DC bench now checks X, Y, d1 and tail against the rails after
+       its operating point, solves again by gmin stepping from the same
+       start where one is outside, and fails where it still is.
    * - 3
      - With ngspice's default tolerance the follower's offset moved by about
        0.5 mV between two correct solutions of the same sample.
@@ -191,11 +263,10 @@ circuit or the benches. No limit was changed.
        above 1.26 V at ff_cold overflowed the body model of a resistor
        (1.2e187 out of range for ^), and the run was void although both ends
        had been found.
-     - Each sweep of ``benches/icmr.sp`` ends at a breakpoint on its first
-       point that misses by more than 10 mV. A follower that misses at
-       0.9 V, or a sweep that ends inside the range, fails with one Error
-       line that names the case. ``tests/icmr.test`` runs these cases on the
-       built schematic.
+     - ``benches/icmr.sp`` finds each end by bisection of operating points
+       and never solves past the first point that misses. A follower that
+       misses at 0.9 V fails with one Error line that names the case.
+       ``tests/icmr.test`` runs these cases on the built schematic.
    * - 5
      - With wire resistance extracted, one point of the downward icmr sweep
        at ss_hot (0.66 V) converged to a state 40 mV off while its neighbours
@@ -204,8 +275,54 @@ circuit or the benches. No limit was changed.
        same sweep converged to states with X at -0.71 V and 5.8 V, and the
        lower end read 0.475 V. In both cases the follower follows through
        these points and down to the end of the sweep at 0.3 V.
-     - The icmr bench runs with reltol = 1e-6, with which the ss_hot sweep on
-       the rc netlist follows to 0.3 V. A sweep that puts OUT, X, Y, XR, YR
-       or sv more than 0.1 V outside the rails fails with one Error line, so
-       a false state no longer shortens the range. On the "c" netlist the
-       ss_hot run fails that way.
+     - The icmr bench runs with reltol = 1e-6. An operating point that puts
+       OUT, X, Y or sv more than 0.1 V outside the rails is solved again by
+       gmin stepping and fails with one Error line where it stays outside,
+       so a false state no longer shortens the range.
+   * - 6
+     - The predicted second pole (the 135-degree point of the open loop)
+       read 44 MHz where the schematic gave 29 MHz at tt. At 40 MHz node X
+       lagged the schematic by 12.6 degrees: the pair and the mirror, near a
+       half of their transit frequency, carry a drain current that lags the
+       gate by the drain's share of the channel charge.
+     - The tables carry the transcapacitance cm = dQg/dVd - dQd/dVg, and
+       ``predict::gain`` and ``predict::servo_gain`` lag every
+       transconductance by j w cm. The predicted f2 then came within 7 % of
+       the pole bench (``benches/pole.sp``), which ``kilnsize check`` runs at
+       every corner.
+   * - 7
+     - A pfet of 6.98 um in two fingers at L = 1 um stopped ngspice with a
+       negative vsat. The kit's models take the bin of the total width (5
+       to 7 um) and extrapolate its width terms to the 3.49 um finger.
+     - ``netlist::write`` writes one instance of nf = 1 for each finger, as
+       Magic extracts it and as the tables were swept, so each finger takes
+       its own bin. LVS merges the fingers again.
+   * - 8
+     - The sized reference left V_F at 0.09996 V at ff_cold, under the
+       floor of 0.1 V, because the square-law density sat exactly at the
+       floor and the servo settles 44 uV lower.
+     - The loop widens both output devices by 2 % where a locked corner's
+       predicted V_F is under the floor. Found by ``tests/sizing.test``
+       (size-battery).
+   * - 9
+     - The one-scan check of a table line let a row of type nmos or nfe
+       through.
+     - A line whose first field is not nfet or pfet goes to the field
+       checks, which name it. Found by ``tests/tables.test``.
+   * - 10
+     - The GBW at the slow corner swung between 5.8 and 6.2 MHz around its
+       6 MHz target on every pass for the cl_30p member, because the tail
+       takes whole fingers of its diode.
+     - The GBW at the slow corner may lie from f0 to 10 % above it.
+   * - 11
+     - On the netlist with wire resistance, the re-sized reference read
+       85 dB of DC gain at tt against 69.5 dB on the schematic, and
+       range_high -13.9 dB. Setting the wires of VDD and VSS to 1 mOhm
+       in a copy of the extracted netlist gave 69.5 dB again. The output
+       devices' current shared the supply tracks of the bias devices and fed
+       the output back into the first stage.
+     - The layout places MP and MN in the first row, next to the pins, on
+       supply tracks of their own. The extracted gain then read 69.1, 62.8
+       and 71.2 dB at tt, ss_hot and ff_cold (``signoff sim`` of ol), and
+       range_high -1.8, -3.8 and -1.4 dB.
+
