@@ -114,7 +114,7 @@ foreach fault [planted] {
         set change [changes $before $after]
         lassign [lindex $change 0] changed_device changed_key was now
         list $code [llength $change] $changed_device $changed_key \
-            [expr {abs($now / $was / $factor - 1) < 1e-5}]
+            [expr {abs(double($now) / $was / $factor - 1) < 1e-5}]
     } -result [list 0 1 $device $key 1]
 
     test $name-lines "$name keeps every other line of the file" -body {
@@ -151,7 +151,7 @@ test twice "two damages of one value multiply" -body {
     set before [dict get [sizes_of $path] MNR w]
     damage MNR w 0.5 $path
     damage MNR w 0.5 $path
-    expr {abs([dict get [sizes_of $path] MNR w] / $before - 0.25) < 1e-5}
+    expr {abs(double([dict get [sizes_of $path] MNR w]) / $before - 0.25) < 1e-5}
 } -result 1
 
 # ==================================================================

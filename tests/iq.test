@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root benches iq.tcl]
 set cases [file join $root tests cases iq]
+source [file join $root lib kilnsize spec.tcl]
 cd $root
 
 # ==================================================================
@@ -323,7 +324,7 @@ test no-netlist-variable "SIGNOFF_NETLIST unset" -body {
 
 # The built schematic holds MP and MN as one instance each, with the
 # schematic's own net names, and runs in the real kit at tt.
-test schematic-tt "the built schematic gives one current in MP and MN" -body {
+test schematic-tt "the built schematic gives one current in MP and MN, summed over their fingers" -body {
     set run [scratch]
     set header [file join $run header.spice]
     set channel [open $header w]
@@ -336,9 +337,21 @@ test schematic-tt "the built schematic gives one current in MP and MN" -body {
     set code [with_env $settings {
         catch {exec [info nameofexecutable] $::script 2>@1} output
     }]
-    list $code [instances $run mp] [instances $run mn] \
+    # the schematic writes one instance for each finger
+    set sizes [spec::read_variable [file join $::root build opamp sizes.tcl] sizes sizes]
+    set fingers {}
+    foreach device {MP MN} {
+        set nf [dict get $sizes $device nf]
+        set names [list x[string tolower $device]]
+        if {$nf > 1} {
+            set names {}
+            for {set i 1} {$i <= $nf} {incr i} { lappend names x[string tolower $device]_$i }
+        }
+        lappend fingers [expr {[instances $run [string tolower $device]] eq $names}]
+    }
+    list $code {*}$fingers \
         [expr {[figure $output iq_ua] > 0}] [string is double -strict [figure $output iq_err_pct]]
-} -result {0 xmp xmn 1 1}
+} -result {0 1 1 1 1}
 
 # ==================================================================
 # Result
