@@ -26,7 +26,36 @@ The ports of the cell are given in the following table.
 | OUT   | output    | rail-to-rail output                                   |
 | IBIAS | input     | 10 uA reference current sunk by the cell, fed from VDD |
 
-## 2. Set-up
+## 2. Sizing
+
+`kilnsize size` follows the design procedure of the op-amp notes in one loop. Each pass sizes the
+whole amplifier from the loop's state, predicts every row at every corner from the tables, and
+corrects the state where a target is missed. The passes stop when no target asks for a change,
+or with a message after 40. The steps of a pass are given in the following table.
+
+| Step | Sizes                         | Rule                                                                 |
+|------|-------------------------------|----------------------------------------------------------------------|
+| 1    | C_C, M1 and M2, M5            | C_C at least four times the node-X capacitance and the noise row's floor; g_m1 = 2 pi f0 C_C with f0 the GBW row plus 20 % at the slow corner; the pair at 0.8 of its weak-inversion g_m/I_D, lower for the slew row where the tail keeps 0.1 V of headroom |
+| 2    | sigma                         | starts at tan(phase-margin row + 5 deg) and is raised while the predicted phase margin misses that target |
+| 3    | MP, MN                        | g_m2 from f2 = sigma f0 at every corner; the density from the battery floor (0.1 V at the corners, 0.02 V at the crossings) by the square law fitted to the tables; each device widened where its range row or its drive at the range end needs it |
+| 4    | MPR, MNR, MQR, MSK            | replica ratio k for I_Q/k near 0.6 I_BIAS                            |
+| 5    | RZ, CF, RF, CS                | the zero of RZ on f2 at tt; CF eight times MN's gate; RF for the largest V_F at 0.8 I_BIAS; CS in whole units for 60 deg of servo phase margin |
+| 6    | M3, M4                        | L of 1 um or more, the narrowest width that leaves M1 0.1 V of headroom, wider for the systematic offset while the mirror pole stays four times above GBW |
+| 7    | MFX, MFY and their copies     | strong inversion, long enough to load X and Y less than M2 and M4 and to keep their share of the offset |
+| 8    | lengths                       | the pair (from 0.5 um) and the mirror (from 1 um) are raised for the DC-gain row plus 3 dB while the slower pole fits the phase-margin room, then the output devices, then I_Q |
+
+The margins, densities and ratios that the specification leaves open are the `choices` of
+`lib/kilnsize/sizing.tcl`, each with its reason. No current or length is among them. The reference
+comes out with a 22 uA tail, M1 and M2 at 64 um / 4 um, M3 and M4 at 8.7 um / 2 um, MP and MN at
+192 um / 0.5 um, I_Q near 51 uA and C_C of 5.2 pF (`views/kiln_opamp.sizes.tcl`).
+
+`kilnsize size` writes build/opamp/predict.txt and predict.csv with every figure at the three
+corners and the two named crossings ss_cold (ss, -40 C, 1.8 V) and ff_hot_low (ff, 125 C,
+1.62 V). Among them are sigma as chosen and as predicted (f2/f0, with f2 where the open-loop phase
+has fallen by 135 deg), I_Q by the square law, by the tables and, after `kilnsize check`, by
+simulation, V_GSp(0), V_GSn(0), V_F, I_OP-MAX, I_ON-MAX and V_DS - V_DSsat of every device.
+
+## 3. Set-up
 
 Two commands do all the set-up on a machine of the project's kind (ngspice, Magic, Netgen,
 KLayout and the sky130A PDK under `PDK_ROOT`):
@@ -38,21 +67,24 @@ KLayout and the sky130A PDK under `PDK_ROOT`):
 supply. Only a run whose last line reads SIGNOFF PASS is signed off. While rows of
 `signoff/pending` are open the verdict is SIGNOFF OPEN, and the pending list is printed after it.
 
-## 3. Commands
+## 4. Commands
 
 | Command                               | Result                                                       |
 |---------------------------------------|--------------------------------------------------------------|
+| `kilnsize corners`                    | names of the corners and named crossings of a specification  |
 | `kilnsize tables -corner NAME`        | build/tables/NAME.csv and NAME.passives.csv, one ngspice run  |
 | `kilnsize size`                       | build/opamp/sizes.tcl, predict.csv, predict.txt, views/kiln_opamp.sizes.tcl |
-| `kilnsize netlist`                    | build/opamp/kiln_opamp.spice from sizes.tcl alone            |
-| `kilnsize check`                      | short benches on the schematic at every corner, predicted against simulated |
+| `kilnsize netlist`                    | build/opamp/kiln_opamp.spice from sizes.tcl alone, one line for each finger |
+| `kilnsize check ?-benches LIST?`      | short benches on the schematic at every corner (the op bench also at the crossings), predicted against simulated, simulated I_Q, f2 and sigma written into predict.csv and predict.txt |
 | `kilnsize twoload A1 RL1 A2 RL2`      | R_out and A_OL from the gains in dB at two loads             |
 | `kilnsize sigma`                      | phase margin for sigma = 0.5, 1, 2, 3 and 5                  |
 
 The commands run as `tclsh bin/kilnsize ...` from the project's root. A specification that
 cannot be met stops `kilnsize size` with a message that names the row, and no file is written.
+`kilnsize check` fails where GBW, phase margin, f2, sigma, I_Q or the servo's phase margin lie more
+than 20 % from simulation, or a range row more than 1 dB.
 
-## 4. Specification family
+## 5. Specification family
 
 Because the tool is the product, CI sizes a family of specifications besides the reference. Each
 member is a file in `tests/cases/specs/` with the keys of `specs/reference.tcl`, and names its own
@@ -61,22 +93,28 @@ member's GBW and phase-margin minimum, and its about text of dc_gain names the m
 extra key `expect` states whether the tool is meant to size the member (sized) or to stop on it
 (infeasible). The readers of the tool ignore it.
 
-The members are listed in the following table.
+The members and what the tool made of them in the CI run of section 7 are given in the following
+table. The simulated figures are the worst of the three locked corners on the schematic, and the
+prediction errors the largest.
 
-| Member     | R_L     | C_L    | GBW min | PM min | Expect     |
-|------------|---------|--------|---------|--------|------------|
-| rl_5k      | 5 kOhm  | 10 pF  | 5 MHz   | 60 deg | sized      |
-| rl_2k      | 2 kOhm  | 10 pF  | 5 MHz   | 60 deg | sized      |
-| light_fast | 50 kOhm | 2 pF   | 12 MHz  | 60 deg | sized      |
-| heavy_slow | 20 kOhm | 30 pF  | 2 MHz   | 75 deg | sized      |
-| cl_30p     | 10 kOhm | 30 pF  | 5 MHz   | 65 deg | sized      |
-| mid_8m     | 20 kOhm | 5 pF   | 8 MHz   | 70 deg | sized      |
-| cl_500p    | 10 kOhm | 500 pF | 12 MHz  | 75 deg | infeasible |
+| Member     | R_L     | C_L    | GBW min | PM min | Outcome                 | I_Q (tt) | I_DD max (pred.) | Gain    | GBW       | PM       | GBW err | PM err |
+|------------|---------|--------|---------|--------|-------------------------|----------|------------------|---------|-----------|----------|---------|--------|
+| rl_5k      | 5 kOhm  | 10 pF  | 5 MHz   | 60 deg | met                     | 102 uA   | 217 uA           | 65.4 dB | 6.24 MHz  | 75.7 deg | 0.9 %   | 0.2 %  |
+| rl_2k      | 2 kOhm  | 10 pF  | 5 MHz   | 60 deg | miss (phase_margin)     |          |                  |         |           |          |         |        |
+| light_fast | 50 kOhm | 2 pF   | 12 MHz  | 60 deg | met                     | 19 uA    | 104 uA           | 64.8 dB | 14.92 MHz | 74.6 deg | 0.8 %   | 0.8 %  |
+| heavy_slow | 20 kOhm | 30 pF  | 2 MHz   | 75 deg | met                     | 117 uA   | 200 uA           | 69.8 dB | 2.60 MHz  | 84.3 deg | 0.5 %   | 0.1 %  |
+| cl_30p     | 10 kOhm | 30 pF  | 5 MHz   | 65 deg | met                     | 144 uA   | 269 uA           | 68.2 dB | 6.30 MHz  | 79.7 deg | 0.8 %   | 0.4 %  |
+| mid_8m     | 20 kOhm | 5 pF   | 8 MHz   | 70 deg | met                     | 57 uA    | 160 uA           | 67.3 dB | 9.85 MHz  | 79.5 deg | 0.1 %   | 0.4 %  |
+| cl_500p    | 10 kOhm | 500 pF | 12 MHz  | 75 deg | infeasible as meant     |          |                  |         |           |          |         |        |
+
+rl_2k stops at the phase-margin row: the DC gain at 2 kOhm holds I_Q near 180 uA, MP and MN of
+0.5 um then load node X, and the pass that restores the phase margin needs 524 uA against the
+supply row. It is a listed miss (kilnsize:family:rl_2k).
 
 No two-stage amplifier of this kind can meet cl_500p inside the supply row. At 75 deg the second
 pole must lie near 3.7 times the GBW (about 45 MHz), which asks for about 140 mS in the output
 stage. That is about 5 mA even at the weak-inversion limit of g_m/I_D (near 30 /V), against
-400 uA.
+400 uA, and the tool stops in its first pass at the phase-margin row.
 
 `make family` runs one make job for each member. The job sizes the member with the reference's
 tables, writes its netlist and, if it was sized, self-checks it with the ol and range benches at the
@@ -104,7 +142,7 @@ message, a failed netlist, an intended-infeasible member that was sized, or no m
 `make redraw` remakes build/opamp/kiln_opamp.spice and the layout from the sizes.tcl that is in
 build/opamp, whatever its age, and never sizes. The planted faults damage that file and redraw.
 
-## 5. Repository
+## 6. Repository
 
 | Folder    | Contents                                                         |
 |-----------|------------------------------------------------------------------|
@@ -121,88 +159,80 @@ build/opamp, whatever its age, and never sizes. The planted faults damage that f
 The locked tables are copied with `rsync -rl --exclude pending ../shared/lock/ .` and are never
 edited here.
 
-## 6. CI time
+## 7. CI time
 
 .ci/run installs what is missing and calls `make test`. The steps were timed in one run of
-.ci/run on a clean clone with an empty HOME, on the 8-core development machine. The times are
-given in the following table.
+.ci/run on a clean clone with an empty HOME, on the 8-core development machine, which took
+7 min 50 s of wall time and 32 min of CPU time. The times are given in the following table.
 
-| Step                                      | Time  |
-|-------------------------------------------|-------|
-| installs (tools present, nothing to get)  | 0 s   |
-| gm/ID tables, 3 corners in parallel       | 13 s  |
-| sizing                                    | 35 s  |
-| netlist                                   | 0 s   |
-| self-check, 15 ngspice runs               | 13 s  |
-| layout                                    | 2 s   |
-| tcltest suites                            | 77 s  |
-| signoff run opamp                         | 56 s  |
-| total                                     | 3 min 16 s |
+| Step                                              | Time    |
+|---------------------------------------------------|---------|
+| installs (tools present, nothing to get)          | 0 s     |
+| gm/ID tables, 3 corners and 2 crossings in parallel | 35 s  |
+| sizing of the reference                           | 30 s    |
+| netlist                                           | 0 s     |
+| self-check, 20 ngspice runs in parallel           | 33 s    |
+| family, 7 members in parallel                     | 100 s   |
+| layout                                            | 3 s     |
+| tcltest suites                                    | 110 s   |
+| signoff run opamp, faults included                | 158 s   |
+| total                                             | 7 min 50 s |
 
-The family step came later and is not in that run. It was timed alone with `make family` from
-scratch (build/tables present) while other flows shared the machine, at a load average of 6 to 8.
-The times are given in the following table.
+The ngspice runs of one sized specification are given in the following table. A family member
+shares the reference's tables.
 
-| Run                                        | Wall  | CPU   |
-|--------------------------------------------|-------|-------|
-| `taskset -c 0-3 make family JOBS=4`        | 125 s | 360 s |
-| `taskset -c 4-5 make family JOBS=2`        | 198 s | 326 s |
+| Run                         | Reference | Family member |
+|-----------------------------|-----------|---------------|
+| gm/ID tables                | 5         | 0             |
+| kilnsize check              | 20 (6 benches at 3 corners, op at 2 crossings) | 6 (ol and range at 3 corners) |
+| signoff run, rows           | 138 (ol, range, supply, icmr, startup and iq at 3 corners, 120 offset samples) | none |
+| signoff run, faults         | 6 (iq at 3 corners, for each of 2 faults) | none |
 
-Sizing a member takes about 36 CPU-seconds whatever its outcome, and the self-check of a sized
-member about 36 more, so the time grows with the number of members that the tool sizes. With
-six of the seven members sized, the family would need about 470 CPU-seconds, or about 4 minutes on
-two cores.
+## 8. Figures
 
-Wire resistance (parasitics = "rc") was turned on after this timing. One `signoff run
-signoff/opamp.toml -j 4` with it, faults included, took 18 min 11 s on the same machine. The
-icmr bench alone ran 14 min at ff_cold and 7 min at ss_hot, against about 2 min for the whole
-run without wire resistance.
-
-## 7. Figures
-
-The following figures come from that run, on the extracted netlist with wire resistance. The
-worst corner is named, and signoff's own table is written to build/signoff/opamp/spec/table.md.
+The following figures come from `signoff run signoff/opamp.toml` in the same CI run, on the
+extracted netlist with wire resistance (parasitics = "rc"). The worst corner is named, and
+signoff's own table is written to build/signoff/opamp/spec/table.md.
 
 | Row              | Limit        | Worst     | Corner  |
 |------------------|--------------|-----------|---------|
-| dc_gain          | 60 dB min    | 63.5 dB   | ss_hot  |
-| gbw              | 5 MHz min    | 5.81 MHz  | ss_hot  |
-| phase_margin     | 60 deg min   | 69.4 deg  | ff_cold |
-| supply_current   | 400 uA max   | 146 uA    | ss_hot  |
-| range_low        | -6 dB min    | -0.70 dB  | ss_hot  |
-| range_high       | -6 dB min    | -2.07 dB  | ss_hot  |
-| offset_sigma     | 2 mV max     | 0.84 mV   | ss_hot  |
-| gbw_prediction   | 20 % max     | 17.1 %    | ff_cold |
-| pm_prediction    | 20 % max     | 5.9 %     | ff_cold |
-| icmr_high_inside | 0 mV min     | 120.9 mV  | ff_cold |
-| icmr_low_inside  | 0 mV min     | 335.5 mV  | ff_cold |
-| servo_settles    | 100 uV max   | 2.6 uV    | ff_cold |
-| iq_prediction    | 20 % max     | 12.8 %    | ff_cold |
+| dc_gain          | 60 dB min    | 62.8 dB   | ss_hot  |
+| gbw              | 5 MHz min    | 5.64 MHz  | ss_hot  |
+| phase_margin     | 60 deg min   | 72.3 deg  | ff_cold |
+| supply_current   | 400 uA max   | 136 uA    | ss_hot  |
+| range_low        | -6 dB min    | -0.06 dB  | ff_cold |
+| range_high       | -6 dB min    | -3.79 dB  | ss_hot  |
+| offset_sigma     | 2 mV max     | 1.07 mV   | ss_hot  |
+| gbw_prediction   | 20 % max     | 8.1 %     | ff_cold |
+| pm_prediction    | 20 % max     | 2.3 %     | tt      |
+| icmr_high_inside | 0 mV min     | 92.2 mV   | ff_cold |
+| icmr_low_inside  | 0 mV min     | 315.0 mV  | tt      |
+| servo_settles    | 100 uV max   | 1.1 uV    | tt      |
+| iq_prediction    | 20 % max     | 4.0 %     | ff_cold |
 
-The two-load rows are open until the twoload bench is built, and the fault mfyr_four_length is
-not caught (section 6.2), so the verdict is SIGNOFF OPEN. The stretch row for area is missed at
-18625 um2 against 15000 um2, and phase_margin_70 at 69.4 deg against 70 deg. Every open item
-stands in `signoff/pending`.
+The two-load rows are open until the twoload bench is built, so the verdict is SIGNOFF OPEN. The
+stretch row phase_margin_70 is met at 72.3 deg, and the area is missed at 28009 um2 against
+15000 um2. Every open item stands in `signoff/pending`.
 
-### 6.1 Output-stage quiescent current
+### 8.1 Output-stage quiescent current
 
 The iq bench sums the drain currents of every MP and every MN finger of the extracted cell in an
 unloaded follower at 0.9 V, and the two sums must agree within 2 %. The following table gives the
-MP sum against the prediction of `kilnsize size` and the schematic figure of `kilnsize check`.
-The "c" column comes from a signoff run of the same sizes before wire resistance was turned on.
+MP sum of the same CI run against the prediction of `kilnsize size` and the schematic figure of
+`kilnsize check`.
 
-| Corner  | Predicted | Schematic | Extracted, "c" | Extracted, "rc" | Error, "rc" |
-|---------|-----------|-----------|----------------|-----------------|-------------|
-| tt      | 60.83 uA  | 58.41 uA  | 57.20 uA       | 54.22 uA        | 10.9 %      |
-| ss_hot  | 61.22 uA  | 60.36 uA  | 58.99 uA       | 56.36 uA        | 7.9 %       |
-| ff_cold | 60.96 uA  | 57.64 uA  | 56.62 uA       | 53.15 uA        | 12.8 %      |
+| Corner  | Predicted | Schematic | Extracted, "rc" | Error   |
+|---------|-----------|-----------|-----------------|---------|
+| tt      | 51.10 uA  | 49.87 uA  | 49.37 uA        | 3.4 %   |
+| ss_hot  | 51.95 uA  | 50.36 uA  | 50.03 uA        | 3.7 %   |
+| ff_cold | 50.96 uA  | 49.65 uA  | 48.90 uA        | 4.0 %   |
 
-### 6.2 Planted faults
+### 8.2 Planted faults
 
 Each fault scales one value of the built sizes.tcl with tests/faults/damage.tcl and redraws the
-views with `make redraw`. The outcomes on the rc netlist are given in the following table.
+views with `make redraw`. The outcomes in the same CI run are given in the following table.
 
-| Fault              | Damage                 | Must fail          | Worst iq_err_pct    | Outcome         |
-|--------------------|------------------------|--------------------|---------------------|-----------------|
-| mnr_quarter_width  | MNR width times 0.25   | spec:iq_prediction | 89.1 % at ss_hot    | caught          |
-| mfyr_four_length   | MFYR length times 4    | spec:iq_prediction | 18.6 % at ss_hot    | passes, pending |
+| Fault              | Damage                 | Must fail          | Worst iq_err_pct    | Outcome |
+|--------------------|------------------------|--------------------|---------------------|---------|
+| mnr_quarter_width  | MNR width times 0.25   | spec:iq_prediction | 94.1 % at ff_cold   | caught  |
+| mfyr_four_length   | MFYR length times 4    | spec:iq_prediction | 25.2 % at ss_hot    | caught  |
