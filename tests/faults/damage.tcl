@@ -35,23 +35,16 @@ set factor [scan $factor %g]
 if {![file isfile $path]} {
     fail "no file $path"
 }
+
+# The file is read with the tool's own reader, so a garbled file is
+# refused here and not by the view builders later.
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib kilnsize spec.tcl]
+if {[catch {spec::read_variable $path sizes damage} sizes]} {
+    fail [regsub {^damage: } $sizes ""]
+}
 set channel [open $path r]
 set text [read $channel]
 close $channel
-
-# The whole file is read the way kilnsize reads it, so a garbled file is
-# refused here and not by the view builders later.
-set reader [interp create -safe]
-if {[catch {$reader eval $text} message]} {
-    interp delete $reader
-    fail "$path: $message"
-}
-if {![$reader eval {info exists sizes}]} {
-    interp delete $reader
-    fail "$path sets no sizes"
-}
-set sizes [$reader eval {set sizes}]
-interp delete $reader
 if {[catch {dict size $sizes}]} {
     fail "$path: sizes is not a dict"
 }
