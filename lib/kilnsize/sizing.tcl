@@ -208,8 +208,8 @@ proc sizing::size {tabs spec limits {overrides {}} {crossings {}}} {
     # and the loop sets it from the node-X capacitance
     dict set state cc [expr {max([dict get $state cc_noise], [dict get $spec cload] / 4.0)}]
 
-    # Steps 1 to 7 in one loop: each pass sizes the whole amplifier from
-    # the state, predicts it at every corner and corrects the state.
+    # One loop: each pass sizes the whole amplifier from the state,
+    # predicts it at every corner and corrects the state.
     set converged 0
     for {set pass 1} {$pass <= [dict get $c passes]} {incr pass} {
         if {![dict exists $state stage_l] || [dict get $state stage_l] != [dict get $state l_out]} {
@@ -266,7 +266,7 @@ proc sizing::size {tabs spec limits {overrides {}} {crossings {}}} {
     return [dict create sizes $s figures $figures choices $c state $state]
 }
 
-# the least slew rate that the rows ask for (V/s), or 0 without a row
+# the fastest of the slew rows (V/s), or 0 without one
 proc sizing::slew_row {limits} {
     set rate 0
     foreach row [dict get $limits spec] {
