@@ -406,6 +406,16 @@ test record-garbled {a garbled predict.csv fails and is left as it was} -body {
     list $message [expr {$after eq $text}] [file exists [file join $dir predict.txt]]
 } -match glob -result {{predict: *predict.csv: cannot read 'tt,iq_ua,70.5x'} 1 0}
 
+test record-not-decimal {nan, inf and hexadecimal values fail, as in the bench scripts} -body {
+    lmap value {nan inf 0x10} {
+        failure { check::record_simulated [predict_file "corner,figure,value\ntt,iq_ua,$value\n"] {tt {iq_ua 61.5}} }
+    }
+} -match glob -result {{predict: *cannot read 'tt,iq_ua,nan'} {predict: *cannot read 'tt,iq_ua,inf'} {predict: *cannot read 'tt,iq_ua,0x10'}}
+
+test record-twice {a second row for one corner and figure fails} -body {
+    failure { check::record_simulated [predict_file "corner,figure,value\ntt,iq_ua,70.5\ntt,iq_ua,71\n"] {tt {iq_ua 61.5}} }
+} -match glob -result {predict: *second row for tt iq_ua}
+
 test record-no-header {a predict.csv without its header fails} -body {
     failure { check::record_simulated [predict_file "tt,iq_ua,70.5\n"] {tt {iq_ua 61.5}} }
 } -match glob -result {predict: *predict.csv has no header}

@@ -82,7 +82,9 @@ proc report::predict_csv {figures} {
     return [join $lines \n]\n
 }
 
-# corner -> figure -> value from a predict.csv
+# corner -> figure -> value from a predict.csv, by the rules of the bench
+# scripts' reader (benches/readers.tcl): decimal numbers only, so nan,
+# inf and hexadecimal are refused, and one row for each corner and figure
 proc report::read_predict {path} {
     if {![file readable $path]} { error "predict: cannot read $path" }
     set fh [open $path]
@@ -92,8 +94,12 @@ proc report::read_predict {path} {
     set figures {}
     foreach line [lrange $lines 1 end] {
         lassign [split $line ,] corner key value
-        if {[llength [split $line ,]] != 3 || ![string is double -strict $value]} {
+        if {[llength [split $line ,]] != 3
+                || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             error "predict: $path: cannot read '$line'"
+        }
+        if {[dict exists $figures $corner $key]} {
+            error "predict: $path: second row for $corner $key"
         }
         dict set figures $corner $key $value
     }
