@@ -341,7 +341,7 @@ proc plan_names {plan} {
 
 test plan-all {every bench at the locked corners and op alone at the crossings} -body {
     plan_names [check::plan $reference $check::benches]
-} -result {{tt {ol range supply op servo pole}} {ss_hot {ol range supply op servo pole}} {ff_cold {ol range supply op servo pole}} {ss_cold op} {ff_hot_low op}}
+} -result {{tt {ol range supply op servo pole psrr cmrr noise slew}} {ss_hot {ol range supply op servo pole psrr cmrr noise slew}} {ff_cold {ol range supply op servo pole psrr cmrr noise slew}} {ss_cold op} {ff_hot_low op}}
 
 test plan-selected {a list without op runs at the locked corners alone} -body {
     plan_names [check::plan $reference {ol range}]
@@ -360,7 +360,7 @@ test run-no-bench {kilnsize check with a bench that does not exist stops and wri
     set out [file join [scratch] check]
     lassign [kilnsize check -out $out -benches "ol nosuch"] code output
     list $code $output [file exists $out]
-} -result {1 {kilnsize: check: no bench nosuch (benches: ol range supply op servo pole)} 0}
+} -result {1 {kilnsize: check: no bench nosuch (benches: ol range supply op servo pole psrr cmrr noise slew)} 0}
 
 # ==================================================================
 # Simulated figures beside the prediction

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 namespace eval check {
-    variable benches {ol range supply op servo pole}
+    variable benches {ol range supply op servo pole psrr cmrr noise slew}
     # the rows do not apply at the named crossings
     variable crossing_benches {op}
     # figures that a bench prints under the name the prediction uses
@@ -14,6 +14,10 @@ namespace eval check {
         op      {vf_v iq_ua itail_ua vos_sys_mv}
         servo   {servo_ugf_mhz servo_pm_deg}
         pole    {f2_mhz sigma}
+        psrr    {psrr_db}
+        cmrr    {cmrr_db}
+        noise   {en_nv}
+        slew    {rise_v_us fall_v_us}
     }
     # simulated figures written back beside the prediction
     variable recorded {iq_ua iq_sim_ua f2_mhz f2_sim_mhz sigma sigma_sim}
@@ -106,14 +110,22 @@ proc check::probes {lines netlist} {
 }
 
 # A prediction fails the self-check where GBW, phase margin, the second
-# pole, sigma or I_Q lie more than 20 % off, a range row more than 1 dB,
-# or a signed figure has the wrong sign.
+# pole, sigma, I_Q, the noise or a slew rate lie more than 20 % off, a
+# range row more than 1 dB, a rejection more than 4 dB, or a signed figure
+# has the wrong sign.
 proc check::judge {key predicted simulated} {
     switch -- $key {
-        gbw_mhz - pm_deg - servo_pm_deg - f2_mhz - sigma - iq_ua {
+        gbw_mhz - pm_deg - servo_pm_deg - f2_mhz - sigma - iq_ua - en_nv - rise_v_us - fall_v_us {
             if {$simulated == 0} { return "simulated $key is zero" }
             set error [expr {abs($predicted - $simulated) / abs($simulated)}]
             if {$error > 0.2} { return [format "%s off by %.1f %%" $key [expr {100 * $error}]] }
+        }
+        psrr_db - cmrr_db {
+            # a bench that read gain for rejection would be off by twice
+            # the figure
+            if {abs($predicted - $simulated) > 4.0} {
+                return [format "%s off by %.2f dB" $key [expr {$predicted - $simulated}]]
+            }
         }
         vos_sys_mv {
             if {$predicted * $simulated < 0} { return "$key has the wrong sign" }

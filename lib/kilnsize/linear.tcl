@@ -35,6 +35,7 @@ proc linear::circuit {nodes} {
 
 proc linear::index {circuit node} {
     if {$node eq "0"} { return -1 }
+    if {[dict exists $circuit fixed $node]} { return -2 }
     set i [lsearch -exact [dict get $circuit nodes] $node]
     if {$i < 0} { error "linear: unknown node $node" }
     return $i
@@ -51,12 +52,34 @@ proc linear::addto {circuitVar i j y} {
 # admittance y between a and b (either may be 0)
 proc linear::admittance {circuitVar a b y} {
     upvar $circuitVar c
-    set i [index $c $a]
-    set j [index $c $b]
-    addto c $i $i $y
-    addto c $j $j $y
-    addto c $i $j [sub {0 0} $y]
-    addto c $j $i [sub {0 0} $y]
+    set ny [sub {0 0} $y]
+    entry c $a $a $y
+    entry c $b $b $y
+    entry c $a $b $ny
+    entry c $b $a $ny
+}
+
+# Entry y of the row of node 'row' at the voltage of node 'column'. A
+# fixed node has no row, and its voltage times y moves to the right side.
+proc linear::entry {circuitVar row column y} {
+    upvar $circuitVar c
+    set i [index $c $row]
+    if {$i < 0} { return }
+    set j [index $c $column]
+    if {$j == -2} {
+        set r [dict get $c rhs]
+        lset r $i [sub [lindex $r $i] [mul $y [dict get $c fixed $column]]]
+        dict set c rhs $r
+    } else {
+        addto c $i $j $y
+    }
+}
+
+# node held at a complex voltage by an ideal source
+proc linear::fix {circuitVar node value} {
+    upvar $circuitVar c
+    if {[lsearch -exact [dict get $c nodes] $node] >= 0} { error "linear: node $node is free" }
+    dict set c fixed $node $value
 }
 
 # current gm*(v(cp) - v(cn)) flows out of node p, through the device, into
@@ -65,14 +88,10 @@ proc linear::vccs {circuitVar p n cp cn gm {gm_im 0.0}} {
     upvar $circuitVar c
     set y [list $gm $gm_im]
     set ny [list [expr {-$gm}] [expr {-$gm_im}]]
-    foreach {node sign} [list $p 1 $n -1] {
-        set i [index $c $node]
-        if {$i < 0} { continue }
-        set yy [expr {$sign > 0 ? $y : $ny}]
-        set nyy [expr {$sign > 0 ? $ny : $y}]
-        addto c $i [index $c $cp] $yy
-        addto c $i [index $c $cn] $nyy
-    }
+    entry c $p $cp $y
+    entry c $p $cn $ny
+    entry c $n $cp $ny
+    entry c $n $cn $y
 }
 
 # current source value (complex) into node
@@ -85,11 +104,20 @@ proc linear::inject {circuitVar node value} {
     dict set c rhs $r
 }
 
-# Gaussian elimination with partial pivoting
 proc linear::solve {circuit} {
+    return [lindex [solve_each $circuit [list [dict get $circuit rhs]]] 0]
+}
+
+# Gaussian elimination with partial pivoting, for each of several right
+# sides at once; each result is a dict of node voltages
+proc linear::solve_each {circuit sides} {
     set a [dict get $circuit matrix]
-    set b [dict get $circuit rhs]
-    set n [llength $b]
+    set n [llength [dict get $circuit nodes]]
+    # b holds one row of all right sides for each node
+    set b {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend b [lmap side $sides { lindex $side $i }]
+    }
     # a pivot this far below the largest entry is taken as singular
     set largest 0.0
     foreach row $a { foreach entry $row { set largest [expr {max($largest, [mag $entry])}] } }
@@ -107,24 +135,32 @@ proc linear::solve {circuit} {
             set t [lindex $b $k]; lset b $k [lindex $b $pivot]; lset b $pivot $t
         }
         set akk [lindex $a $k $k]
+        set bk [lindex $b $k]
         for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
             set f [div [lindex $a $i $k] $akk]
             if {[mag $f] == 0} { continue }
             for {set j $k} {$j < $n} {incr j} {
                 lset a $i $j [sub [lindex $a $i $j] [mul $f [lindex $a $k $j]]]
             }
-            lset b $i [sub [lindex $b $i] [mul $f [lindex $b $k]]]
+            lset b $i [lmap bi [lindex $b $i] bkk $bk { sub $bi [mul $f $bkk] }]
         }
     }
-    set x [lrepeat $n {0.0 0.0}]
+    set x [lrepeat $n {}]
     for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
         set s [lindex $b $i]
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            set s [sub $s [mul [lindex $a $i $j] [lindex $x $j]]]
+            set aij [lindex $a $i $j]
+            if {[mag $aij] == 0} { continue }
+            set s [lmap si $s xj [lindex $x $j] { sub $si [mul $aij $xj] }]
         }
-        lset x $i [div $s [lindex $a $i $i]]
+        set aii [lindex $a $i $i]
+        lset x $i [lmap si $s { div $si $aii }]
     }
-    set result {}
-    foreach node [dict get $circuit nodes] value $x { dict set result $node $value }
-    return $result
+    set results {}
+    for {set k 0} {$k < [llength $sides]} {incr k} {
+        set result {}
+        foreach node [dict get $circuit nodes] values $x { dict set result $node [lindex $values $k] }
+        lappend results $result
+    }
+    return $results
 }

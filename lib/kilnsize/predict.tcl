@@ -589,6 +589,12 @@ proc predict::figures {tab sizes spec {cx_extra ""} {rows 1}} {
     dict set result servo_pm_deg [dict get $servo pm_deg]
 
     set result [dict merge $result [offset $tab $sizes $spec $op]]
+
+    # stretch rows
+    dict set result psrr_db [psrr $tab $sizes $spec $op]
+    dict set result cmrr_db [cmrr $tab $sizes $spec $op]
+    dict set result en_nv [expr {1e9 * [noise $tab $sizes $spec $op]}]
+    set result [dict merge $result [slew $tab $sizes $spec $op]]
     set d [dict get $op devices]
     set n [dict get $op nodes]
 
@@ -611,5 +617,160 @@ proc predict::figures {tab sizes spec {cx_extra ""} {rows 1}} {
     lassign [least $margins] worst_name worst
     dict set result headroom_worst_v $worst
     dict set result headroom_worst_device $worst_name
+    return $result
+}
+
+# ==================================================================
+# Whole-cell small-signal network
+# ==================================================================
+
+# Every device of the topology at its operating point, at frequency f.
+# The nets in 'fixed' are held by ideal sources at the complex values
+# given, the nets in 'aliases' are joined to another net (INN to OUT for
+# a follower), and OUT carries the specification's load to AC ground.
+proc predict::network {tab sizes spec op f fixed {aliases {}}} {
+    variable pi
+    variable cx_wiring
+    set s [expr {2 * $pi * $f}]
+    set d [dict get $op devices]
+
+    set nets {}
+    foreach {name kind pins} $topology::devices {
+        foreach net $pins {
+            if {[dict exists $aliases $net]} { set net [dict get $aliases $net] }
+            if {$net ne "VSS" && ![dict exists $fixed $net] && $net ni $nets} { lappend nets $net }
+        }
+    }
+    set c [linear::circuit $nets]
+    dict for {net value} $fixed { linear::fix c $net $value }
+
+    foreach {name kind pins} $topology::devices {
+        set pins [lmap net $pins {
+            if {[dict exists $aliases $net]} { set net [dict get $aliases $net] }
+            expr {$net eq "VSS" ? 0 : $net}
+        }]
+        switch -- $kind {
+            nfet - pfet {
+                # the dummies sit on the rails
+                if {![dict exists $d $name]} { continue }
+                lassign $pins drain gate source bulk
+                set p [dict get $d $name]
+                linear::vccs c $drain $source $gate $source [dict get $p gm] [expr {-$s * [dict get $p cm]}]
+                linear::admittance c $drain $source [list [dict get $p gds] 0]
+                linear::admittance c $gate $drain [list 0 [expr {$s * [dict get $p cgd]}]]
+                linear::admittance c $gate $source [list 0 [expr {$s * ([dict get $p cgg] - [dict get $p cgd])}]]
+                if {$bulk ne $source} {
+                    linear::vccs c $drain $source $bulk $source [body $tab $name $sizes $op] 0
+                }
+            }
+            res { linear::admittance c {*}$pins [list [expr {1.0 / [resistance $tab $sizes $name]}] 0] }
+            mim { linear::admittance c {*}$pins [list 0 [expr {$s * [capacitance $tab $sizes $name]}]] }
+        }
+    }
+    set x [expr {[dict exists $aliases X] ? [dict get $aliases X] : "X"}]
+    linear::admittance c $x 0 [list 0 [expr {$s * $cx_wiring}]]
+    linear::admittance c OUT 0 [list [expr {1.0 / [dict get $spec rload]}] [expr {$s * [dict get $spec cload]}]]
+    return $c
+}
+
+# Body transconductance of a device whose source sits above its bulk, by
+# a central difference of the table current in V_SB
+proc predict::body {tab name sizes op} {
+    set type [topology::kind $name]
+    set p [dict get $op devices $name]
+    set vds [dict get $op vds $name]
+    set vsb [dict get $op nodes tail]
+    set top [lindex [dict get $tab vsb] end]
+    set step 0.02
+    set low [expr {max($vsb - $step, 0)}]
+    set high [expr {min($vsb + $step, $top)}]
+    set l [size $sizes $name l]
+    set a [tables::lookup $tab $type $l id [dict get $p vgs] $vds $low]
+    set b [tables::lookup $tab $type $l id [dict get $p vgs] $vds $high]
+    return [expr {($a - $b) / ($high - $low) * [size $sizes $name w]}]
+}
+
+proc predict::db {value} {
+    return [expr {20 * log10([linear::mag $value])}]
+}
+
+# Supply rejection at 1 kHz as a follower: VDD ripple against the ripple
+# that it leaves on OUT
+proc predict::psrr {tab sizes spec op {f 1e3}} {
+    set c [network $tab $sizes $spec $op $f {VDD {1 0} INP {0 0}} {INN OUT}]
+    return [expr {-[db [dict get [linear::solve $c] OUT]]}]
+}
+
+# Differential against common-mode gain at 1 kHz, open loop
+proc predict::cmrr {tab sizes spec op {f 1e3}} {
+    set common [network $tab $sizes $spec $op $f {VDD {0 0} INP {1 0} INN {1 0}}]
+    set differential [network $tab $sizes $spec $op $f {VDD {0 0} INP {1 0} INN {0 0}}]
+    return [expr {[db [dict get [linear::solve $differential] OUT]] - [db [dict get [linear::solve $common] OUT]]}]
+}
+
+# Input-referred noise density at the tables' noise frequency as a
+# follower: the drain noise of every transistor, each carried to OUT by
+# the network, over the gain from INP. The kit's resistors are noiseless
+# in ngspice, so they add nothing here either.
+proc predict::noise {tab sizes spec op} {
+    set f $tables::noise_frequency
+    set signal [network $tab $sizes $spec $op $f {VDD {0 0} INP {1 0}} {INN OUT}]
+    set gain [linear::mag [dict get [linear::solve $signal] OUT]]
+    set c [network $tab $sizes $spec $op $f {VDD {0 0} INP {0 0}} {INN OUT}]
+
+    set nodes [dict get $c nodes]
+    set sides {}
+    set powers {}
+    foreach {name kind pins} $topology::devices {
+        if {$kind ni {nfet pfet} || ![dict exists $op devices $name]} { continue }
+        lassign $pins drain gate source
+        if {$drain eq "INN"} { set drain OUT }
+        set side [lrepeat [llength $nodes] {0.0 0.0}]
+        foreach {net sign} [list $drain 1.0 $source -1.0] {
+            set i [lsearch -exact $nodes $net]
+            if {$i >= 0} { lset side $i [list $sign 0.0] }
+        }
+        set w [size $sizes $name w]
+        set density [expr {[dict get $op devices $name id] / $w}]
+        set n [tables::noise_at [dict get $tab noise] $kind [size $sizes $name l] $density]
+        lappend sides $side
+        lappend powers [expr {([dict get $n thermal] + [dict get $n flicker]) * $w}]
+    }
+    set total 0.0
+    foreach result [linear::solve_each $c $sides] power $powers {
+        set total [expr {$total + pow([linear::mag [dict get $result OUT]], 2) * $power}]
+    }
+    return [expr {sqrt($total) / $gain}]
+}
+
+# Slew rates of the inverting stage of gain -1 about vload, with R_L as
+# its input and feedback resistors: the tail current, at the tail voltage
+# that the one conducting input leaves it, over C_C. A rising output has M2
+# alone take the tail, a falling one has INN half a step high on M1,
+# mirrored onto X by M4. X moves against OUT by the load current's change
+# over g_m2, 1.5/R_L per volt of output, and C_C takes that step as well.
+proc predict::slew {tab sizes spec op {step 1.0}} {
+    set vdd [supply $tab $spec]
+    set vcm [dict get $spec vload]
+    set v_nt [dict get $op nodes nt]
+    set d [dict get $op devices]
+    set gm2 [expr {[dict get $d MP gm] + [dict get $d MN gm]}]
+    set cc [expr {[capacitance $tab $sizes CC] * (1 + 1.5 / ([dict get $spec rload] * $gm2))}]
+    set result {}
+    foreach {edge gate device} [list rise $vcm M2 fall [expr {$vcm + $step / 2.0}] M1] {
+        set v_tail [dict get $op nodes tail]
+        for {set i 0} {$i < 8} {incr i} {
+            set tail [current $tab M5 $sizes $v_nt [expr {max($v_tail, 0.05)}]]
+            set top [lindex [dict get $tab vsb] end]
+            set p [at_id $tab $device $sizes $tail 0.5 [expr {min(max($v_tail, 0), $top)}]]
+            set v_tail [expr {$gate - [dict get $p vgs]}]
+        }
+        if {$edge eq "fall"} {
+            # M3 carries the whole tail, M4 copies it at the V_SG of M3
+            set m3 [diode $tab M3 $sizes $tail]
+            set tail [current $tab M4 $sizes [dict get $m3 vgs] [expr {$vdd - [dict get $op nodes X]}]]
+        }
+        dict set result ${edge}_v_us [expr {$tail / $cc / 1e6}]
+    }
     return $result
 }

@@ -18,6 +18,7 @@ proc report::sweep_all {corners out {only ""}} {
         set csv [tables::sweep $corner $dir]
         file rename -force $csv [file join $out $name.csv]
         file rename -force [file join $dir $name.passives.csv] [file join $out $name.passives.csv]
+        file rename -force [file join $dir $name.noise.csv] [file join $out $name.noise.csv]
         puts "tables: $name written"
         set found 1
     }
@@ -44,6 +45,7 @@ proc report::load_tables {spec dir {which locked}} {
         }
         set table [tables::read $path]
         dict set table passives [tables::read_passives [file join $dir $name.passives.csv]]
+        dict set table noise [tables::read_noise [file join $dir $name.noise.csv]]
         dict set table corner $corner
         dict set tabs $name $table
     }

@@ -21,6 +21,11 @@ namespace eval tables {
     variable resistor_lengths {5 10}
     variable mim_sides {10 20}
 
+    # Drain noise measured in the same run, at V_DS 0.6 V and V_SB 0
+    variable noise_vgs       {0.3 1.8 0.05}
+    variable noise_frequency 1e6
+    variable noise_vds       0.6
+
     # CSV layout
     variable columns    {type l vsb vds vgs id_per_um gm_per_um gds_per_um
                          vth vdsat cgg_per_um cgd_per_um cm_per_um}
@@ -133,13 +138,20 @@ proc tables::deck {corner} {
     # Bias sources
     # The PFET terminals mirror the NFET ones about its source at the
     # supply, so one sweep of vgs, vds and vsb gives both magnitudes.
-    lappend out "Vgs  g  0  0"
+    lappend out "Vgs  g  0  0 ac 1"
     lappend out "Vds  d  0  [lindex $vds_sweep 0]"
     lappend out "Vsb  0  bn 0"
     lappend out "Vdd  sp 0  $vdd"
     lappend out "Egp  gp sp g  0 -1"
     lappend out "Edp  dp sp d  0 -1"
     lappend out "Ebp  bp sp 0 bn  1"
+    lappend out ""
+
+    # Drain currents as voltages across 1 Ohm for the noise analysis;
+    # controlled sources add no noise of their own
+    lappend out "Hn   hn 0  Vds 1"
+    lappend out "Hp   hp 0  Edp 1"
+    lappend out "Es   hs 0  hn hp 1"
     lappend out ""
 
     # Devices
@@ -218,6 +230,36 @@ proc tables::deck {corner} {
         lappend out "  $line"
     }
     lappend out "  wrdata vsb_\$vsb [join $writes]"
+    lappend out "end"
+
+    # Thermal and flicker drain noise of every device at one frequency. The
+    # noise analysis leaves its own plot current, which is dropped after
+    # each point.
+    variable noise_vgs
+    variable noise_frequency
+    variable noise_vds
+    set vectors {}
+    set noise_lets {}
+    foreach type {nfet pfet} {
+        set model [dict get $models $type]
+        for {set i 1} {$i <= [llength $lengths]} {incr i} {
+            set tag [string index $type 0]$i
+            set device "m.x$tag.m$model"
+            lappend noise_lets "  let id_$tag = [operating $type $i id]"
+            lappend noise_lets "  let gm_$tag = [operating $type $i gm]"
+            lappend vectors id_$tag gm_$tag onoise.$device.id onoise.$device.1overf
+        }
+    }
+    # The saves of the sweep above would drop the noise contributions
+    lappend out "save all"
+    lappend out "alter vsb dc = 0"
+    lappend out "alter vds dc = $noise_vds"
+    lappend out "foreach vgs [axis {*}$noise_vgs]"
+    lappend out "  alter vgs dc = \$vgs"
+    lappend out "  noise v(hs) vgs lin 1 $noise_frequency $noise_frequency 1"
+    lappend out {*}$noise_lets
+    lappend out "  wrdata noise_\$vgs [join $vectors]"
+    lappend out "  destroy \$curplot"
     lappend out "end"
     lappend out "quit"
     lappend out ".endc"
@@ -425,6 +467,7 @@ proc tables::sweep {corner dir} {
         file delete [file join $dir vsb_$vsb]
     }
     write_passives $name $dir
+    write_noise $name $dir
     return $csv
 }
 
@@ -503,6 +546,140 @@ proc tables::read_passives {path} {
     }
     foreach part [concat $resistors mim] {
         if {![dict exists $result $part]} { error "tables: $path: no entry for $part" }
+    }
+    return $result
+}
+
+# ==================================================================
+# Drain noise
+# ==================================================================
+
+# Thermal and flicker drain-current noise per um of W (A^2/Hz at the
+# noise frequency) along V_GS, from the one-point noise runs
+proc tables::write_noise {name dir} {
+    variable lengths
+    variable width
+    variable noise_vgs
+    variable noise_frequency
+    set out [list "# kilnsize tables::sweep: drain noise of corner $name at\
+        [format %g $noise_frequency] Hz, per um of W, PFET values as magnitudes" \
+        "type,l,vgs,id_per_um,gm_per_um,thermal_per_um,flicker_per_um"]
+    set files {}
+    foreach vgs [axis {*}$noise_vgs] {
+        set path [file join $dir noise_$vgs]
+        lappend files $path
+        if {![file readable $path]} { error "tables: corner $name: ngspice wrote no noise_$vgs" }
+        set fh [open $path]
+        set lines [split [string trim [::read $fh]] \n]
+        close $fh
+        if {[llength $lines] != 2} { error "tables: corner $name: noise_$vgs has [llength $lines] lines, expected 2" }
+        lassign $lines names values
+        foreach type {nfet pfet} {
+            for {set i 1} {$i <= [llength $lengths]} {incr i} {
+                set tag [string index $type 0]$i
+                set row [list $type [lindex $lengths $i-1] [format %.4g $vgs]]
+                set model [dict get $tables::models $type]
+                foreach vector [list id_$tag gm_$tag onoise.m.x$tag.m$model.id onoise.m.x$tag.m$model.1overf] \
+                        power {0 0 1 1} {
+                    set position [lsearch -exact $names $vector]
+                    if {$position < 0} { error "tables: corner $name: no $vector in noise_$vgs" }
+                    set value [lindex $values $position]
+                    if {![string is double -strict $value]} {
+                        error "tables: corner $name: $vector is '$value' in noise_$vgs"
+                    }
+                    # densities are written as V/rtHz across 1 Ohm
+                    set value [expr {$power ? $value * $value : abs($value)}]
+                    lappend row [format %.6e [expr {$value / $width}]]
+                }
+                lappend out [join $row ,]
+            }
+        }
+    }
+    set fh [open [file join $dir $name.noise.csv] w]
+    puts $fh [join $out \n]
+    close $fh
+    file delete {*}$files
+}
+
+# Rows of each type and length, ordered by current
+proc tables::read_noise {path} {
+    variable lengths
+    if {![file exists $path]} { error "tables: $path: no such file" }
+    set fh [open $path]
+    set lines [split [string trim [::read $fh]] \n]
+    close $fh
+    set header 0
+    set result {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string match #* $line]} continue
+        if {!$header} {
+            if {$line ne "type,l,vgs,id_per_um,gm_per_um,thermal_per_um,flicker_per_um"} {
+                error "tables: $path line $number: wrong header '$line'"
+            }
+            set header 1
+            continue
+        }
+        set fields [split $line ,]
+        if {[llength $fields] != 7} { error "tables: $path line $number: cannot read '$line'" }
+        lassign $fields type l vgs id gm thermal flicker
+        if {$type ni {nfet pfet}} { error "tables: $path line $number: type '$type' is not nfet or pfet" }
+        foreach field [lrange $fields 1 end] {
+            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
+                error "tables: $path line $number: '$field' is not a number"
+            }
+        }
+        if {$id <= 0 || $gm <= 0 || $thermal <= 0 || $flicker < 0} {
+            error "tables: $path line $number: current, g_m and thermal noise must be above 0"
+        }
+        dict lappend result [list $type [expr {double($l)}]] [list $id $gm $thermal $flicker]
+    }
+    if {!$header} { error "tables: $path: no header" }
+    foreach type {nfet pfet} {
+        foreach l $lengths {
+            set key [list $type [expr {double($l)}]]
+            if {![dict exists $result $key] || [llength [dict get $result $key]] < 2} {
+                error "tables: $path: fewer than two rows for $type L $l"
+            }
+            set rows [lsort -real -index 0 [dict get $result $key]]
+            foreach a [lrange $rows 0 end-1] b [lrange $rows 1 end] {
+                if {[lindex $b 0] <= [lindex $a 0]} {
+                    error "tables: $path: two rows of $type L $l at one current"
+                }
+            }
+            dict set result $key $rows
+        }
+    }
+    return $result
+}
+
+# Thermal and flicker drain noise per um at a current density, linear in
+# log I_D between the rows of the device's length
+proc tables::noise_at {noise type l id_per_um} {
+    set key [list $type [expr {double($l)}]]
+    if {![dict exists $noise $key]} { error "tables: no noise rows for $type L $l" }
+    set rows [dict get $noise $key]
+    set low [lindex $rows 0 0]
+    set high [lindex $rows end 0]
+    if {$id_per_um < $low || $id_per_um > $high} {
+        error "tables: $type L $l at [format %.3g $id_per_um] A/um lies outside the noise rows\
+            ([format %.3g $low] to [format %.3g $high])"
+    }
+    foreach a [lrange $rows 0 end-1] b [lrange $rows 1 end] {
+        if {$id_per_um <= [lindex $b 0]} break
+    }
+    set t [expr {log($id_per_um / [lindex $a 0]) / log([lindex $b 0] / [lindex $a 0])}]
+    set result {}
+    foreach name {thermal flicker} k {2 3} {
+        set ya [lindex $a $k]
+        set yb [lindex $b $k]
+        # flicker may be zero at a row, so it is linear there
+        if {$ya > 0 && $yb > 0} {
+            dict set result $name [expr {$ya * pow($yb / $ya, $t)}]
+        } else {
+            dict set result $name [expr {$ya + $t * ($yb - $ya)}]
+        }
     }
     return $result
 }
