@@ -196,6 +196,140 @@ test solve-floating-triangle {three nodes tied only to each other are singular} 
 } -match glob -result {linear: singular matrix*}
 
 # ==================================================================
+# Fixed nodes
+# ==================================================================
+
+# 1 mS from in to mid and 3 mS from mid to ground: v(mid) = 1/4 of v(in)
+test fix-divider {a divider from a node fixed at 1 V gives 0.25 V} -body {
+    set circuit [linear::circuit {mid}]
+    linear::fix circuit in {1 0}
+    linear::admittance circuit in mid {1e-3 0}
+    linear::admittance circuit mid 0 {3e-3 0}
+    set v [linear::solve $circuit]
+    list [dict keys $v] [near [lindex [dict get $v mid] 0] 0.25 1e-12] \
+        [near [lindex [dict get $v mid] 1] 0.0 1e-12]
+} -result {mid 1 1}
+
+# 2j V behind 1 mS into j 1 mS: v(mid) = 2j / (1 + j) = 1 + j
+test fix-complex {a node fixed at a complex voltage} -body {
+    set circuit [linear::circuit {mid}]
+    linear::fix circuit in {0 2}
+    linear::admittance circuit in mid {1e-3 0}
+    linear::admittance circuit mid 0 {0 1e-3}
+    lassign [dict get [linear::solve $circuit] mid] re im
+    list [near $re 1.0 1e-12] [near $im 1.0 1e-12]
+} -result {1 1}
+
+# Common source with its gate fixed at 0.1 V: -1 mS x 10 kOhm x 0.1 V
+test fix-vccs-control {a transconductance controlled by a fixed node} -body {
+    set circuit [linear::circuit {out}]
+    linear::fix circuit g {0.1 0}
+    linear::vccs circuit out 0 g 0 1e-3
+    linear::admittance circuit out 0 {1e-4 0}
+    lassign [dict get [linear::solve $circuit] out] re im
+    list [near $re -1.0 1e-12] [near $im 0.0 1e-12]
+} -result {1 1}
+
+# The same with the source of the device fixed at 0.1 V and the gate at
+# ground, so the sign turns
+test fix-vccs-source {a transconductance whose negative control is fixed} -body {
+    set circuit [linear::circuit {out}]
+    linear::fix circuit s {0.1 0}
+    linear::vccs circuit out 0 0 s 1e-3
+    linear::admittance circuit out 0 {1e-4 0}
+    lassign [dict get [linear::solve $circuit] out] re im
+    list [near $re 1.0 1e-12] [near $im 0.0 1e-12]
+} -result {1 1}
+
+test fix-vccs-into {a current into a fixed node is taken by its source} -body {
+    set circuit [linear::circuit {a}]
+    linear::fix circuit s {0.5 0}
+    linear::inject circuit a {2e-3 0}
+    linear::admittance circuit a 0 {1e-3 0}
+    linear::vccs circuit s 0 a 0 1e-2
+    dict get [linear::solve $circuit] a
+} -result {2.0 0.0}
+
+test fix-free-node {fixing a node of the free-node list fails} -body {
+    set circuit [linear::circuit {a b}]
+    failure { linear::fix circuit b {1 0} }
+} -result {linear: node b is free}
+
+test fix-ground {fixing the ground node fails} -constraints knownBug -body {
+    set circuit [linear::circuit {a}]
+    failure { linear::fix circuit 0 {1 0} }
+} -match glob -result {linear: *0*}
+known_bug fix-ground "linear::fix takes node 0, and the stamps keep treating it as ground at 0 V"
+
+test fix-garbled {a fixed value that is not a complex number fails} -body {
+    lmap value {{1} {x 0}} {
+        set circuit [linear::circuit {mid}]
+        expr {[failure {
+            linear::fix circuit in $value
+            linear::admittance circuit in mid {1e-3 0}
+            linear::admittance circuit mid 0 {3e-3 0}
+            linear::solve $circuit
+        }] ne "no error"}
+    }
+} -result {1 1}
+
+# ==================================================================
+# Several right sides
+# ==================================================================
+
+# Three nodes with a complex branch and a one-way transconductance, so the
+# matrix is neither real nor symmetric
+proc ladder {} {
+    set circuit [linear::circuit {a b c}]
+    linear::admittance circuit a 0 {1e-3 2e-4}
+    linear::admittance circuit a b {5e-4 0}
+    linear::admittance circuit b c {0 3e-4}
+    linear::admittance circuit c 0 {2e-3 0}
+    linear::vccs circuit c 0 a 0 4e-3 -1e-4
+    return $circuit
+}
+
+# Largest difference between the node voltages of two results
+proc difference {x y} {
+    set most 0.0
+    dict for {node value} $x {
+        set most [expr {max($most, [linear::mag [linear::sub $value [dict get $y $node]]])}]
+    }
+    return $most
+}
+
+test solve-each-separate {two right sides at once equal two separate solves} -body {
+    set first {{1e-3 0} {0 0} {0 0}}
+    set second {{0 0} {-2e-4 5e-4} {1e-3 0}}
+    lassign [linear::solve_each [ladder] [list $first $second]] x y
+    set one [ladder]
+    dict set one rhs $first
+    set two [ladder]
+    dict set two rhs $second
+    list [lsort [dict keys $x]] [expr {[difference $x [linear::solve $one]] <= 1e-15}] \
+        [expr {[difference $y [linear::solve $two]] <= 1e-15}] \
+        [expr {[difference $x $y] > 1e-3}]
+} -result {{a b c} 1 1 1}
+
+# The circuit of solve-pivot gives v(a) = rhs(b) and v(b) = rhs(a)
+test solve-each-pivot {each right side is swapped with the rows} -body {
+    set circuit [linear::circuit {a b}]
+    linear::vccs circuit a 0 b 0 1.0
+    linear::vccs circuit b 0 a 0 1.0
+    linear::solve_each $circuit {{{2 0} {3 0}} {{5 1} {-1 0}}}
+} -result {{a {3.0 0.0} b {2.0 0.0}} {a {-1.0 0.0} b {5.0 1.0}}}
+
+test solve-each-singular {a floating node is singular for several right sides} -body {
+    set circuit [linear::circuit {a b}]
+    linear::admittance circuit a 0 {1 0}
+    failure { linear::solve_each $circuit {{{1 0} {0 0}} {{0 0} {1 0}}} }
+} -result {linear: singular matrix at node b}
+
+test solve-each-short-side {a right side shorter than the node list fails} -body {
+    expr {[failure { linear::solve_each [ladder] {{{1e-3 0} {0 0} {0 0}} {{1e-3 0} {0 0}}} }] ne "no error"}
+} -result 1
+
+# ==================================================================
 # Two-stage amplifier: hand-worked phase margin
 # ==================================================================
 

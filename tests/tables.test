@@ -27,6 +27,12 @@ proc failure {script} {
     return "no error"
 }
 
+# Tests that show a fault in lib/ run only with -constraints knownBug
+set known_bugs {}
+proc known_bug {name text} {
+    lappend ::known_bugs $name $text
+}
+
 # Scratch folders outside the repository
 proc scratch {} {
     close [file tempfile path]
@@ -460,6 +466,402 @@ test passives-short "a passives file without the MIM row fails" -body {
     failure { tables::read_passives $path }
 } -match glob -result {*no entry for mim}
 
+# ==================================================================
+# Drain noise
+# ==================================================================
+
+set noise_header "type,l,vgs,id_per_um,gm_per_um,thermal_per_um,flicker_per_um"
+set first_length [lindex $tables::lengths 0]
+set last_length [lindex $tables::lengths end]
+
+proc noise_lines {} {
+    set fh [open [case good.noise.csv]]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    return $lines
+}
+
+proc noise_write {name lines} {
+    set path [file join [scratch] $name.noise.csv]
+    set fh [open $path w]
+    puts $fh [join $lines \n]
+    close $fh
+    return $path
+}
+
+# Index in lines of the row of type and L at V_GS
+proc noise_row {lines type l vgs} {
+    set k 0
+    foreach line $lines {
+        lassign [split $line ,] row_type row_l row_vgs
+        if {$row_type eq $type && [string is double -strict $row_l] && $row_l == $l
+                && $row_vgs == $vgs} {
+            return $k
+        }
+        incr k
+    }
+    error "good.noise.csv has no $type row at L $l V_GS $vgs"
+}
+
+# good.noise.csv with one row replaced, or removed when replacement is
+# empty, and the line number of that row
+proc noise_variant {name type l vgs replacement} {
+    set lines [noise_lines]
+    set k [noise_row $lines $type $l $vgs]
+    if {$replacement eq ""} {
+        set lines [lreplace $lines $k $k]
+    } else {
+        lset lines $k $replacement
+    }
+    return [list [noise_write $name $lines] [expr {$k + 1}]]
+}
+
+# Message of read_noise on a variant, with the row's line as LINE
+proc noise_failure {name type l vgs replacement} {
+    lassign [noise_variant $name $type $l $vgs $replacement] path line
+    return [string map [list "line $line:" "line LINE:"] [failure { tables::read_noise $path }]]
+}
+
+set noise_good [tables::read_noise [case good.noise.csv]]
+
+# Reader
+
+test noise-read-good {every type and table length holds its three rows by current} -body {
+    set misses {}
+    foreach type {nfet pfet} {
+        foreach l $tables::lengths {
+            set rows [dict get $noise_good [list $type [expr {double($l)}]]]
+            set currents [lmap row $rows { lindex $row 0 }]
+            if {[llength $rows] != 3 || $currents ne [lsort -real $currents]} {
+                lappend misses "$type $l"
+            }
+        }
+    }
+    list $misses [dict get $noise_good [list pfet [expr {double($last_length)}]]]
+} -result {{} {{5e-10 1.5e-08 5e-29 1e-30} {5e-08 1.2e-06 4e-27 5e-28} {5e-06 6e-05 2e-25 2.5e-24}}}
+
+test noise-read-missing {a missing noise file fails} -body {
+    failure { tables::read_noise [file join [scratch] none.noise.csv] }
+} -match glob -result {*none.noise.csv: no such file}
+
+test noise-read-header {a wrong or absent header fails} -body {
+    set lines [noise_lines]
+    set k [lsearch -exact $lines $noise_header]
+    set swapped [lreplace $lines $k $k "type,l,vgs,id_per_um,gm_per_um,flicker_per_um,thermal_per_um"]
+    set headless [lreplace $lines 0 $k]
+    list [failure { tables::read_noise [noise_write swapped $swapped] }] \
+        [failure { tables::read_noise [noise_write headless $headless] }] \
+        [failure { tables::read_noise [noise_write empty {}] }]
+} -match glob -result {{*line 3: wrong header 'type,l,vgs,id_per_um,gm_per_um,flicker_per_um,thermal_per_um'}\
+    {*line 1: wrong header 'nfet,*'} {*empty.noise.csv: no header}}
+
+test noise-read-short {a row of six fields fails} -body {
+    noise_failure short nfet $first_length 0.6 "nfet,$first_length,0.6,1e-07,2e-06,8e-27"
+} -match glob -result "*line LINE: cannot read 'nfet,$first_length,0.6,1e-07,2e-06,8e-27'"
+
+test noise-read-garbled {a letter, an empty field, nan and inf fail} -body {
+    lmap field {2.5e-0x8 {} nan NaN inf -Inf} {
+        noise_failure garbled nfet $first_length 0.4 "nfet,$first_length,0.4,1e-09,$field,1e-28,4e-30"
+    }
+} -match glob -result {{*line LINE: '2.5e-0x8' is not a number} {*line LINE: '' is not a number}\
+    {*line LINE: 'nan' is not a number} {*line LINE: 'NaN' is not a number}\
+    {*line LINE: 'inf' is not a number} {*line LINE: '-Inf' is not a number}}
+
+# tables::read rejects every letter but the exponent's
+test noise-read-hex {a hexadecimal field fails} -constraints knownBug -body {
+    noise_failure hex pfet $last_length 0.6 "pfet,$last_length,0.6,5e-08,0x10,4e-27,5e-28"
+} -match glob -result {*line LINE: '0x10' is not a number}
+known_bug noise-read-hex "read_noise takes the g_m field 0x10 as 16 S/um"
+
+test noise-read-type {a type that is not nfet or pfet fails} -body {
+    noise_failure nmos nfet $last_length 0.8 "nmos,$last_length,0.8,1e-05,0.0001,4e-25,1e-23"
+} -match glob -result {*line LINE: type 'nmos' is not nfet or pfet}
+
+test noise-read-not-positive {a zero or negative current, g_m or thermal noise fails} -body {
+    set fields {1e-07 2e-06 8e-27 2e-27}
+    set result {}
+    foreach position {0 1 2} {
+        foreach value {0 -1e-30} {
+            set row [join [concat pfet $first_length 0.6 [lreplace $fields $position $position $value]] ,]
+            lappend result [noise_failure not_positive pfet $first_length 0.6 $row]
+        }
+    }
+    lsort -unique $result
+} -match glob -result {{*line LINE: current, g_m and thermal noise must be above 0}}
+
+test noise-read-small {a thermal noise of 1e-40 and a flicker of zero pass} -body {
+    lassign [noise_variant small nfet $last_length 0.6 "nfet,$last_length,0.6,1e-07,2e-06,1e-40,0"] path
+    lindex [dict get [tables::read_noise $path] [list nfet [expr {double($last_length)}]]] 1
+} -result {1e-07 2e-06 1e-40 0}
+
+test noise-read-flicker {a negative flicker noise fails} -body {
+    noise_failure flicker nfet $last_length 0.6 "nfet,$last_length,0.6,1e-07,2e-06,8e-27,-1e-30"
+} -match glob -result {*line LINE: *}
+
+test noise-read-rows {one row of a length fails, two pass} -body {
+    set lines [noise_lines]
+    foreach vgs {0.4 0.6} {
+        set k [noise_row $lines pfet $last_length $vgs]
+        set lines [lreplace $lines $k $k]
+    }
+    lassign [noise_variant two pfet $last_length 0.4 ""] two
+    list [failure { tables::read_noise [noise_write one $lines] }] \
+        [llength [dict get [tables::read_noise $two] [list pfet [expr {double($last_length)}]]]]
+} -match glob -result "{*one.noise.csv: fewer than two rows for pfet L $last_length} 2"
+
+test noise-read-one-current {two rows at one current fail, a current 1 ppm above passes} -body {
+    lassign [noise_variant same nfet $first_length 0.6 "nfet,$first_length,0.6,1e-09,2e-06,8e-27,2e-27"] same
+    lassign [noise_variant above nfet $first_length 0.6 "nfet,$first_length,0.6,1.000001e-09,2e-06,8e-27,2e-27"] above
+    list [failure { tables::read_noise $same }] \
+        [lindex [dict get [tables::read_noise $above] [list nfet [expr {double($first_length)}]]] 1 0]
+} -match glob -result "{*: two rows of nfet L $first_length at one current} 1.000001e-09"
+
+# Interpolation
+
+# Between the rows at 0.1 and 10 uA/um of the NFET, 1 uA/um is the log
+# midpoint, so both noises are the geometric means of the rows:
+#
+#   thermal = sqrt(8e-27 x 4e-25) = 5.656854e-26 A^2/Hz per um
+#   flicker = sqrt(2e-27 x 1e-23) = 1.414214e-25 A^2/Hz per um
+#
+# and for the PFET at 0.5 uA/um, between 0.05 and 5 uA/um:
+#
+#   thermal = sqrt(4e-27 x 2e-25)   = 2.828427e-26 A^2/Hz per um
+#   flicker = sqrt(5e-28 x 2.5e-24) = 3.535534e-26 A^2/Hz per um
+test noise-at-midpoint {noise at the log midpoint of two rows is their geometric mean} -body {
+    set n [tables::noise_at $noise_good nfet $first_length 1e-6]
+    set p [tables::noise_at $noise_good pfet $last_length 5e-7]
+    list [near [dict get $n thermal] 5.656854e-26 1e-6] [near [dict get $n flicker] 1.414214e-25 1e-6] \
+        [near [dict get $p thermal] 2.828427e-26 1e-6] [near [dict get $p flicker] 3.535534e-26 1e-6]
+} -result {1 1 1 1}
+
+test noise-at-edges {the lowest and highest rows pass, densities just past them fail} -body {
+    set low [tables::noise_at $noise_good nfet $last_length 1e-9]
+    set high [tables::noise_at $noise_good nfet $last_length 1e-5]
+    list [near [dict get $low thermal] 1e-28] [near [dict get $low flicker] 4e-30] \
+        [near [dict get $high thermal] 4e-25] [near [dict get $high flicker] 1e-23] \
+        [failure { tables::noise_at $noise_good nfet $last_length 0.999e-9 }] \
+        [failure { tables::noise_at $noise_good nfet $last_length 1.001e-5 }]
+} -match glob -result {1 1 1 1\
+    {tables: nfet L * at 9.99e-10 A/um lies outside the noise rows (1e-09 to 1e-05)}\
+    {tables: nfet L * at 1e-05 A/um lies outside the noise rows (1e-09 to 1e-05)}}
+
+test noise-at-order {rows in falling or mixed order give the same noise} -body {
+    set lines [noise_lines]
+    set low [noise_row $lines nfet $first_length 0.4]
+    set high [noise_row $lines nfet $first_length 0.8]
+    set falling [lreplace $lines $low $high {*}[lreverse [lrange $lines $low $high]]]
+    set middle [noise_row $lines pfet $first_length 0.6]
+    set mixed [lreplace $lines $middle-1 $middle [lindex $lines $middle] [lindex $lines $middle-1]]
+    set falling [tables::read_noise [noise_write falling $falling]]
+    set mixed [tables::read_noise [noise_write mixed $mixed]]
+    set misses {}
+    foreach {type density} {nfet 3e-9 nfet 1e-6 pfet 1e-9 pfet 5e-7} {
+        set expected [tables::noise_at $noise_good $type $first_length $density]
+        foreach noise [list $falling $mixed] {
+            if {[tables::noise_at $noise $type $first_length $density] ne $expected} {
+                lappend misses "$type $density"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+# A zero flicker row is interpolated linearly in log I_D, so half way to
+# the row of 2e-27 at 0.1 uA/um it is 1e-27.
+test noise-at-flicker-zero {a flicker of zero in one row} -body {
+    lassign [noise_variant flicker_zero nfet $first_length 0.4 "nfet,$first_length,0.4,1e-09,2.5e-08,1e-28,0"] path
+    set noise [tables::read_noise $path]
+    set n [tables::noise_at $noise nfet $first_length 1e-8]
+    list [dict get [tables::noise_at $noise nfet $first_length 1e-9] flicker] \
+        [near [dict get $n flicker] 1e-27 1e-9] [near [dict get $n thermal] 8.944272e-28 1e-6]
+} -result {0.0 1 1}
+
+test noise-at-bad {a garbled or missing density, type or length fails} -body {
+    set result {}
+    foreach density {0 -1e-6 abc {} nan} {
+        lappend result [expr {[failure { tables::noise_at $noise_good nfet $first_length $density }] ne "no error"}]
+    }
+    set longest [expr {2 * [tcl::mathfunc::max 8 {*}$tables::lengths]}]
+    lappend result [failure { tables::noise_at $noise_good nmos $first_length 1e-6 }] \
+        [failure { tables::noise_at $noise_good pfet $longest 1e-6 }]
+} -match glob -result {1 1 1 1 1 {tables: no noise rows for nmos L *} {tables: no noise rows for pfet L *}}
+
+# Writer
+
+# Made-up wrdata dumps of the noise runs: a names line and a values line,
+# the frequency first, as ngspice writes them with wr_singlescale. Every
+# value grows with the V_GS point k and the length i, and the PFET
+# currents are negative.
+proc noise_dumps {} {
+    set dir [scratch]
+    set k 0
+    foreach vgs [tables::axis {*}$tables::noise_vgs] {
+        incr k
+        set names frequency
+        set values [format %.10e $tables::noise_frequency]
+        foreach type {nfet pfet} {
+            set model [dict get $tables::models $type]
+            set sign [expr {$type eq "nfet" ? 1 : -1}]
+            for {set i 1} {$i <= [llength $tables::lengths]} {incr i} {
+                set tag [string index $type 0]$i
+                lappend names id_$tag gm_$tag onoise.m.x$tag.m$model.id onoise.m.x$tag.m$model.1overf
+                foreach value [list [expr {$sign * $k * $i * 1e-6}] [expr {$k * $i * 1e-5}] \
+                        [expr {$k * $i * 1e-12}] [expr {$k * $i * 2e-12}]] {
+                    lappend values [format %.10e $value]
+                }
+            }
+        }
+        set fh [open [file join $dir noise_$vgs] w]
+        puts $fh " [join $names]"
+        puts $fh " [join $values]"
+        close $fh
+    }
+    return $dir
+}
+
+# The dump of the V_GS point at index k, as its path and lines
+proc noise_dump {dir k} {
+    set path [file join $dir noise_[lindex [tables::axis {*}$tables::noise_vgs] $k]]
+    set fh [open $path]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    return [list $path $lines]
+}
+
+proc noise_dump_write {path lines} {
+    set fh [open $path w]
+    puts $fh [join $lines \n]
+    close $fh
+}
+
+# Rows of the written file that differ from the dumps, as
+# {type l vgs row}: currents and g_m as magnitudes over the width,
+# densities squared over the width
+proc noise_written_misses {path} {
+    set fh [open $path]
+    set lines [lrange [split [string trim [read $fh]] \n] 2 end]
+    close $fh
+    set misses {}
+    set expected {}
+    set k 0
+    foreach vgs [tables::axis {*}$tables::noise_vgs] {
+        incr k
+        foreach type {nfet pfet} {
+            set i 0
+            foreach l $tables::lengths {
+                incr i
+                set w $tables::width
+                lappend expected [list $type $l [format %.4g $vgs] [expr {$k * $i * 1e-6 / $w}] \
+                    [expr {$k * $i * 1e-5 / $w}] [expr {pow($k * $i * 1e-12, 2) / $w}] \
+                    [expr {pow($k * $i * 2e-12, 2) / $w}]]
+            }
+        }
+    }
+    if {[llength $lines] != [llength $expected]} {
+        return "[llength $lines] rows, expected [llength $expected]"
+    }
+    foreach line $lines row $expected {
+        set fields [split $line ,]
+        set same [expr {[lrange $fields 0 2] eq [lrange $row 0 2]}]
+        foreach field [lrange $fields 3 end] value [lrange $row 3 end] {
+            if {![near $field $value 1e-6]} { set same 0 }
+        }
+        if {!$same} { lappend misses [concat [lrange $row 0 2] [list $line]] }
+    }
+    return $misses
+}
+
+test noise-write-good {densities are written squared over the width, currents as magnitudes} -body {
+    set dir [noise_dumps]
+    tables::write_noise probe $dir
+    set path [file join $dir probe.noise.csv]
+    set fh [open $path]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    set noise [tables::read_noise $path]
+    list [string match "# kilnsize tables::sweep: drain noise of corner probe at 1e+06 Hz*" [lindex $lines 0]] \
+        [lindex $lines 1] [noise_written_misses $path] \
+        [llength [dict get $noise [list pfet [expr {double($last_length)}]]]] \
+        [lsort [glob -tails -directory $dir *]]
+} -result [list 1 $noise_header {} [llength [tables::axis {*}$tables::noise_vgs]] probe.noise.csv]
+
+test noise-write-missing {a missing dump fails} -body {
+    set dir [noise_dumps]
+    lassign [noise_dump $dir 3] path
+    file delete $path
+    failure { tables::write_noise probe $dir }
+} -result "tables: corner probe: ngspice wrote no noise_[lindex [tables::axis {*}$tables::noise_vgs] 3]"
+
+test noise-write-three-lines {a dump of three lines fails} -body {
+    set dir [noise_dumps]
+    lassign [noise_dump $dir end] path lines
+    noise_dump_write $path [linsert $lines end [lindex $lines end]]
+    failure { tables::write_noise probe $dir }
+} -match glob -result {tables: corner probe: noise_* has 3 lines, expected 2}
+
+test noise-write-no-vector {a dump without the flicker noise of one PFET fails} -body {
+    set dir [noise_dumps]
+    lassign [noise_dump $dir 0] path lines
+    set vector onoise.m.xp[llength $tables::lengths].m[dict get $tables::models pfet].1overf
+    lset lines 0 [string map [list " $vector" " onoise_total"] [lindex $lines 0]]
+    noise_dump_write $path $lines
+    failure { tables::write_noise probe $dir }
+} -match glob -result "tables: corner probe: no onoise.m.xp[llength $tables::lengths].msky130_fd_pr__pfet_01v8.1overf in noise_*"
+
+test noise-write-not-number {a thermal noise value of abc fails} -body {
+    set dir [noise_dumps]
+    lassign [noise_dump $dir 1] path lines
+    set names [lindex $lines 0]
+    set values [lindex $lines 1]
+    set position [lsearch -exact $names onoise.m.xn1.m[dict get $tables::models nfet].id]
+    lset values $position abc
+    noise_dump_write $path [list " [join $names]" " [join $values]"]
+    failure { tables::write_noise probe $dir }
+} -match glob -result {tables: corner probe: onoise.m.xn1.msky130_fd_pr__nfet_01v8.id is 'abc' in noise_*}
+
+# string is double takes nan and inf as numbers
+test noise-write-not-finite {a thermal noise of nan or inf fails} -constraints knownBug -body {
+    lmap value {nan inf} {
+        set dir [noise_dumps]
+        lassign [noise_dump $dir 1] path lines
+        set names [lindex $lines 0]
+        set values [lindex $lines 1]
+        lset values [lsearch -exact $names onoise.m.xn1.m[dict get $tables::models nfet].id] $value
+        noise_dump_write $path [list " [join $names]" " [join $values]"]
+        expr {[failure { tables::write_noise probe $dir }] ne "no error"}
+    }
+} -result {1 1}
+known_bug noise-write-not-finite "write_noise writes a thermal noise of inf as Inf and reports no error"
+
+# Sweep
+
+# The kit's models use tnoimod = 1. In build/tables/tt.noise.csv the
+# thermal noise at the first row above 1 uA/um lay between 0.9 and 2.3
+# times 4kT g_m for every type and length, so a band of 0.5 to 3 catches
+# a lost square or a lost width.
+test noise-tt-sweep {tt sweep writes noise rows at every length, thermal noise near 4kT g_m} -body {
+    tt_table
+    set noise [tables::read_noise [file join [file dirname [lindex $::tt_result 1]] tt.noise.csv]]
+    set count [llength [tables::axis {*}$tables::noise_vgs]]
+    set four_kt [expr {4 * 1.380649e-23 * 300.15}]
+    set misses {}
+    foreach type {nfet pfet} {
+        foreach l $tables::lengths {
+            set rows [dict get $noise [list $type [expr {double($l)}]]]
+            foreach row $rows {
+                if {[lindex $row 0] >= 1e-6} break
+            }
+            lassign $row id gm thermal flicker
+            set gamma [expr {$thermal / ($four_kt * $gm)}]
+            if {[llength $rows] != $count || $id < 1e-6 || $gamma < 0.5 || $gamma > 3 || $flicker <= 0} {
+                lappend misses [list $type $l [llength $rows] $gamma $flicker]
+            }
+        }
+    }
+    set misses
+} -result {}
+
 if {[info exists tt_seconds]} {
     puts "tt sweep took $tt_seconds s"
 }
@@ -469,6 +871,9 @@ if {[info exists tt_seconds]} {
 # ==================================================================
 
 foreach dir $scratch_dirs { file delete -force $dir }
+foreach {name text} $known_bugs {
+    puts "knownBug $name: $text"
+}
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed
