@@ -260,6 +260,54 @@ test judge-pole-zero {a zero simulated sigma or I_Q fails} -body {
 } -result {{simulated sigma is zero} {simulated iq_ua is zero}}
 
 # ==================================================================
+# Noise, slew and rejection bounds
+# ==================================================================
+
+test judge-stretch-inside {noise and slew 19.9 % off pass, above and below} -body {
+    list [check::judge en_nv 11.99 10.0] [check::judge en_nv 8.01 10.0] \
+        [check::judge rise_v_us 5.97 5.0] [check::judge rise_v_us 4.005 5.0] \
+        [check::judge fall_v_us 5.97 5.0] [check::judge fall_v_us 4.005 5.0]
+} -result {{} {} {} {} {} {}}
+
+test judge-stretch-past {noise and slew 20.1 % off fail, above and below} -body {
+    list [check::judge en_nv 12.01 10.0] [check::judge en_nv 7.99 10.0] \
+        [check::judge rise_v_us 6.005 5.0] [check::judge rise_v_us 3.995 5.0] \
+        [check::judge fall_v_us 6.005 5.0] [check::judge fall_v_us 3.995 5.0]
+} -result {{en_nv off by 20.1 %} {en_nv off by 20.1 %} {rise_v_us off by 20.1 %} {rise_v_us off by 20.1 %} {fall_v_us off by 20.1 %} {fall_v_us off by 20.1 %}}
+
+test judge-stretch-zero {a zero simulated noise or slew rate fails} -body {
+    list [check::judge en_nv 23.0 0] [check::judge rise_v_us 5.5 0] [check::judge fall_v_us 5.8 0]
+} -result {{simulated en_nv is zero} {simulated rise_v_us is zero} {simulated fall_v_us is zero}}
+
+test judge-rejection-inside {a rejection 3.99 dB off passes, above and below} -body {
+    list [check::judge psrr_db 55.99 52.0] [check::judge psrr_db 48.01 52.0] \
+        [check::judge cmrr_db 57.99 54.0] [check::judge cmrr_db 50.01 54.0]
+} -result {{} {} {} {}}
+
+test judge-rejection-past {a rejection 4.01 dB off fails, above and below} -body {
+    list [check::judge psrr_db 56.01 52.0] [check::judge psrr_db 47.99 52.0] \
+        [check::judge cmrr_db 58.01 54.0] [check::judge cmrr_db 49.99 54.0]
+} -result {{psrr_db off by 4.01 dB} {psrr_db off by -4.01 dB} {cmrr_db off by 4.01 dB} {cmrr_db off by -4.01 dB}}
+
+# A bench that prints the gain in place of the rejection reads the figure
+# with its sign turned.
+test judge-rejection-sign {a rejection of the wrong sign fails, either way round} -body {
+    list [check::judge psrr_db 52.0 -52.0] [check::judge psrr_db -52.0 52.0] \
+        [check::judge cmrr_db 54.0 -54.0] [check::judge cmrr_db -54.0 54.0]
+} -result {{psrr_db off by 104.00 dB} {psrr_db off by -104.00 dB} {cmrr_db off by 108.00 dB} {cmrr_db off by -108.00 dB}}
+
+test judge-stretch-garbled {a value that is not a number fails, predicted or simulated} -body {
+    set messages {}
+    foreach {key predicted simulated} {
+        psrr_db 52.0 5.2x   psrr_db {} 52.0   cmrr_db 54.0 {}
+        en_nv   23.0 2.3x   rise_v_us nan 5.0  fall_v_us 5.8 abc
+    } {
+        lappend messages [expr {[failure { check::judge $key $predicted $simulated }] ne "no error"}]
+    }
+    set messages
+} -result {1 1 1 1 1 1}
+
+# ==================================================================
 # Probes over fingers
 # ==================================================================
 
