@@ -103,6 +103,7 @@ proc deck {header netlist mp mn} {
         ".option reltol=1e-6" \
         "" \
         ".control" \
+        "set num_threads=1" \
         "op"]
     foreach {prefix devices} [list mp $mp mn $mn] {
         set index 0

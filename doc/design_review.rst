@@ -325,4 +325,47 @@ circuit or the benches. No limit was changed.
        supply tracks of their own. The extracted gain then read 69.1, 62.8
        and 71.2 dB at tt, ss_hot and ff_cold (``signoff sim`` of ol), and
        range_high -1.8, -3.8 and -1.4 dB.
-
+   * - 12
+     - PSRR and CMRR at 1 kHz read 49 to 56 dB against the rows' 60 dB. In
+       the small-signal network of the whole cell, setting g_ds of M1 equal
+       to that of M2 raised the predicted CMRR of the reference of the
+       previous build (M1 and M2 at 64 um / 4 um) from 53 to 74 dB at tt
+       (81 dB at ss_hot) and its PSRR from 53 to 79 dB at tt. Both rows are set by the unequal V_DS of M1 and M2
+       (d1 sits one V_SG of M3 below VDD, X one V_SG of MP), not by the tail.
+       A longer pair did not help: a sizing pass with the pair at 8 um
+       predicted 48 dB of CMRR.
+     - The mirror widens towards V_SG3 = V_SGp while a rejection row misses,
+       inside its pole bound and g_m3/g_m1 of 0.6. For the reference the
+       bound stops it first, at 55.7 dB of CMRR, and the mirror keeps the
+       width of the offset rule, so the width buys nothing. Both rows are
+       reported as missed with their figures.
+   * - 13
+     - The input noise at 1 MHz read 31.9 nV/rtHz at ss_hot against 20. Of
+       the noise power, the pair takes about a half, the battery sources
+       MFC, MFY, MFD and MFX about two fifths (flicker a quarter of MFC's
+       and MFY's) and the mirror the rest. Raising g_m1 through C_C at the
+       same GBW reaches the row only past the supply row (the loop stopped
+       at about 460 uA).
+     - The noise target is dropped and the row is reported as missed. The
+       kit's resistor models add no noise in ngspice, so the prediction
+       leaves RF, RFR and RZ out as the bench does.
+   * - 14
+     - With the table length of 8 um the battery sources took 8 um for their
+       share of the offset, and the servo loop kept 36 degrees with six
+       capacitor units.
+     - The battery sources stay at 4 um or less (source_length).
+   * - 15
+     - At the low-supply crossing ff_hot_low, MFC sat 49 mV out of
+       saturation below fd, and the self-check read I_Q 21.7 % under the
+       prediction (55.8 against 60.4 uA after the fix below, 49.6 before).
+     - MFX, MFXR and MFD widen together until MFC keeps 0.02 V of headroom
+       at every corner and crossing. I_Q at ff_hot_low then came within
+       8.1 % of the schematic.
+   * - 16
+     - ngspice starts two threads for its device models whatever
+       OMP_NUM_THREADS says. A slew run took 184 % of a core, and 99 % with
+       num_threads set to 1, with the same figures.
+     - The table sweep and the self-check write ``set num_threads=1`` into
+       the .spiceinit of each run folder, the iq bench sets it in its
+       control block, and signoff/opamp.toml gives it to every bench run
+       ([spice] init).

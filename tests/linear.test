@@ -255,11 +255,10 @@ test fix-free-node {fixing a node of the free-node list fails} -body {
     failure { linear::fix circuit b {1 0} }
 } -result {linear: node b is free}
 
-test fix-ground {fixing the ground node fails} -constraints knownBug -body {
+test fix-ground {fixing the ground node fails} -body {
     set circuit [linear::circuit {a}]
     failure { linear::fix circuit 0 {1 0} }
 } -match glob -result {linear: *0*}
-known_bug fix-ground "linear::fix takes node 0, and the stamps keep treating it as ground at 0 V"
 
 test fix-garbled {a fixed value that is not a complex number fails} -body {
     lmap value {{1} {x 0}} {

@@ -258,11 +258,13 @@ test op-copies {the tail and bias copies carry the table current at their own dr
 # ==================================================================
 
 # Single non-dominant pole case of the notes: phase margin = atan(sigma),
-# so the 60 deg row plus the 5 deg margin starts at tan(65 deg) = 2.1445.
-test sigma-start-60 {a 60 deg row starts sigma at tan(65 deg)} -body {
+# so the 60 deg row plus the 5 deg margin starts at tan(65 deg) = 2.1445,
+# and the stretch row of 70 deg plus its 3 deg at tan(73 deg) = 3.2709.
+test sigma-start-60 {a 60 deg row starts sigma at tan(65 deg), its 70 deg stretch row at tan(73 deg)} -body {
     set state [dict get [reference] state]
-    list [dict get $state pm_target] [format %.4f [dict get $state sigma_start]]
-} -result {65 2.1445}
+    list [dict get $state pm_target] [format %.4f [dict get $state sigma_start]] \
+        [dict exists [dict get $state stretch] phase_margin_70]
+} -result {73 3.2709 1}
 
 test sigma-raised-only {sigma is the start or above and is reported at every corner} -body {
     set result [reference]
@@ -622,7 +624,8 @@ test longer-costs-orders {a longer mirror that does not fit one corner's room is
 
 # One pass with the steps replaced, stopped at the first correction. The
 # mid_8m member's row of 70 deg plus the 5 deg margin gives
-# tan(75 deg) = 2 + sqrt(3) = 3.7321.
+# tan(75 deg) = 2 + sqrt(3) = 3.7321, above its stretch row's 73 deg. The
+# reference's stretch row of 70 deg plus 3 deg gives tan(73 deg) = 3.2709.
 test sigma-start-70 {a 70 deg row starts sigma at tan(75 deg), a 60 deg row at tan(65 deg)} -body {
     set a [ratio_table 20 {name a temp 27 vdd 1.8}]
     set stubs {
@@ -641,7 +644,7 @@ test sigma-start-70 {a 70 deg row starts sigma at tan(75 deg), a 60 deg row at t
                 [format %.4f [dict get $state sigma]]
         }
     }
-} -result {{75 3.7321 3.7321} {65 2.1445 2.1445}}
+} -result {{75 3.7321 3.7321} {73 3.2709 3.2709}}
 
 # ==================================================================
 # Infeasible specification

@@ -568,10 +568,9 @@ test noise-read-garbled {a letter, an empty field, nan and inf fail} -body {
     {*line LINE: 'inf' is not a number} {*line LINE: '-Inf' is not a number}}
 
 # tables::read rejects every letter but the exponent's
-test noise-read-hex {a hexadecimal field fails} -constraints knownBug -body {
+test noise-read-hex {a hexadecimal field fails} -body {
     noise_failure hex pfet $last_length 0.6 "pfet,$last_length,0.6,5e-08,0x10,4e-27,5e-28"
 } -match glob -result {*line LINE: '0x10' is not a number}
-known_bug noise-read-hex "read_noise takes the g_m field 0x10 as 16 S/um"
 
 test noise-read-type {a type that is not nfet or pfet fails} -body {
     noise_failure nmos nfet $last_length 0.8 "nmos,$last_length,0.8,1e-05,0.0001,4e-25,1e-23"
@@ -821,7 +820,7 @@ test noise-write-not-number {a thermal noise value of abc fails} -body {
 } -match glob -result {tables: corner probe: onoise.m.xn1.msky130_fd_pr__nfet_01v8.id is 'abc' in noise_*}
 
 # string is double takes nan and inf as numbers
-test noise-write-not-finite {a thermal noise of nan or inf fails} -constraints knownBug -body {
+test noise-write-not-finite {a thermal noise of nan or inf fails} -body {
     lmap value {nan inf} {
         set dir [noise_dumps]
         lassign [noise_dump $dir 1] path lines
@@ -832,7 +831,6 @@ test noise-write-not-finite {a thermal noise of nan or inf fails} -constraints k
         expr {[failure { tables::write_noise probe $dir }] ne "no error"}
     }
 } -result {1 1}
-known_bug noise-write-not-finite "write_noise writes a thermal noise of inf as Inf and reports no error"
 
 # Sweep
 

@@ -126,6 +126,9 @@ proc check::judge {key predicted simulated} {
             if {abs($predicted - $simulated) > 4.0} {
                 return [format "%s off by %.2f dB" $key [expr {$predicted - $simulated}]]
             }
+            if {$predicted * $simulated < 0 && min(abs($predicted), abs($simulated)) >= 1.0} {
+                return "$key has the wrong sign"
+            }
         }
         vos_sys_mv {
             if {$predicted * $simulated < 0} { return "$key has the wrong sign" }
@@ -152,9 +155,12 @@ proc check::figures {log} {
     set result {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error\y} $line]} { error "check: $log: $line" }
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+        # a figure is one word after its name; a measure line adds at=
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             if {[dict exists $result $name]} { error "check: $log: $name is printed twice" }
-            if {![string is double -strict $value]} { error "check: $log: cannot read '$line'" }
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "check: $log: cannot read '$line'"
+            }
             dict set result $name $value
         }
     }
@@ -203,6 +209,8 @@ proc check::run {o} {
             set dir [file join $out [dict get $corner name] $bench]
             file mkdir $dir
             report::write_file [file join $dir run.sp] [deck $corner $bench $netlist $spec]
+            # ngspice starts two threads unless told otherwise
+            report::write_file [file join $dir .spiceinit] "set num_threads=1\n"
             lappend script "(cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1; echo \$? > status) &"
         }
     }

@@ -78,6 +78,7 @@ proc linear::entry {circuitVar row column y} {
 # node held at a complex voltage by an ideal source
 proc linear::fix {circuitVar node value} {
     upvar $circuitVar c
+    if {$node eq "0"} { error "linear: node 0 is ground and cannot be fixed" }
     if {[lsearch -exact [dict get $c nodes] $node] >= 0} { error "linear: node $node is free" }
     dict set c fixed $node $value
 }

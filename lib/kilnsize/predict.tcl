@@ -551,7 +551,7 @@ proc predict::drive {tab sizes spec op} {
 
 # Every predicted figure at one corner; without 'rows' the range rows,
 # which need the rails of a locked corner, are left out
-proc predict::figures {tab sizes spec {cx_extra ""} {rows 1}} {
+proc predict::figures {tab sizes spec {cx_extra ""} {rows 1} {stretch {psrr cmrr noise slew}}} {
     variable cx_wiring
     if {$cx_extra eq ""} { set cx_extra $cx_wiring }
 
@@ -591,10 +591,10 @@ proc predict::figures {tab sizes spec {cx_extra ""} {rows 1}} {
     set result [dict merge $result [offset $tab $sizes $spec $op]]
 
     # stretch rows
-    dict set result psrr_db [psrr $tab $sizes $spec $op]
-    dict set result cmrr_db [cmrr $tab $sizes $spec $op]
-    dict set result en_nv [expr {1e9 * [noise $tab $sizes $spec $op]}]
-    set result [dict merge $result [slew $tab $sizes $spec $op]]
+    if {"psrr" in $stretch} { dict set result psrr_db [psrr $tab $sizes $spec $op] }
+    if {"cmrr" in $stretch} { dict set result cmrr_db [cmrr $tab $sizes $spec $op] }
+    if {"noise" in $stretch} { dict set result en_nv [expr {1e9 * [noise $tab $sizes $spec $op]}] }
+    if {"slew" in $stretch} { set result [dict merge $result [slew $tab $sizes $spec $op]] }
     set d [dict get $op devices]
     set n [dict get $op nodes]
 

@@ -116,7 +116,7 @@ proc report::predict_table {figures} {
               low_vs_mid_db high_vs_mid_db mp_half_high_vs_mid_db idd_ua vos_sigma_mv
               vos_sys_mv gm3_gm1 vf_v vgsp_v vgsn_v iq_ua iq_square_ua iq_table_ua iq_sim_ua
               iop_max_ua ion_max_ua if_ua itail_ua servo_ugf_mhz servo_pm_deg
-              icmr_low_v icmr_high_v headroom_worst_v}
+              icmr_low_v icmr_high_v psrr_db cmrr_db en_nv rise_v_us fall_v_us headroom_worst_v}
     set lines [list [format "%-22s%s" figure [join [lmap c $corners {format %12s $c}] ""]]]
     foreach key $keys {
         set row [format %-22s $key]
@@ -170,12 +170,26 @@ proc report::size_command {o} {
     file mkdir $out
     write_file [file join $out sizes.tcl] $text
     write_file [file join $out predict.csv] [predict_csv $figures]
-    write_file [file join $out predict.txt] [predict_table $figures]
+    write_file [file join $out predict.txt] [predict_table $figures][stretch_table [dict get $result stretch]]
     if {[dict get $o views] ne ""} {
         file mkdir [dict get $o views]
         write_file [file join [dict get $o views] kiln_opamp.sizes.tcl] $text
     }
-    puts [predict_table $figures]
+    puts [predict_table $figures][stretch_table [dict get $result stretch]]
+}
+
+# Stretch rows with the worst predicted figure of the locked corners, the
+# sizing target and the outcome
+proc report::stretch_table {stretch} {
+    set lines [list "" "Stretch rows (worst of the locked corners)" \
+        [format "%-18s %10s %10s %10s  %s" row limit target predicted outcome]]
+    dict for {name entry} $stretch {
+        set limit "[expr {[dict get $entry sense] eq "min" ? ">=" : "<="}] [dict get $entry limit]"
+        set target [expr {[dict exists $entry target] ? [format %.4g [dict get $entry target]] : "-"}]
+        set predicted [expr {[dict exists $entry predicted] ? [format %.4g [dict get $entry predicted]] : "-"}]
+        lappend lines [format "%-18s %10s %10s %10s  %s" $name $limit $target $predicted [dict get $entry outcome]]
+    }
+    return [join $lines \n]\n
 }
 
 # ==================================================================

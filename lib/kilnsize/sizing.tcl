@@ -38,7 +38,13 @@ namespace eval sizing {
         finger_out      10.0
         min_length      0.5
         mirror_length   1
+        source_length   4
         passes          40
+        pm_stretch      3
+        slew_margin     1.2
+        noise_margin    0.9
+        reject_margin   2
+        binding_room    0.05
     }
     # gbw_margin      f0 is the GBW row plus 20 % at the slow corner
     # gbw_band        GBW at the slow corner may lie this far above f0
@@ -75,7 +81,16 @@ namespace eval sizing {
     #                 device generator alternates the gate contacts of a
     #                 multi-finger device, which the layout does not take
     # mirror_length   shortest mirror length, for its offset (um)
+    # source_length   longest length of the battery sources; the gates of
+    #                 MFX and MFD set the servo's pole on fd, and at 8 um the
+    #                 servo loop kept 36 deg with six capacitor units
     # passes          pass limit of the sizing loop
+    # pm_stretch      deg above the stretch phase-margin row at every corner
+    # slew_margin     slew target against the slew rows
+    # noise_margin    noise target against the noise row
+    # reject_margin   dB above the PSRR and CMRR rows
+    # binding_room    least margin of a binding row, against its limit,
+    #                 that a stretch target may leave
 }
 
 proc sizing::round_to {value step} {
@@ -119,10 +134,13 @@ proc sizing::resistor {tab model r} {
 # Picks
 # ==================================================================
 
-proc sizing::all_corners {tabs sizes spec script} {
+# figures at every corner, with the stretch figures that 'stretch' names
+# (all of them when it is 'all')
+proc sizing::all_corners {tabs sizes spec {stretch all}} {
+    if {$stretch eq "all"} { set stretch {psrr cmrr noise slew} }
     set result {}
     foreach {name tab} $tabs {
-        dict set result $name [predict::figures $tab $sizes $spec]
+        dict set result $name [predict::figures $tab $sizes $spec "" 1 $stretch]
     }
     return $result
 }
@@ -178,21 +196,167 @@ proc sizing::stage_density {tab vdd vf ratio l {density 1e-6}} {
 # Sizing
 # ==================================================================
 
+# Sizes for the binding rows and for every stretch row that leaves each
+# binding row its binding_room. A stretch target that stops the loop or
+# takes that room is dropped, in the order of stretch_order, and the
+# amplifier is sized again without it; the report says which and why.
 proc sizing::size {tabs spec limits {overrides {}} {crossings {}}} {
     variable choices
-    variable pi
     set c [dict merge $choices $overrides]
+    set active [stretch_targets $limits $c]
+    set dropped {}
+    while 1 {
+        set failed [catch {size_once $tabs $spec $limits $c $crossings $active} result options]
+        if {!$failed} {
+            set short [binding_short [dict get $result figures] $limits $c [dict keys $tabs]]
+            if {$short eq ""} break
+            set reason "it leaves $short"
+        } elseif {[lrange [dict get $options -errorcode] 0 1] eq {KILNSIZE INFEASIBLE}
+                  || [lrange [dict get $options -errorcode] 0 1] eq {KILNSIZE CONVERGE}} {
+            if {[dict size $active] == 0} { return -options $options $result }
+            set reason "the sizing stops with it ($result)"
+        } else {
+            return -options $options $result
+        }
+        if {[dict size $active] == 0} break
+        set name [lindex [stretch_order $active] 0]
+        dict set dropped $name $reason
+        dict unset active $name
+    }
+    dict set result stretch [stretch_report $result $limits $active $dropped]
+    return $result
+}
+
+# stretch targets of the limits, row -> target in the figure's unit
+proc sizing::stretch_targets {limits c} {
+    set targets {}
+    foreach row [dict get $limits spec] {
+        if {![dict exists $row stretch] || [dict get $row stretch] ne "true"} { continue }
+        set name [dict get $row name]
+        switch -- [dict get $row figure] {
+            ol.pm_deg      { dict set targets $name [expr {[dict get $row min] + [dict get $c pm_stretch]}] }
+            psrr.psrr_db   { dict set targets $name [expr {[dict get $row min] + [dict get $c reject_margin]}] }
+            cmrr.cmrr_db   { dict set targets $name [expr {[dict get $row min] + [dict get $c reject_margin]}] }
+            noise.en_nv    { dict set targets $name [expr {[dict get $row max] * [dict get $c noise_margin]}] }
+            slew.rise_v_us - slew.fall_v_us {
+                dict set targets $name [expr {[dict get $row min] * [dict get $c slew_margin]}]
+            }
+        }
+    }
+    return $targets
+}
+
+# the stretch figures that the active targets need in the loop
+proc sizing::stretch_figures {active} {
+    set needed slew
+    foreach {row figure} {psrr_1k psrr cmrr_1k cmrr noise_1m noise} {
+        if {[dict exists $active $row]} { lappend needed $figure }
+    }
+    return $needed
+}
+
+# The costliest target goes first: noise in tail current and C_C, phase
+# margin in output-stage current, the rejections in mirror width and phase
+proc sizing::stretch_order {active} {
+    set order {}
+    foreach figure {noise_1m phase_margin_70 cmrr_1k psrr_1k slew_rise slew_fall} {
+        if {[dict exists $active $figure]} { lappend order $figure }
+    }
+    foreach name [dict keys $active] {
+        if {$name ni $order} { lappend order $name }
+    }
+    return $order
+}
+
+# The first binding row whose predicted margin at any corner is below
+# binding_room of its limit, as words, or empty
+proc sizing::binding_short {figures limits c corners} {
+    foreach {row key} {dc_gain gain_db gbw gbw_mhz phase_margin pm_deg supply_current idd_ua
+                       range_low low_vs_mid_db range_high high_vs_mid_db offset_sigma vos_sigma_mv} {
+        set spec [spec::row $limits $row]
+        dict for {corner f} $figures {
+            if {$corner ni $corners || ![dict exists $f $key]} { continue }
+            set v [dict get $f $key]
+            foreach {bound sense} {min 1 max -1} {
+                if {![dict exists $spec $bound]} { continue }
+                set limit [dict get $spec $bound]
+                set room [expr {$sense * ($v - $limit) / abs($limit)}]
+                if {$room < [dict get $c binding_room]} {
+                    return [format "%s at %s with %.1f %% of margin (%.4g against %g)" \
+                        $row $corner [expr {100 * $room}] $v $limit]
+                }
+            }
+        }
+    }
+    return ""
+}
+
+# Each stretch row with its target, worst predicted figure and outcome
+proc sizing::stretch_report {result limits active dropped} {
+    set figures [dict get $result figures]
+    set locked [dict keys [dict get $result state corners]]
+    set report {}
+    foreach row [dict get $limits spec] {
+        if {![dict exists $row stretch] || [dict get $row stretch] ne "true"} { continue }
+        set name [dict get $row name]
+        set key [lindex [split [dict get $row figure] .] 1]
+        set sense [expr {[dict exists $row min] ? "min" : "max"}]
+        set limit [dict get $row $sense]
+        set entry [dict create limit $limit sense $sense]
+        set values {}
+        foreach corner $locked {
+            if {[dict exists $figures $corner $key]} { lappend values [dict get $figures $corner $key] }
+        }
+        if {[llength $values] == 0} {
+            dict set entry outcome "not predicted"
+            dict set report $name $entry
+            continue
+        }
+        set worst [expr {$sense eq "min" ? [tcl::mathfunc::min {*}$values] : [tcl::mathfunc::max {*}$values]}]
+        dict set entry predicted $worst
+        set met [expr {$sense eq "min" ? $worst >= $limit : $worst <= $limit}]
+        if {[dict exists $dropped $name]} {
+            dict set entry outcome "[expr {$met ? "met" : "missed"}], not sized for: [dict get $dropped $name]"
+        } elseif {[dict exists $active $name]} {
+            dict set entry target [dict get $active $name]
+            set reached [expr {$sense eq "min" ? $worst >= [dict get $active $name] : $worst <= [dict get $active $name]}]
+            if {$reached} {
+                dict set entry outcome "met"
+            } elseif {$met} {
+                dict set entry outcome "met, short of its target"
+            } else {
+                set why [expr {[dict exists $result state stuck $name] ? [dict get $result state stuck $name] : "the loop ended short of it"}]
+                dict set entry outcome "missed: $why"
+            }
+        } else {
+            dict set entry outcome [expr {$met ? "met" : "missed"}]
+        }
+        dict set report $name $entry
+    }
+    return $report
+}
+
+proc sizing::size_once {tabs spec limits c crossings active} {
+    variable pi
     foreach row {dc_gain gbw phase_margin range_low range_high} {
         set limit($row) [dict get [spec::row $limits $row] min]
     }
     set pm_target [expr {$limit(phase_margin) + [dict get $c pm_margin]}]
+    if {[dict exists $active phase_margin_70]} {
+        set pm_target [expr {max($pm_target, [dict get $active phase_margin_70])}]
+    }
+    set slew 0
+    foreach row {slew_rise slew_fall} {
+        if {[dict exists $active $row]} { set slew [expr {max($slew, [dict get $active $row] * 1e6)}] }
+    }
     set state [dict create \
         f0 [expr {$limit(gbw) * 1e6 * [dict get $c gbw_margin]}] \
         pm_target $pm_target \
         gain_target [expr {$limit(dc_gain) + [dict get $c gain_margin]}] \
         range_target [expr {max($limit(range_low), $limit(range_high)) + [dict get $c range_margin]}] \
         supply_max [dict get [spec::row $limits supply_current] max] \
-        slew [slew_row $limits] \
+        slew $slew \
+        stretch $active stuck {} corners [dict map {k v} $tabs { list }] \
         slow [slow_corner $tabs] \
         l_pair [lindex [lengths $tabs $c] 0] \
         l_mirror [lindex [lengths $tabs $c [dict get $c mirror_length]] 0] \
@@ -200,7 +364,8 @@ proc sizing::size {tabs spec limits {overrides {}} {crossings {}}} {
         sigma [expr {tan($pm_target * $pi / 180)}] \
         cc 0.0 \
         v_tail [expr {[dict get $spec vload] / 4.0}] \
-        gbw_scale 1.0 wn_scale 1.0 wp_scale 1.0 iq_floor 0.0 area_scale 1.0 driver phase_margin]
+        gbw_scale 1.0 wn_scale 1.0 wp_scale 1.0 iq_floor 0.0 area_scale 1.0 driver phase_margin \
+        balance 1.0]
     dict set state sigma_start [dict get $state sigma]
     dict set state cc_noise [noise_cc $tabs $limits $c [dict get $state f0]]
 
@@ -212,17 +377,18 @@ proc sizing::size {tabs spec limits {overrides {}} {crossings {}}} {
     # predicts it at every corner and corrects the state.
     set converged 0
     for {set pass 1} {$pass <= [dict get $c passes]} {incr pass} {
+        dict set state pass $pass
         if {![dict exists $state stage_l] || [dict get $state stage_l] != [dict get $state l_out]} {
             dict set state stage [output_densities $tabs $crossings $spec $c [dict get $state l_out]]
             dict set state stage_l [dict get $state l_out]
         }
         lassign [build $tabs $crossings $spec $c $state] s currents
-        set figures [all_corners $tabs $s $spec {}]
+        set figures [all_corners $tabs $s $spec [stretch_figures $active]]
         lassign [correct $tabs $s $spec $c $state $figures $currents] state converged
         if {$converged} break
     }
     if {!$converged} {
-        error "sizing: the loop did not converge in [dict get $c passes] passes\
+        return -code error -errorcode {KILNSIZE CONVERGE} "sizing: the loop did not converge in [dict get $c passes] passes\
             (sigma [format %.3g [dict get $state sigma]], worst phase margin\
             [format %.1f [worst $figures pm_deg]] deg against [dict get $state pm_target])"
     }
@@ -246,7 +412,7 @@ proc sizing::size {tabs spec limits {overrides {}} {crossings {}}} {
     }
 
     # figures of the sized amplifier; the named crossings have no rows
-    set figures [all_corners $tabs $s $spec {}]
+    set figures [all_corners $tabs $s $spec]
     check_rows $figures $limits
     foreach {name tab} $crossings {
         dict set figures $name [predict::figures $tab $s $spec "" 0]
@@ -264,17 +430,6 @@ proc sizing::size {tabs spec limits {overrides {}} {crossings {}}} {
         dict set figures $name mp_half_high_vs_mid_db [dict get $rows high_vs_mid_db]
     }
     return [dict create sizes $s figures $figures choices $c state $state]
-}
-
-# the fastest of the slew rows (V/s), or 0 without one
-proc sizing::slew_row {limits} {
-    set rate 0
-    foreach row [dict get $limits spec] {
-        if {[dict get $row name] in {slew_rise slew_fall} && [dict exists $row min]} {
-            set rate [expr {max($rate, [dict get $row min] * 1e6)}]
-        }
-    }
-    return $rate
 }
 
 # ==================================================================
@@ -364,10 +519,11 @@ proc sizing::build {tabs crossings spec c state} {
 
     # mirror load, longer where its offset needs it at this pair
     set lm [dict get $state l_mirror]
-    while {[catch {mirror_width $tabs $spec $c $state $id1 $lp [dict get $s M1 w] $lm $density $ratio $lo} wm]} {
+    while {[catch {mirror_width $tabs $spec $c $state $id1 $lp [dict get $s M1 w] $lm $density $ratio $lo} mirror]} {
         set lm [next_length [lengths $tabs $c] $lm]
-        if {$lm eq ""} { error $wm $::errorInfo $::errorCode }
+        if {$lm eq ""} { error $mirror $::errorInfo $::errorCode }
     }
+    lassign $mirror wm mirror_limited
     foreach name {M3 M4} { dict set s $name [fet $wm $lm 1 2] }
     dict set s MDL [dummy [dict get $s M3]]
 
@@ -378,12 +534,14 @@ proc sizing::build {tabs crossings spec c state} {
     # error takes a quarter of the offset target at most, by length.
     set ifmax [expr {[dict get $c if_ratio] * $ib}]
     foreach {type names} {pfet {MFX MFXR MFD} nfet {MFY MFYR MFC}} {
-        set lf [battery_length $tabs $c $type $ifmax $id1 $lp [dict get $s M1 w] $lm [dict get $s M3 w]]
+        set lf [expr {min([battery_length $tabs $c $type $ifmax $id1 $lp [dict get $s M1 w] $lm [dict get $s M3 w]],
+            [dict get $c source_length])}]
         set share [expr {[dict get $c gmid_source] * $ifmax / $gm1 * sqrt(2) * [dict get $predict::avt $type] \
             / (0.25 * [dict get $c sigma_target])}]
         while 1 {
             set wf [width_at_gmid $tt $type $lf [dict get $c gmid_source] $ifmax]
             set next [next_length [lengths $tabs $c] $lf]
+            if {$next ne "" && $next > [dict get $c source_length]} { set next "" }
             if {$wf * $lf >= $share * $share * [dict get $state area_scale] || $next eq ""} break
             set lf $next
         }
@@ -406,7 +564,22 @@ proc sizing::build {tabs crossings spec c state} {
     lassign [second_pole $tt $s $spec] f2 gm2
     set cc [predict::capacitance $tt $s CC]
     dict set s RZ [resistor $tt sky130_fd_pr__res_xhigh_po_1p41 [expr {1.0 / $gm2 + 1.0 / (2 * $pi * $f2 * $cc)}]]
-    return [list $s [dict create iq $iq iq_sigma $iq_sigma]]
+
+    # MFC sits below fd, one V_SG of MFD under the supply, which at the
+    # low-supply crossing left it 49 mV out of saturation; the pfet sources
+    # widen together until it keeps the battery floor of headroom everywhere
+    for {set i 0} {$i < 12} {incr i} {
+        set least 1e9
+        foreach {name tab} [dict merge $tabs $crossings] {
+            if {[catch {predict::op $tab $s $spec} op]} { set least -1; break }
+            set least [expr {min($least, [dict get $op vds MFC] - [dict get $op devices MFC vdsat])}]
+        }
+        if {$least >= [dict get $c vf_cross_min]} break
+        foreach name {MFX MFXR MFD} {
+            dict set s $name [fet [expr {[dict get $s $name w] * 1.2}] [dict get $s $name l]]
+        }
+    }
+    return [list $s [dict create iq $iq iq_sigma $iq_sigma mirror_limited $mirror_limited]]
 }
 
 # Current per um of MP and MN, which start at equal width, the narrowest
@@ -603,10 +776,54 @@ proc sizing::correct {tabs s spec c state figures currents} {
         }
     }
 
+    # Stretch rows. Noise falls with g_m1, so C_C and the tail rise at the
+    # same GBW. The rejections rise as V_SG3 nears V_SGp, which brings the
+    # V_DS, and so the g_ds, of M1 and M2 together.
+    set stretch [dict get $state stretch]
+    dict set state stuck {}
+    if {[dict exists $stretch noise_1m]} {
+        set en [worst $figures en_nv max]
+        if {$en > [dict get $stretch noise_1m]} {
+            set converged 0
+            # only a pass at its GBW tells the noise of its g_m1
+            if {$error <= 1.0 && $error >= 1.0 / (1 + [dict get $c gbw_band])} {
+                dict set state cc_noise [expr {max([dict get $state cc_noise], [dict get $state cc]) \
+                    * min(1.5, pow($en / [dict get $stretch noise_1m], 2)) * 1.02}]
+            }
+        }
+    }
+    set short {}
+    foreach {row key} {cmrr_1k cmrr_db psrr_1k psrr_db} {
+        if {[dict exists $stretch $row] && [worst $figures $key] < [dict get $stretch $row]} { lappend short $row }
+    }
+    # A mirror that its bounds stop short of the rows goes back to its own
+    # width, because the width it would take buys nothing that a row counts.
+    if {[llength $short] && ![dict exists $state given_up]} {
+        if {![dict get $currents mirror_limited]} {
+            set converged 0
+            dict set state balance [expr {[dict get $state balance] * 0.5}]
+        } else {
+            set converged 0
+            set reached {}
+            foreach {row key} {cmrr_1k cmrr_db psrr_1k psrr_db} {
+                if {$row in $short} { lappend reached "[format %.1f [worst $figures $key]] dB" }
+            }
+            dict set state given_up "the mirror reached its pole or g_m3/g_m1 bound at pass [dict get $state pass]\
+                with [join $reached { and }], so it keeps the width of the offset rule"
+            dict set state given_up_rows $short
+            dict set state balance 1.0
+        }
+    }
+    if {[dict exists $state given_up]} {
+        foreach row [dict get $state given_up_rows] { dict set state stuck $row [dict get $state given_up] }
+    }
+
     # The supply row stops a loop that would buy its margins with current,
     # once C_C has settled (a C_C still on its way can take current back).
+    # With a stretch target it stops at once, so that the target is dropped
+    # without the passes that would only confirm it.
     set idd [worst $figures idd_ua max]
-    if {$idd > [dict get $state supply_max] && $settled} {
+    if {$idd > [dict get $state supply_max] && ($settled || [dict size $stretch])} {
         infeasible [dict get $state driver] "a pass reaches [format %.1f $pm] deg and [format %.3g $gain] dB\
             with [format %.0f $idd] uA, above the supply row's [dict get $state supply_max] uA"
     }
@@ -707,8 +924,11 @@ proc sizing::tail_fits {tabs c spec state lb gmid density_tail} {
 
 # Mirror width: the narrowest that leaves M1 its headroom at every corner,
 # which keeps the mirror pole highest, then wider for the systematic
-# offset as far as the mirror pole allows. No row limits the systematic
-# offset (the offset row is a sigma), and the tool reports it.
+# offset as far as the mirror pole allows, and whether a bound stopped it
+# short. No row limits the systematic offset (the offset row is a sigma),
+# and the tool reports it. The same V_SG3 - V_SGp leaves M1 and M2 at
+# unequal V_DS, whose unequal g_ds set CMRR and most of PSRR, so those
+# rows push the goal down by the state's balance.
 proc sizing::mirror_width {tabs spec c state id1 lp w1 lm density ratio lo} {
     set f0 [dict get $state f0]
     set tt [lindex $tabs 1]
@@ -738,12 +958,14 @@ proc sizing::mirror_width {tabs spec c state id1 lp w1 lm density ratio lo} {
     set fast 0
     dict for {name tab} $tabs { set fast [expr {max($fast, $f0 * [pair_ratio $tabs $state $name])}] }
     set wm $least
+    set limited 1
+    set goal [expr {[dict get $c sigma_target] * [dict get $state balance]}]
     while 1 {
         set m3 [tables::at_id $tt pfet $lm [expr {$id1 / $wm}] 1.0 0]
         set m4 [tables::at_id $tt pfet $lm [expr {$id1 / $wm}] $vsgp 0]
         set sys [expr {([dict get $m3 vgs] - $vsgp) * ([dict get $m1 gds] * $w1 + [dict get $m4 gds] * $wm) \
             / ([dict get $m1 gm] * $w1)}]
-        if {$sys <= [dict get $c sigma_target]} break
+        if {$sys <= $goal} { set limited 0; break }
         set next [expr {$wm * 1.1}]
         if {[catch {tables::at_id $tt pfet $lm [expr {$id1 / $next}] 1.0 0} wider]} break
         set pole [expr {[dict get $wider gm] / (4 * acos(-1) * [dict get $wider cgg])}]
@@ -751,7 +973,7 @@ proc sizing::mirror_width {tabs spec c state id1 lp w1 lm density ratio lo} {
         if {![mirror_fits $tabs $spec $c $id1 $lp $w1 $lm $next]} break
         set wm $next
     }
-    return $wm
+    return [list $wm $limited]
 }
 
 # g_m3/g_m1 and the offset sigma of pair and mirror within bounds at every corner

@@ -4,7 +4,7 @@
 
 namespace eval tables {
     # Grid (um, V)
-    variable lengths    {0.15 0.25 0.5 1 2 4}
+    variable lengths    {0.15 0.25 0.5 1 2 4 8}
     variable width      5
     variable vsbs       {0 0.1 0.2 0.3 0.4}
     variable vgs_sweep  {0 1.8 0.025}
@@ -397,6 +397,7 @@ proc tables::sweep {corner dir} {
     set fh [open [file join $dir .spiceinit] w]
     puts $fh "set ngbehavior=hsa"
     puts $fh "set ng_nomodcheck"
+    puts $fh "set num_threads=1"
     close $fh
 
     run_ngspice $name $dir $name.sp $name.log
@@ -584,7 +585,7 @@ proc tables::write_noise {name dir} {
                     set position [lsearch -exact $names $vector]
                     if {$position < 0} { error "tables: corner $name: no $vector in noise_$vgs" }
                     set value [lindex $values $position]
-                    if {![string is double -strict $value]} {
+                    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                         error "tables: corner $name: $vector is '$value' in noise_$vgs"
                     }
                     # densities are written as V/rtHz across 1 Ohm
@@ -626,13 +627,14 @@ proc tables::read_noise {path} {
         lassign $fields type l vgs id gm thermal flicker
         if {$type ni {nfet pfet}} { error "tables: $path line $number: type '$type' is not nfet or pfet" }
         foreach field [lrange $fields 1 end] {
-            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
                 error "tables: $path line $number: '$field' is not a number"
             }
         }
-        if {$id <= 0 || $gm <= 0 || $thermal <= 0 || $flicker < 0} {
+        if {$id <= 0 || $gm <= 0 || $thermal <= 0} {
             error "tables: $path line $number: current, g_m and thermal noise must be above 0"
         }
+        if {$flicker < 0} { error "tables: $path line $number: flicker noise must not be negative" }
         dict lappend result [list $type [expr {double($l)}]] [list $id $gm $thermal $flicker]
     }
     if {!$header} { error "tables: $path: no header" }

@@ -40,14 +40,54 @@ or with a message after 40. The steps of a pass are given in the following table
 | 3    | MP, MN                        | g_m2 from f2 = sigma f0 at every corner; the density from the battery floor (0.1 V at the corners, 0.02 V at the crossings) by the square law fitted to the tables; each device widened where its range row or its drive at the range end needs it |
 | 4    | MPR, MNR, MQR, MSK            | replica ratio k for I_Q/k near 0.6 I_BIAS                            |
 | 5    | RZ, CF, RF, CS                | the zero of RZ on f2 at tt; CF eight times MN's gate; RF for the largest V_F at 0.8 I_BIAS; CS in whole units for 60 deg of servo phase margin |
-| 6    | M3, M4                        | L of 1 um or more, the narrowest width that leaves M1 0.1 V of headroom, wider for the systematic offset while the mirror pole stays four times above GBW |
-| 7    | MFX, MFY and their copies     | strong inversion, long enough to load X and Y less than M2 and M4 and to keep their share of the offset |
+| 6    | M3, M4                        | L of 1 um or more, the narrowest width that leaves M1 0.1 V of headroom, wider for the systematic offset (and for the rejection rows, section 2.1) while the mirror pole stays four times above GBW |
+| 7    | MFX, MFY and their copies     | strong inversion, long enough to load X and Y less than M2 and M4 and to keep their share of the offset, at most 4 um; MFX, MFXR and MFD wider where MFC would keep less than 0.02 V of headroom at a corner or crossing |
 | 8    | lengths                       | the pair (from 0.5 um) and the mirror (from 1 um) are raised for the DC-gain row plus 3 dB while the slower pole fits the phase-margin room, then the output devices, then I_Q |
 
 The margins, densities and ratios that the specification leaves open are the `choices` of
-`lib/kilnsize/sizing.tcl`, each with its reason. No current or length is among them. The reference
-comes out with a 22 uA tail, M1 and M2 at 64 um / 4 um, M3 and M4 at 8.7 um / 2 um, MP and MN at
-192 um / 0.5 um, I_Q near 51 uA and C_C of 5.2 pF (`views/kiln_opamp.sizes.tcl`).
+`lib/kilnsize/sizing.tcl`, each with its reason. Every current and length of the amplifier follows from
+them and the specification; the lengths among them only bound the table lengths that a rule may take. The reference
+comes out with a 32 uA tail, M1 and M2 at 20.3 um / 2 um, M3 and M4 at 21.1 um / 2 um, MP and MN at
+223 um / 0.5 um, I_Q near 59 uA and C_C of 4.5 pF (`views/kiln_opamp.sizes.tcl`).
+
+### 2.1 Stretch rows
+
+The stretch rows of the specification table are sizing targets as well. Each is sized for with a
+margin, and a target is dropped where the amplifier cannot reach it without leaving a binding
+row less than 5 % of its limit at some corner. The targets and the means of each are given in the
+following table.
+
+| Row             | Target                  | Means                                                                 |
+|-----------------|-------------------------|-----------------------------------------------------------------------|
+| phase_margin_70 | row + 3 deg             | sigma, as for the binding phase-margin row                            |
+| slew_rise, slew_fall | 1.2 times the row  | g_m/I_D of the pair at the slow corner at most 4 pi f0 / SR, checked once against the tail headroom |
+| noise_1m        | 0.9 times the row       | C_C, and with it g_m1 and the tail at the same GBW                    |
+| psrr_1k, cmrr_1k | row + 2 dB             | the mirror widened towards V_SG3 = V_SGp, within its pole and g_m3/g_m1 |
+| area            | none                    | the layout                                                            |
+
+The tool predicts every stretch figure at every corner. PSRR and CMRR come from a small-signal
+network of the whole cell at its predicted operating point, with the VDD ripple or the common-mode
+drive as a source. The noise density at 1 MHz sums the drain noise of every transistor, carried to
+OUT by the same network and referred to INP. The thermal and flicker drain noise per um come from
+a noise run in the table sweep at every corner (build/tables/NAME.noise.csv). The slew rates are
+the tail current at its slewing tail voltage over C_C, which also takes the step of node X against
+OUT. A target that stops the sizing loop or costs a binding row's margin is dropped, noise first,
+then phase margin, CMRR, PSRR and slew, and the amplifier is sized again without it.
+
+`kilnsize size` ends predict.txt with one line for each stretch row: its limit, target, worst
+predicted figure of the locked corners and outcome, with the reason for any miss. For the
+reference these read as in the following table (the sizing of the CI run of section 7).
+
+| Row             | Target      | Predicted  | Outcome                                                        |
+|-----------------|-------------|------------|----------------------------------------------------------------|
+| phase_margin_70 | 73 deg      | 80.8 deg   | met                                                            |
+| slew_rise       | 6 V/us      | 6.01 V/us  | met                                                            |
+| slew_fall       | 6 V/us      | 6.24 V/us  | met                                                            |
+| psrr_1k         | 62 dB       | 49.5 dB    | missed, the mirror reaches its pole bound first and keeps the width of the offset rule |
+| cmrr_1k         | 62 dB       | 55.2 dB    | missed, as psrr_1k                                             |
+| noise_1m        | 18 nV/rtHz  | 32.0 nV/rtHz | missed, not sized for: the supply row stops the loop near 460 uA |
+
+The mechanisms behind the misses are in doc/design_review.rst, section 4 (items 12 and 13).
 
 `kilnsize size` writes build/opamp/predict.txt and predict.csv with every figure at the three
 corners and the two named crossings ss_cold (ss, -40 C, 1.8 V) and ff_hot_low (ff, 125 C,
@@ -75,14 +115,15 @@ supply. Only a run whose last line reads SIGNOFF PASS is signed off. While rows 
 | `kilnsize tables -corner NAME`        | build/tables/NAME.csv and NAME.passives.csv, one ngspice run  |
 | `kilnsize size`                       | build/opamp/sizes.tcl, predict.csv, predict.txt, views/kiln_opamp.sizes.tcl |
 | `kilnsize netlist`                    | build/opamp/kiln_opamp.spice from sizes.tcl alone, one line for each finger |
-| `kilnsize check ?-benches LIST?`      | short benches on the schematic at every corner (the op bench also at the crossings), predicted against simulated, simulated I_Q, f2 and sigma written into predict.csv and predict.txt |
+| `kilnsize check ?-benches LIST?`      | short benches on the schematic at every corner (the op bench also at the crossings), predicted against simulated, simulated I_Q, f2 and sigma written into predict.csv and predict.txt; the benches are ol, range, supply, op, servo, pole, psrr, cmrr, noise and slew |
 | `kilnsize twoload A1 RL1 A2 RL2`      | R_out and A_OL from the gains in dB at two loads             |
 | `kilnsize sigma`                      | phase margin for sigma = 0.5, 1, 2, 3 and 5                  |
 
 The commands run as `tclsh bin/kilnsize ...` from the project's root. A specification that
 cannot be met stops `kilnsize size` with a message that names the row, and no file is written.
-`kilnsize check` fails where GBW, phase margin, f2, sigma, I_Q or the servo's phase margin lie more
-than 20 % from simulation, or a range row more than 1 dB.
+`kilnsize check` fails where GBW, phase margin, f2, sigma, I_Q, the servo's phase margin, the noise
+or a slew rate lie more than 20 % from simulation, a range row more than 1 dB, or PSRR or CMRR more
+than 4 dB or with the wrong sign.
 
 ## 5. Specification family
 
@@ -99,17 +140,17 @@ prediction errors the largest.
 
 | Member     | R_L     | C_L    | GBW min | PM min | Outcome                 | I_Q (tt) | I_DD max (pred.) | Gain    | GBW       | PM       | GBW err | PM err |
 |------------|---------|--------|---------|--------|-------------------------|----------|------------------|---------|-----------|----------|---------|--------|
-| rl_5k      | 5 kOhm  | 10 pF  | 5 MHz   | 60 deg | met                     | 102 uA   | 217 uA           | 65.4 dB | 6.24 MHz  | 75.7 deg | 0.9 %   | 0.2 %  |
-| rl_2k      | 2 kOhm  | 10 pF  | 5 MHz   | 60 deg | miss (phase_margin)     |          |                  |         |           |          |         |        |
-| light_fast | 50 kOhm | 2 pF   | 12 MHz  | 60 deg | met                     | 19 uA    | 104 uA           | 64.8 dB | 14.92 MHz | 74.6 deg | 0.8 %   | 0.8 %  |
-| heavy_slow | 20 kOhm | 30 pF  | 2 MHz   | 75 deg | met                     | 117 uA   | 200 uA           | 69.8 dB | 2.60 MHz  | 84.3 deg | 0.5 %   | 0.1 %  |
-| cl_30p     | 10 kOhm | 30 pF  | 5 MHz   | 65 deg | met                     | 144 uA   | 269 uA           | 68.2 dB | 6.30 MHz  | 79.7 deg | 0.8 %   | 0.4 %  |
-| mid_8m     | 20 kOhm | 5 pF   | 8 MHz   | 70 deg | met                     | 57 uA    | 160 uA           | 67.3 dB | 9.85 MHz  | 79.5 deg | 0.1 %   | 0.4 %  |
+| rl_5k      | 5 kOhm  | 10 pF  | 5 MHz   | 60 deg | met                     | 93 uA    | 300 uA           | 64.4 dB | 6.43 MHz  | 93.9 deg | 2.0 %   | 0.8 %  |
+| rl_2k      | 2 kOhm  | 10 pF  | 5 MHz   | 60 deg | met                     | 192 uA   | 364 uA           | 62.0 dB | 6.10 MHz  | 98.7 deg | 1.9 %   | 0.8 %  |
+| light_fast | 50 kOhm | 2 pF   | 12 MHz  | 60 deg | met                     | 27 uA    | 240 uA           | 68.2 dB | 14.62 MHz | 78.4 deg | 0.9 %   | 0.7 %  |
+| heavy_slow | 20 kOhm | 30 pF  | 2 MHz   | 75 deg | met                     | 117 uA   | 199 uA           | 69.9 dB | 2.44 MHz  | 84.5 deg | 0.6 %   | 0.2 %  |
+| cl_30p     | 10 kOhm | 30 pF  | 5 MHz   | 65 deg | met                     | 173 uA   | 315 uA           | 69.8 dB | 6.25 MHz  | 83.0 deg | 0.6 %   | 0.7 %  |
+| mid_8m     | 20 kOhm | 5 pF   | 8 MHz   | 70 deg | met                     | 57 uA    | 160 uA           | 67.5 dB | 9.87 MHz  | 79.5 deg | 0.1 %   | 0.5 %  |
 | cl_500p    | 10 kOhm | 500 pF | 12 MHz  | 75 deg | infeasible as meant     |          |                  |         |           |          |         |        |
 
-rl_2k stops at the phase-margin row: the DC gain at 2 kOhm holds I_Q near 180 uA, MP and MN of
-0.5 um then load node X, and the pass that restores the phase margin needs 524 uA against the
-supply row. It is a listed miss (kilnsize:family:rl_2k).
+rl_2k, a listed miss of the previous build, is now sized. The tables reach 8 um, and the 2 kOhm load
+takes I_Q near 190 uA for its DC gain. Each member carries the stretch rows of the reference, and the
+tool drops a stretch target that would cost a binding row (section 2.1).
 
 No two-stage amplifier of this kind can meet cl_500p inside the supply row. At 75 deg the second
 pole must lie near 3.7 times the GBW (about 45 MHz), which asks for about 140 mS in the output
@@ -190,49 +231,89 @@ shares the reference's tables.
 
 ## 8. Figures
 
-The following figures come from `signoff run signoff/opamp.toml` in the same CI run, on the
-extracted netlist with wire resistance (parasitics = "rc"). The worst corner is named, and
-signoff's own table is written to build/signoff/opamp/spec/table.md.
+The following figures come from `signoff run signoff/opamp.toml` on the commit of this build, run
+on the development machine, on the extracted netlist with wire resistance (parasitics = "rc").
+The worst corner is named, and signoff's own table is written to
+build/signoff/opamp/spec/table.md.
 
-| Row              | Limit        | Worst     | Corner  |
-|------------------|--------------|-----------|---------|
-| dc_gain          | 60 dB min    | 62.8 dB   | ss_hot  |
-| gbw              | 5 MHz min    | 5.64 MHz  | ss_hot  |
-| phase_margin     | 60 deg min   | 72.3 deg  | ff_cold |
-| supply_current   | 400 uA max   | 136 uA    | ss_hot  |
-| range_low        | -6 dB min    | -0.06 dB  | ff_cold |
-| range_high       | -6 dB min    | -3.79 dB  | ss_hot  |
-| offset_sigma     | 2 mV max     | 1.07 mV   | ss_hot  |
-| gbw_prediction   | 20 % max     | 8.1 %     | ff_cold |
-| pm_prediction    | 20 % max     | 2.3 %     | tt      |
-| icmr_high_inside | 0 mV min     | 92.2 mV   | ff_cold |
-| icmr_low_inside  | 0 mV min     | 315.0 mV  | tt      |
-| servo_settles    | 100 uV max   | 1.1 uV    | tt      |
-| iq_prediction    | 20 % max     | 4.0 %     | ff_cold |
+| Row              | Limit          | Worst        | Corner  | Status  |
+|------------------|----------------|--------------|---------|---------|
+| dc_gain          | 60 dB min      | 62.9 dB      | ss_hot  | met     |
+| gbw              | 5 MHz min      | 5.44 MHz     | ss_hot  | met     |
+| phase_margin     | 60 deg min     | 81.2 deg     | ff_cold | met     |
+| supply_current   | 400 uA max     | 150 uA       | ss_hot  | met     |
+| range_low        | -6 dB min      | -0.36 dB     | ff_cold | met     |
+| range_high       | -6 dB min      | -3.39 dB     | ss_hot  | met     |
+| offset_sigma     | 2 mV max       | 1.34 mV      | ss_hot  | met     |
+| gbw_prediction   | 20 % max       | 15.3 %       | ff_cold | met     |
+| pm_prediction    | 20 % max       | 0.53 %       | ff_cold | met     |
+| icmr_high_inside | 0 mV min       | 123.0 mV     | ff_cold | met     |
+| icmr_low_inside  | 0 mV min       | 320.4 mV     | ff_cold | met     |
+| servo_settles    | 100 uV max     | 0.5 uV       | ff_cold | met     |
+| iq_prediction    | 20 % max       | 7.1 %        | ff_cold | met     |
+| phase_margin_70  | 70 deg min     | 81.2 deg     | ff_cold | met (stretch) |
+| slew_rise        | 5 V/us min     | 5.02 V/us    | ss_hot  | met (stretch) |
+| slew_fall        | 5 V/us min     | 5.48 V/us    | ss_hot  | met (stretch) |
+| psrr_1k          | 60 dB min      | 49.4 dB      | ss_hot  | missed (stretch) |
+| cmrr_1k          | 60 dB min      | 57.3 dB      | ss_hot  | missed (stretch) |
+| noise_1m         | 20 nV/rtHz max | 33.0 nV/rtHz | ss_hot  | missed (stretch) |
+| area             | 15000 um2 max  | 69205 um2    | cell    | missed (stretch) |
 
-The two-load rows are open until the twoload bench is built, so the verdict is SIGNOFF OPEN. The
-stretch row phase_margin_70 is met at 72.3 deg, and the area is missed at 28009 um2 against
-15000 um2. Every open item stands in `signoff/pending`.
+The two-load rows are open until the twoload bench is built, so the verdict is SIGNOFF OPEN. Every
+open item stands in `signoff/pending`. The area grew from 28009 um2 of the previous build, because
+the slew target lowers the pair's g_m/I_D and the bias mirrors and the tail then take 4 um for
+their copy error at the lower tail voltage.
 
-### 8.1 Output-stage quiescent current
+### 8.1 Stretch benches
+
+The stretch benches run on the extracted cell at every corner, with the specification's load of
+10 kOhm to 0.9 V and 10 pF. They are given in the following table.
+
+| Bench | Set-up                                                          | Figure                               |
+|-------|-----------------------------------------------------------------|--------------------------------------|
+| psrr  | follower at 0.9 V, AC ripple on VDD                             | -20 log of v(OUT)/v(VDD) at 1 kHz    |
+| cmrr  | open loop with the DC servo to the common mode, two AC runs      | differential over common-mode gain at 1 kHz |
+| noise | follower at 0.9 V                                               | input-referred density at 1 MHz (ngspice noise, over the gain from INP) |
+| slew  | inverting gain of -1 about 0.9 V, 10 kOhm input and feedback, output steps 0.4 V to 1.4 V and back | steepest slope between 20 % and 80 % of each step |
+
+The slew figure follows the notes' definition of the slew rate as the maximum slope of the output
+(*Single-Ended operational amplifiers*, section "Design specifications for the amplifier response
+speed"). `kilnsize check` runs the same four benches on the schematic and compares each figure with
+the prediction. The following table gives that comparison at ss_hot from the same build.
+
+| Figure    | Predicted      | Schematic      | Extracted      |
+|-----------|----------------|----------------|----------------|
+| psrr_db   | 49.5 dB        | 49.5 dB        | 49.4 dB        |
+| cmrr_db   | 55.2 dB        | 56.6 dB        | 57.3 dB        |
+| en_nv     | 31.9 nV/rtHz   | 32.0 nV/rtHz   | 33.0 nV/rtHz   |
+| rise_v_us | 6.01 V/us      | 5.63 V/us      | 5.02 V/us      |
+| fall_v_us | 6.24 V/us      | 6.23 V/us      | 5.48 V/us      |
+
+The slew rates were compared with I_tail / C_C, and the noise with the thermal floor of the pair
+and the mirror, in tests/stretch.test. Planted sense faults of the psrr and cmrr decks (gain read
+for rejection, and the two drives swapped) fail the self-check there.
+
+### 8.2 Output-stage quiescent current
 
 The iq bench sums the drain currents of every MP and every MN finger of the extracted cell in an
 unloaded follower at 0.9 V, and the two sums must agree within 2 %. The following table gives the
-MP sum of the same CI run against the prediction of `kilnsize size` and the schematic figure of
+MP sum of the same run against the prediction of `kilnsize size` and the schematic figure of
 `kilnsize check`.
 
 | Corner  | Predicted | Schematic | Extracted, "rc" | Error   |
 |---------|-----------|-----------|-----------------|---------|
-| tt      | 51.10 uA  | 49.87 uA  | 49.37 uA        | 3.4 %   |
-| ss_hot  | 51.95 uA  | 50.36 uA  | 50.03 uA        | 3.7 %   |
-| ff_cold | 50.96 uA  | 49.65 uA  | 48.90 uA        | 4.0 %   |
+| tt      | 59.33 uA  | 57.23 uA  | 55.66 uA        | 6.2 %   |
+| ss_hot  | 60.11 uA  | 58.57 uA  | 57.29 uA        | 4.7 %   |
+| ff_cold | 59.34 uA  | 57.13 uA  | 55.15 uA        | 7.1 %   |
 
-### 8.2 Planted faults
+### 8.3 Planted faults
 
 Each fault scales one value of the built sizes.tcl with tests/faults/damage.tcl and redraws the
-views with `make redraw`. The outcomes in the same CI run are given in the following table.
+views with `make redraw`. The outcomes in the same run are given in the following table.
 
 | Fault              | Damage                 | Must fail          | Worst iq_err_pct    | Outcome |
 |--------------------|------------------------|--------------------|---------------------|---------|
-| mnr_quarter_width  | MNR width times 0.25   | spec:iq_prediction | 94.1 % at ff_cold   | caught  |
-| mfyr_four_length   | MFYR length times 4    | spec:iq_prediction | 25.2 % at ss_hot    | caught  |
+| mnr_quarter_width  | MNR width times 0.25   | spec:iq_prediction | 86.2 % at ff_cold   | caught  |
+| mfyr_four_length   | MFYR length times 4    | spec:iq_prediction | 21.0 % at ss_hot    | caught  |
+
+The mfyr_four_length fault is caught by 1 % at one corner only (9.8 % at tt, 0.6 % at ff_cold).
