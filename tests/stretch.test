@@ -259,11 +259,11 @@ test log-garbled {a psrr_db that is no number fails} -body {
     failure { check::figures $log }
 } -match glob -result {check: *run.log: cannot read 'psrr_db = *'}
 
-test log-letters {a psrr_db with letters is no figure, so the reading finds none} -body {
+test log-letters {a psrr_db with letters fails the reading} -body {
     set log [file join [scratch] run.log]
     write_text $log [regsub -line {^psrr_db = (\S+)$} [read_text $psrr_log] {psrr_db = 5.4x}]
-    list [dict exists [check::figures $log] psrr_db] [failure { simulated $log psrr_db }]
-} -result {0 {no psrr_db in the log}}
+    failure { check::figures $log }
+} -match glob -result {check: *run.log: cannot read 'psrr_db = 5.4x'}
 
 test log-cut {a cmrr log cut before its figure has no cmrr_db} -body {
     set text [read_text $cmrr_log]

@@ -325,7 +325,7 @@ test deck-text {deck loads the corner's model sets once and sweeps V_DS from 50 
         [regexp -all -line {^Xp\d dp gp sp bp sky130_fd_pr__pfet_01v8 W=5 L=[0-9.]+ nf=1$} $text] \
         [regexp -line {^  dc vgs 0 1\.8 0\.025 vds 0\.05 1\.8 0\.05$} $text] \
         [regexp -line {^foreach vsb 0 0\.1 0\.2 0\.3 0\.4$} $text]
-} -result {1 1 1 1 1 1 6 6 1 1}
+} -result [list 1 1 1 1 1 1 [llength $tables::lengths] [llength $tables::lengths] 1 1]
 
 test deck-nominal {a corner without res and cap takes the typical sets} -body {
     set text [tables::deck {name tt process tt vdd 1.8 temp 27}]
@@ -370,8 +370,9 @@ test sweep-tt-file {tt sweep writes the full grid} -body {
         [dict get $table lengths] [llength [dict get $table vgs]] \
         [lindex [dict get $table vds] 0] [llength [dict get $table vds]] \
         [dict get $table vsb]
-} -result {1 type,l,vsb,vds,vgs,id_per_um,gm_per_um,gds_per_um,vth,vdsat,cgg_per_um,cgd_per_um,cm_per_um\
-    157680 {0.15 0.25 0.5 1.0 2.0 4.0} 73 0.05 36 {0.0 0.1 0.2 0.3 0.4}}
+} -result [list 1 type,l,vsb,vds,vgs,id_per_um,gm_per_um,gds_per_um,vth,vdsat,cgg_per_um,cgd_per_um,cm_per_um \
+    [expr {2 * [llength $tables::lengths] * 5 * 36 * 73}] [lmap l $tables::lengths { expr {double($l)} }] \
+    73 0.05 36 {0.0 0.1 0.2 0.3 0.4}]
 
 test sweep-tt-nfet {tt NFET L = 0.5 um is plausible} -body {
     set table [tt_table]

@@ -522,12 +522,18 @@ proc tables::write_passives {name dir} {
     file delete [file join $dir passive_r] [file join $dir passive_c]
 }
 
-proc tables::read_passives {path} {
-    variable resistors
+# trimmed lines of a sidecar file
+proc tables::read_lines {path} {
     if {![file exists $path]} { error "tables: $path: no such file" }
     set fh [open $path]
     set lines [split [string trim [::read $fh]] \n]
     close $fh
+    return $lines
+}
+
+proc tables::read_passives {path} {
+    variable resistors
+    set lines [read_lines $path]
     set result {}
     set header 0
     foreach line $lines {
@@ -605,10 +611,7 @@ proc tables::write_noise {name dir} {
 # Rows of each type and length, ordered by current
 proc tables::read_noise {path} {
     variable lengths
-    if {![file exists $path]} { error "tables: $path: no such file" }
-    set fh [open $path]
-    set lines [split [string trim [::read $fh]] \n]
-    close $fh
+    set lines [read_lines $path]
     set header 0
     set result {}
     set number 0
