@@ -785,8 +785,18 @@ proc sizing::correct {tabs s spec c state figures currents} {
         set en [worst $figures en_nv max]
         if {$en > [dict get $stretch noise_1m]} {
             set converged 0
+            # The tail grows with g_m1 as the square of the noise ratio, so
+            # a row beyond the supply is dropped without the passes that
+            # would only confirm it
+            set need [expr {pow($en / [dict get $stretch noise_1m], 2)}]
+            set estimate [expr {[worst $figures idd_ua max] + [worst $figures itail_ua max] * ($need - 1)}]
+            set in_band [expr {$error <= 1.0 && $error >= 1.0 / (1 + [dict get $c gbw_band])}]
+            if {$in_band && $estimate > [dict get $state supply_max]} {
+                infeasible noise_1m "g_m1 must rise [format %.2f $need] times, which puts about\
+                    [format %.0f $estimate] uA on the supply row's [dict get $state supply_max] uA"
+            }
             # only a pass at its GBW tells the noise of its g_m1
-            if {$error <= 1.0 && $error >= 1.0 / (1 + [dict get $c gbw_band])} {
+            if {$in_band} {
                 dict set state cc_noise [expr {max([dict get $state cc_noise], [dict get $state cc]) \
                     * min(1.5, pow($en / [dict get $stretch noise_1m], 2)) * 1.02}]
             }
