@@ -647,6 +647,204 @@ test sigma-start-70 {a 70 deg row starts sigma at tan(75 deg), a 60 deg row at t
 } -result {{75 3.7321 3.7321} {73 3.2709 3.2709}}
 
 # ==================================================================
+# Stretch rows
+# ==================================================================
+
+set stretch_limits [spec::read_limits signoff/opamp.limits.toml]
+set stretch_rows {phase_margin_70 psrr_1k cmrr_1k noise_1m slew_rise slew_fall area}
+
+# Rows plus pm_stretch (3 deg) or reject_margin (2 dB), the noise row
+# times noise_margin (0.9) and the slew rows times slew_margin (1.2)
+test stretch-targets {each stretch row of the table has its target, area none} -body {
+    set targets [sizing::stretch_targets $stretch_limits $sizing::choices]
+    list [dict keys $targets] [lmap {row target} $targets { expr {$target == [dict get {
+        phase_margin_70 73 psrr_1k 62 cmrr_1k 62 noise_1m 18 slew_rise 6 slew_fall 6} $row]} }] \
+        [dict exists $targets area]
+} -result {{phase_margin_70 psrr_1k cmrr_1k noise_1m slew_rise slew_fall} {1 1 1 1 1 1} 0}
+
+test stretch-targets-choices {the targets follow the choices} -body {
+    set c [dict merge $sizing::choices {pm_stretch 5 reject_margin 1 noise_margin 0.5 slew_margin 2}]
+    sizing::stretch_targets $stretch_limits $c
+} -result {phase_margin_70 75 psrr_1k 61 cmrr_1k 61 noise_1m 10.0 slew_rise 10 slew_fall 10}
+
+test stretch-targets-binding {binding rows have no target} -body {
+    set binding [dict create spec [lmap row [dict get $stretch_limits spec] {
+        if {[dict exists $row stretch]} continue
+        set row
+    }]]
+    sizing::stretch_targets $binding $sizing::choices
+} -result {}
+
+test stretch-targets-missing {a choice that a target needs, when missing, fails} -body {
+    expr {[failure { sizing::stretch_targets $stretch_limits [dict remove $sizing::choices pm_stretch] }] ne "no error"}
+} -result 1
+
+test stretch-order {the costliest targets first, then the others as given, in both orders} -body {
+    set keys {slew_fall psrr_1k area noise_1m slew_rise other cmrr_1k phase_margin_70}
+    lmap order [list $keys [lreverse $keys]] {
+        set active {}
+        foreach name $order { dict set active $name 1 }
+        sizing::stretch_order $active
+    }
+} -result {{noise_1m phase_margin_70 cmrr_1k psrr_1k slew_rise slew_fall area other} {noise_1m phase_margin_70 cmrr_1k psrr_1k slew_rise slew_fall other area}}
+
+test stretch-order-part {only the names given, the costliest first} -body {
+    list [sizing::stretch_order {slew_rise 6 cmrr_1k 62}] [sizing::stretch_order {}]
+} -result {{cmrr_1k slew_rise} {}}
+
+# Figures well inside every binding row, with one figure replaced. The
+# figures are written as reals, as the predictions give them; see
+# binding-short-integer.
+set inside {gain_db 80.0 gbw_mhz 10.0 pm_deg 75.0 idd_ua 200.0 low_vs_mid_db -2.0 high_vs_mid_db -2.0
+            vos_sigma_mv 1.0}
+proc short_with {key value {corners {tt}}} {
+    set figures [dict create tt $::inside ss_hot [dict replace $::inside $key $value]]
+    sizing::binding_short $figures $::stretch_limits $sizing::choices $corners
+}
+
+# 5 % of margin is 63 dB against the 60 dB row, 380 uA against the
+# 400 uA row and -5.7 dB against the -6 dB rows
+test binding-short-inside {figures well inside every row leave room} -body {
+    sizing::binding_short [dict create tt $inside ss_hot $inside] $stretch_limits $sizing::choices {tt ss_hot}
+} -result {}
+
+test binding-short-gain {63.01 dB leaves room, 62.99 dB does not} -body {
+    list [short_with gain_db 63.01 {tt ss_hot}] [short_with gain_db 62.99 {tt ss_hot}]
+} -match glob -result {{} {dc_gain at ss_hot with * % of margin (62.99 against 60)}}
+
+test binding-short-supply {379.9 uA leaves room, 380.1 uA does not} -body {
+    list [short_with idd_ua 379.9 {tt ss_hot}] [short_with idd_ua 380.1 {tt ss_hot}]
+} -match glob -result {{} {supply_current at ss_hot with * % of margin (380.1 against 400)}}
+
+test binding-short-negative {against the -6 dB row, -5.69 dB leaves room and -5.71 dB does not} -body {
+    list [short_with high_vs_mid_db -5.69 {tt ss_hot}] [short_with high_vs_mid_db -5.71 {tt ss_hot}]
+} -match glob -result {{} {range_high at ss_hot with * % of margin (-5.71 against -6)}}
+
+test binding-short-message {the words name the row, the corner, the margin and the limit} -body {
+    short_with pm_deg 62.0 {tt ss_hot}
+} -result {phase_margin at ss_hot with 3.3 % of margin (62 against 60)}
+
+test binding-short-crossing {a corner not listed is ignored, even past its limit} -body {
+    list [short_with gain_db 50 {tt}] [short_with idd_ua 500 {tt}]
+} -result {{} {}}
+
+test binding-short-orders {the short corner is named in both orders} -body {
+    set short [dict replace $inside gain_db 62.0]
+    list [sizing::binding_short [dict create tt $inside ss_hot $short] $stretch_limits $sizing::choices {tt ss_hot}] \
+        [sizing::binding_short [dict create ss_hot $short tt $inside] $stretch_limits $sizing::choices {tt ss_hot}]
+} -result {{dc_gain at ss_hot with 3.3 % of margin (62 against 60)} {dc_gain at ss_hot with 3.3 % of margin (62 against 60)}}
+
+# With both corners short the first of the figures is named, not the worse
+test binding-short-both {with both corners short the row is named in both orders} -body {
+    set a [dict replace $inside gain_db 62.0]
+    set b [dict replace $inside gain_db 61.0]
+    list [sizing::binding_short [dict create tt $a ss_hot $b] $stretch_limits $sizing::choices {tt ss_hot}] \
+        [sizing::binding_short [dict create ss_hot $b tt $a] $stretch_limits $sizing::choices {tt ss_hot}]
+} -result {{dc_gain at tt with 3.3 % of margin (62 against 60)} {dc_gain at ss_hot with 1.7 % of margin (61 against 60)}}
+
+# The margin is an expr division, which truncates when the figure and
+# the limit are both integers: 80 dB against the 60 dB row gives 0 %
+known_bug binding-short-integer "sizing::binding_short truncates the margin to a whole number when the figure and the limit are integers"
+test binding-short-integer {figures written as integers leave the same room as reals} -constraints knownBug -body {
+    set integers {gain_db 80 gbw_mhz 10 pm_deg 75 idd_ua 200 low_vs_mid_db -2 high_vs_mid_db -2 vos_sigma_mv 1}
+    sizing::binding_short [dict create tt $integers] $stretch_limits $sizing::choices {tt}
+} -result {}
+
+test binding-short-garbled {a garbled figure fails} -body {
+    expr {[failure { short_with gain_db 8O {tt ss_hot} }] ne "no error"}
+} -result 1
+
+# A listed corner without a figure is skipped, so the row passes unchecked
+# there, where sizing::worst and sizing::check_rows fail
+known_bug binding-short-missing "sizing::binding_short skips a listed corner that lacks a figure instead of failing"
+test binding-short-missing {a listed corner without a figure fails} -constraints knownBug -body {
+    set figures [dict create tt $inside ss_hot [dict remove $inside gain_db]]
+    expr {[failure { sizing::binding_short $figures $stretch_limits $sizing::choices {tt ss_hot} }] ne "no error"}
+} -result 1
+
+# Two locked corners and a crossing, ss_cold, whose figures are worse
+# than both and must not count. Each row's two values are given to tt
+# and ss_hot in both orders.
+set stretch_values {
+    pm_deg    {75 74}   psrr_db   {63 59}  cmrr_db   {61 63}
+    en_nv     {19 21}   rise_v_us {4 6}    fall_v_us {5.5 5.2}
+}
+set stretch_cold {pm_deg 50 psrr_db 40 cmrr_db 40 en_nv 40 rise_v_us 1 fall_v_us 1}
+set stretch_active {phase_margin_70 73 psrr_1k 62 cmrr_1k 62 noise_1m 18}
+set stretch_dropped {slew_rise {it leaves dc_gain short} slew_fall {the sizing stops with it}}
+
+proc stretch_result {first second} {
+    set figures {}
+    foreach corner [list $first $second] index {0 1} {
+        dict for {key pair} $::stretch_values { dict set figures $corner $key [lindex $pair $index] }
+    }
+    dict set figures ss_cold $::stretch_cold
+    return [dict create figures $figures \
+        state [dict create corners [dict create $first {} $second {}] stuck {psrr_1k {the mirror is at its width bound}}]]
+}
+
+proc outcomes {report} {
+    lmap {row entry} $report {
+        list $row [expr {[dict exists $entry predicted] ? [dict get $entry predicted] : "-"}] [dict get $entry outcome]
+    }
+}
+
+test stretch-report {each outcome, worst over the locked corners, in both orders} -body {
+    lmap order {{tt ss_hot} {ss_hot tt}} {
+        outcomes [sizing::stretch_report [stretch_result {*}$order] $stretch_limits $stretch_active $stretch_dropped]
+    }
+} -result [lrepeat 2 [list \
+    {phase_margin_70 74 met} \
+    {psrr_1k 59 {missed: the mirror is at its width bound}} \
+    {cmrr_1k 61 {met, short of its target}} \
+    {noise_1m 21 {missed: the loop ended short of it}} \
+    {slew_rise 4 {missed, not sized for: it leaves dc_gain short}} \
+    {slew_fall 5.2 {met, not sized for: the sizing stops with it}} \
+    {area - {not predicted}}]]
+
+test stretch-report-entry {an active row carries its limit, sense and target} -body {
+    set report [sizing::stretch_report [stretch_result tt ss_hot] $stretch_limits $stretch_active $stretch_dropped]
+    list [dict get $report noise_1m] [dict get $report slew_rise] [dict get $report area]
+} -result {{limit 20 sense max predicted 21 target 18 outcome {missed: the loop ended short of it}} {limit 5 sense min predicted 4 outcome {missed, not sized for: it leaves dc_gain short}} {limit 15000 sense max outcome {not predicted}}}
+
+# Against the 73 deg target of the 70 deg row and the 18 nV/rtHz target
+# of the 20 nV/rtHz row
+test stretch-report-limits {just past the target and just past the row, both senses} -body {
+    set result {}
+    foreach {key row values} {pm_deg phase_margin_70 {73 72.99 70 69.99} en_nv noise_1m {18 18.01 20 20.01}} {
+        foreach value $values {
+            set figures [dict create tt [dict create $key $value]]
+            set report [sizing::stretch_report [dict create figures $figures state {corners {tt {}} stuck {}}] \
+                $stretch_limits $stretch_active {}]
+            lappend result [dict get $report $row outcome]
+        }
+    }
+    set result
+} -result {met {met, short of its target} {met, short of its target} {missed: the loop ended short of it} met {met, short of its target} {met, short of its target} {missed: the loop ended short of it}}
+
+test stretch-report-inactive {a row neither active nor dropped is met or missed against its row} -body {
+    set report [sizing::stretch_report [stretch_result tt ss_hot] $stretch_limits {} {}]
+    lmap row {phase_margin_70 psrr_1k cmrr_1k noise_1m} { dict get $report $row outcome }
+} -result {met missed met missed}
+
+test stretch-report-garbled {a garbled figure fails} -body {
+    set result [stretch_result tt ss_hot]
+    dict set result figures tt pm_deg 7O
+    expr {[failure { sizing::stretch_report $result $stretch_limits $stretch_active {} }] ne "no error"}
+} -result 1
+
+test stretch-report-no-state {a result without its locked corners fails} -body {
+    set result [stretch_result tt ss_hot]
+    dict unset result state
+    expr {[failure { sizing::stretch_report $result $stretch_limits $stretch_active {} }] ne "no error"}
+} -result 1
+
+test stretch-reference {the reference reports an outcome for each of the seven stretch rows} -body {
+    set stretch [dict get [reference] stretch]
+    list [dict keys $stretch] [lmap {row entry} $stretch { dict exists $entry outcome }]
+} -result [list $stretch_rows {1 1 1 1 1 1 1}]
+
+# ==================================================================
 # Infeasible specification
 # ==================================================================
 
