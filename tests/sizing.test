@@ -722,7 +722,7 @@ test binding-short-negative {against the -6 dB row, -5.69 dB leaves room and -5.
 
 test binding-short-message {the words name the row, the corner, the margin and the limit} -body {
     short_with pm_deg 62.0 {tt ss_hot}
-} -result {phase_margin at ss_hot with 3.3 % of margin (62 against 60)}
+} -result {phase_margin at ss_hot with 3.33 % of margin (62 against 60)}
 
 test binding-short-crossing {a corner not listed is ignored, even past its limit} -body {
     list [short_with gain_db 50 {tt}] [short_with idd_ua 500 {tt}]
@@ -732,7 +732,7 @@ test binding-short-orders {the short corner is named in both orders} -body {
     set short [dict replace $inside gain_db 62.0]
     list [sizing::binding_short [dict create tt $inside ss_hot $short] $stretch_limits $sizing::choices {tt ss_hot}] \
         [sizing::binding_short [dict create ss_hot $short tt $inside] $stretch_limits $sizing::choices {tt ss_hot}]
-} -result {{dc_gain at ss_hot with 3.3 % of margin (62 against 60)} {dc_gain at ss_hot with 3.3 % of margin (62 against 60)}}
+} -result {{dc_gain at ss_hot with 3.33 % of margin (62 against 60)} {dc_gain at ss_hot with 3.33 % of margin (62 against 60)}}
 
 # With both corners short the first of the figures is named, not the worse
 test binding-short-both {with both corners short the row is named in both orders} -body {
@@ -740,12 +740,10 @@ test binding-short-both {with both corners short the row is named in both orders
     set b [dict replace $inside gain_db 61.0]
     list [sizing::binding_short [dict create tt $a ss_hot $b] $stretch_limits $sizing::choices {tt ss_hot}] \
         [sizing::binding_short [dict create ss_hot $b tt $a] $stretch_limits $sizing::choices {tt ss_hot}]
-} -result {{dc_gain at tt with 3.3 % of margin (62 against 60)} {dc_gain at ss_hot with 1.7 % of margin (61 against 60)}}
+} -result {{dc_gain at tt with 3.33 % of margin (62 against 60)} {dc_gain at ss_hot with 1.67 % of margin (61 against 60)}}
 
-# The margin is an expr division, which truncates when the figure and
-# the limit are both integers: 80 dB against the 60 dB row gives 0 %
-known_bug binding-short-integer "sizing::binding_short truncates the margin to a whole number when the figure and the limit are integers"
-test binding-short-integer {figures written as integers leave the same room as reals} -constraints knownBug -body {
+# An integer figure over an integer limit must not truncate the margin
+test binding-short-integer {figures written as integers leave the same room as reals} -body {
     set integers {gain_db 80 gbw_mhz 10 pm_deg 75 idd_ua 200 low_vs_mid_db -2 high_vs_mid_db -2 vos_sigma_mv 1}
     sizing::binding_short [dict create tt $integers] $stretch_limits $sizing::choices {tt}
 } -result {}
@@ -754,10 +752,8 @@ test binding-short-garbled {a garbled figure fails} -body {
     expr {[failure { short_with gain_db 8O {tt ss_hot} }] ne "no error"}
 } -result 1
 
-# A listed corner without a figure is skipped, so the row passes unchecked
-# there, where sizing::worst and sizing::check_rows fail
-known_bug binding-short-missing "sizing::binding_short skips a listed corner that lacks a figure instead of failing"
-test binding-short-missing {a listed corner without a figure fails} -constraints knownBug -body {
+# as sizing::worst and sizing::check_rows do
+test binding-short-missing {a listed corner without a figure fails} -body {
     set figures [dict create tt $inside ss_hot [dict remove $inside gain_db]]
     expr {[failure { sizing::binding_short $figures $stretch_limits $sizing::choices {tt ss_hot} }] ne "no error"}
 } -result 1

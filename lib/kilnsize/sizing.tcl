@@ -275,14 +275,15 @@ proc sizing::binding_short {figures limits c corners} {
                        range_low low_vs_mid_db range_high high_vs_mid_db offset_sigma vos_sigma_mv} {
         set spec [spec::row $limits $row]
         dict for {corner f} $figures {
-            if {$corner ni $corners || ![dict exists $f $key]} { continue }
+            if {$corner ni $corners} { continue }
+            if {![dict exists $f $key]} { error "sizing: no predicted $key at $corner for row $row" }
             set v [dict get $f $key]
             foreach {bound sense} {min 1 max -1} {
                 if {![dict exists $spec $bound]} { continue }
                 set limit [dict get $spec $bound]
-                set room [expr {$sense * ($v - $limit) / abs($limit)}]
+                set room [expr {$sense * (double($v) - $limit) / abs(double($limit))}]
                 if {$room < [dict get $c binding_room]} {
-                    return [format "%s at %s with %.1f %% of margin (%.4g against %g)" \
+                    return [format "%s at %s with %.2f %% of margin (%.4g against %g)" \
                         $row $corner [expr {100 * $room}] $v $limit]
                 }
             }

@@ -224,9 +224,9 @@ shares the reference's tables.
 
 | Run                         | Reference | Family member |
 |-----------------------------|-----------|---------------|
-| gm/ID tables                | 5         | 0             |
-| kilnsize check              | 20 (6 benches at 3 corners, op at 2 crossings) | 6 (ol and range at 3 corners) |
-| signoff run, rows           | 138 (ol, range, supply, icmr, startup and iq at 3 corners, 120 offset samples) | none |
+| gm/ID tables                | 5 (each with a noise run of 31 points) | 0 |
+| kilnsize check              | 32 (10 benches at 3 corners, op at 2 crossings) | 6 (ol and range at 3 corners) |
+| signoff run, rows           | 150 (ol, range, supply, icmr, startup, iq, psrr, cmrr, noise and slew at 3 corners, 120 offset samples) | none |
 | signoff run, faults         | 6 (iq at 3 corners, for each of 2 faults) | none |
 
 ## 8. Figures
