@@ -11,7 +11,7 @@ IBIAS vdd ibias 10u
 
 * Input steps that take the output from 0.9 V to 0.4 V, up to 1.4 V and
 * back down to 0.4 V
-VIN   vin 0 pwl(0 0.9 0.5u 0.9 0.502u 1.4 3u 1.4 3.002u 0.4 6u 0.4 6.002u 1.4 9u 1.4)
+VIN   vin 0 pwl(0 0.9 0.5u 0.9 0.502u 1.4 2.5u 1.4 2.502u 0.4 4.5u 0.4 4.502u 1.4 6.5u 1.4)
 VREF  inp 0 0.9
 RIN   vin inn {rload}
 RFB   inn out {rload}
@@ -30,15 +30,17 @@ CL    out 0 {cload}
 + v(xdut.nc)=0.9
 
 .control
-tran 1n 9u 0 1n
+* A step of 2 ns holds 60 points in the 20 % to 80 % span at 5 V/us, and
+* keeps a run on the extracted cell to a few minutes
+tran 2n 6.5u 0 2n
 
 * The slew rate is the steepest slope of the output (notes, section
 * "Design specifications for the amplifier response speed"), taken while
 * the output lies between 20 % and 80 % of each 1 V step.
-meas tran t_rise_20 when v(out)=0.6 rise=1 from=3u to=6u
-meas tran t_rise_80 when v(out)=1.2 rise=1 from=3u to=6u
-meas tran t_fall_80 when v(out)=1.2 fall=1 from=6u to=9u
-meas tran t_fall_20 when v(out)=0.6 fall=1 from=6u to=9u
+meas tran t_rise_20 when v(out)=0.6 rise=1 from=2.5u to=4.5u
+meas tran t_rise_80 when v(out)=1.2 rise=1 from=2.5u to=4.5u
+meas tran t_fall_80 when v(out)=1.2 fall=1 from=4.5u to=6.5u
+meas tran t_fall_20 when v(out)=0.6 fall=1 from=4.5u to=6.5u
 let slope = deriv(v(out)) / 1e6
 meas tran rise_peak max slope from=$&t_rise_20 to=$&t_rise_80
 meas tran fall_peak min slope from=$&t_fall_80 to=$&t_fall_20

@@ -348,7 +348,15 @@ circuit or the benches. No limit was changed.
        at about 460 uA).
      - The noise target is dropped and the row is reported as missed. The
        kit's resistor models add no noise in ngspice, so the prediction
-       leaves RF, RFR and RZ out as the bench does.
+       leaves RF, RFR and RZ out as the bench does. Two trials were not
+       kept. With the battery sources held at 4 um (their flicker noise
+       falls as 1/L^2 at the same g_m/I_D) and C_C raised until the target
+       held, the reference predicted 14.9 nV/rtHz at ss_hot with a 168 uA
+       tail of 1.1 mm and 280 uA from the supply. Its extracted netlist held
+       22102 elements against 11738, and one slew run of signoff took over
+       20 minutes. With C_C bounded at twice the C_C of the pole split, the
+       prediction was 22.8 nV/rtHz, and the extracted cell missed the
+       gbw_prediction row (27.8 % at ff_cold) at 145564 um2.
    * - 14
      - With the table length of 8 um the battery sources took 8 um for their
        share of the offset, and the servo loop kept 36 degrees with six

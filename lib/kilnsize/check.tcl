@@ -273,5 +273,16 @@ proc check::record_simulated {dir record} {
         }
     }
     report::write_file $path [report::predict_csv $figures]
-    report::write_file [file join $dir predict.txt] [report::predict_table $figures]
+
+    # the stretch section that kilnsize size wrote stays at the end
+    set text [report::predict_table $figures]
+    set old [file join $dir predict.txt]
+    if {[file exists $old]} {
+        set fh [open $old]
+        set previous [read $fh]
+        close $fh
+        set at [string first "\nStretch rows" $previous]
+        if {$at >= 0} { append text [string range $previous $at end] }
+    }
+    report::write_file [file join $dir predict.txt] $text
 }

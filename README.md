@@ -231,8 +231,8 @@ shares the reference's tables.
 
 ## 8. Figures
 
-The following figures come from `signoff run signoff/opamp.toml` on the commit of this build, run
-on the development machine, on the extracted netlist with wire resistance (parasitics = "rc").
+The following figures come from `signoff run signoff/opamp.toml` in the CI run of section 7,
+on the extracted netlist with wire resistance (parasitics = "rc").
 The worst corner is named, and signoff's own table is written to
 build/signoff/opamp/spec/table.md.
 
@@ -253,7 +253,7 @@ build/signoff/opamp/spec/table.md.
 | iq_prediction    | 20 % max       | 7.1 %        | ff_cold | met     |
 | phase_margin_70  | 70 deg min     | 81.2 deg     | ff_cold | met (stretch) |
 | slew_rise        | 5 V/us min     | 5.02 V/us    | ss_hot  | met (stretch) |
-| slew_fall        | 5 V/us min     | 5.48 V/us    | ss_hot  | met (stretch) |
+| slew_fall        | 5 V/us min     | 5.47 V/us    | ss_hot  | met (stretch) |
 | psrr_1k          | 60 dB min      | 49.4 dB      | ss_hot  | missed (stretch) |
 | cmrr_1k          | 60 dB min      | 57.3 dB      | ss_hot  | missed (stretch) |
 | noise_1m         | 20 nV/rtHz max | 33.0 nV/rtHz | ss_hot  | missed (stretch) |
@@ -287,7 +287,7 @@ the prediction. The following table gives that comparison at ss_hot from the sam
 | cmrr_db   | 55.2 dB        | 56.6 dB        | 57.3 dB        |
 | en_nv     | 31.9 nV/rtHz   | 32.0 nV/rtHz   | 33.0 nV/rtHz   |
 | rise_v_us | 6.01 V/us      | 5.63 V/us      | 5.02 V/us      |
-| fall_v_us | 6.24 V/us      | 6.23 V/us      | 5.48 V/us      |
+| fall_v_us | 6.24 V/us      | 6.22 V/us      | 5.47 V/us      |
 
 The slew rates were compared with I_tail / C_C, and the noise with the thermal floor of the pair
 and the mirror, in tests/stretch.test. Planted sense faults of the psrr and cmrr decks (gain read
