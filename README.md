@@ -85,7 +85,7 @@ reference these read as in the following table (the sizing of the CI run of sect
 | slew_fall       | 6 V/us      | 6.24 V/us  | met                                                            |
 | psrr_1k         | 62 dB       | 49.5 dB    | missed, the mirror reaches its pole bound first and keeps the width of the offset rule |
 | cmrr_1k         | 62 dB       | 55.2 dB    | missed, as psrr_1k                                             |
-| noise_1m        | 18 nV/rtHz  | 32.0 nV/rtHz | missed, not sized for: the supply row stops the loop near 460 uA |
+| noise_1m        | 18 nV/rtHz  | 32.0 nV/rtHz | missed, not sized for: at the first pass at the GBW, g_m1 must rise 1.78 times, which the tool estimates at about 728 uA from the supply |
 
 The mechanisms behind the misses are in doc/design_review.rst, section 4 (items 12 and 13).
 
@@ -203,21 +203,25 @@ edited here.
 ## 7. CI time
 
 .ci/run installs what is missing and calls `make test`. The steps were timed in one run of
-.ci/run on a clean clone with an empty HOME, on the 8-core development machine, which took
-7 min 50 s of wall time and 32 min of CPU time. The times are given in the following table.
+.ci/run on a clean clone with an empty HOME (commit baa96c5), on the 8-core development machine,
+which took 15 min 16 s of wall time and 76 min of CPU time. The times are given in the following
+table. CI time on a 2-core machine was not measured.
 
 | Step                                              | Time    |
 |---------------------------------------------------|---------|
 | installs (tools present, nothing to get)          | 0 s     |
-| gm/ID tables, 3 corners and 2 crossings in parallel | 35 s  |
-| sizing of the reference                           | 30 s    |
+| gm/ID tables, 3 corners and 2 crossings in parallel | 20 s  |
+| sizing of the reference                           | 52 s    |
 | netlist                                           | 0 s     |
-| self-check, 20 ngspice runs in parallel           | 33 s    |
-| family, 7 members in parallel                     | 100 s   |
+| self-check, 32 ngspice runs in parallel           | 44 s    |
+| family, 7 members in parallel                     | 169 s   |
 | layout                                            | 3 s     |
-| tcltest suites                                    | 110 s   |
-| signoff run opamp, faults included                | 158 s   |
-| total                                             | 7 min 50 s |
+| tcltest suites                                    | 175 s   |
+| signoff run opamp, faults included                | 453 s   |
+| total                                             | 15 min 16 s |
+
+The sizing takes longer than before because a stretch target that is dropped means one more sizing
+of the amplifier (the reference is sized twice, once with the noise target and once without).
 
 The ngspice runs of one sized specification are given in the following table. A family member
 shares the reference's tables.
