@@ -158,7 +158,7 @@ proc check::figures {log} {
         # a figure is one word after its name; a measure line adds at=
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             if {[dict exists $result $name]} { error "check: $log: $name is printed twice" }
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            if {![tables::number $value]} {
                 error "check: $log: cannot read '$line'"
             }
             dict set result $name $value

@@ -97,7 +97,7 @@ proc report::read_predict {path} {
     foreach line [lrange $lines 1 end] {
         lassign [split $line ,] corner key value
         if {[llength [split $line ,]] != 3
-                || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                || ![tables::number $value]} {
             error "predict: $path: cannot read '$line'"
         }
         if {[dict exists $figures $corner $key]} {
@@ -199,7 +199,7 @@ proc report::stretch_table {stretch} {
 # A = A_OL R_L / (R_L + R_out) at two loads
 proc report::twoload {a1_db rl1 a2_db rl2} {
     foreach v [list $a1_db $rl1 $a2_db $rl2] {
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
+        if {![tables::number $v]} {
             error "twoload: '$v' is not a number"
         }
     }

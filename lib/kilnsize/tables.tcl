@@ -522,6 +522,11 @@ proc tables::write_passives {name dir} {
     file delete [file join $dir passive_r] [file join $dir passive_c]
 }
 
+# Decimal numbers only, so nan, inf and hexadecimal are refused
+proc tables::number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 # trimmed lines of a sidecar file
 proc tables::read_lines {path} {
     if {![file exists $path]} { error "tables: $path: no such file" }
@@ -591,7 +596,7 @@ proc tables::write_noise {name dir} {
                     set position [lsearch -exact $names $vector]
                     if {$position < 0} { error "tables: corner $name: no $vector in noise_$vgs" }
                     set value [lindex $values $position]
-                    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                    if {![tables::number $value]} {
                         error "tables: corner $name: $vector is '$value' in noise_$vgs"
                     }
                     # densities are written as V/rtHz across 1 Ohm
@@ -630,7 +635,7 @@ proc tables::read_noise {path} {
         lassign $fields type l vgs id gm thermal flicker
         if {$type ni {nfet pfet}} { error "tables: $path line $number: type '$type' is not nfet or pfet" }
         foreach field [lrange $fields 1 end] {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $field]} {
+            if {![tables::number $field]} {
                 error "tables: $path line $number: '$field' is not a number"
             }
         }
