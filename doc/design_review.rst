@@ -377,3 +377,19 @@ circuit or the benches. No limit was changed.
        the .spiceinit of each run folder, the iq bench sets it in its
        control block, and signoff/opamp.toml gives it to every bench run
        ([spice] init).
+   * - 17
+     - The two-load method on the amplifier read R_out 1.5 % above the
+       output impedance at tt on the schematic (2.7 % at ss_hot). The servo
+       holds OUT at 0.9 V less the systematic offset, and each load returns
+       to 0.9 V, so the 2 kOhm load carries about 1 uA of DC current and
+       the output stage sits at another operating point in the second gain
+       run.
+     - The bench keeps the specification's return at 0.9 V, and both rows
+       are met with the error as it is (doc/characterisation.rst, section
+       2.4). With the return at the output's own DC level, in a copy of the
+       run deck, the two agreed within the four digits printed.
+   * - 18
+     - ``check::judge`` divided two figures written as whole numbers as
+       integers, so 72060 against 60000 read 0 % and passed.
+     - The relative error is taken in reals (test judge-whole-numbers in
+       ``tests/check.test``).

@@ -279,6 +279,32 @@ test judge-stretch-zero {a zero simulated noise or slew rate fails} -body {
     list [check::judge en_nv 23.0 0] [check::judge rise_v_us 5.5 0] [check::judge fall_v_us 5.8 0]
 } -result {{simulated en_nv is zero} {simulated rise_v_us is zero} {simulated fall_v_us is zero}}
 
+# ==================================================================
+# Unloaded gain and output impedance bounds
+# ==================================================================
+
+test judge-output-inside {output impedance 19.9 % and unloaded gain 1.99 dB off pass, above and below} -body {
+    list [check::judge zout_ohm 71940 60000] [check::judge zout_ohm 48060 60000] \
+        [check::judge gain_open_db 86.99 85.0] [check::judge gain_open_db 83.01 85.0]
+} -result {{} {} {} {}}
+
+test judge-output-past {output impedance 20.1 % and unloaded gain 2.01 dB off fail, above and below} -body {
+    list [check::judge zout_ohm 72060 60000] [check::judge zout_ohm 47940 60000] \
+        [check::judge gain_open_db 87.01 85.0] [check::judge gain_open_db 82.99 85.0]
+} -result {{zout_ohm off by 20.1 %} {zout_ohm off by 20.1 %} {gain_open_db off by 2.01 dB} {gain_open_db off by -2.01 dB}}
+
+test judge-whole-numbers {figures written as whole numbers are divided as reals} -body {
+    list [check::judge gbw_mhz 13 10] [check::judge zout_ohm 72060 60000] [check::judge iq_ua 71 60]
+} -result {{gbw_mhz off by 30.0 %} {zout_ohm off by 20.1 %} {}}
+
+test judge-output-zero {a zero simulated output impedance fails} -body {
+    check::judge zout_ohm 60000 0
+} -result {simulated zout_ohm is zero}
+
+test judge-output-half {an impedance of half the simulated one, a factor 2 in gain, fail} -body {
+    list [check::judge zout_ohm 30000 60000] [check::judge gain_open_db 79.0 85.0]
+} -result {{zout_ohm off by 50.0 %} {gain_open_db off by -6.00 dB}}
+
 test judge-rejection-inside {a rejection 3.99 dB off passes, above and below} -body {
     list [check::judge psrr_db 55.99 52.0] [check::judge psrr_db 48.01 52.0] \
         [check::judge cmrr_db 57.99 54.0] [check::judge cmrr_db 50.01 54.0]
@@ -389,7 +415,7 @@ proc plan_names {plan} {
 
 test plan-all {every bench at the locked corners and op alone at the crossings} -body {
     plan_names [check::plan $reference $check::benches]
-} -result {{tt {ol range supply op servo pole psrr cmrr noise slew}} {ss_hot {ol range supply op servo pole psrr cmrr noise slew}} {ff_cold {ol range supply op servo pole psrr cmrr noise slew}} {ss_cold op} {ff_hot_low op}}
+} -result {{tt {ol range supply op servo pole psrr cmrr noise slew twoload}} {ss_hot {ol range supply op servo pole psrr cmrr noise slew twoload}} {ff_cold {ol range supply op servo pole psrr cmrr noise slew twoload}} {ss_cold op} {ff_hot_low op}}
 
 test plan-selected {a list without op runs at the locked corners alone} -body {
     plan_names [check::plan $reference {ol range}]
@@ -408,7 +434,7 @@ test run-no-bench {kilnsize check with a bench that does not exist stops and wri
     set out [file join [scratch] check]
     lassign [kilnsize check -out $out -benches "ol nosuch"] code output
     list $code $output [file exists $out]
-} -result {1 {kilnsize: check: no bench nosuch (benches: ol range supply op servo pole psrr cmrr noise slew)} 0}
+} -result {1 {kilnsize: check: no bench nosuch (benches: ol range supply op servo pole psrr cmrr noise slew twoload)} 0}
 
 # ==================================================================
 # Simulated figures beside the prediction

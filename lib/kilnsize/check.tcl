@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 namespace eval check {
-    variable benches {ol range supply op servo pole psrr cmrr noise slew}
+    variable benches {ol range supply op servo pole psrr cmrr noise slew twoload}
     # the rows do not apply at the named crossings
     variable crossing_benches {op}
     # figures that a bench prints under the name the prediction uses
@@ -18,9 +18,11 @@ namespace eval check {
         cmrr    {cmrr_db}
         noise   {en_nv}
         slew    {rise_v_us fall_v_us}
+        twoload {zout_ohm gain_open_db}
     }
     # simulated figures written back beside the prediction
-    variable recorded {iq_ua iq_sim_ua f2_mhz f2_sim_mhz sigma sigma_sim}
+    variable recorded {iq_ua iq_sim_ua f2_mhz f2_sim_mhz sigma sigma_sim
+                       gain_open_db gain_open_sim_db zout_ohm zout_sim_ohm}
 }
 
 proc check::header {corner} {
@@ -110,14 +112,18 @@ proc check::probes {lines netlist} {
 }
 
 # A prediction fails the self-check where GBW, phase margin, the second
-# pole, sigma, I_Q, the noise or a slew rate lie more than 20 % off, a
-# range row more than 1 dB, a rejection more than 4 dB, or a signed figure
-# has the wrong sign.
+# pole, sigma, I_Q, the noise, a slew rate or the output impedance lie
+# more than 20 % off, a range row more than 1 dB, the unloaded gain more
+# than 2 dB, a rejection more than 4 dB, or a signed figure has the wrong
+# sign.
 proc check::judge {key predicted simulated} {
     switch -- $key {
-        gbw_mhz - pm_deg - servo_pm_deg - f2_mhz - sigma - iq_ua - en_nv - rise_v_us - fall_v_us {
+        gbw_mhz - pm_deg - servo_pm_deg - f2_mhz - sigma - iq_ua - en_nv - rise_v_us - fall_v_us -
+        zout_ohm {
             if {$simulated == 0} { return "simulated $key is zero" }
-            set error [expr {abs($predicted - $simulated) / abs($simulated)}]
+            # a log may print a whole number, which expr would divide as
+            # an integer
+            set error [expr {abs(double($predicted) - $simulated) / abs(double($simulated))}]
             if {$error > 0.2} { return [format "%s off by %.1f %%" $key [expr {100 * $error}]] }
         }
         psrr_db - cmrr_db {
@@ -128,6 +134,12 @@ proc check::judge {key predicted simulated} {
             }
             if {$predicted * $simulated < 0 && min(abs($predicted), abs($simulated)) >= 1.0} {
                 return "$key has the wrong sign"
+            }
+        }
+        gain_open_db {
+            # a gain off by a factor of 2 is 6 dB off
+            if {abs($predicted - $simulated) > 2.0} {
+                return [format "%s off by %.2f dB" $key [expr {$predicted - $simulated}]]
             }
         }
         vos_sys_mv {
@@ -258,8 +270,9 @@ proc check::run {o} {
     if {$failed} { error "check: $failed runs or figures failed" }
 }
 
-# Simulated I_Q, f2 and sigma join the prediction beside the sizes, as
-# iq_sim_ua, f2_sim_mhz and sigma_sim, where a predict.csv stands there.
+# Simulated I_Q, f2, sigma, unloaded gain and output impedance join the
+# prediction beside the sizes, as iq_sim_ua, f2_sim_mhz, sigma_sim,
+# gain_open_sim_db and zout_sim_ohm, where a predict.csv stands there.
 proc check::record_simulated {dir record} {
     variable recorded
     set path [file join $dir predict.csv]

@@ -595,6 +595,9 @@ proc predict::figures {tab sizes spec {cx_extra ""} {rows 1} {stretch {psrr cmrr
     if {"cmrr" in $stretch} { dict set result cmrr_db [cmrr $tab $sizes $spec $op] }
     if {"noise" in $stretch} { dict set result en_nv [expr {1e9 * [noise $tab $sizes $spec $op]}] }
     if {"slew" in $stretch} { set result [dict merge $result [slew $tab $sizes $spec $op]] }
+
+    # unloaded gain and output impedance, for the twoload bench
+    set result [dict merge $result [output $tab $sizes $spec $op]]
     set d [dict get $op devices]
     set n [dict get $op nodes]
 
@@ -627,8 +630,9 @@ proc predict::figures {tab sizes spec {cx_extra ""} {rows 1} {stretch {psrr cmrr
 # Every device of the topology at its operating point, at frequency f.
 # The nets in 'fixed' are held by ideal sources at the complex values
 # given, the nets in 'aliases' are joined to another net (INN to OUT for
-# a follower), and OUT carries the specification's load to AC ground.
-proc predict::network {tab sizes spec op f fixed {aliases {}}} {
+# a follower), and OUT carries the specification's load to AC ground, or
+# none where 'loaded' is 0.
+proc predict::network {tab sizes spec op f fixed {aliases {}} {loaded 1}} {
     variable pi
     variable cx_wiring
     set s [expr {2 * $pi * $f}]
@@ -669,7 +673,9 @@ proc predict::network {tab sizes spec op f fixed {aliases {}}} {
     }
     set x [expr {[dict exists $aliases X] ? [dict get $aliases X] : "X"}]
     linear::admittance c $x 0 [list 0 [expr {$s * $cx_wiring}]]
-    linear::admittance c OUT 0 [list [expr {1.0 / [dict get $spec rload]}] [expr {$s * [dict get $spec cload]}]]
+    if {$loaded} {
+        linear::admittance c OUT 0 [list [expr {1.0 / [dict get $spec rload]}] [expr {$s * [dict get $spec cload]}]]
+    }
     return $c
 }
 
@@ -688,6 +694,18 @@ proc predict::body {tab name sizes op} {
     set a [tables::lookup $tab $type $l id [dict get $p vgs] $vds $low]
     set b [tables::lookup $tab $type $l id [dict get $p vgs] $vds $high]
     return [expr {($a - $b) / ($high - $low) * [size $sizes $name w]}]
+}
+
+# Unloaded open-loop gain and open-loop output impedance at f, 1 Hz as
+# in the twoload bench. At DC the impedance is 1/(g_ds of MP + g_ds of
+# MN), as the only other branch on OUT is RZ in series with C_C.
+proc predict::output {tab sizes spec op {f 1.0}} {
+    set gain [network $tab $sizes $spec $op $f {VDD {0 0} INP {1 0} INN {0 0}} {} 0]
+    set c [network $tab $sizes $spec $op $f {VDD {0 0} INP {0 0} INN {0 0}} {} 0]
+    linear::inject c OUT {1.0 0.0}
+    return [dict create \
+        gain_open_db [db [dict get [linear::solve $gain] OUT]] \
+        zout_ohm [linear::mag [dict get [linear::solve $c] OUT]]]
 }
 
 proc predict::db {value} {

@@ -116,7 +116,8 @@ proc report::predict_table {figures} {
               low_vs_mid_db high_vs_mid_db mp_half_high_vs_mid_db idd_ua vos_sigma_mv
               vos_sys_mv gm3_gm1 vf_v vgsp_v vgsn_v iq_ua iq_square_ua iq_table_ua iq_sim_ua
               iop_max_ua ion_max_ua if_ua itail_ua servo_ugf_mhz servo_pm_deg
-              icmr_low_v icmr_high_v psrr_db cmrr_db en_nv rise_v_us fall_v_us headroom_worst_v}
+              icmr_low_v icmr_high_v psrr_db cmrr_db en_nv rise_v_us fall_v_us
+              gain_open_db gain_open_sim_db zout_ohm zout_sim_ohm headroom_worst_v}
     set lines [list [format "%-22s%s" figure [join [lmap c $corners {format %12s $c}] ""]]]
     foreach key $keys {
         set row [format %-22s $key]
@@ -196,8 +197,10 @@ proc report::stretch_table {stretch} {
 # Two-load method and the sigma table
 # ==================================================================
 
-# A = A_OL R_L / (R_L + R_out) at two loads
-proc report::twoload {a1_db rl1 a2_db rl2} {
+# A = A_OL R_L / (R_L + R_out) at two loads, solved for R_out and A_OL;
+# a dict of rout_ohm and aol_db. The twoload bench's post script calls it
+# with the amplifier's own gains.
+proc report::twoload_solve {a1_db rl1 a2_db rl2} {
     foreach v [list $a1_db $rl1 $a2_db $rl2] {
         if {![tables::number $v]} {
             error "twoload: '$v' is not a number"
@@ -212,7 +215,12 @@ proc report::twoload {a1_db rl1 a2_db rl2} {
     set rout [expr {$rl1 * $rl2 * ($a2 - $a1) / $den}]
     if {$rout <= 0} { error "twoload: the gains give a negative output resistance" }
     set aol [expr {$a1 * ($rl1 + $rout) / $rl1}]
-    return [format "rout_ohm = %.4g\naol_db = %.4g" $rout [expr {20 * log10($aol)}]]
+    return [dict create rout_ohm $rout aol_db [expr {20 * log10($aol)}]]
+}
+
+proc report::twoload {a1_db rl1 a2_db rl2} {
+    set result [twoload_solve $a1_db $rl1 $a2_db $rl2]
+    return [format "rout_ohm = %.4g\naol_db = %.4g" [dict get $result rout_ohm] [dict get $result aol_db]]
 }
 
 proc report::sigma_table {} {

@@ -115,15 +115,15 @@ supply. Only a run whose last line reads SIGNOFF PASS is signed off. While rows 
 | `kilnsize tables -corner NAME`        | build/tables/NAME.csv and NAME.passives.csv, one ngspice run  |
 | `kilnsize size`                       | build/opamp/sizes.tcl, predict.csv, predict.txt, views/kiln_opamp.sizes.tcl |
 | `kilnsize netlist`                    | build/opamp/kiln_opamp.spice from sizes.tcl alone, one line for each finger |
-| `kilnsize check ?-benches LIST?`      | short benches on the schematic at every corner (the op bench also at the crossings), predicted against simulated, simulated I_Q, f2 and sigma written into predict.csv and predict.txt; the benches are ol, range, supply, op, servo, pole, psrr, cmrr, noise and slew |
+| `kilnsize check ?-benches LIST?`      | short benches on the schematic at every corner (the op bench also at the crossings), predicted against simulated, simulated I_Q, f2, sigma, unloaded gain and Z_out written into predict.csv and predict.txt; the benches are ol, range, supply, op, servo, pole, psrr, cmrr, noise, slew and twoload |
 | `kilnsize twoload A1 RL1 A2 RL2`      | R_out and A_OL from the gains in dB at two loads             |
 | `kilnsize sigma`                      | phase margin for sigma = 0.5, 1, 2, 3 and 5                  |
 
 The commands run as `tclsh bin/kilnsize ...` from the project's root. A specification that
 cannot be met stops `kilnsize size` with a message that names the row, and no file is written.
-`kilnsize check` fails where GBW, phase margin, f2, sigma, I_Q, the servo's phase margin, the noise
-or a slew rate lie more than 20 % from simulation, a range row more than 1 dB, or PSRR or CMRR more
-than 4 dB or with the wrong sign.
+`kilnsize check` fails where GBW, phase margin, f2, sigma, I_Q, the servo's phase margin, the noise,
+a slew rate or the output impedance lie more than 20 % from simulation, a range row more than 1 dB,
+the unloaded gain more than 2 dB, or PSRR or CMRR more than 4 dB or with the wrong sign.
 
 ## 5. Specification family
 
@@ -194,7 +194,7 @@ build/opamp, whatever its age, and never sizes. The planted faults damage that f
 | benches/  | ngspice benches and scripts of signoff and of `kilnsize check`   |
 | signoff/  | opamp.toml, the locked limits tables, pending                    |
 | views/    | committed sizes and schematic, each with its generator named     |
-| doc/      | design review as built                                           |
+| doc/      | design review as built, two-load characterisation                |
 | tests/    | tcltest suites, cases/ (own inputs), cases/specs/ (family), faults/ (planted faults) |
 
 The locked tables are copied with `rsync -rl --exclude pending ../shared/lock/ .` and are never
@@ -229,8 +229,8 @@ shares the reference's tables.
 | Run                         | Reference | Family member |
 |-----------------------------|-----------|---------------|
 | gm/ID tables                | 5 (each with a noise run of 31 points) | 0 |
-| kilnsize check              | 32 (10 benches at 3 corners, op at 2 crossings) | 6 (ol and range at 3 corners) |
-| signoff run, rows           | 150 (ol, range, supply, icmr, startup, iq, psrr, cmrr, noise and slew at 3 corners, 120 offset samples) | none |
+| kilnsize check              | 35 (11 benches at 3 corners, op at 2 crossings) | 6 (ol and range at 3 corners) |
+| signoff run, rows           | 153 (ol, range, supply, twoload, icmr, startup, iq, psrr, cmrr, noise and slew at 3 corners, 120 offset samples) | none |
 | signoff run, faults         | 6 (iq at 3 corners, for each of 2 faults) | none |
 
 ## 8. Figures
@@ -255,6 +255,8 @@ build/signoff/opamp/spec/table.md.
 | icmr_low_inside  | 0 mV min       | 320.4 mV     | ff_cold | met     |
 | servo_settles    | 100 uV max     | 0.5 uV       | ff_cold | met     |
 | iq_prediction    | 20 % max       | 7.1 %        | ff_cold | met     |
+| two_load_rout    | 10 % max       | 2.66 %       | ss_hot  | met     |
+| two_load_aol     | 1 dB max       | 0.20 dB      | ss_hot  | met     |
 | phase_margin_70  | 70 deg min     | 81.2 deg     | ff_cold | met (stretch) |
 | slew_rise        | 5 V/us min     | 5.02 V/us    | ss_hot  | met (stretch) |
 | slew_fall        | 5 V/us min     | 5.47 V/us    | ss_hot  | met (stretch) |
@@ -263,8 +265,7 @@ build/signoff/opamp/spec/table.md.
 | noise_1m         | 20 nV/rtHz max | 33.0 nV/rtHz | ss_hot  | missed (stretch) |
 | area             | 15000 um2 max  | 69205 um2    | cell    | missed (stretch) |
 
-The two-load rows are open until the twoload bench is built, so the verdict is SIGNOFF OPEN. Every
-open item stands in `signoff/pending`. The area grew from 28009 um2 of the previous build, because
+VERDICT_LINE The area grew from 28009 um2 of the previous build, because
 the slew target lowers the pair's g_m/I_D and the bias mirrors and the tail then take 4 um for
 their copy error at the lower tail voltage.
 
@@ -321,3 +322,22 @@ views with `make redraw`. The outcomes in the same run are given in the followin
 | mfyr_four_length   | MFYR length times 4    | spec:iq_prediction | 21.0 % at ss_hot    | caught  |
 
 The mfyr_four_length fault is caught by 1 % at one corner only (9.8 % at tt, 0.6 % at ff_cold).
+
+### 8.4 Two-load characterisation
+
+The twoload bench (benches/twoload.sp) reads the open-loop gain at 1 Hz with the DC servo at
+R_L = 10 kOhm and at 2 kOhm, both to 0.9 V, and unloaded, and the open-loop output impedance
+Z_out from an AC current into OUT. Its post script, benches/twoload.tcl, solves the two loaded
+gains with the code of `kilnsize twoload` and prints R_out and A_OL beside Z_out and the unloaded
+gain. doc/characterisation.rst gives the notes' worked example, the sigma table, the figures of
+every corner, the prediction of `kilnsize check` and a hand calculation of R_out. In the same run:
+
+| Corner  | R_out, two loads | Z_out    | rout_err_pct | A_OL, two loads | Unloaded gain | aol_err_db |
+|---------|------------------|----------|--------------|-----------------|---------------|------------|
+| tt      | 65.93 kOhm       | 65.03 kOhm | 1.37 %     | 85.25 dB        | 85.15 dB      | 0.10 dB    |
+| ss_hot  | 76.59 kOhm       | 74.61 kOhm | 2.66 %     | 81.64 dB        | 81.44 dB      | 0.20 dB    |
+| ff_cold | 55.87 kOhm       | 55.45 kOhm | 0.75 %     | 85.72 dB        | 85.67 dB      | 0.05 dB    |
+
+The difference comes from the load's DC current: the servo holds OUT at 0.9 V less the systematic
+offset, so the 2 kOhm load carries about 1 uA and moves the output stage between the two gain runs
+(doc/characterisation.rst, section 2.4).
