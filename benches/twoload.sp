@@ -20,8 +20,10 @@ XDUT  vdd 0 inp inn out ibias kiln_opamp
 RFB   out inn 1G
 CFB   inn 0 1
 
-* load to 0.9 V, set for each run; the servo holds OUT at 0.9 V, so no
-* load takes DC current and every run has the same operating point
+* load to 0.9 V, set for each run. The servo holds OUT at 0.9 V less the
+* systematic offset, so the 2 kOhm load takes about 1 uA of DC current and
+* moves the output stage a little between the runs (doc/characterisation.rst,
+* section 2.4).
 RL    out mid {rload}
 VMID  mid 0 0.9
 CL    out 0 {cload}

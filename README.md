@@ -104,8 +104,10 @@ KLayout and the sky130A PDK under `PDK_ROOT`):
     make test     # the above, the self-check, the family, the tcltest suites and signoff run
 
 `make test` needs the `signoff` command, which the project uses as its sign-off and does not
-supply. Only a run whose last line reads SIGNOFF PASS is signed off. While rows of
-`signoff/pending` are open the verdict is SIGNOFF OPEN, and the pending list is printed after it.
+supply. Only a run whose last line reads SIGNOFF PASS is signed off. While an item that
+signoff/opamp.toml configures fails and stands in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The pending list is printed after the verdict, whatever it is. It also holds the project's own open
+items (faults, views, the VGA, studies and releases), which signoff/opamp.toml does not judge yet.
 
 ## 4. Commands
 
@@ -203,22 +205,22 @@ edited here.
 ## 7. CI time
 
 .ci/run installs what is missing and calls `make test`. The steps were timed in one run of
-.ci/run on a clean clone with an empty HOME (commit baa96c5), on the 8-core development machine,
-which took 15 min 16 s of wall time and 76 min of CPU time. The times are given in the following
+.ci/run on a clean clone with an empty HOME (commit d793cad), on the 8-core development machine,
+which took 15 min 28 s of wall time and 73 min of CPU time. The times are given in the following
 table. CI time on a 2-core machine was not measured.
 
 | Step                                              | Time    |
 |---------------------------------------------------|---------|
 | installs (tools present, nothing to get)          | 0 s     |
-| gm/ID tables, 3 corners and 2 crossings in parallel | 20 s  |
-| sizing of the reference                           | 52 s    |
+| gm/ID tables, 3 corners and 2 crossings in parallel | 19 s  |
+| sizing of the reference                           | 54 s    |
 | netlist                                           | 0 s     |
-| self-check, 32 ngspice runs in parallel           | 44 s    |
-| family, 7 members in parallel                     | 169 s   |
-| layout                                            | 3 s     |
-| tcltest suites                                    | 175 s   |
-| signoff run opamp, faults included                | 453 s   |
-| total                                             | 15 min 16 s |
+| self-check, 35 ngspice runs in parallel           | 45 s    |
+| family, 7 members in parallel                     | 165 s   |
+| layout                                            | 4 s     |
+| tcltest suites                                    | 192 s   |
+| signoff run opamp, faults included                | 449 s   |
+| total                                             | 15 min 28 s |
 
 The sizing takes longer than before because a stretch target that is dropped means one more sizing
 of the amplifier (the reference is sized twice, once with the noise target and once without).
@@ -265,7 +267,11 @@ build/signoff/opamp/spec/table.md.
 | noise_1m         | 20 nV/rtHz max | 33.0 nV/rtHz | ss_hot  | missed (stretch) |
 | area             | 15000 um2 max  | 69205 um2    | cell    | missed (stretch) |
 
-VERDICT_LINE The area grew from 28009 um2 of the previous build, because
+The verdict of that run was SIGNOFF PASS: every row and check that signoff/opamp.toml configures
+passed. That configuration does not yet hold the specification's three faults miller_quarter,
+mp_half and nc_short, the views (LEF, xschem symbol, Verilog-A, datasheet), the VGA or the
+release items, so the run did not judge them. They stand as 27 rows in `signoff/pending`, which CI
+prints, and no release is cut while it holds a row. The area grew from 28009 um2 of the previous build, because
 the slew target lowers the pair's g_m/I_D and the bias mirrors and the tail then take 4 um for
 their copy error at the lower tail voltage.
 
