@@ -698,7 +698,8 @@ proc predict::body {tab name sizes op} {
 
 # Unloaded open-loop gain and open-loop output impedance at f, 1 Hz as
 # in the twoload bench. At DC the impedance is 1/(g_ds of MP + g_ds of
-# MN), as the only other branch on OUT is RZ in series with C_C.
+# MN), as RZ in series with C_C and the gate-drain capacitances of MP
+# and MN are open there.
 proc predict::output {tab sizes spec op {f 1.0}} {
     set gain [network $tab $sizes $spec $op $f {VDD {0 0} INP {1 0} INN {0 0}} {} 0]
     set c [network $tab $sizes $spec $op $f {VDD {0 0} INP {0 0} INN {0 0}} {} 0]
