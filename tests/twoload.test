@@ -234,6 +234,13 @@ test bench-tt-loads "the loads are 10 kOhm and 2 kOhm, and the gains fall with t
         [expr {[figure $log gain_rl1_db] > [figure $log gain_rl2_db]}]
 } -result {1.000000e+04 2.000000e+03 1 1}
 
+# The reference's specification, built sizes and tt table, read once
+set spec [spec::read_spec specs/reference.tcl]
+set tab [tables::read build/tables/tt.csv]
+dict set tab passives [tables::read_passives build/tables/tt.passives.csv]
+dict set tab noise [tables::read_noise build/tables/tt.noise.csv]
+set sizes [netlist::read_sizes build/opamp/sizes.tcl]
+
 # At DC only MP and MN load OUT (C_C is open), so R_out = 1/(g_ds,MP +
 # g_ds,MN). Each g_ds is read from the tt table at the device's current
 # density I_Q/W, with V_DS = 0.9 V and V_SB = 0, where I_Q is the tool's
@@ -241,11 +248,7 @@ test bench-tt-loads "the loads are 10 kOhm and 2 kOhm, and the gains fall with t
 # the sizes of the reference run the sum was 1.69e-5 S, 59.1 kOhm, against
 # 60.1 kOhm from the bench.
 proc hand_rout {} {
-    set spec [spec::read_spec specs/reference.tcl]
-    set tab [tables::read build/tables/tt.csv]
-    dict set tab passives [tables::read_passives build/tables/tt.passives.csv]
-    dict set tab noise [tables::read_noise build/tables/tt.noise.csv]
-    set sizes [netlist::read_sizes build/opamp/sizes.tcl]
+    global spec tab sizes
     set iq [dict get [predict::op $tab $sizes $spec] currents q]
     set g 0.0
     foreach {name type} {MP pfet MN nfet} {
@@ -267,11 +270,6 @@ test hand-rout "R_out by hand lies within 25 % of the bench's Z_out, so a factor
 # impedance at 1 Hz is the hand figure to 0.1 %, and with the 10 kOhm load
 # it is R_L in parallel with it.
 test network-rout "predict::output gives the hand R_out, and R_L in parallel when loaded" -body {
-    set spec [spec::read_spec specs/reference.tcl]
-    set tab [tables::read build/tables/tt.csv]
-    dict set tab passives [tables::read_passives build/tables/tt.passives.csv]
-    dict set tab noise [tables::read_noise build/tables/tt.noise.csv]
-    set sizes [netlist::read_sizes build/opamp/sizes.tcl]
     set op [predict::op $tab $sizes $spec]
     set d [dict get $op devices]
     set hand [expr {1.0 / ([dict get $d MP gds] + [dict get $d MN gds])}]
