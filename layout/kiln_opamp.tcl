@@ -5,24 +5,31 @@
 namespace eval kiln {
     variable here [file dirname [file normalize [info script]]]
 
-    # narrowest row limit for unmatched units, um
-    variable row_limit 70
+    # widest part of a transistor drawn as one cell, um; a wider one is
+    # split into parts of fewer fingers that wrap like other units
+    variable part_limit 50
 
     # Rows from the top: named devices, matched groups as {a b dummy},
     # other units by kind in topology order. The output devices take the
-    # first row, next to the pins, so that their supply current reaches
-    # the pins on tracks and trunk lengths of their own. On shared tracks
-    # it set the sources of the bias devices apart and, through the wire
-    # resistance, fed the output back into the first stage (15 dB more DC
-    # gain at tt on the rc netlist).
+    # first row, next to the VDD rail, so that their supply current
+    # reaches the rails on tracks and trunk lengths of their own. On
+    # shared tracks it set the sources of the bias devices apart and,
+    # through the wire resistance, fed the output back into the first
+    # stage (15 dB more DC gain at tt on the rc netlist).
     variable floorplan {
         devices {MP MN}
         others  pfet
         matched {M3 M4 MDL}
         matched {M1 M2 MDP}
         others  {nfet res}
-        others  mim
     }
+
+    # MIM capacitors of the roof, left to right; capacitors that share a
+    # plate net stand side by side
+    variable roof {CS CF CC}
+
+    # edge of each signal pin; VDD and VSS are the top and bottom rails
+    variable pins {INP left INN left IBIAS left OUT right}
 }
 
 proc kiln::setting {name default} {
@@ -44,9 +51,28 @@ proc kiln::make_unit {name device size} {
     switch -- $kind {
         nfet - pfet { return [unit::mos $name $kind $size $nets] }
         res         { return [unit::res $name $size $nets] }
-        mim         { return [unit::mim $name $size $nets] }
     }
-    error "layout: $device has unknown kind $kind"
+    error "layout: $device is a $kind, which the rows do not hold"
+}
+
+# One device as units, a single wide transistor split into parts
+proc kiln::device_units {device size} {
+    variable part_limit
+    set names [unit_names $device $size]
+    set units [lmap name $names { make_unit $name $device $size }]
+    if {[llength $names] > 1 || [topology::kind $device] ni {nfet pfet}} { return $units }
+    set width [floor::width $units]
+    set parts [expr {int(ceil($width / double([geom::internal $part_limit])))}]
+    set nf [dict get $size nf]
+    if {$parts < 2 || $nf < 2} { return $units }
+    set parts [expr {min($parts, $nf)}]
+    set units {}
+    for {set p 0} {$p < $parts} {incr p} {
+        set fingers [expr {($p + 1) * $nf / $parts - $p * $nf / $parts}]
+        lappend units [unit::mos ${device}_[expr {$p + 1}] [topology::kind $device] $size \
+            [topology::nets $device] 1 "" $fingers]
+    }
+    return $units
 }
 
 # ABBA order with the dummies split over both ends, so that the two
@@ -74,17 +100,15 @@ proc kiln::centroid {a b dummy sizes} {
     return $order
 }
 
-# A matched row is one ringed unit and never wraps, so the widest of
-# them sets the width at which rows of other units wrap.
-proc kiln::rows {sizes} {
+# Units of each group of the floor plan, as {style units}
+proc kiln::groups {sizes} {
     variable floorplan
-    variable row_limit
+    variable roof
     set matched {}
     foreach {style spec} $floorplan {
         if {$style in {matched devices}} { lappend matched {*}$spec }
     }
     set groups {}
-    set limit [geom::internal $row_limit]
     foreach {style spec} $floorplan {
         set units {}
         if {$style eq "matched"} {
@@ -95,36 +119,33 @@ proc kiln::rows {sizes} {
                     [dict get $sizes $device] [topology::nets $device]]
             }
             lappend units [unit::guarded [join [lrange $spec 0 1] _] $members]
-            set limit [expr {max($limit, [floor::width $units])}]
         } elseif {$style eq "devices"} {
             foreach device $spec {
-                set size [dict get $sizes $device]
-                foreach name [unit_names $device $size] {
-                    lappend units [make_unit $name $device $size]
-                }
+                lappend units {*}[device_units $device [dict get $sizes $device]]
             }
         } else {
             foreach device [topology::names] {
                 if {[topology::kind $device] ni $spec || $device in $matched} { continue }
-                set size [dict get $sizes $device]
-                foreach name [unit_names $device $size] {
-                    lappend units [make_unit $name $device $size]
-                }
+                lappend units {*}[device_units $device [dict get $sizes $device]]
             }
         }
         lappend groups $style $units
     }
 
-    set rows {}
-    foreach {style units} $groups {
-        if {[llength $units] == 0} { continue }
-        if {$style eq "matched"} {
-            lappend rows $units
-        } else {
-            lappend rows {*}[floor::wrap $units $limit]
-        }
+    # every device is drawn once, in the rows or in the roof
+    foreach device [topology::names] {
+        set kind [topology::kind $device]
+        if {$kind eq "mim" && $device ni $roof} { error "layout: capacitor $device is not in the roof" }
     }
-    return $rows
+    return $groups
+}
+
+proc kiln::widest {groups} {
+    set widest 0
+    foreach {style units} $groups {
+        foreach unit $units { set widest [expr {max($widest, [floor::width [list $unit]])}] }
+    }
+    return $widest
 }
 
 # Runs from the project root. KILN_SIZES and KILN_OUT override the
@@ -138,7 +159,7 @@ proc kiln::main {} {
             [file join $root lib/kilnsize/spec.tcl] \
             [file join $root lib/kilnsize/netlist.tcl] \
             [file join $here geometry.tcl] [file join $here units.tcl] \
-            [file join $here floor.tcl]] {
+            [file join $here roof.tcl] [file join $here floor.tcl]] {
         uplevel #0 [list source $file]
     }
     set sizes [netlist::read_sizes $sizes_path]
@@ -154,7 +175,11 @@ proc kiln::main {} {
     units internal
     snap internal
     box values 0 0 0 0
-    floor::build [rows $sizes] $topology::ports
+    variable roof
+    variable pins
+    set groups [groups $sizes]
+    set roofs [roof::options [roof::capacitors $sizes $roof]]
+    floor::build $groups $topology::ports $pins $roofs [widest $groups]
     select clear
     save kiln_opamp
     gds write [file join $out kiln_opamp.gds]

@@ -3,17 +3,20 @@
 # ------------------------------------------------------------------
 
 # A unit is one kit generator cell with the wiring that brings each
-# terminal to a stub: a point from which a metal3 wire runs straight
-# down to the net's track in the channel below the row. All unit
-# coordinates are local to the cell origin. A matched row is placed
-# as one unit that holds several cells and their shared ring.
+# terminal to a stub: a point from which a metal2 wire runs straight
+# to the net's metal1 track in the channel below the row, or above it
+# for the gates of a matched row. The hook-up stays on metal1 and
+# metal2, so that the MIM capacitors can be placed over the units. All
+# unit coordinates are local to the cell origin. A matched row is
+# placed as one unit that holds several cells and their shared ring.
 #
 #   name    instance id (the netlist name without its X)
 #   def     generated cell
 #   cells   {def name dx dy} of each cell placed
 #   cell    cell outline, wells included
 #   shapes  hook-up wiring
-#   stubs   {net x ytop} for each terminal
+#   stubs   {net x ytop} of each terminal reached from below
+#   ups     {net x ybottom} of each terminal reached from above
 #   outline cell, wiring and stubs together
 
 namespace eval unit {
@@ -72,20 +75,20 @@ proc unit::rects {def} {
     return [dict get $saved $def]
 }
 
-proc unit::finish {name def cell shapes stubs {keepout {}}} {
+proc unit::finish {name def cell shapes stubs {ups {}}} {
     upvar #0 ::geom::size geo
-    set rects [list $cell [geom::shape_bounds $shapes] {*}$keepout]
-    foreach stub $stubs {
-        lassign $stub net x ytop
-        lappend rects [list [expr {$x - $geo(stub)}] $ytop [expr {$x + $geo(stub)}] $ytop]
+    set rects [list $cell [geom::shape_bounds $shapes]]
+    foreach stub [concat $stubs $ups] {
+        lassign $stub net x y
+        lappend rects [list [expr {$x - $geo(stub)}] $y [expr {$x + $geo(stub)}] $y]
     }
     return [dict create name $name def $def cells [list [list $def $name 0 0]] \
-        cell $cell shapes $shapes stubs $stubs outline [geom::bounds $rects]]
+        cell $cell shapes $shapes stubs $stubs ups $ups outline [geom::bounds $rects]]
 }
 
-# Left contact column of the generator's guard ring and the metal1
-# that its viagl option lays on it
-proc unit::ring_column {rects contact} {
+# Contact columns of the generator's guard ring, left and right, and
+# the metal1 that its viagl or viagr option lays on one of them
+proc unit::ring_columns {rects contact side} {
     set columns [geom::columns $rects $contact]
     set tall {}
     foreach column $columns {
@@ -94,11 +97,12 @@ proc unit::ring_column {rects contact} {
     }
     if {[llength $tall] < 2} { error "layout: guard ring columns not found" }
     lassign [lindex $tall 0] x0 y0 x1 y1
-    set x [expr {($x0 + $x1) / 2}]
+    set left [expr {($x0 + $x1) / 2}]
     lassign [lindex $tall end] a b c d
     set right [expr {($a + $c) / 2}]
+    set x [expr {$side eq "left" ? $left : $right}]
     lassign [geom::covering $rects {metal1 viali} $x $y0 $y1] m0 my0 m1 my1
-    return [list $x $my0 $my1 $right]
+    return [list $left $right $my0 $my1]
 }
 
 # ==================================================================
@@ -108,10 +112,13 @@ proc unit::ring_column {rects contact} {
 # Gate contacts on top only. Below the cell the drain columns meet a
 # metal2 bar and the source columns a metal1 bar further down. A unit
 # with its own ring sends the drain stub out left of the ring and the
-# source stub out right of it, and the ring is the bulk. A unit drawn
-# with guard 0 keeps its stubs over itself and starts its hook-up 120
-# below base, the foot of the ring that its row shares.
-proc unit::mos {name kind size nets {guard 1} {base ""}} {
+# bulk, source and gate stubs out right of it, the gate over a metal2
+# jumper across the top of the ring. The bulk is tied on the ring's
+# right column, because a stub on the left one would cross the drain
+# bar. A unit drawn with guard 0 keeps its drain and source stubs over
+# itself, sends its gate up to a channel above the row, and starts
+# its hook-up 120 below base, the foot of the ring that its row shares.
+proc unit::mos {name kind size nets {guard 1} {base ""} {nf ""}} {
     upvar #0 ::geom::size geo
     lassign $nets drain gate source bulk
     set rail [dict get {nfet VSS pfet VDD} $kind]
@@ -119,15 +126,15 @@ proc unit::mos {name kind size nets {guard 1} {base ""}} {
         error "layout: $name has its bulk on $bulk, its guard ring ties to $rail"
     }
     set units [expr {[dict exists $size units] ? [dict get $size units] : 1}]
-    set nf [dict get $size nf]
+    if {$nf eq ""} { set nf [dict get $size nf] }
     set l [format %.2f [dict get $size l]]
-    set w [format %.2f [expr {double([dict get $size w]) / $units / $nf}]]
+    set w [format %.2f [expr {double([dict get $size w]) / $units / [dict get $size nf]}]]
     if {$nf > 1 && $l < 0.26} {
         error "layout: $name has $nf fingers at l $l, under 0.26 um the generator alternates gate contacts"
     }
     set model [dict get $topology::models $kind]
     set def [generate $name $model [list w $w l $l nf $nf m 1 guard $guard topc 1 botc 0 \
-        viagl 100 viagr 0 viagt 0 viagb 0] {w l nf}]
+        viagl 0 viagr 100 viagt 0 viagb 0] {w l nf}]
     set rects [rects $def]
     set cell [geom::all_bounds $rects]
     set diffc [dict get {nfet ndiffc pfet pdiffc} $kind]
@@ -168,15 +175,21 @@ proc unit::mos {name kind size nets {guard 1} {base ""}} {
     set y_gate [expr {$gy0 + 32}]
     set drain_reach 60
     set source_reach 23
+    set ups {}
+    set shapes {}
     if {$guard} {
-        lassign [ring_column $rects $tap] x_ring ring_y0 ring_y1 x_ring_right
+        lassign [ring_columns $rects $tap right] x_ring x_ring_right ring_y0 ring_y1
         set y_bulk [expr {$ring_y0 + 100}]
-        set x_gate [expr {($gx0 + $gx1) / 2}]
         set x_drain [expr {$x_ring - $pitch}]
         set x_source [expr {$x_ring_right + $pitch}]
-        if {$x_gate - $x_ring < $pitch || $x_source - $x_gate < $pitch} {
-            error "layout: $name is too narrow for its gate stub"
+        set x_gate [expr {$x_ring_right + 2 * $pitch}]
+        set x_via [expr {$gx1 - 60}]
+        if {$y_gate - $y_bulk < 140} {
+            error "layout: $name is too short for its bulk tie below the gate jumper"
         }
+
+        # the bulk stub passes the drain bar's right end
+        set drain_reach 32
     } else {
         # pads stay within the via1 pads of the outer columns, so that
         # units may stand at the least diffusion spacing
@@ -185,14 +198,19 @@ proc unit::mos {name kind size nets {guard 1} {base ""}} {
         set last [lindex $columns end]
         set lo [expr {([lindex $first 0] + [lindex $first 2]) / 2 + 41}]
         set hi [expr {([lindex $last 0] + [lindex $last 2]) / 2 - 41}]
-        lassign [spread $name [list $drain $gate $source] $lo $hi] x_drain x_gate x_source
+        lassign [spread $name [list $drain $source] $lo $hi] x_drain x_source
+        set x_gate [expr {($gx0 + $gx1) / 2}]
+        set x_via $x_gate
     }
-    set shapes {}
 
     # gate bar over the contact row
-    lappend shapes [geom::shape m1 [expr {min($gx0, $x_gate - 60)}] $gy0 \
-        [expr {max($gx1, $x_gate + 60)}] [expr {max($gy1, $gy0 + 64)}]]
-    lappend shapes {*}[geom::stack12 $x_gate $y_gate h]
+    lappend shapes [geom::shape m1 [expr {min($gx0, $x_via - 60)}] $gy0 \
+        [expr {max($gx1, $x_via + 60)}] [expr {max($gy1, $gy0 + 64)}]]
+    lappend shapes {*}[geom::via1 $x_via $y_gate h]
+    if {$guard} {
+        lappend shapes [geom::shape m2 [expr {$x_via - 56}] [expr {$y_gate - 32}] \
+            [expr {$x_gate + $geo(stub)}] [expr {$y_gate + 32}]]
+    }
 
     # drain and source columns
     set drains {}
@@ -212,29 +230,28 @@ proc unit::mos {name kind size nets {guard 1} {base ""}} {
         incr index
     }
     lappend shapes [geom::shape m2 \
-        [expr {min($x_drain - ($guard ? 80 : 73), [lindex $drains 0] - $drain_reach)}] \
+        [expr {min($x_drain - $geo(stub), [lindex $drains 0] - $drain_reach)}] \
         [expr {$y_drain - 37}] \
-        [expr {max($x_drain + 73, [lindex $drains end] + $drain_reach)}] \
+        [expr {max($x_drain + $geo(stub), [lindex $drains end] + $drain_reach)}] \
         [expr {$y_drain + 37}]]
-    lappend shapes {*}[geom::via2 $x_drain $y_drain h]
 
     # sources
     lappend shapes [geom::shape m1 [expr {min($x_source - 56, [lindex $sources 0] - $source_reach)}] \
         [expr {$y_source - 32}] [expr {max($x_source + 56, [lindex $sources end] + $source_reach)}] \
         [expr {$y_source + 32}]]
-    lappend shapes {*}[geom::stack12 $x_source $y_source h]
+    lappend shapes {*}[geom::via1 $x_source $y_source h]
 
     set stubs [list \
-        [list $gate $x_gate [expr {$y_gate + 34}]] \
-        [list $drain $x_drain [expr {$y_drain + 34}]] \
-        [list $source $x_source [expr {$y_source + 34}]]]
-
-    # guard ring
+        [list $drain $x_drain [expr {$y_drain + 37}]] \
+        [list $source $x_source [expr {$y_source + 32}]]]
     if {$guard} {
-        lappend shapes {*}[geom::stack12 $x_ring $y_bulk v]
-        lappend stubs [list $bulk $x_ring [expr {$y_bulk + 34}]]
+        lappend stubs [list $gate $x_gate [expr {$y_gate + 32}]]
+        lappend shapes {*}[geom::via1 $x_ring_right $y_bulk v]
+        lappend stubs [list $bulk $x_ring_right [expr {$y_bulk + 56}]]
+    } else {
+        lappend ups [list $gate $x_gate [expr {$y_gate - 32}]]
     }
-    set unit [finish $name $def $cell $shapes $stubs]
+    set unit [finish $name $def $cell $shapes $stubs $ups]
     dict set unit gates $channels
     dict set unit body [geom::all_bounds $rects {nwell pwell}]
     return $unit
@@ -327,6 +344,7 @@ proc unit::guarded {name members} {
     set cells {}
     set shapes {}
     set stubs {}
+    set ups {}
     set bounds {}
     foreach unit $units dx $offsets {
         lassign [dict get $unit body] x0 y0 x1 y1
@@ -339,6 +357,10 @@ proc unit::guarded {name members} {
         foreach stub [dict get $unit stubs] {
             lassign $stub net x ytop
             lappend stubs [list $net [expr {$x + $dx}] $ytop]
+        }
+        foreach stub [dict get $unit ups] {
+            lassign $stub net x ybottom
+            lappend ups [list $net [expr {$x + $dx}] $ybottom]
         }
     }
 
@@ -360,11 +382,11 @@ proc unit::guarded {name members} {
     set half [expr {$ring(tap) / 2}]
     set y_tie [expr {$y0 + 88}]
     foreach x [list [expr {$x0 - $half}] [expr {$x1 + $half}]] {
-        lappend shapes {*}[geom::stack12 $x $y_tie v]
-        lappend stubs [list $rail $x [expr {$y_tie + 34}]]
+        lappend shapes {*}[geom::via1 $x $y_tie v]
+        lappend stubs [list $rail $x [expr {$y_tie + 56}]]
     }
 
-    set row [finish $name "" $cell $shapes $stubs]
+    set row [finish $name "" $cell $shapes $stubs $ups]
     dict set row cells $cells
     return $row
 }
@@ -375,9 +397,9 @@ proc unit::gate_sum {unit index} {
 }
 
 # Tap, local interconnect and contacts of a ring around the inner box
-# x0 y0 x1 y1, with metal1 on both side columns. The contacts stop
+# x0 y0 x1 y1, with metal1 on the side columns. The contacts stop
 # short of each corner, as on the kit's own rings.
-proc unit::ring_shapes {tap contact x0 y0 x1 y1} {
+proc unit::ring_shapes {tap contact x0 y0 x1 y1 {sides {left right}}} {
     variable ring
     set t $ring(tap)
     set half [expr {$t / 2}]
@@ -399,10 +421,25 @@ proc unit::ring_shapes {tap contact x0 y0 x1 y1} {
     lappend shapes [geom::shape $contact [expr {$x0 - $t}] [expr {$yb + $c}] $x0 [expr {$yt - $c}]]
     lappend shapes [geom::shape $contact $x1 [expr {$yb + $c}] [expr {$x1 + $t}] [expr {$yt - $c}]]
 
-    foreach x [list [expr {$x0 - $t}] $x1] {
-        lappend shapes [geom::shape m1 [expr {$x - 6}] [expr {$y0 - 12}] \
-            [expr {$x + $t + 6}] [expr {$y1 + 12}]]
-        lappend shapes [geom::shape viali $x $y0 [expr {$x + $t}] $y1]
+    foreach side $sides {
+        switch -- $side {
+            left {
+                set x [expr {$x0 - $t}]
+                lappend shapes [geom::shape m1 [expr {$x - 6}] [expr {$y0 - 12}] \
+                    [expr {$x + $t + 6}] [expr {$y1 + 12}]]
+                lappend shapes [geom::shape viali $x $y0 [expr {$x + $t}] $y1]
+            }
+            right {
+                lappend shapes [geom::shape m1 [expr {$x1 - 6}] [expr {$y0 - 12}] \
+                    [expr {$x1 + $t + 6}] [expr {$y1 + 12}]]
+                lappend shapes [geom::shape viali $x1 $y0 [expr {$x1 + $t}] $y1]
+            }
+            bottom {
+                lappend shapes [geom::shape m1 [expr {$x0 - 12}] [expr {$y0 - $t - 6}] \
+                    [expr {$x1 + 12}] [expr {$y0 + 6}]]
+                lappend shapes [geom::shape viali $x0 [expr {$y0 - $t}] $x1 $y0]
+            }
+        }
     }
     return $shapes
 }
@@ -432,7 +469,7 @@ proc unit::res {name size nets} {
     }
     lassign [lindex $pads 0] bx0 by0 bx1 by1
     lassign [lindex $pads 1] tx0 ty0 tx1 ty1
-    lassign [ring_column $rects psubdiffcont] x_ring ring_y0 ring_y1 x_ring_right
+    lassign [ring_columns $rects psubdiffcont left] x_ring x_ring_right ring_y0 ring_y1
 
     set pitch $geo(pitch)
     set x_mid [expr {($tx0 + $tx1) / 2}]
@@ -444,54 +481,14 @@ proc unit::res {name size nets} {
     set shapes {}
 
     lappend shapes {*}[geom::via1 $x_mid $y_first v]
-    lappend shapes [geom::shape m2 [expr {$x_mid - 56}] [expr {$y_first - 37}] \
-        [expr {$x_first + 80}] [expr {$y_first + 37}]]
-    lappend shapes {*}[geom::via2 $x_first $y_first h]
-    lappend shapes {*}[geom::stack12 $x_mid $y_second v]
-    lappend shapes {*}[geom::stack12 $x_ring $y_bulk v]
+    lappend shapes [geom::shape m2 [expr {$x_mid - 32}] [expr {$y_first - 32}] \
+        [expr {$x_first + $geo(stub)}] [expr {$y_first + 32}]]
+    lappend shapes {*}[geom::via1 $x_mid $y_second v]
+    lappend shapes {*}[geom::via1 $x_ring $y_bulk v]
 
     set stubs [list \
-        [list $first $x_first [expr {$y_first + 34}]] \
-        [list $second $x_mid [expr {$y_second + 34}]] \
-        [list VSS $x_ring [expr {$y_bulk + 34}]]]
+        [list $first $x_first [expr {$y_first + 32}]] \
+        [list $second $x_mid [expr {$y_second + 56}]] \
+        [list VSS $x_ring [expr {$y_bulk + 56}]]]
     return [finish $name $def $cell $shapes $stubs]
-}
-
-# ==================================================================
-# MIM capacitors
-# ==================================================================
-
-# The top plate is metal4: a metal4 strap runs down past the bottom
-# plate to a via3. The bottom plate is metal3 and its stub leaves it
-# directly, under the generator's own bottom-plate contact.
-proc unit::mim {name size nets} {
-    upvar #0 ::geom::size geo
-    lassign $nets top bottom
-    set w [format %.2f [dict get $size w]]
-    set l [format %.2f [dict get $size l]]
-    set def [generate $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] {w l}]
-    set rects [rects $def]
-    set cell [geom::all_bounds $rects]
-
-    lassign [geom::bounds [geom::layer_rects $rects metal3]] px0 py0 px1 py1
-    lassign [geom::bounds [geom::layer_rects $rects mimcapcontact]] tx0 ty0 tx1 ty1
-    lassign [geom::bounds [geom::layer_rects $rects via3]] vx0 vy0 vx1 vy1
-    lassign [geom::bounds [geom::layer_rects $rects mimcap]] cx0 cy0 cx1 cy1
-
-    # metal3 of other nets keeps 1.34 um from the MIM layer (capm.11)
-    set clear 280
-    set keepout [list [list [expr {$cx0 - $clear}] [expr {$cy0 - $clear}] \
-        [expr {$cx1 + $clear}] [expr {$cy1 + $clear}]]]
-    set y_top [expr {$cy0 - $clear - 62}]
-    set x_top [expr {($tx0 + $tx1) / 2}]
-    set x_bottom [expr {($vx0 + $vx1) / 2}]
-    set shapes {}
-    lappend shapes [geom::shape m4 [expr {$x_top - 50}] [expr {$y_top - 37}] \
-        [expr {$x_top + 50}] [expr {$ty0 + 40}]]
-    lappend shapes {*}[geom::via3 $x_top $y_top]
-
-    set stubs [list \
-        [list $top $x_top [expr {$y_top + 62}]] \
-        [list $bottom $x_bottom [expr {$py0 + 20}]]]
-    return [finish $name $def $cell $shapes $stubs $keepout]
 }
