@@ -24,6 +24,7 @@ namespace eval floor {
         ring      200
         rail      300
         tie      2000
+        implant    30
     }
 
     # half widths of the supply trunks; other trunks are stub wide
@@ -251,7 +252,9 @@ proc floor::lay_roof {roof places} {
 }
 
 # Boundary of one candidate: the ring closes round the interior, and
-# each rail lies over one side of the ring
+# each rail lies over one side of the ring. The ring keeps its p+
+# implant, which Magic grows 0.125 um past the tap, inside the rails'
+# ends and the pins' edges.
 proc floor::outline {places roof} {
     variable gap
     set tap $unit::ring(tap)
@@ -261,12 +264,14 @@ proc floor::outline {places roof} {
         [list [expr {$rx0 + $dx}] [expr {$ry0 + $dy}] [expr {$rx1 + $dx}] [expr {$ry1 + $dy}]]]] \
         x0 y0 x1 y1
     set across [expr {$gap(ring) + $tap / 2 + $gap(rail) / 2}]
-    return [list [expr {$x0 - $gap(ring) - $tap}] [expr {$y0 - $across}] \
-        [expr {$x1 + $gap(ring) + $tap}] [expr {$y1 + $across}]]
+    set side [expr {$gap(ring) + $tap + $gap(implant)}]
+    return [list [expr {$x0 - $side}] [expr {$y0 - $across}] [expr {$x1 + $side}] [expr {$y1 + $across}]]
 }
 
-# The candidate of least area among the near-square ones, or the
-# squarest if none is near-square
+# The candidate of least area, an outline less square than squarest
+# counted larger by the excess of its aspect ratio. A unit that cannot
+# wrap, such as a long matched row, can leave no near-square outline
+# worth its area.
 proc floor::choose {groups ports roofs widest} {
     variable squarest
     set forced {}
@@ -290,11 +295,9 @@ proc floor::choose {groups ports roofs widest} {
             set height [expr {$y1 - $y0}]
             set aspect [expr {double(max($width, $height)) / min($width, $height)}]
             set area [expr {double($width) * $height}]
-            set key [list [expr {$aspect > $squarest}] \
-                [expr {$aspect > $squarest ? $aspect : $area}]]
-            if {$best eq "" || [lindex $key 0] < [lindex $best 0 0] || \
-                    ([lindex $key 0] == [lindex $best 0 0] && [lindex $key 1] < [lindex $best 0 1])} {
-                set best [list $key $places $roof]
+            set cost [expr {$area * max(1.0, $aspect / $squarest)}]
+            if {$best eq "" || $cost < [lindex $best 0]} {
+                set best [list $cost $places $roof]
             }
         }
     }
@@ -390,8 +393,8 @@ proc floor::build {groups ports pins roofs widest} {
 
     # ring on VSS, tied along the bottom under the VSS rail
     set tap $unit::ring(tap)
-    set ix0 [expr {$bx0 + $tap}]
-    set ix1 [expr {$bx1 - $tap}]
+    set ix0 [expr {$bx0 + $tap + $gap(implant)}]
+    set ix1 [expr {$bx1 - $tap - $gap(implant)}]
     set iy0 [expr {$y_vss + $tap / 2}]
     set iy1 [expr {$y_vdd - $tap / 2}]
     lappend wiring {*}[unit::ring_shapes psd psc $ix0 $iy0 $ix1 $iy1 bottom]

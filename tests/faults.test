@@ -222,6 +222,57 @@ test redraw-never-sizes "make redraw never sizes, whatever the file times" -body
 } -result {1 1 0}
 
 # ==================================================================
+# Layout fault
+# ==================================================================
+
+set patch [file join $root tests faults nc_short.patch]
+
+# A copy of the layout generator with the nc_short patch applied
+proc patched_layout {} {
+    set folder [scratch]
+    file copy [file join $::root layout] [file join $folder layout]
+    exec patch -p1 -s -d $folder < $::patch
+    return $folder
+}
+
+test nc-short-header "the nc_short patch opens by saying it is a deliberate test bug" -body {
+    string match "Deliberate test bug*" [lindex [split [read_file $patch] \n] 0]
+} -result 1
+
+test nc-short-planted "opamp.toml plants nc_short with its patch and expects lvs to fail" -body {
+    set text [read_file signoff/opamp.toml]
+    regexp {\[\[fault\]\]\s*name\s*=\s*"nc_short"\s*patch\s*=\s*"([^"]+)"\s*build\s*=\s*"([^"]+)"\s*fails\s*=\s*"([^"]+)"} \
+        $text -> file build fails
+    list $file $build $fails
+} -result {tests/faults/nc_short.patch {make redraw} lvs}
+
+test nc-short-one-change "the patch adds only the metal2 bar under RZ" -body {
+    set folder [patched_layout]
+    set differ {}
+    foreach file [glob -tails -directory [file join $root layout] *] {
+        set clean [split [read_file [file join $root layout $file]] \n]
+        set damaged [split [read_file [file join $folder layout $file]] \n]
+        if {$clean ne $damaged} {
+            lappend differ $file [expr {[llength $damaged] - [llength $clean]}]
+        }
+    }
+    set lines [split [read_file [file join $folder layout units.tcl]] \n]
+    list $differ [llength [lsearch -all -regexp $lines {name eq "RZ"}]] \
+        [llength [lsearch -all -regexp $lines {geom::shape m2 .*\$y_second - 160}]]
+} -result {{units.tcl 4} 1 1}
+
+# The patched generator must still draw, because a crash is no catch.
+test nc-short-draws "the patched generator draws the built sizes" -body {
+    set folder [patched_layout]
+    set out [file join $folder out]
+    file mkdir $out
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set code [catch {exec env KILN_SIZES=$built KILN_OUT=$out magic -dnull -noconsole -rcfile $rc \
+        [file join $folder layout kiln_opamp.tcl] < /dev/null > [file join $out magic.log] 2>@1} message]
+    list $code [expr {[file exists [file join $out kiln_opamp.gds]] && [file size [file join $out kiln_opamp.gds]] > 0}]
+} -result {0 1}
+
+# ==================================================================
 # Result
 # ==================================================================
 
