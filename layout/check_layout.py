@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# check_layout.py   guard rings, centroids, dummies and pitch of kiln_opamp
+# check_layout.py   guard rings, matching and pins of kiln_opamp
 # ------------------------------------------------------------------
 
 import math
@@ -17,9 +17,28 @@ GRID_NM           = 5.0
 CENTROID_LIMIT_NM = GRID_NM
 PITCH_LIMIT_NM    = GRID_NM
 
+# A supply rail must cover this share of its edge. It may stop short of
+# the corners, where it keeps its spacing to a pin or rail on the next
+# edge, and a cell that abuts along the edge still meets the supply
+# almost anywhere.
+RAIL_COVER        = 0.90
+
+# A port label marks the pin where a neighbour connects. One deeper
+# than this lies in the cell rather than on its boundary. The bound is
+# wider than the 1.5 um supply rails, whose labels sit at their middle.
+PIN_DEPTH_UM      = 2.0
+
 PORTS             = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
-RAIL              = {"nfet": "VSS", "pfet": "VDD"}
-RING_IMPLANT      = {"nfet": "p+", "pfet": "n+"}
+RAILS             = ("VDD", "VSS")
+TRANSISTORS       = ("nfet", "pfet")
+EDGES             = ("top", "bottom", "left", "right")
+RAIL              = {"nfet": "VSS", "pfet": "VDD", "res": "VSS", "mim": "VSS"}
+RING_IMPLANT      = {"nfet": "p+", "pfet": "n+", "res": "p+", "mim": "p+"}
+NOUN              = {"nfet": "nfet", "pfet": "pfet", "res": "a resistor"}
+
+# units that may share a guard ring, by kind
+FAMILY            = {"nfet": "transistor", "pfet": "transistor", "res": "resistor",
+                     "mim": "capacitor"}
 
 # matched pair and its dummy, one row each
 GROUPS = (("M1", "M2", "MDP"), ("M3", "M4", "MDL"))
@@ -136,8 +155,15 @@ class Unit:
         self.inst = inst
         self.bbox = inst.bbox()
         self.kind = None
+        self.body = None
+        self.inner = None
+        self.ring = None
+        self.guard = None
 
 
+# The body is what a guard ring must close round: the diffusion of a
+# transistor, the poly of a resistor with its heads, the MIM layer of a
+# capacitor.
 def collect_units(db, layout, top, failures):
     units = {}
     for inst in top.each_inst():
@@ -161,14 +187,24 @@ def collect_units(db, layout, top, failures):
         trans = unit.inst.cplx_trans
         index = unit.inst.cell_index
         shapes = {name: cell_region(db, layout, index, name, trans)
-                  for name in ("diff", "poly", "poly_res", "tap", "nwell")}
+                  for name in ("diff", "poly", "poly_res", "tap", "nwell", "capm")}
         channel = (shapes["poly"] - shapes["poly_res"]) & shapes["diff"]
-        if channel.is_empty():
-            continue
-        unit.channel = channel
-        unit.diff = shapes["diff"]
-        unit.kind = "nfet" if (channel & shapes["nwell"]).is_empty() else "pfet"
+        if not channel.is_empty():
+            unit.channel = channel
+            unit.diff = shapes["diff"]
+            unit.body = shapes["diff"]
+            unit.kind = "nfet" if (channel & shapes["nwell"]).is_empty() else "pfet"
+        elif not shapes["poly_res"].is_empty():
+            unit.body = shapes["poly"]
+            unit.kind = "res"
+        elif not shapes["capm"].is_empty():
+            unit.body = shapes["capm"]
+            unit.kind = "mim"
     return units
+
+
+def device_of(ident):
+    return re.sub(r"_\d+$", "", ident)
 
 
 # ==================================================================
@@ -221,8 +257,17 @@ def probe(db, layout, l2n, region, x, y):
     return None if net is None else net.cluster_id
 
 
+class Label:
+    def __init__(self, name, conductor, position, cluster):
+        self.name = name
+        self.conductor = conductor
+        self.position = position
+        self.cluster = cluster
+
+
+# Port labels in file order, and the net of each port
 def port_nets(db, layout, top, l2n, layers, failures):
-    found = {}
+    labels = []
     for (layer, datatype), conductor in LABELS.items():
         index = layout.find_layer(layer, datatype)
         if index is None:
@@ -233,14 +278,14 @@ def port_nets(db, layout, top, l2n, layers, failures):
             position = shape.text_pos
             cluster = probe(db, layout, l2n, layers[conductor], position.x, position.y)
             name = shape.text_string
+            labels.append(Label(name, conductor, position, cluster))
             if cluster is None:
                 failures.append(f"port label {name} on {layer}/{datatype} is not on its metal")
-                continue
-            found.setdefault(name, set()).add(cluster)
 
     nets = {}
     for name in PORTS:
-        clusters = found.get(name, set())
+        clusters = {label.cluster for label in labels
+                    if label.name == name and label.cluster is not None}
         if not clusters:
             failures.append(f"port {name} has no label on metal in {TOP}")
         elif len(clusters) > 1:
@@ -251,7 +296,7 @@ def port_nets(db, layout, top, l2n, layers, failures):
         for second in PORTS[i + 1:]:
             if first in nets and second in nets and nets[first] == nets[second]:
                 failures.append(f"ports {first} and {second} are one net")
-    return nets
+    return nets, labels
 
 
 # ==================================================================
@@ -274,12 +319,12 @@ def find_rings(db, tap):
     return [Ring(db, polygon) for polygon in tap.each() if polygon.holes() > 0]
 
 
-def enclosing_ring(unit, rings):
-    box = unit.diff.bbox()
+def enclosing_ring(body, rings):
+    box = body.bbox()
     best = None
     for ring in rings:
         for hole in ring.holes:
-            if not box.inside(hole.bbox()) or not (unit.diff - hole).is_empty():
+            if not box.inside(hole.bbox()) or not (body - hole).is_empty():
                 continue
             area = hole.area()
             if best is None or area < best[0]:
@@ -287,16 +332,37 @@ def enclosing_ring(unit, rings):
     return None if best is None else best[1]
 
 
-# Tap that spans the unit without closing round it, such as a ring
+# Each unit goes to the innermost closed ring round its body, so the
+# outer ring holds the MIM units and any unit whose own ring is gone.
+def place_units(units, rings):
+    for unit in sorted(units.values(), key=lambda u: natural_key(u.ident)):
+        if unit.kind is None:
+            continue
+        unit.inner = enclosing_ring(unit.body, rings)
+        if unit.inner is not None:
+            unit.inner.units.append(unit)
+
+
+# Tap that spans the body without closing round it, such as a ring
 # with a gap
-def open_ring(db, unit, tap):
-    box = unit.diff.bbox()
+def open_ring(db, body, tap):
+    box = body.bbox()
     best = None
     for polygon in tap.each():
-        if box.inside(polygon.bbox()):
-            if best is None or polygon.bbox().area() < best.bbox().area():
-                best = polygon
+        if not box.inside(polygon.bbox()):
+            continue
+        if any((body - db.Region(db.Polygon(list(polygon.each_point_hole(h))))).is_empty()
+               for h in range(polygon.holes())):
+            continue
+        if best is None or polygon.bbox().area() < best.bbox().area():
+            best = polygon
     return None if best is None else db.Region(best)
+
+
+def verdict_of(db, layout, ring, flat, l2n, layers, nets):
+    if ring.verdict is None:
+        ring.verdict = ring_verdict(db, layout, ring.region, flat, l2n, layers, nets)
+    return ring.verdict
 
 
 def ring_verdict(db, layout, region, flat, l2n, layers, nets):
@@ -331,30 +397,76 @@ def interior_point(polygon):
     return None
 
 
-def check_ring(db, layout, unit, rings, flat, l2n, layers, nets, failures):
-    ring = enclosing_ring(unit, rings)
-    closed = ring is not None
-    if closed:
-        ring.units.append(unit)
-        if ring.verdict is None:
-            ring.verdict = ring_verdict(db, layout, ring.region, flat, l2n, layers, nets)
-        implant, tie = ring.verdict
+# A transistor or resistor needs a closed ring that holds no unit of
+# another family. Where the innermost ring round it is shared, such as
+# the outer ring over the MIM roof, it has no guard ring of its own.
+def check_ring(db, layout, unit, flat, l2n, layers, nets, failures):
+    ring = unit.inner
+    others = [] if ring is None else \
+        [u.ident for u in ring.units if FAMILY[u.kind] != FAMILY[unit.kind]]
+    if ring is not None and not others:
+        state = "closed"
+        unit.ring = ring
+        unit.guard = ("closed", id(ring))
+        implant, tie = verdict_of(db, layout, ring, flat, l2n, layers, nets)
     else:
-        region = open_ring(db, unit, flat["tap"])
-        if region is None:
+        region = open_ring(db, unit.body, flat["tap"])
+        if region is not None:
+            state = "open"
+            unit.guard = ("open", region.bbox().to_s())
+            failures.append(f"{unit.ident} guard ring is open")
+            implant, tie = ring_verdict(db, layout, region, flat, l2n, layers, nets)
+        elif ring is not None:
+            state = "shared"
+            unit.guard = ("shared", id(ring))
+            failures.append(f"{unit.ident} has no guard ring of its own, only one shared "
+                            f"with {' '.join(others)}")
+            implant, tie = verdict_of(db, layout, ring, flat, l2n, layers, nets)
+        else:
             failures.append(f"{unit.ident} has no guard ring")
-            unit.ring = None
-            return "none", "none", False
-        failures.append(f"{unit.ident} guard ring is open")
-        implant, tie = ring_verdict(db, layout, region, flat, l2n, layers, nets)
-    unit.ring = ring
+            return "none", "none", "none"
 
     if implant != RING_IMPLANT[unit.kind]:
-        failures.append(f"{unit.ident} is {unit.kind} with a {implant} guard ring")
+        failures.append(f"{unit.ident} is {NOUN[unit.kind]} with a {implant} guard ring")
     rail = RAIL[unit.kind]
     if tie != rail:
         failures.append(f"{unit.ident} guard ring reaches {tie}, not {rail}")
-    return implant, tie, closed
+    return implant, state, tie
+
+
+# Every unit of one capacitor must lie in the same closed p+ ring on
+# VSS, judged on the MIM layer. The ring may hold other arrays.
+def check_array(db, layout, device, members, flat, l2n, layers, nets, failures):
+    rings = []
+    for unit in members:
+        if not any(unit.inner is known for known in rings):
+            rings.append(unit.inner)
+    if len(rings) == 1 and rings[0] is not None:
+        state = "closed"
+        implant, tie = verdict_of(db, layout, rings[0], flat, l2n, layers, nets)
+    elif None in rings:
+        footprint = db.Region()
+        for unit in members:
+            footprint += unit.body
+        region = open_ring(db, footprint, flat["tap"])
+        if region is None:
+            failures.append(f"MIM array {device} stands in no guard ring")
+            return "none", "none", "none"
+        state = "open"
+        failures.append(f"MIM array {device} guard ring is open")
+        implant, tie = ring_verdict(db, layout, region, flat, l2n, layers, nets)
+    else:
+        state = "split"
+        verdicts = [verdict_of(db, layout, ring, flat, l2n, layers, nets) for ring in rings]
+        implant = "/".join(dict.fromkeys(v[0] for v in verdicts))
+        tie = "/".join(dict.fromkeys(v[1] for v in verdicts))
+        failures.append(f"MIM array {device} stands in {len(rings)} closed rings, not one")
+
+    if implant != RING_IMPLANT["mim"]:
+        failures.append(f"MIM array {device} stands in a {implant} guard ring")
+    if tie != RAIL["mim"]:
+        failures.append(f"MIM array {device} guard ring reaches {tie}, not {RAIL['mim']}")
+    return implant, state, tie
 
 
 # ==================================================================
@@ -398,9 +510,9 @@ def check_pair(db, layout, units, first, second, failures):
         if not members:
             failures.append(f"no unit of {device} in {TOP}")
         for unit in members:
-            if unit.kind not in RAIL:
+            if unit.kind not in TRANSISTORS:
                 failures.append(f"{unit.ident} is not a transistor unit")
-    if not a or not b or any(u.kind not in RAIL for u in a + b):
+    if not a or not b or any(u.kind not in TRANSISTORS for u in a + b):
         return None
     if len(a) != len(b):
         failures.append(f"{first} has {len(a)} units and {second} has {len(b)}")
@@ -414,14 +526,19 @@ def check_pair(db, layout, units, first, second, failures):
     return offset
 
 
-# The row is every unit level with the pair, in order of x
+# The row is every transistor level with the pair, in order of x, but
+# for units guarded by a ring or tap that guards no pair unit. Those
+# stand beside the row in the floor plan, as do the MIM units over it.
 def row_of(units, first, second):
     members = units_of(units, first) + units_of(units, second)
     if not members:
         return members, []
     bottom = min(u.bbox.bottom for u in members)
     top = max(u.bbox.top for u in members)
-    row = [u for u in units.values() if u.bbox.bottom < top and u.bbox.top > bottom]
+    guards = {u.guard for u in members}
+    row = [u for u in units.values()
+           if u.kind in TRANSISTORS and u.bbox.bottom < top and u.bbox.top > bottom
+           and (u.guard is None or u.guard in guards)]
     row.sort(key=lambda u: (u.bbox.center().x, natural_key(u.ident)))
     return members, row
 
@@ -458,7 +575,7 @@ def check_row(units, first, second, dummy, failures):
 # The pair units and their dummies stand in one closed ring.
 def check_row_ring(units, first, second, dummy, failures):
     group = [u for device in (first, second, dummy) for u in units_of(units, device)
-             if u.kind in RAIL]
+             if u.kind in TRANSISTORS]
     rings = []
     for unit in group:
         ring = getattr(unit, "ring", None)
@@ -489,7 +606,7 @@ def check_pitch(layout, units, first, second, dummy, failures):
     pair_pitches = []
     dummy_pitches = []
     for left, right in zip(row, row[1:]):
-        if left.kind not in RAIL or right.kind not in RAIL:
+        if left.kind not in TRANSISTORS or right.kind not in TRANSISTORS:
             continue
         pitch = (gate_centres(right)[0] - gate_centres(left)[-1]) * scale
         if left in members and right in members:
@@ -513,6 +630,163 @@ def check_pitch(layout, units, first, second, dummy, failures):
 
 
 # ==================================================================
+# Pins
+# ==================================================================
+
+# Conductor of each label layer, flat and merged
+def conductors(db, layout, top):
+    flat = {name: flat_region(db, layout, top, name)
+            for name in ("li", "met1", "met2", "met3", "met4", "met5", "capm", "capm2")}
+    return {
+        "li":        flat["li"].merged(),
+        "met1":      flat["met1"].merged(),
+        "met2":      flat["met2"].merged(),
+        "met3_ncap": (flat["met3"] - flat["capm"]).merged(),
+        "met4_ncap": (flat["met4"] - flat["capm2"]).merged(),
+        "met5":      flat["met5"].merged(),
+    }
+
+
+def depth_to(point, edge, box):
+    return {"top": box.top - point.y, "bottom": point.y - box.bottom,
+            "left": point.x - box.left, "right": box.right - point.x}[edge]
+
+
+# Band from the edge in to one dbu past the point, either the whole
+# edge long or half_width either side of the point
+def band(db, point, edge, box, half_width=None):
+    depth = depth_to(point, edge, box) + 1
+    if edge in ("top", "bottom"):
+        x0, x1 = (box.left, box.right) if half_width is None else \
+            (point.x - half_width, point.x + half_width)
+        y0, y1 = (box.top - depth, box.top) if edge == "top" else \
+            (box.bottom, box.bottom + depth)
+    else:
+        y0, y1 = (box.bottom, box.top) if half_width is None else \
+            (point.y - half_width, point.y + half_width)
+        x0, x1 = (box.left, box.left + depth) if edge == "left" else \
+            (box.right - depth, box.right)
+    return db.Box(x0, y0, x1, y1)
+
+
+# How far the straight run of metal from the point towards the edge
+# stops short of it, dbu, or None where the point is off the metal
+def shortfall(db, metal, point, edge, box):
+    run = (db.Region(band(db, point, edge, box, 1)) & metal).merged()
+    for polygon in run.each():
+        reach = polygon.bbox()
+        if reach.contains(point):
+            return {"top": box.top - reach.top, "bottom": reach.bottom - box.bottom,
+                    "left": reach.left - box.left, "right": box.right - reach.right}[edge]
+    return None
+
+
+# Length of the stretch of the edge, round the point, along which metal
+# runs unbroken from the edge in to the point, dbu
+def coverage(db, metal, point, edge, box):
+    holes = db.Region(band(db, point, edge, box)) - metal
+    across = edge in ("top", "bottom")
+    position = point.x if across else point.y
+    low, high = (box.left, box.right) if across else (box.bottom, box.top)
+    for polygon in holes.each():
+        hole = polygon.bbox()
+        start, end = (hole.left, hole.right) if across else (hole.bottom, hole.top)
+        if start < position < end:
+            return 0
+        if end <= position:
+            low = max(low, end)
+        else:
+            high = min(high, start)
+    return max(0, high - low)
+
+
+def edge_length(edge, box):
+    return box.width() if edge in ("top", "bottom") else box.height()
+
+
+# A rail is judged on the edge that its labelled metal covers most, a
+# signal pin on the nearest edge that its metal reaches, and a label
+# whose metal reaches no edge on the nearest edge.
+def judge_label(db, label, metal, box):
+    point = label.position
+    depths = {edge: depth_to(point, edge, box) for edge in EDGES}
+    gaps = {edge: shortfall(db, metal, point, edge, box) for edge in EDGES}
+    if label.cluster is None or any(gap is None for gap in gaps.values()):
+        return None
+    reached = [edge for edge in EDGES if gaps[edge] == 0]
+    covers = {edge: coverage(db, metal, point, edge, box) if edge in reached else 0
+              for edge in EDGES}
+    if label.name in RAILS and reached:
+        edge = max(reached, key=lambda e: covers[e])
+    elif reached:
+        edge = min(reached, key=lambda e: depths[e])
+    else:
+        edge = min(EDGES, key=lambda e: depths[e])
+    return edge, depths[edge], gaps[edge], covers[edge]
+
+
+# Bounding box of the cell's shapes. Labels are left out, so that a
+# stray label cannot move the edge it is judged against.
+def boundary(db, layout, top):
+    box = db.Box()
+    for index in layout.layer_indexes():
+        box += db.Region(layout.begin_shapes(top.cell_index(), index)).bbox()
+    if box.empty():
+        raise CheckError(f"{TOP} has no shapes to bound it")
+    return box
+
+
+def check_pins(db, layout, top, labels, failures):
+    box = boundary(db, layout, top)
+    um = layout.dbu
+    metals = conductors(db, layout, top)
+    pins = {name: [] for name in PORTS}
+    rails = {name: [] for name in RAILS}
+    reaching = []
+    for label in labels:
+        name = label.name
+        verdict = judge_label(db, label, metals[label.conductor], box)
+        if verdict is None:
+            pins[name].append("off")
+            if name in RAILS:
+                rails[name].append("off")
+            continue
+        edge, depth, gap, cover = verdict
+        pins[name].append(f"{edge} {depth * um:.3f} {gap * um:.3f}")
+        if gap == 0:
+            reaching.append((name, edge))
+        else:
+            failures.append(f"metal under port label {name} stops {gap * um:.3f} um "
+                            f"short of the {edge} edge")
+        if depth * um > PIN_DEPTH_UM + 1e-9:
+            failures.append(f"port label {name} stands {depth * um:.3f} um in from the "
+                            f"{edge} edge, limit {PIN_DEPTH_UM:.1f} um")
+        if name in RAILS:
+            share = cover / edge_length(edge, box)
+            rails[name].append(f"{edge} {share * 100:.3f}")
+            if share < RAIL_COVER - 1e-9:
+                failures.append(f"rail {name} covers {share * 100:.3f} % of the {edge} edge, "
+                                f"limit {RAIL_COVER * 100:.0f} %")
+
+    # rails on edges of their own, signal pins on the others
+    rail_edges = {rail: [edge for name, edge in reaching if name == rail] for rail in RAILS}
+    first, second = RAILS
+    for edge in EDGES:
+        if edge in rail_edges[first] and edge in rail_edges[second]:
+            failures.append(f"rails {first} and {second} both run along the {edge} edge")
+    for name, edge in reaching:
+        for rail in RAILS:
+            if name not in RAILS and edge in rail_edges[rail]:
+                failures.append(f"pin {name} is on the {edge} edge, the edge of rail {rail}")
+
+    figures = [("boundary_um", " ".join(f"{value * um:.3f}" for value in
+                                        (box.left, box.bottom, box.right, box.top)))]
+    figures += [(f"pin.{name}", ", ".join(pins[name]) or "none") for name in PORTS]
+    figures += [(f"rail.{name}", ", ".join(rails[name]) or "none") for name in RAILS]
+    return figures
+
+
+# ==================================================================
 # Main
 # ==================================================================
 
@@ -527,27 +801,42 @@ def run(path):
     figures = [("gds", os.path.basename(path)), ("top", TOP)]
 
     units = collect_units(db, layout, top, failures)
-    transistors = sorted((u for u in units.values() if u.kind is not None),
-                         key=lambda u: natural_key(u.ident))
-    figures += [("units", len(units)), ("transistor_units", len(transistors))]
+    ordered = sorted(units.values(), key=lambda u: natural_key(u.ident))
+    transistors = [u for u in ordered if u.kind in TRANSISTORS]
+    resistors = [u for u in ordered if u.kind == "res"]
+    capacitors = [u for u in ordered if u.kind == "mim"]
+    figures += [("units", len(units)), ("transistor_units", len(transistors)),
+                ("resistor_units", len(resistors)), ("capacitor_units", len(capacitors))]
     if not transistors:
         raise CheckError(f"{TOP} holds no transistor unit")
 
     l2n, layers = extract(db, layout, top)
     flat = {name: flat_region(db, layout, top, name) for name in ("tap", "nsdm", "psdm", "nwell")}
     flat["tap"].merge()
-    nets = port_nets(db, layout, top, l2n, layers, failures)
+    nets, labels = port_nets(db, layout, top, l2n, layers, failures)
 
     rings = find_rings(db, flat["tap"])
+    place_units(units, rings)
     open_rings = untied = 0
     for unit in transistors:
-        implant, tie, closed = check_ring(db, layout, unit, rings, flat, l2n, layers, nets,
-                                          failures)
-        open_rings += not closed
+        implant, state, tie = check_ring(db, layout, unit, flat, l2n, layers, nets, failures)
+        open_rings += state != "closed"
         untied += tie != RAIL[unit.kind]
-        state = "closed" if closed else "open"
         figures.append((f"ring.{unit.ident}", f"{unit.kind} {implant} {state} {tie}"))
     figures += [("rings_open", open_rings), ("rings_untied", untied)]
+    for unit in resistors:
+        implant, state, tie = check_ring(db, layout, unit, flat, l2n, layers, nets, failures)
+        figures.append((f"ring.{unit.ident}", f"res {implant} {state} {tie}"))
+
+    arrays = {}
+    for unit in capacitors:
+        arrays.setdefault(device_of(unit.ident), []).append(unit)
+    figures.append(("mim_arrays", len(arrays)))
+    for device in sorted(arrays, key=natural_key):
+        implant, state, tie = check_array(db, layout, device, arrays[device], flat, l2n, layers,
+                                          nets, failures)
+        figures.append((f"mim.{device}", f"{implant} {state} {tie}"))
+
     held = sorted((ring for ring in rings if ring.units),
                   key=lambda ring: natural_key(ring.units[0].ident))
     for ring in held:
@@ -566,6 +855,8 @@ def run(path):
         pitch, error = check_pitch(layout, units, first, second, dummy, failures)
         figures.append((f"pitch_nm.{first}_{second}", pitch))
         figures.append((f"dummy_pitch_error_nm.{dummy}", error))
+
+    figures += check_pins(db, layout, top, labels, failures)
     return figures, failures
 
 
@@ -577,6 +868,11 @@ def main(argv):
         figures, failures = run(argv[1])
     except (CheckError, RuntimeError) as error:
         print(f"check_layout: {error}", file=sys.stderr)
+        print("result = error")
+        return 2
+    except Exception as error:
+        # a fault in the check itself must not read as a failed layout
+        print(f"check_layout: check stopped ({type(error).__name__}: {error})", file=sys.stderr)
         print("result = error")
         return 2
 

@@ -12,10 +12,15 @@ TOP          = "kiln_opamp"
 ID_PROPERTY  = 61
 DIFF         = (65, 20)
 TAP          = (65, 44)
+POLY         = (66, 20)
+POLY_RES     = (66, 13)
 VIA1         = (68, 44)
 MET3         = (70, 20)
+MET3_LABEL   = (70, 5)
+CAPM         = (89, 44)
 IMPLANTS     = ((93, 44), (94, 20))
 LABEL_LAYERS = ((67, 5), (68, 5), (69, 5), (70, 5), (71, 5), (72, 5))
+EDGES        = ("top", "bottom", "left", "right")
 
 class CaseError(Exception):
     pass
@@ -43,6 +48,17 @@ def own_region(layout, inst, layer):
 # Faults
 # ==================================================================
 
+# What a ring closes round: diffusion of a transistor, poly of a
+# resistor, the MIM layer of a capacitor
+def body(layout, inst):
+    diff = own_region(layout, inst, DIFF)
+    if not diff.is_empty():
+        return diff
+    if not own_region(layout, inst, POLY_RES).is_empty():
+        return own_region(layout, inst, POLY)
+    return own_region(layout, inst, CAPM)
+
+
 # Units of one size share a cell, so a unit gets a copy of its own
 # before its ring is spoilt.
 def own_cell(top, ident):
@@ -56,16 +72,20 @@ def has_own_ring(layout, top, ident):
     return not own_region(layout, find(top, ident), TAP).is_empty()
 
 
-# The closed top-cell tap ring round a unit drawn without its own
+# The innermost closed top-cell tap ring round a unit drawn without its
+# own
 def shared_ring(layout, top, ident):
-    diff = own_region(layout, find(top, ident), DIFF)
+    inner = body(layout, find(top, ident))
     tap = db.Region(top.shapes(layout.find_layer(*TAP))).merged()
+    best = None
     for polygon in tap.each():
         for h in range(polygon.holes()):
             hole = db.Region(db.Polygon(list(polygon.each_point_hole(h))))
-            if (diff - hole).is_empty():
-                return db.Region(polygon)
-    raise CaseError(f"no ring round {ident}")
+            if (inner - hole).is_empty() and (best is None or hole.area() < best[0]):
+                best = (hole.area(), polygon)
+    if best is None:
+        raise CaseError(f"no ring round {ident}")
+    return db.Region(best[1])
 
 
 # the ring in top-cell coordinates, whichever cell holds it
@@ -146,7 +166,7 @@ def implant(layout, top, ident):
 def split_ring(layout, top, ident):
     if has_own_ring(layout, top, ident):
         raise CaseError(f"{ident} has a ring of its own")
-    box = own_region(layout, find(top, ident), DIFF).bbox()
+    box = body(layout, find(top, ident)).bbox()
     inner = db.Region(box.enlarged(microns(layout, 0.05), microns(layout, 0.05)))
     ring = inner.sized(microns(layout, 0.1)) - inner
     top.shapes(layout.layer(*TAP)).insert(ring)
@@ -240,14 +260,190 @@ def copy_label(layout, top, name, onto):
         shape.shapes().insert(text)
 
 
-# metal3 from the label of first to the label of second
+def metal_of(layout, shape):
+    return (layout.get_info(shape.layer).layer, 20)
+
+
+# metal of the first label's layer from the label of first to the label
+# of second
 def bridge(layout, top, first, second):
-    a = labels(layout, top, first)[0].text_pos
+    label = labels(layout, top, first)[0]
+    a = label.text_pos
     b = labels(layout, top, second)[0].text_pos
     half = microns(layout, 0.1)
     box = db.Box(min(a.x, b.x) - half, min(a.y, b.y) - half,
                  max(a.x, b.x) + half, max(a.y, b.y) + half)
-    top.shapes(layout.layer(*MET3)).insert(box)
+    top.shapes(layout.layer(*metal_of(layout, label))).insert(box)
+
+
+# ==================================================================
+# Pins and rails
+# ==================================================================
+
+# Coordinates along an edge (a) and in from it (d)
+def local(point, edge, box):
+    return {"top": (point.x, box.top - point.y), "bottom": (point.x, point.y - box.bottom),
+            "left": (point.y, point.x - box.left), "right": (point.y, box.right - point.x)}[edge]
+
+
+# box from a0 to a1 along the edge and d0 to d1 in from it
+def local_box(edge, box, a0, a1, d0, d1):
+    if edge == "top":
+        return db.Box(a0, box.top - d1, a1, box.top - d0)
+    if edge == "bottom":
+        return db.Box(a0, box.bottom + d0, a1, box.bottom + d1)
+    if edge == "left":
+        return db.Box(box.left + d0, a0, box.left + d1, a1)
+    return db.Box(box.right - d1, a0, box.right - d0, a1)
+
+
+def span(edge, box):
+    return (box.left, box.right) if edge in ("top", "bottom") else (box.bottom, box.top)
+
+
+# bounding box of the shapes, labels left out as the check does
+def shape_box(layout, top):
+    box = db.Box()
+    for index in layout.layer_indexes():
+        box += db.Region(layout.begin_shapes(top.cell_index(), index)).bbox()
+    return box
+
+
+def nearest_edge(point, box):
+    return min(EDGES, key=lambda edge: local(point, edge, box)[1])
+
+
+def only_label(layout, top, name):
+    found = labels(layout, top, name)
+    if len(found) != 1:
+        raise CaseError(f"{len(found)} labels {name}, the case needs one")
+    return found[0]
+
+
+# merged metal of the label's layer, all cells
+def metal_under(layout, top, label):
+    index = layout.find_layer(*metal_of(layout, label))
+    return db.Region(layout.begin_shapes(top.cell_index(), index)).merged()
+
+
+# the piece of region in box that holds point
+def piece(region, box, point):
+    for polygon in (region & db.Region(box)).merged().each():
+        if polygon.inside(point):
+            return polygon.bbox()
+    raise CaseError(f"no metal at {point}")
+
+
+def cut(layout, top, layer, region):
+    shapes = top.shapes(layout.find_layer(*layer))
+    kept = db.Region(shapes) - region
+    shapes.clear()
+    shapes.insert(kept)
+
+
+# Depth and stretch of the rail under the label along edge, in local
+# coordinates. The depth is read across the rail at the label.
+def rail_extent(layout, top, label, edge):
+    box = shape_box(layout, top)
+    point = label.text_pos
+    metal = metal_under(layout, top, label)
+    a = local(point, edge, box)[0]
+    low, high = span(edge, box)
+    column = local_box(edge, box, a - 1, a + 1, 0, box.width() + box.height())
+    across = piece(metal, column, point)
+    corners = [local(db.Point(across.left, across.bottom), edge, box)[1],
+               local(db.Point(across.right, across.top), edge, box)[1]]
+    depth = max(corners)
+    if min(corners) != 0:
+        raise CaseError(f"{label.text_string} is on no rail along the {edge} edge")
+    stretch = piece(metal, local_box(edge, box, low, high, 0, depth), point)
+    ends = sorted(local(p, edge, box)[0] for p in (db.Point(stretch.left, stretch.bottom),
+                                                   db.Point(stretch.right, stretch.top)))
+    return depth, ends[0], ends[1]
+
+
+# The label and the end of its metal both moved in from the nearest
+# edge by distance
+def pull_pin(layout, top, name, distance):
+    label = only_label(layout, top, name)
+    box = shape_box(layout, top)
+    point = label.text_pos
+    edge = nearest_edge(point, box)
+    a, d = local(point, edge, box)
+    step = microns(layout, distance)
+    metal = metal_under(layout, top, label)
+    run = piece(metal, local_box(edge, box, a - 1, a + 1, 0, d + 1), point)
+    start = min(local(db.Point(run.left, run.bottom), edge, box)[1],
+                local(db.Point(run.right, run.top), edge, box)[1])
+    low, high = span(edge, box)
+    whole = db.Region([polygon for polygon in metal.each() if polygon.inside(point)])
+    end = db.Region(local_box(edge, box, low, high, 0, start + step))
+    cut(layout, top, metal_of(layout, label), whole & end)
+    inward = {"top": (0, -step), "bottom": (0, step), "left": (step, 0), "right": (-step, 0)}
+    label.transform(db.Trans(db.Vector(*inward[edge])))
+
+
+# The rail under the label along edge keeps length from its start
+def cut_rail(layout, top, name, edge, length):
+    label = only_label(layout, top, name)
+    box = shape_box(layout, top)
+    depth, start, end = rail_extent(layout, top, label, edge)
+    keep = start + microns(layout, length)
+    if keep >= end:
+        raise CaseError(f"rail {name} is no longer than {length} um")
+    tail = db.Region(local_box(edge, box, keep, end, 0, depth))
+    cut(layout, top, metal_of(layout, label), tail)
+
+
+# A 0.4 um strip of the rail's metal, length long, along edge from the
+# corner it shares with the rail. The rail's label moves into that
+# corner, 0.2 um in from edge and 0.1 um in from the rail's own edge.
+def edge_rail(layout, top, name, edge, length):
+    label = only_label(layout, top, name)
+    box = shape_box(layout, top)
+    point = label.text_pos
+    own = nearest_edge(point, box)
+    corner = {("top", "left"): (box.left, box.top), ("top", "right"): (box.right, box.top),
+              ("bottom", "left"): (box.left, box.bottom),
+              ("bottom", "right"): (box.right, box.bottom)}
+    if (own, edge) not in corner:
+        raise CaseError(f"rail {name} along {own} shares no corner with the {edge} edge")
+    x, y = corner[(own, edge)]
+    a = local(db.Point(x, y), edge, box)[0]
+    size = microns(layout, length)
+    a0, a1 = (a - size, a) if a == span(edge, box)[1] else (a, a + size)
+    top.shapes(layout.layer(*metal_of(layout, label))).insert(
+        local_box(edge, box, a0, a1, 0, microns(layout, 0.4)))
+    inward_x = microns(layout, 0.2 if edge in ("left", "right") else 0.1)
+    inward_y = microns(layout, 0.2 if edge in ("top", "bottom") else 0.1)
+    target = db.Point(x + (inward_x if x == box.left else -inward_x),
+                      y + (inward_y if y == box.bottom else -inward_y))
+    label.transform(db.Trans(target - point))
+
+
+# A metal3 copy of the rail of onto, which takes over the label of name
+def same_edge(layout, top, name, onto):
+    label = only_label(layout, top, onto)
+    box = shape_box(layout, top)
+    edge = nearest_edge(label.text_pos, box)
+    depth, start, end = rail_extent(layout, top, label, edge)
+    top.shapes(layout.layer(*MET3)).insert(local_box(edge, box, start, end, 0, depth))
+    drop_label(layout, top, name)
+    place = db.Trans(label.text_pos - db.Point())
+    top.shapes(layout.layer(*MET3_LABEL)).insert(db.Text(name, place))
+
+
+# A 1 um square of the label's metal in the top left corner, inset from
+# both edges, with the label dx and dy in from the corner
+def corner_pin(layout, top, name, dx, dy, inset):
+    label = only_label(layout, top, name)
+    box = shape_box(layout, top)
+    gap = microns(layout, inset)
+    side = microns(layout, 1.0)
+    top.shapes(layout.layer(*metal_of(layout, label))).insert(
+        db.Box(box.left + gap, box.top - gap - side, box.left + gap + side, box.top - gap))
+    target = db.Point(box.left + microns(layout, dx), box.top - microns(layout, dy))
+    label.transform(db.Trans(target - label.text_pos))
 
 
 EDITS = {
@@ -269,6 +465,11 @@ EDITS = {
     "move-label": move_label,
     "copy-label": copy_label,
     "bridge": bridge,
+    "pull-pin": pull_pin,
+    "cut-rail": cut_rail,
+    "edge-rail": edge_rail,
+    "same-edge": same_edge,
+    "corner-pin": corner_pin,
 }
 
 
