@@ -125,12 +125,6 @@ proc said_like {run pattern} {
     return 0
 }
 
-# Tests that show a fault in the layout run only with -constraints knownBug
-set known_bugs {}
-proc known_bug {name text} {
-    lappend ::known_bugs $name $text
-}
-
 # ==================================================================
 # The built layout
 # ==================================================================
@@ -236,9 +230,7 @@ proc pin_moved {pin depth gap} {
     return [format "%s %.3f %.3f" $edge [expr {$d + $depth}] [expr {$g + $gap}]]
 }
 
-known_bug built-1 "the psdm of the outer ring reaches 0.125 um past the rails and signal pins\
-    at the left and right edges, so INP, INN, IBIAS and OUT end short of the boundary"
-test built-1 {the built layout passes} -constraints knownBug -body {
+test built-1 {the built layout passes} -body {
     list [dict get $built status] [figures $built failures result]
 } -result {0 {0 pass}}
 
@@ -269,8 +261,7 @@ test built-6 {the dummies of the built layout stand at the pair pitch} -body {
         [figures $built dummy_pitch_error_nm.MDP dummy_pitch_error_nm.MDL]
 } -result {1 {0.0 0.0}}
 
-known_bug built-7 "a copy carries the pin fault of built-1"
-test built-7 {a plain copy made by make_case.py still passes} -constraints knownBug -body {
+test built-7 {a plain copy made by make_case.py still passes} -body {
     set run [check [case copy copy]]
     list [dict get $run status] [figure $run result]
 } -result {0 pass}
@@ -305,10 +296,8 @@ test built-10 {VDD and VSS of the built layout are rails along two edges} -body 
     list $checks [expr {$vdd_edge ne $vss_edge}]
 } -result {{1 1} 1}
 
-known_bug built-11 "INP, INN and IBIAS end 0.125 um short of the left edge and OUT of the right\
-    edge, where the psdm of the outer ring sets the boundary"
 test built-11 {every signal pin of the built layout ends on the boundary} \
-        -constraints knownBug -body {
+        -body {
     set bad {}
     foreach pin $signal_pins {
         lassign [figure $built pin.$pin] edge depth gap
@@ -468,8 +457,7 @@ test centroid-2 {M4_2 moved up 0.5 um fails on the last pair} -body {
     list [dict get $run status] [figures $run centroid_offset_nm.M1_M2 centroid_offset_nm.M3_M4]
 } -result {1 {0.0 250.0}}
 
-known_bug centroid-3 "the case carries the pin fault of built-1"
-test centroid-3 {M2 moved by one grid step passes} -constraints knownBug -body {
+test centroid-3 {M2 moved by one grid step passes} -body {
     set run [check [case m2_step shift 0.005 0 M2_1 M2_2]]
     list [dict get $run status] [figures $run centroid_offset_nm.M1_M2 result]
 } -result {0 {5.0 pass}}
@@ -507,8 +495,7 @@ test dummy-3 {MDP_1 swapped with M1_1 fails} -body {
 # Dummy pitch
 # ==================================================================
 
-known_bug pitch-1 "the case carries the pin fault of built-1"
-test pitch-1 {MDP_1 moved out by one grid step passes} -constraints knownBug -body {
+test pitch-1 {MDP_1 moved out by one grid step passes} -body {
     set run [check [case mdp_step shift -0.005 0 MDP_1]]
     list [dict get $run status] [figures $run dummy_pitch_error_nm.MDP result]
 } -result {0 {5.0 pass}}
@@ -539,9 +526,8 @@ test pitch-5 {MDP_1 2 nm and MDP_2 8 nm off, the worst is MDP_2} -body {
     list [dict get $run status] [figure $run dummy_pitch_error_nm.MDP] [said $run "dummy MDP_2 stands"]
 } -result {1 8.0 1}
 
-known_bug pitch-6 "the case carries the pin fault of built-1"
 test pitch-6 {one pair gap 5 nm wider leaves the dummies within one step} \
-        -constraints knownBug -body {
+        -body {
     set run [check [case pair_spread shift 0.005 0 M2_1 M2_2 M1_2 MDP_2]]
     list [dict get $run status] [figures $run dummy_pitch_error_nm.MDP pitch_nm.M1_M2]
 } -result [list 0 [list 5.0 [format "%.1f to %.1f" [figure $built pitch_nm.M1_M2] \
@@ -751,9 +737,6 @@ test file-5 {a GDS without the top cell fails} -body {
 # ==================================================================
 
 file delete -force $scratch
-foreach {name text} $known_bugs {
-    puts "knownBug $name: $text"
-}
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 exit $failed
