@@ -321,7 +321,7 @@ circuit or the benches. No limit was changed.
        in a copy of the extracted netlist gave 69.5 dB again. The output
        devices' current shared the supply tracks of the bias devices and fed
        the output back into the first stage.
-     - The layout places MP and MN in the first row, next to the pins, on
+     - The layout places MP and MN in the first row, under the VDD rail, on
        supply tracks of their own. The extracted gain then read 69.1, 62.8
        and 71.2 dB at tt, ss_hot and ff_cold (``signoff sim`` of ol), and
        range_high -1.8, -3.8 and -1.4 dB.
@@ -393,3 +393,27 @@ circuit or the benches. No limit was changed.
        integers, so 72060 against 60000 read 0 % and passed.
      - The relative error is taken in reals (test judge-whole-numbers in
        ``tests/check.test``).
+   * - 19
+     - The layout of 0b664d5 was a strip of 204 um by 338 um (69205 um2)
+       against the 15000 um2 area row. The eleven MIM units (about
+       9700 um2 of cells) stood beside the transistors, because the hook-up
+       ran on metal3 stubs and trunks, where the bottom plates lie. The tail
+       M5 was one unit of 44 fingers, 190 um long, every pin label stood in
+       the top left corner, and the cell had no supply rails.
+     - The hook-up stays on metal1 and metal2 (metal2 stubs and trunks,
+       metal1 tracks), so the capacitors stand in columns over the rows and
+       trunks. Rows are filled tallest unit first, and a transistor wider
+       than 50 um is drawn in parts. A p+ ring on VSS closes round the cell,
+       VDD and VSS run as metal2 rails along the top and bottom edges, and
+       the signal pins end at the left and right edges (README section 3).
+       The outline is 128.4 um by 101.4 um (13014 um2). Covered by the
+       area row of ``signoff run`` and by ``tests/layout_check.test``, which
+       checks the ring of every unit and capacitor array, the pins and the
+       rails.
+   * - 20
+     - In the first drawing of that floor plan, Magic grew the p+ implant of
+       the outer ring 0.125 um past the tap, and so past the ends of the
+       rails and of the signal pins, which then ended short of the cell's
+       boundary. Found by the pin check of ``layout/check_layout.py``.
+     - The ring stands 0.15 um inside the rails' ends (tests built-1 and
+       built-11 of ``tests/layout_check.test``).

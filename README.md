@@ -76,7 +76,7 @@ then phase margin, CMRR, PSRR and slew, and the amplifier is sized again without
 
 `kilnsize size` ends predict.txt with one line for each stretch row: its limit, target, worst
 predicted figure of the locked corners and outcome, with the reason for any miss. For the
-reference these read as in the following table (the sizing of the CI run of section 7).
+reference these read as in the following table (the sizing of the CI run of section 8).
 
 | Row             | Target      | Predicted  | Outcome                                                        |
 |-----------------|-------------|------------|----------------------------------------------------------------|
@@ -95,7 +95,50 @@ corners and the two named crossings ss_cold (ss, -40 C, 1.8 V) and ff_hot_low (f
 has fallen by 135 deg), I_Q by the square law, by the tables and, after `kilnsize check`, by
 simulation, V_GSp(0), V_GSn(0), V_F, I_OP-MAX, I_ON-MAX and V_DS - V_DSsat of every device.
 
-## 3. Set-up
+## 3. Layout
+
+`layout/kiln_opamp.tcl` draws the cell in Magic from sizes.tcl alone, with the kit's device
+generators. Every transistor and resistor is a unit in its own guard ring: p+ on VSS around NMOS
+and resistors, n+ in an n-well on VDD around PMOS. The pair M1 and M2 with the dummies MDP, and the
+mirror M3 and M4 with the dummies MDL, each stand in ABBA order in one ring of their own. The
+output devices MP and MN take the first row, under the VDD rail. Every other unit goes, tallest
+first, into the first row with room for it, so that a row holds units of like height. A transistor
+wider than 50 um is split into parts of fewer fingers (M5 into four, MD5 into two), each in its own
+ring.
+
+The hook-up of every unit stays on metal1 and metal2. Each terminal has a metal2 stub to a metal1
+track in the channel under its row, and the gates of a matched group go to a channel over it.
+Every port, every capacitor net and every net that reaches more than one channel has a metal2
+trunk left of the rows. The MIM capacitors CS, CF and CC stand in columns over the rows and the
+trunks. The units of a column share one metal3 bottom plate, their metal4 top plates are strapped
+together, and a channel above the columns carries one wire for each plate net to its trunk
+(metal3 for bottom plates, metal4 for top plates). A p+ ring on VSS closes round the whole cell,
+and it is the guard ring of the capacitor columns. The generator tries every column height and a
+range of row widths, and keeps the outline of least area whose sides lie within a ratio of 1.5.
+
+The pins lie on the cell boundary, as given in the following table.
+
+| Port             | Edge                 | Layer                      |
+|------------------|----------------------|----------------------------|
+| VDD              | top, whole width     | metal2 rail, 1.5 um        |
+| VSS              | bottom, whole width  | metal2 rail, 1.5 um, tied to the ring |
+| INP, INN, IBIAS  | left                 | metal1 track end           |
+| OUT              | right                | metal1 track end           |
+
+For the reference the outline is 128.3 um by 101.4 um, 13009 um2 (signoff's figure in the CI run
+of section 8). The generator of 0b664d5 drew a strip of 204 um by 338 um (69205 um2), with the
+capacitors beside the transistors and every pin label in one corner. `make redraw` prints the outline chosen in build/opamp/magic.log.
+
+`layout/check_layout.py` reads the GDS with the klayout module of `$PYTHON_EXE`, and
+`tests/layout_check.test` runs it on the built layout and on faulty copies made by
+`tests/cases/layout/make_case.py`. It fails where a transistor or resistor unit does not stand in
+a closed ring of its own kind tied to its rail, where a capacitor array does not lie in one closed
+p+ ring on VSS, where the centroids of M1 and M2 or of M3 and M4 lie more than 5 nm apart, where a
+dummy does not end its row at the pair's pitch, where a port label lies off its metal or more than
+2 um from the edge that its metal reaches, and where a rail covers less than 90 % of its edge or
+both rails share one edge.
+
+## 4. Set-up
 
 Two commands do all the set-up on a machine of the project's kind (ngspice, Magic, Netgen,
 KLayout and the sky130A PDK under `PDK_ROOT`):
@@ -109,7 +152,7 @@ signoff/opamp.toml configures fails and stands in `signoff/pending`, the verdict
 The pending list is printed after the verdict, whatever it is. It also holds the project's own open
 items (faults, views, the VGA, studies and releases), which signoff/opamp.toml does not judge yet.
 
-## 4. Commands
+## 5. Commands
 
 | Command                               | Result                                                       |
 |---------------------------------------|--------------------------------------------------------------|
@@ -127,7 +170,7 @@ cannot be met stops `kilnsize size` with a message that names the row, and no fi
 a slew rate or the output impedance lie more than 20 % from simulation, a range row more than 1 dB,
 the unloaded gain more than 2 dB, or PSRR or CMRR more than 4 dB or with the wrong sign.
 
-## 5. Specification family
+## 6. Specification family
 
 Because the tool is the product, CI sizes a family of specifications besides the reference. Each
 member is a file in `tests/cases/specs/` with the keys of `specs/reference.tcl`, and names its own
@@ -136,7 +179,7 @@ member's GBW and phase-margin minimum, and its about text of dc_gain names the m
 extra key `expect` states whether the tool is meant to size the member (sized) or to stop on it
 (infeasible). The readers of the tool ignore it.
 
-The members and what the tool made of them in the CI run of section 7 are given in the following
+The members and what the tool made of them in the CI run of section 8 are given in the following
 table. The simulated figures are the worst of the three locked corners on the schematic, and the
 prediction errors the largest.
 
@@ -185,14 +228,14 @@ message, a failed netlist, an intended-infeasible member that was sized, or no m
 `make redraw` remakes build/opamp/kiln_opamp.spice and the layout from the sizes.tcl that is in
 build/opamp, whatever its age, and never sizes. The planted faults damage that file and redraw.
 
-## 6. Repository
+## 7. Repository
 
 | Folder    | Contents                                                         |
 |-----------|------------------------------------------------------------------|
 | bin/      | kilnsize entry script, family summary                            |
 | lib/      | Tcl package: spec, tables, prediction, sizing, netlist, check    |
 | specs/    | load-and-feedback specifications                                 |
-| layout/   | Magic Tcl generator and the KLayout layout check                 |
+| layout/   | Magic Tcl generator (units, rows, roof, floor plan) and the KLayout layout check |
 | benches/  | ngspice benches and scripts of signoff and of `kilnsize check`   |
 | signoff/  | opamp.toml, the locked limits tables, pending                    |
 | views/    | committed sizes and schematic, each with its generator named     |
@@ -202,7 +245,7 @@ build/opamp, whatever its age, and never sizes. The planted faults damage that f
 The locked tables are copied with `rsync -rl --exclude pending ../shared/lock/ .` and are never
 edited here.
 
-## 7. CI time
+## 8. CI time
 
 .ci/run installs what is missing and calls `make test`. The steps were timed in one run of
 .ci/run on a clean clone with an empty HOME (commit d793cad), on the 8-core development machine,
@@ -235,9 +278,9 @@ shares the reference's tables.
 | signoff run, rows           | 153 (ol, range, supply, twoload, icmr, startup, iq, psrr, cmrr, noise and slew at 3 corners, 120 offset samples) | none |
 | signoff run, faults         | 6 (iq at 3 corners, for each of 2 faults) | none |
 
-## 8. Figures
+## 9. Figures
 
-The following figures come from `signoff run signoff/opamp.toml` in the CI run of section 7,
+The following figures come from `signoff run signoff/opamp.toml` in the CI run of section 8,
 on the extracted netlist with wire resistance (parasitics = "rc").
 The worst corner is named, and signoff's own table is written to
 build/signoff/opamp/spec/table.md.
@@ -275,7 +318,7 @@ prints, and no release is cut while it holds a row. The area grew from 28009 um2
 the slew target lowers the pair's g_m/I_D and the bias mirrors and the tail then take 4 um for
 their copy error at the lower tail voltage.
 
-### 8.1 Stretch benches
+### 9.1 Stretch benches
 
 The stretch benches run on the extracted cell at every corner, with the specification's load of
 10 kOhm to 0.9 V and 10 pF. They are given in the following table.
@@ -304,7 +347,7 @@ The slew rates were compared with I_tail / C_C, and the noise with the thermal f
 and the mirror, in tests/stretch.test. Planted sense faults of the psrr and cmrr decks (gain read
 for rejection, and the two drives swapped) fail the self-check there.
 
-### 8.2 Output-stage quiescent current
+### 9.2 Output-stage quiescent current
 
 The iq bench sums the drain currents of every MP and every MN finger of the extracted cell in an
 unloaded follower at 0.9 V, and the two sums must agree within 2 %. The following table gives the
@@ -317,7 +360,7 @@ MP sum of the same run against the prediction of `kilnsize size` and the schemat
 | ss_hot  | 60.11 uA  | 58.57 uA  | 57.29 uA        | 4.7 %   |
 | ff_cold | 59.34 uA  | 57.13 uA  | 55.15 uA        | 7.1 %   |
 
-### 8.3 Planted faults
+### 9.3 Planted faults
 
 Each fault scales one value of the built sizes.tcl with tests/faults/damage.tcl and redraws the
 views with `make redraw`. The outcomes in the same run are given in the following table.
@@ -329,7 +372,7 @@ views with `make redraw`. The outcomes in the same run are given in the followin
 
 The mfyr_four_length fault is caught by 1 % at one corner only (9.8 % at tt, 0.6 % at ff_cold).
 
-### 8.4 Two-load characterisation
+### 9.4 Two-load characterisation
 
 The twoload bench (benches/twoload.sp) reads the open-loop gain at 1 Hz with the DC servo at
 R_L = 10 kOhm and at 2 kOhm, both to 0.9 V, and unloaded, and the open-loop output impedance
