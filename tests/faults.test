@@ -75,17 +75,43 @@ proc changes {before after} {
     return $result
 }
 
-# The damage of every [[fault]] in opamp.toml, as {name device key factor}
+# The damage of every [[fault]] in opamp.toml, as {name device key factor fails}
 proc planted {} {
     set result {}
-    set name ""
-    foreach line [split [read_file signoff/opamp.toml] \n] {
-        regexp {^name\s*=\s*"([^"]+)"} $line -> name
+    set fault {}
+
+    # a table header closes the block before it, so one is added at the end
+    set lines [split [read_file signoff/opamp.toml] \n]
+    lappend lines {[end]}
+    foreach line $lines {
+        if {[regexp {^\[} $line]} {
+            if {[dict exists $fault device]} {
+                lappend result [list [dict get $fault name] [dict get $fault device] \
+                    [dict get $fault key] [dict get $fault factor] [dict get $fault fails]]
+            }
+            set fault {}
+            if {$line eq {[[fault]]}} { set fault {name "" fails ""} }
+            continue
+        }
+        if {$fault eq ""} continue
+        if {[regexp {^(name|fails)\s*=\s*"([^"]+)"} $line -> field value]} {
+            dict set fault $field $value
+        }
         if {[regexp {^build\s*=\s*"tclsh tests/faults/damage.tcl (\S+) (\S+) (\S+) } $line -> device key factor]} {
-            lappend result [list $name $device $key $factor]
+            dict set fault device $device
+            dict set fault key $key
+            dict set fault factor $factor
         }
     }
     return $result
+}
+
+# The planted fault of that name
+proc fault_named {name} {
+    foreach fault [planted] {
+        if {[lindex $fault 0] eq $name} { return $fault }
+    }
+    error "opamp.toml plants no fault $name"
 }
 
 # ==================================================================
@@ -96,11 +122,13 @@ test built-sizes "the built sizes file is there" -body {
     file isfile $built
 } -result 1
 
-test planted-faults "opamp.toml plants MNR and MFYR damage" -body {
-    set devices {}
-    foreach fault [planted] { lappend devices [lindex $fault 1] }
-    lsort $devices
-} -result {MFYR MNR}
+test planted-faults "opamp.toml plants the replica and specification faults" -body {
+    lsort -index 0 [planted]
+} -result [list \
+    {mfyr_four_length MFYR l 4 spec:iq_prediction} \
+    {miller_quarter CC w 0.25 spec:phase_margin} \
+    {mnr_quarter_width MNR w 0.25 spec:iq_prediction} \
+    {mp_half MP w 0.5 spec:range_high}]
 
 # Each fault changes its one value by its factor, and nothing else.
 foreach fault [planted] {
@@ -145,6 +173,30 @@ foreach fault [planted] {
         lsort -unique $differ
     } -result [list X$device]
 }
+
+# The sizing faults of the specification, each against its own device and
+# factor rather than the ones its build line names
+foreach {name device key factor} {
+    miller_quarter CC w 0.25
+    mp_half        MP w 0.5
+} {
+    test $name-factor "$name scales $device $key by $factor and keeps every other value" -body {
+        lassign [fault_named $name] - planted_device planted_key planted_factor
+        set path [copy_of $built]
+        set before [sizes_of $path]
+        lassign [damage $planted_device $planted_key $planted_factor $path] code output
+        set after [sizes_of $path]
+        set change [changes $before $after]
+        lassign [lindex $change 0] changed_device changed_key was now
+        list $code [llength $change] $changed_device $changed_key \
+            [expr {$now eq [format %.6g [expr {$was * $factor}]]}] \
+            [expr {abs(double($now) / $was / $factor - 1) < 1e-5}]
+    } -result [list 0 1 $device $key 1 1]
+}
+
+test fault-missing "a fault that opamp.toml does not plant is an error" -body {
+    fault_named no_such_fault
+} -returnCodes error -result {opamp.toml plants no fault no_such_fault}
 
 test twice "two damages of one value multiply" -body {
     set path [copy_of $built]

@@ -233,7 +233,7 @@ shares the reference's tables.
 | gm/ID tables                | 5 (each with a noise run of 31 points) | 0 |
 | kilnsize check              | 35 (11 benches at 3 corners, op at 2 crossings) | 6 (ol and range at 3 corners) |
 | signoff run, rows           | 153 (ol, range, supply, twoload, icmr, startup, iq, psrr, cmrr, noise and slew at 3 corners, 120 offset samples) | none |
-| signoff run, faults         | 6 (iq at 3 corners, for each of 2 faults) | none |
+| signoff run, faults         | 12 (iq at 3 corners for each replica fault, ol for miller_quarter and range for mp_half at 3 corners) | none |
 
 ## 8. Figures
 
@@ -268,9 +268,9 @@ build/signoff/opamp/spec/table.md.
 | area             | 15000 um2 max  | 69205 um2    | cell    | missed (stretch) |
 
 The verdict of that run was SIGNOFF PASS: every row and check that signoff/opamp.toml configures
-passed. That configuration does not yet hold the specification's three faults miller_quarter,
+passed. That configuration did not yet hold the specification's three faults miller_quarter,
 mp_half and nc_short, the views (LEF, xschem symbol, Verilog-A, datasheet), the VGA or the
-release items, so the run did not judge them. They stand as 27 rows in `signoff/pending`, which CI
+release items, so the run did not judge them. They stood as 27 rows in `signoff/pending`, which CI
 prints, and no release is cut while it holds a row. The area grew from 28009 um2 of the previous build, because
 the slew target lowers the pair's g_m/I_D and the bias mirrors and the tail then take 4 um for
 their copy error at the lower tail voltage.
@@ -328,6 +328,24 @@ views with `make redraw`. The outcomes in the same run are given in the followin
 | mfyr_four_length   | MFYR length times 4    | spec:iq_prediction | 21.0 % at ss_hot    | caught  |
 
 The mfyr_four_length fault is caught by 1 % at one corner only (9.8 % at tt, 0.6 % at ff_cold).
+
+The two sizing faults of the specification were run with `signoff run signoff/opamp.toml --only
+faults -j 3`, which took 34 min 47 s of wall time because the faults check first runs every row
+of the clean cell on one core. Their figures at each corner are given in the following table.
+
+| Fault          | Damage               | Must fail         | tt       | ss_hot   | ff_cold  | Outcome    |
+|----------------|----------------------|-------------------|----------|----------|----------|------------|
+| miller_quarter | CC width times 0.25  | spec:phase_margin | 36.7 deg | 42.2 deg | 31.7 deg | caught     |
+| mp_half        | MP width times 0.5   | spec:range_high   | -2.65 dB | -5.22 dB | -2.29 dB | not caught |
+
+In `signoff run signoff/opamp.toml --only spec -j 3` the clean cell has a phase margin of 84.4,
+86.4 and 81.2 deg and a range_high of -1.84, -3.39 and -1.46 dB at tt, ss_hot and ff_cold. The
+kit's MIM model adds 0.15 um to the width and the length of a plate (0.245 um at ss_hot, 0.055
+um at ff_cold), so CC at a quarter width keeps 0.254 of its capacitance at tt, 0.257 at ss_hot
+and 0.252 at ff_cold. GBW then rises to 17.8, 14.1 and 21.6 MHz. MP at half width keeps
+range_high 0.78 dB inside the row at ss_hot, as `kilnsize size` predicts
+(mp_half_high_vs_mid_db, -5.23 dB), so the fault stands in `signoff/pending` as
+opamp:faults:mp_half.
 
 ### 8.4 Two-load characterisation
 
