@@ -95,7 +95,7 @@ DC value to within 1e-5.
 2.2 Figures on the extracted netlist
 ------------------------------------
 
-``signoff run signoff/opamp.toml`` in the CI run of README section 8, on the
+``signoff run signoff/opamp.toml`` in the CI run of d793cad, on the
 extracted netlist with wire resistance (parasitics = "rc"), printed:
 
 .. list-table::
@@ -148,8 +148,8 @@ The sizing tool predicts the unloaded gain and Z_out from its small-signal
 network of the whole cell, unloaded, at 1 Hz (``predict::output``), and
 ``kilnsize check`` compares them with the twoload bench on the schematic.
 At DC only MP and MN load OUT, as RZ leads to C_C alone, so the predicted
-Z_out is 1/(g_ds,MP + g_ds,MN). ``make check`` in the CI run of README
-section 8 printed (``build/check/check.txt``):
+Z_out is 1/(g_ds,MP + g_ds,MN). ``make check`` in the CI run of d793cad
+printed (``build/check/check.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +185,8 @@ operating point (I_Q = 59.3 uA, W = 222.9 um each, V_DS = 0.9 V): 3.12e-8 S
 and 4.47e-8 S per um, 1.69e-5 S in all, so R_out = 59.1 kOhm. The bench on
 the schematic at tt gives 60.08 kOhm, and the extracted netlist 65.03 kOhm.
 Of the 8 % between schematic and extracted netlist, about 3 % goes with the
-lower I_Q of the extracted cell (55.66 uA against 57.23 uA in MP at tt,
-README section 9.2), as g_ds grows with the drain current; the rest was
+lower I_Q of the extracted cell (55.66 uA against 57.23 uA in MP at tt in
+the same run), as g_ds grows with the drain current; the rest was
 not examined.
 
 2.4 What sets the two-load error

@@ -71,8 +71,8 @@ the extracted netlist.
        floor, and each is widened only where its range row misses by the
        1 dB margin. The tool reports range_high with MP at half width
        (mp_half_high_vs_mid_db). The fault is built and is not caught:
-       range_high at half width is -5.22 dB at ss_hot against the row's
-       -6 dB.
+       range_high at half width is -5.29 dB at ss_hot against the row's
+       -6 dB (CI run of 8e0e7ff).
      - row range_high; fault mp_half; pending row opamp:faults:mp_half
    * - 5
      - A sizing fault planted in the equations is sized around (C_C quartered
@@ -81,9 +81,9 @@ the extracted netlist.
      - The netlist and the layout are written from sizes.tcl alone, by
        ``kilnsize netlist`` and ``layout/kiln_opamp.tcl``, with no sizing
        step. The sizing faults miller_quarter and mp_half damage the built
-       sizes.tcl and redraw. The layout fault nc_short is not built yet.
-     - faults miller_quarter and mp_half, ``tests/faults.test``; pending
-       row kilnsize:fault:nc_short
+       sizes.tcl and redraw. The layout fault nc_short patches a copy of
+       the generator so that RZ is drawn shorted.
+     - faults miller_quarter, mp_half and nc_short, ``tests/faults.test``
    * - 6
      - The tail has 0.18 V at ff_cold and 0.16 V at the slow cold crossing;
        M5 at MB's overdrive loses 13 to 15 % of its current.

@@ -9,13 +9,15 @@ namespace eval kiln {
     # split into parts of fewer fingers that wrap like other units
     variable part_limit 50
 
-    # Rows from the top: named devices, matched groups as {a b dummy},
-    # other units by kind in topology order. The output devices take the
-    # first row, next to the VDD rail, so that their supply current
-    # reaches the rails on tracks and trunk lengths of their own. On
-    # shared tracks it set the sources of the bias devices apart and,
-    # through the wire resistance, fed the output back into the first
-    # stage (15 dB more DC gain at tt on the rc netlist).
+    # Units of the rows: named devices, matched groups as {a b dummy},
+    # other units by kind. The named devices take the first rows in
+    # their order, and the rest are packed tallest first (floor::rows).
+    # The output devices take the first row, next to the VDD rail, so
+    # that their supply current reaches the rails on tracks and trunk
+    # lengths of their own. On shared tracks it set the sources of the
+    # bias devices apart and, through the wire resistance, fed the
+    # output back into the first stage (15 dB more DC gain at tt on the
+    # rc netlist).
     variable floorplan {
         devices {MP MN}
         others  pfet

@@ -125,7 +125,7 @@ The pins lie on the cell boundary, as given in the following table.
 | INP, INN, IBIAS  | left                 | metal1 track end           |
 | OUT              | right                | metal1 track end           |
 
-For the reference the outline is 128.3 um by 101.4 um, 13009 um2 (signoff's figure in the CI run
+For the reference the outline is 128.4 um by 101.4 um, 13014 um2 (signoff's figure in the CI run
 of section 8). The generator of 0b664d5 drew a strip of 204 um by 338 um (69205 um2), with the
 capacitors beside the transistors and every pin label in one corner. `make redraw` prints the outline chosen in build/opamp/magic.log.
 
@@ -248,25 +248,33 @@ edited here.
 ## 8. CI time
 
 .ci/run installs what is missing and calls `make test`. The steps were timed in one run of
-.ci/run on a clean clone with an empty HOME (commit d793cad), on the 8-core development machine,
-which took 15 min 28 s of wall time and 73 min of CPU time. The times are given in the following
-table. CI time on a 2-core machine was not measured.
+.ci/run on a clean clone of 8e0e7ff with an empty HOME, on two cores of the development machine
+(`taskset -c 0,1`, JOBS=2). It took 41 min 54 s of wall time and 72.5 min of CPU time. The times
+are given in the following table.
 
 | Step                                              | Time    |
 |---------------------------------------------------|---------|
 | installs (tools present, nothing to get)          | 0 s     |
-| gm/ID tables, 3 corners and 2 crossings in parallel | 19 s  |
-| sizing of the reference                           | 54 s    |
+| gm/ID tables, 3 corners and 2 crossings           | 31 s    |
+| sizing of the reference                           | 29 s    |
 | netlist                                           | 0 s     |
-| self-check, 35 ngspice runs in parallel           | 45 s    |
-| family, 7 members in parallel                     | 165 s   |
-| layout                                            | 4 s     |
-| tcltest suites                                    | 192 s   |
-| signoff run opamp, faults included                | 449 s   |
-| total                                             | 15 min 28 s |
+| self-check, 35 ngspice runs                       | 54 s    |
+| family, 7 members                                 | 330 s   |
+| layout                                            | 3 s     |
+| tcltest suites (612 tests)                        | 121 s   |
+| signoff run opamp: rows 1555 s, faults 390 s, drc, lvs and pex 21 s | 1946 s |
+| total                                             | 41 min 54 s |
 
-The sizing takes longer than before because a stretch target that is dropped means one more sizing
-of the amplifier (the reference is sized twice, once with the noise target and once without).
+The rows take about 49 CPU minutes. The longest benches are startup (818 s for the three
+corners), the 120 offset samples (685 s), slew (535 s), icmr (316 s) and range (284 s). The
+old layout's rows took about as long in all: a run of the rows on the extracted cell of 0b664d5
+on this machine (`signoff run signoff/opamp.toml --only faults`, whose clean run has every row on
+one core) added up to 2975 s of run time against 2946 s here. A single run can differ far more:
+range at tt took 78 s of CPU on the old cell and 160 s on the new one. The budget left for the
+views, the datasheet and the VGA is therefore about 8 minutes on two cores.
+
+A stretch target that is dropped means one more sizing of the amplifier, so the reference is
+sized twice, once with the noise target and once without.
 
 The ngspice runs of one sized specification are given in the following table. A family member
 shares the reference's tables.
@@ -276,7 +284,7 @@ shares the reference's tables.
 | gm/ID tables                | 5 (each with a noise run of 31 points) | 0 |
 | kilnsize check              | 35 (11 benches at 3 corners, op at 2 crossings) | 6 (ol and range at 3 corners) |
 | signoff run, rows           | 153 (ol, range, supply, twoload, icmr, startup, iq, psrr, cmrr, noise and slew at 3 corners, 120 offset samples) | none |
-| signoff run, faults         | 12 (iq at 3 corners for each replica fault, ol for miller_quarter and range for mp_half at 3 corners) | none |
+| signoff run, faults         | 12 (iq at 3 corners for each replica fault, ol for miller_quarter and range for mp_half at 3 corners), and lvs alone for nc_short | none |
 
 ## 9. Figures
 
@@ -287,36 +295,41 @@ build/signoff/opamp/spec/table.md.
 
 | Row              | Limit          | Worst        | Corner  | Status  |
 |------------------|----------------|--------------|---------|---------|
-| dc_gain          | 60 dB min      | 62.9 dB      | ss_hot  | met     |
-| gbw              | 5 MHz min      | 5.44 MHz     | ss_hot  | met     |
-| phase_margin     | 60 deg min     | 81.2 deg     | ff_cold | met     |
-| supply_current   | 400 uA max     | 150 uA       | ss_hot  | met     |
-| range_low        | -6 dB min      | -0.36 dB     | ff_cold | met     |
-| range_high       | -6 dB min      | -3.39 dB     | ss_hot  | met     |
-| offset_sigma     | 2 mV max       | 1.34 mV      | ss_hot  | met     |
-| gbw_prediction   | 20 % max       | 15.3 %       | ff_cold | met     |
-| pm_prediction    | 20 % max       | 0.53 %       | ff_cold | met     |
-| icmr_high_inside | 0 mV min       | 123.0 mV     | ff_cold | met     |
-| icmr_low_inside  | 0 mV min       | 320.4 mV     | ff_cold | met     |
-| servo_settles    | 100 uV max     | 0.5 uV       | ff_cold | met     |
-| iq_prediction    | 20 % max       | 7.1 %        | ff_cold | met     |
-| two_load_rout    | 10 % max       | 2.66 %       | ss_hot  | met     |
-| two_load_aol     | 1 dB max       | 0.20 dB      | ss_hot  | met     |
-| phase_margin_70  | 70 deg min     | 81.2 deg     | ff_cold | met (stretch) |
-| slew_rise        | 5 V/us min     | 5.02 V/us    | ss_hot  | met (stretch) |
-| slew_fall        | 5 V/us min     | 5.47 V/us    | ss_hot  | met (stretch) |
-| psrr_1k          | 60 dB min      | 49.4 dB      | ss_hot  | missed (stretch) |
-| cmrr_1k          | 60 dB min      | 57.3 dB      | ss_hot  | missed (stretch) |
-| noise_1m         | 20 nV/rtHz max | 33.0 nV/rtHz | ss_hot  | missed (stretch) |
-| area             | 15000 um2 max  | 69205 um2    | cell    | missed (stretch) |
+| dc_gain          | 60 dB min      | 62.95 dB     | ss_hot  | met     |
+| gbw              | 5 MHz min      | 5.65 MHz     | ss_hot  | met     |
+| phase_margin     | 60 deg min     | 79.0 deg     | ff_cold | met     |
+| supply_current   | 400 uA max     | 152 uA       | ss_hot  | met     |
+| range_low        | -6 dB min      | -0.37 dB     | ff_cold | met     |
+| range_high       | -6 dB min      | -3.43 dB     | ss_hot  | met     |
+| offset_sigma     | 2 mV max       | 1.63 mV      | ss_hot  | met     |
+| gbw_prediction   | 20 % max       | 9.98 %       | ff_cold | met     |
+| pm_prediction    | 20 % max       | 2.29 %       | ff_cold | met     |
+| icmr_high_inside | 0 mV min       | 110.5 mV     | ff_cold | met     |
+| icmr_low_inside  | 0 mV min       | 367.2 mV     | ff_cold | met     |
+| servo_settles    | 100 uV max     | 4.3 uV       | ff_cold | met     |
+| iq_prediction    | 20 % max       | 7.77 %       | ff_cold | met     |
+| two_load_rout    | 10 % max       | 2.61 %       | ss_hot  | met     |
+| two_load_aol     | 1 dB max       | 0.19 dB      | ss_hot  | met     |
+| phase_margin_70  | 70 deg min     | 79.0 deg     | ff_cold | met (stretch) |
+| slew_rise        | 5 V/us min     | 5.31 V/us    | ss_hot  | met (stretch) |
+| slew_fall        | 5 V/us min     | 5.82 V/us    | ss_hot  | met (stretch) |
+| psrr_1k          | 60 dB min      | 49.2 dB      | ss_hot  | missed (stretch) |
+| cmrr_1k          | 60 dB min      | 56.3 dB      | ss_hot  | missed (stretch) |
+| noise_1m         | 20 nV/rtHz max | 32.1 nV/rtHz | ss_hot  | missed (stretch) |
+| area             | 15000 um2 max  | 13014 um2    | cell    | met (stretch) |
 
-The verdict of that run was SIGNOFF PASS: every row and check that signoff/opamp.toml configures
-passed. That configuration did not yet hold the specification's three faults miller_quarter,
-mp_half and nc_short, the views (LEF, xschem symbol, Verilog-A, datasheet), the VGA or the
-release items, so the run did not judge them. They stood as 27 rows in `signoff/pending`, which CI
-prints, and no release is cut while it holds a row. The area grew from 28009 um2 of the previous build, because
-the slew target lowers the pair's g_m/I_D and the bias mirrors and the tail then take 4 um for
-their copy error at the lower tail voltage.
+The verdict of that run was SIGNOFF OPEN: every row, drc, lvs and four of the five faults passed,
+and the fault mp_half, which is not caught, stands in `signoff/pending` (section 9.3). The views
+(LEF, xschem symbol, Verilog-A, datasheet), the VGA and the release items are not configured yet,
+so the run did not judge them. They stand as rows in `signoff/pending`, which CI prints, and no
+release is cut while it holds a row.
+
+Against the CI run of d793cad, with the same sizes, the floor plan of section 3 moved the
+extracted figures as follows. GBW rose from 5.44 to 5.65 MHz at ss_hot, and the worst
+gbw_prediction fell from 15.3 to 9.98 %. The tail M5 is now drawn in four parts, each with its
+sources on the VSS track of its own channel, but whether that is the cause was not examined. The
+offset sigma rose from 1.34 to 1.63 mV at ss_hot with the same seeds, and the cause was not
+examined either. The slew rates rose by about 6 %, and the area fell from 69205 to 13014 um2.
 
 ### 9.1 Stretch benches
 
@@ -333,15 +346,16 @@ The stretch benches run on the extracted cell at every corner, with the specific
 The slew figure follows the notes' definition of the slew rate as the maximum slope of the output
 (*Single-Ended operational amplifiers*, section "Design specifications for the amplifier response
 speed"). `kilnsize check` runs the same four benches on the schematic and compares each figure with
-the prediction. The following table gives that comparison at ss_hot from the same build.
+the prediction. The following table gives that comparison at ss_hot. The predicted and schematic
+figures are those of the CI run of d793cad, whose sizes are the same.
 
 | Figure    | Predicted      | Schematic      | Extracted      |
 |-----------|----------------|----------------|----------------|
-| psrr_db   | 49.5 dB        | 49.5 dB        | 49.4 dB        |
-| cmrr_db   | 55.2 dB        | 56.6 dB        | 57.3 dB        |
-| en_nv     | 31.9 nV/rtHz   | 32.0 nV/rtHz   | 33.0 nV/rtHz   |
-| rise_v_us | 6.01 V/us      | 5.63 V/us      | 5.02 V/us      |
-| fall_v_us | 6.24 V/us      | 6.22 V/us      | 5.47 V/us      |
+| psrr_db   | 49.5 dB        | 49.5 dB        | 49.2 dB        |
+| cmrr_db   | 55.2 dB        | 56.6 dB        | 56.3 dB        |
+| en_nv     | 31.9 nV/rtHz   | 32.0 nV/rtHz   | 32.1 nV/rtHz   |
+| rise_v_us | 6.01 V/us      | 5.63 V/us      | 5.31 V/us      |
+| fall_v_us | 6.24 V/us      | 6.22 V/us      | 5.82 V/us      |
 
 The slew rates were compared with I_tail / C_C, and the noise with the thermal floor of the pair
 and the mirror, in tests/stretch.test. Planted sense faults of the psrr and cmrr decks (gain read
@@ -356,39 +370,34 @@ MP sum of the same run against the prediction of `kilnsize size` and the schemat
 
 | Corner  | Predicted | Schematic | Extracted, "rc" | Error   |
 |---------|-----------|-----------|-----------------|---------|
-| tt      | 59.33 uA  | 57.23 uA  | 55.66 uA        | 6.2 %   |
-| ss_hot  | 60.11 uA  | 58.57 uA  | 57.29 uA        | 4.7 %   |
-| ff_cold | 59.34 uA  | 57.13 uA  | 55.15 uA        | 7.1 %   |
+| tt      | 59.33 uA  | 57.23 uA  | 55.28 uA        | 6.8 %   |
+| ss_hot  | 60.11 uA  | 58.57 uA  | 56.87 uA        | 5.4 %   |
+| ff_cold | 59.34 uA  | 57.13 uA  | 54.74 uA        | 7.8 %   |
 
 ### 9.3 Planted faults
 
-Each fault scales one value of the built sizes.tcl with tests/faults/damage.tcl and redraws the
-views with `make redraw`. The outcomes in the same run are given in the following table.
+A sizing fault scales one value of the built sizes.tcl with tests/faults/damage.tcl and redraws
+the views with `make redraw`, so the tool cannot size around it. The layout fault nc_short applies
+tests/faults/nc_short.patch to a copy of the generator, which then draws a metal2 bar from RZ's
+nc stub to its OUT stub. The outcomes of the faults check in the CI run of section 8 are given in
+the following table.
 
-| Fault              | Damage                 | Must fail          | Worst iq_err_pct    | Outcome |
-|--------------------|------------------------|--------------------|---------------------|---------|
-| mnr_quarter_width  | MNR width times 0.25   | spec:iq_prediction | 86.2 % at ff_cold   | caught  |
-| mfyr_four_length   | MFYR length times 4    | spec:iq_prediction | 21.0 % at ss_hot    | caught  |
+| Fault              | Damage                 | Must fail          | tt        | ss_hot    | ff_cold   | Outcome    |
+|--------------------|------------------------|--------------------|-----------|-----------|-----------|------------|
+| mnr_quarter_width  | MNR width times 0.25   | spec:iq_prediction | 87.8 %    | 87.9 %    | 89.7 %    | caught     |
+| mfyr_four_length   | MFYR length times 4    | spec:iq_prediction | 9.27 %    | 20.48 %   | 0.06 %    | caught     |
+| miller_quarter     | CC width times 0.25    | spec:phase_margin  | 35.0 deg  | 40.5 deg  | 29.9 deg  | caught     |
+| mp_half            | MP width times 0.5     | spec:range_high    | -2.71 dB  | -5.29 dB  | -2.32 dB  | not caught |
+| nc_short           | nc drawn shorted to OUT | lvs               | nc missing, RZ missing in the layout | | | caught |
 
-The mfyr_four_length fault is caught by 1 % at one corner only (9.8 % at tt, 0.6 % at ff_cold).
-
-The two sizing faults of the specification were run with `signoff run signoff/opamp.toml --only
-faults -j 3`, which took 34 min 47 s of wall time because the faults check first runs every row
-of the clean cell on one core. Their figures at each corner are given in the following table.
-
-| Fault          | Damage               | Must fail         | tt       | ss_hot   | ff_cold  | Outcome    |
-|----------------|----------------------|-------------------|----------|----------|----------|------------|
-| miller_quarter | CC width times 0.25  | spec:phase_margin | 36.7 deg | 42.2 deg | 31.7 deg | caught     |
-| mp_half        | MP width times 0.5   | spec:range_high   | -2.65 dB | -5.22 dB | -2.29 dB | not caught |
-
-In `signoff run signoff/opamp.toml --only spec -j 3` the clean cell has a phase margin of 84.4,
-86.4 and 81.2 deg and a range_high of -1.84, -3.39 and -1.46 dB at tt, ss_hot and ff_cold. The
-kit's MIM model adds 0.15 um to the width and the length of a plate (0.245 um at ss_hot, 0.055
-um at ff_cold), so CC at a quarter width keeps 0.254 of its capacitance at tt, 0.257 at ss_hot
-and 0.252 at ff_cold. GBW then rises to 17.8, 14.1 and 21.6 MHz. MP at half width keeps
-range_high 0.78 dB inside the row at ss_hot, as `kilnsize size` predicts
-(mp_half_high_vs_mid_db, -5.23 dB), so the fault stands in `signoff/pending` as
-opamp:faults:mp_half.
+The mfyr_four_length fault is caught at one corner only, by 0.48 %. The kit's MIM model adds
+0.15 um to the width and the length of a plate (0.245 um at ss_hot, 0.055 um at ff_cold), so CC
+at a quarter width keeps 0.254 of its capacitance at tt, 0.257 at ss_hot and 0.252 at ff_cold,
+and GBW rises to 18.1, 14.3 and 22.0 MHz. MP at half width leaves range_high 0.71 dB inside the
+row at ss_hot, as `kilnsize size` predicts (mp_half_high_vs_mid_db, -5.23 dB), so the fault stands
+in `signoff/pending` as opamp:faults:mp_half and the verdict is SIGNOFF OPEN. MP is not made
+narrower to catch it. On the layout of 0b664d5, `signoff run signoff/opamp.toml --only faults`
+gave 36.7, 42.2 and 31.7 deg for miller_quarter and -2.65, -5.22 and -2.29 dB for mp_half.
 
 ### 9.4 Two-load characterisation
 
@@ -397,13 +406,14 @@ R_L = 10 kOhm and at 2 kOhm, both to 0.9 V, and unloaded, and the open-loop outp
 Z_out from an AC current into OUT. Its post script, benches/twoload.tcl, solves the two loaded
 gains with the code of `kilnsize twoload` and prints R_out and A_OL beside Z_out and the unloaded
 gain. doc/characterisation.rst gives the notes' worked example, the sigma table, the figures of
-every corner, the prediction of `kilnsize check` and a hand calculation of R_out. In the same run:
+every corner in the CI run of d793cad, the prediction of `kilnsize check` and a hand calculation of
+R_out. In the CI run of section 8:
 
 | Corner  | R_out, two loads | Z_out    | rout_err_pct | A_OL, two loads | Unloaded gain | aol_err_db |
 |---------|------------------|----------|--------------|-----------------|---------------|------------|
-| tt      | 65.93 kOhm       | 65.03 kOhm | 1.37 %     | 85.25 dB        | 85.15 dB      | 0.10 dB    |
-| ss_hot  | 76.59 kOhm       | 74.61 kOhm | 2.66 %     | 81.64 dB        | 81.44 dB      | 0.20 dB    |
-| ff_cold | 55.87 kOhm       | 55.45 kOhm | 0.75 %     | 85.72 dB        | 85.67 dB      | 0.05 dB    |
+| tt      | 66.61 kOhm       | 65.71 kOhm | 1.37 %     | 85.27 dB        | 85.17 dB      | 0.10 dB    |
+| ss_hot  | 77.31 kOhm       | 75.35 kOhm | 2.61 %     | 81.78 dB        | 81.58 dB      | 0.19 dB    |
+| ff_cold | 56.62 kOhm       | 56.19 kOhm | 0.76 %     | 85.73 dB        | 85.68 dB      | 0.05 dB    |
 
 The difference comes from the load's DC current: the servo holds OUT at 0.9 V less the systematic
 offset, so the 2 kOhm load carries about 1 uA and moves the output stage between the two gain runs
