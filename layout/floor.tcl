@@ -274,13 +274,7 @@ proc floor::outline {places roof} {
 # worth its area.
 proc floor::choose {groups ports roofs widest} {
     variable squarest
-    set forced {}
-    foreach roof $roofs {
-        dict for {net wire} [dict get $roof wires] {
-            if {$net ni $forced} { lappend forced $net }
-        }
-        break
-    }
+    set forced [dict keys [dict get [lindex $roofs 0] wires]]
     set best {}
     foreach roof $roofs {
         lassign [dict get $roof bounds] rx0 ry0 rx1 ry1
@@ -354,8 +348,9 @@ proc floor::build {groups ports pins roofs widest} {
             [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
     }
 
-    # tracks
+    # tracks, each port's first one run out to its edge as the pin
     set spans [dict create]
+    set pin_y [dict create]
     foreach track [dict get $places tracks] {
         lassign $track net y xs
         set xs [lsort -integer $xs]
@@ -366,8 +361,8 @@ proc floor::build {groups ports pins roofs widest} {
             dict lappend spans $net $y
             lappend wiring {*}[geom::via1 $x0 $y h]
         }
-        if {[dict exists $pins $net] && ![dict exists $spans pin.$net]} {
-            dict set spans pin.$net $y
+        if {[dict exists $pins $net] && ![dict exists $pin_y $net]} {
+            dict set pin_y $net $y
             if {[dict get $pins $net] eq "left"} { set x0 $bx0 } else { set x1 $bx1 }
         }
         lappend wiring [geom::shape m1 [expr {max($bx0, $x0 - $geo(via_reach))}] [expr {$y - $geo(track)}] \
@@ -414,8 +409,8 @@ proc floor::build {groups ports pins roofs widest} {
             VDD { geom::pin VDD metal2 $bx0 [expr {$by1 - $gap(rail)}] $bx1 $by1 $index }
             VSS { geom::pin VSS metal2 $bx0 $by0 $bx1 [expr {$by0 + $gap(rail)}] $index }
             default {
-                if {![dict exists $spans pin.$net]} { error "layout: port $net has no track for its pin" }
-                set y [dict get $spans pin.$net]
+                if {![dict exists $pin_y $net]} { error "layout: port $net has no track for its pin" }
+                set y [dict get $pin_y $net]
                 if {[dict get $pins $net] eq "left"} {
                     set x0 $bx0
                     set x1 [expr {$bx0 + 2 * $geo(via_reach)}]

@@ -85,15 +85,6 @@ proc geom::via3 {x y} {
         [shape via3 [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]]]
 }
 
-# via1 and via2 stacked, metal1 pad along dir, metal2 pad upright
-proc geom::stack12 {x y dir} {
-    variable size
-    set c $size(via1)
-    return [concat [list [pad m1 $x $y 32 56 $dir] \
-        [shape via1 [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]]] \
-        [via2 $x $y v]]
-}
-
 # ==================================================================
 # Painting
 # ==================================================================

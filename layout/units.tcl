@@ -168,12 +168,15 @@ proc unit::mos {name kind size nets {guard 1} {base ""} {nf ""}} {
         error "layout: $name gate contacts are not in one row above the device"
     }
 
+    # The drain bar ends at the via1 pads of the outer columns, so that
+    # a bulk stub can pass its end and units may stand at the least
+    # diffusion spacing.
+    set drain_reach 32
     set pitch $geo(pitch)
     if {$base eq ""} { set base [lindex $cell 1] }
     set y_drain [expr {$base - 120}]
     set y_source [expr {$y_drain - 160}]
     set y_gate [expr {$gy0 + 32}]
-    set drain_reach 60
     set source_reach 23
     set ups {}
     set shapes {}
@@ -187,13 +190,7 @@ proc unit::mos {name kind size nets {guard 1} {base ""} {nf ""}} {
         if {$y_gate - $y_bulk < 140} {
             error "layout: $name is too short for its bulk tie below the gate jumper"
         }
-
-        # the bulk stub passes the drain bar's right end
-        set drain_reach 32
     } else {
-        # pads stay within the via1 pads of the outer columns, so that
-        # units may stand at the least diffusion spacing
-        set drain_reach 32
         set first [lindex $columns 0]
         set last [lindex $columns end]
         set lo [expr {([lindex $first 0] + [lindex $first 2]) / 2 + 41}]
