@@ -114,7 +114,8 @@ trunks. The units of a column share one metal3 bottom plate, their metal4 top pl
 together, and a channel above the columns carries one wire for each plate net to its trunk
 (metal3 for bottom plates, metal4 for top plates). A p+ ring on VSS closes round the whole cell,
 and it is the guard ring of the capacitor columns. The generator tries every column height and a
-range of row widths, and keeps the outline of least area whose sides lie within a ratio of 1.5.
+range of row widths, and keeps the outline of least area, where an outline whose sides differ by
+more than a ratio of 1.5 counts as larger by the excess of its ratio.
 
 The pins lie on the cell boundary, as given in the following table.
 
