@@ -75,32 +75,35 @@ proc changes {before after} {
     return $result
 }
 
-# The damage of every [[fault]] in opamp.toml, as {name device key factor fails}
-proc planted {} {
-    set result {}
-    set fault {}
+# Every [[fault]] block of opamp.toml, as a dict of its quoted fields
+proc fault_blocks {} {
+    set blocks {}
+    set fault ""
 
     # a table header closes the block before it, so one is added at the end
     set lines [split [read_file signoff/opamp.toml] \n]
     lappend lines {[end]}
     foreach line $lines {
         if {[regexp {^\[} $line]} {
-            if {[dict exists $fault device]} {
-                lappend result [list [dict get $fault name] [dict get $fault device] \
-                    [dict get $fault key] [dict get $fault factor] [dict get $fault fails]]
-            }
-            set fault {}
-            if {$line eq {[[fault]]}} { set fault {name "" fails ""} }
+            if {$fault ne ""} { lappend blocks $fault }
+            set fault [expr {$line eq {[[fault]]} ? {name ""} : ""}]
             continue
         }
-        if {$fault eq ""} continue
-        if {[regexp {^(name|fails)\s*=\s*"([^"]+)"} $line -> field value]} {
+        if {$fault ne "" && [regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> field value]} {
             dict set fault $field $value
         }
-        if {[regexp {^build\s*=\s*"tclsh tests/faults/damage.tcl (\S+) (\S+) (\S+) } $line -> device key factor]} {
-            dict set fault device $device
-            dict set fault key $key
-            dict set fault factor $factor
+    }
+    return $blocks
+}
+
+# The damage of every [[fault]] in opamp.toml, as {name device key factor fails}
+proc planted {} {
+    set result {}
+    foreach fault [fault_blocks] {
+        if {[dict exists $fault build] && [regexp {^tclsh tests/faults/damage.tcl (\S+) (\S+) (\S+) } \
+                [dict get $fault build] -> device key factor]} {
+            lappend result [list [dict get $fault name] $device $key $factor \
+                [expr {[dict exists $fault fails] ? [dict get $fault fails] : ""}]]
         }
     }
     return $result
@@ -292,10 +295,15 @@ test nc-short-header "the nc_short patch opens by saying it is a deliberate test
 } -result 1
 
 test nc-short-planted "opamp.toml plants nc_short with its patch and expects lvs to fail" -body {
-    set text [read_file signoff/opamp.toml]
-    regexp {\[\[fault\]\]\s*name\s*=\s*"nc_short"\s*patch\s*=\s*"([^"]+)"\s*build\s*=\s*"([^"]+)"\s*fails\s*=\s*"([^"]+)"} \
-        $text -> file build fails
-    list $file $build $fails
+    set found {}
+    foreach fault [fault_blocks] {
+        if {[dict get $fault name] eq "nc_short"} {
+            lappend found [lmap field {patch build fails} {
+                expr {[dict exists $fault $field] ? [dict get $fault $field] : "none"}
+            }]
+        }
+    }
+    lindex $found 0
 } -result {tests/faults/nc_short.patch {make redraw} lvs}
 
 test nc-short-one-change "the patch adds only the metal2 bar under RZ" -body {
