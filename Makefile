@@ -10,7 +10,12 @@ JOBS     ?= $(shell getconf _NPROCESSORS_ONLN)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KILNSIZE := tclsh bin/kilnsize
 
+# kilnsize exits 2 on a specification it refuses (README, exit statuses);
+# make stops then, before any table is swept
 CORNERS  := $(shell $(KILNSIZE) corners -spec $(SPEC))
+ifneq ($(.SHELLSTATUS),0)
+$(error kilnsize corners -spec $(SPEC) exited $(.SHELLSTATUS))
+endif
 TABLE_FILES := $(CORNERS:%=$(TABLES)/%.csv)
 LIB      := $(filter-out lib/kilnsize/family.tcl,$(wildcard lib/kilnsize/*.tcl))
 LAYOUT   := $(wildcard layout/*.tcl)
@@ -105,7 +110,9 @@ build/family/%/done: tests/cases/specs/%.tcl $$(wildcard tests/cases/specs/$$*.l
 	        -out $(@D)/check -benches "ol range" > $(@D)/check.log 2>&1; \
 	    echo $$? > $(@D)/check.status; \
 	fi
-	@echo "family: $* finished, sizing exit $$(cat $(@D)/size.status)"
+	@status=$$(cat $(@D)/size.status); \
+	case $$status in 0) word=sized ;; 2) word=refused ;; 3) word=infeasible ;; *) word=error ;; esac; \
+	echo "family: $* finished, sizing exit $$status ($$word)"
 	@touch $@
 
 suites: $(TABLE_FILES) $(OUT)/kiln_opamp.gds

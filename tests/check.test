@@ -150,11 +150,11 @@ test header-nokit {process nokit fails, naming the file the kit lacks} -body {
     failure { check::header $corner }
 } -result {check: corner odd: the kit has no parameters_fet_nokit.spice}
 
-test run-nokit {kilnsize check with a nokit corner stops at the limits and writes nothing} -body {
+test run-nokit {kilnsize check with a nokit corner refuses the specification, exit 2, and writes nothing} -body {
     set out [file join [scratch] check]
     lassign [kilnsize check -spec tests/cases/check/nokit.tcl -out $out] code output
     list $code $output [file exists $out]
-} -result {1 {kilnsize: limits: corner odd: unknown process nokit} 0}
+} -result {2 {kilnsize: spec: tests/cases/check/nokit.tcl: limits tests/cases/check/nokit.toml is refused; accepted: a readable limits file (limits: corner odd: unknown process nokit)} 0}
 
 test deck-title {a deck starts with the bench title and the corner} -body {
     set deck [split [check::deck $ss_hot ol build/opamp/kiln_opamp.spice] \n]
@@ -430,11 +430,21 @@ test plan-crossing-header {the ff_hot_low bench runs at 125 C and 1.62 V} -body 
     lrange [split [check::header $corner] \n] end-1 end
 } -result {{.temp 125} {.param vdd=1.62}}
 
-test run-no-bench {kilnsize check with a bench that does not exist stops and writes nothing} -body {
+# The outcome of a check: runs without figures (exit 1) before failing
+# figures (exit 3)
+test verdict-orders {runs that gave no figure, failing figures, both and neither} -body {
+    lmap counts {{1 0} {0 2} {1 2} {0 0}} {
+        set code [catch {check::verdict {*}$counts} message options]
+        set error [expr {[dict exists $options -errorcode] ? [dict get $options -errorcode] : "-"}]
+        list $code $error $message
+    }
+} -result {{1 NONE {check: 1 runs or figures failed, 1 of them runs or figures that were not printed}} {1 {KILNSIZE UNMET} {check: 2 figures failed}} {1 NONE {check: 3 runs or figures failed, 1 of them runs or figures that were not printed}} {0 - {}}}
+
+test run-no-bench {kilnsize check with a bench that does not exist stops with exit 2 and writes nothing} -body {
     set out [file join [scratch] check]
     lassign [kilnsize check -out $out -benches "ol nosuch"] code output
     list $code $output [file exists $out]
-} -result {1 {kilnsize: check: no bench nosuch (benches: ol range supply op servo pole psrr cmrr noise slew twoload)} 0}
+} -result {2 {kilnsize: check: no bench nosuch (benches: ol range supply op servo pole psrr cmrr noise slew twoload)} 0}
 
 # ==================================================================
 # Simulated figures beside the prediction

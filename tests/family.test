@@ -52,9 +52,10 @@ proc run_folder {} {
 }
 
 # One member of a made-up run. -spec names a case file, or is empty for
-# none. -size is sized, infeasible, crash or none. -check names a
-# check_NAME.txt case, or none. -status is the check's exit code, which
-# otherwise follows the FAIL rows of the case.
+# none. -size is sized, infeasible, refused, crash or none, with the exit
+# status of kilnsize size for each (README, exit statuses). -check names a
+# check_NAME.txt case, or none. -status is the check's exit status, which
+# otherwise follows the FAIL rows of the case: 3 with one, 0 without.
 proc member {dir name args} {
     set o [dict merge {-spec met.tcl -size sized -check met -status ""} $args]
     if {[dict get $o -spec] ne ""} {
@@ -72,7 +73,11 @@ proc member {dir name args} {
         }
         infeasible {
             put $out/size.log [text [case size_infeasible.log]]
-            put $out/size.status "1\n"
+            put $out/size.status "3\n"
+        }
+        refused {
+            put $out/size.log [text [case size_refused.log]]
+            put $out/size.status "2\n"
         }
         crash {
             put $out/size.log [text [case size_crash.log]]
@@ -84,7 +89,7 @@ proc member {dir name args} {
         put $out/check/check.txt $check
         put $out/check.log [text [case check.log]]
         set status [dict get $o -status]
-        if {$status eq ""} { set status [regexp {FAIL} $check] }
+        if {$status eq ""} { set status [expr {[regexp {FAIL} $check] ? 3 : 0}] }
         put $out/check.status "$status\n"
     }
     return $out
@@ -228,6 +233,27 @@ test size-crash {a sizing that stops on anything but infeasible fails, listed or
     problems [summary $dir "kilnsize:family:alpha   crashes\n"]
 } -result {{alpha: sizing crashed (exit 1): kilnsize: no table for corner tt at build/tables/tt.csv (run kilnsize tables first)}}
 
+# The status, not the message, tells the outcomes apart
+test size-status-1-infeasible-text {an infeasible message under exit 1 is a crash} -body {
+    set dir [run_folder]
+    set out [member $dir alpha -size infeasible]
+    put $out/size.status "1\n"
+    problems [summary $dir "kilnsize:family:alpha   stops at dc_gain\n"]
+} -result {{alpha: sizing crashed (exit 1): kilnsize: infeasible: row dc_gain cannot be met: predicted 59.019 at ss_hot, limit 60}}
+
+test size-status-3-no-row {exit 3 with a last line that names no row fails} -body {
+    set dir [run_folder]
+    set out [member $dir alpha -size crash]
+    put $out/size.status "3\n"
+    problems [summary $dir "kilnsize:family:alpha   stops\n"]
+} -result {{alpha: sizing exited 3 and its last line names no row: kilnsize: no table for corner tt at build/tables/tt.csv (run kilnsize tables first)}}
+
+test size-refused {a specification that kilnsize size refused fails, listed or not} -body {
+    set dir [run_folder]
+    member $dir alpha -size refused
+    problems [summary $dir "kilnsize:family:alpha   refused\n"]
+} -result {{alpha: sizing refused the specification (exit 2): kilnsize: spec: tests/cases/specs/alpha.tcl: cload 0 is refused; accepted: above 0}}
+
 # ==================================================================
 # Missing and garbled files
 # ==================================================================
@@ -248,13 +274,13 @@ test file-expect {an expect value other than sized or infeasible fails} -body {
     set dir [run_folder]
     member $dir alpha -spec bad_expect.tcl
     problems [summary $dir]
-} -match glob -result {{member file */alpha.tcl is garbled: expect is 'maybe', not sized or infeasible}}
+} -match glob -result {{member file */alpha.tcl is garbled: spec: */alpha.tcl: expect maybe is refused; accepted: sized or infeasible}}
 
 test file-limits {a member whose limits file is missing fails} -body {
     set dir [run_folder]
     member $dir alpha -spec no_limits.tcl
     problems [summary $dir]
-} -match glob -result {{member file */alpha.tcl is garbled: limits: cannot read tests/cases/family/no_such.limits.toml}}
+} -match glob -result {{member file */alpha.tcl is garbled: spec: */alpha.tcl: limits tests/cases/family/no_such.limits.toml is refused; accepted: a readable limits file (limits: cannot read tests/cases/family/no_such.limits.toml)}}
 
 test size-log-missing {a member file without a run folder fails} -body {
     set dir [run_folder]
@@ -290,15 +316,21 @@ test check-garbled {a check.txt with a value that is not a number fails} -body {
 
 test check-short {a check.txt without the rows of a corner fails, naming each} -body {
     set dir [run_folder]
-    member $dir alpha -check short -status 1
+    member $dir alpha -check short -status 3
     problems [summary $dir]
 } -result {{alpha: check.txt has no gain_db at ff_cold} {alpha: check.txt has no gbw_mhz at ff_cold} {alpha: check.txt has no pm_deg at ff_cold}}
 
-test check-status-failed {a check that exited 1 without a failing row fails} -body {
+test check-status-failed {a check that exited 3 without a failing row fails} -body {
     set dir [run_folder]
-    member $dir alpha -status 1
+    member $dir alpha -status 3
     problems [summary $dir]
-} -result {{alpha: check exited 1 with 0 failing rows in check.txt}}
+} -result {{alpha: check exited 3 with 0 failing rows in check.txt}}
+
+test check-status-error {a check that exited 1 stopped, whatever its check.txt holds} -body {
+    set dir [run_folder]
+    member $dir alpha -check gbw_past -status 1
+    problems [summary $dir "kilnsize:family:alpha   listed\n"]
+} -result {{alpha: check stopped (exit 1): tt         pm_deg               73.247     73.068      0.2}}
 
 test check-status-passed {a check that exited 0 beside a failing row fails} -body {
     set dir [run_folder]

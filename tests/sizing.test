@@ -848,9 +848,9 @@ test stretch-reference {the reference reports an outcome for each of the seven s
 # 60 deg row cannot hold at the 5 MHz of the gbw row. The current that puts
 # f2 at sigma f0 passes the supply row in the first pass, and the sizing
 # stops there, naming the phase-margin row.
-test infeasible-exit {kilnsize size stops with exit code 1} -body {
+test infeasible-exit {kilnsize size stops with exit status 3, a specification that cannot be met} -body {
     lindex [infeasible_run] 0
-} -result 1
+} -result 3
 
 test infeasible-row {the supply row stops the first pass and the phase-margin row is named} -body {
     set output [lindex [infeasible_run] 1]

@@ -179,11 +179,11 @@ test spec-reference {the reference specification} -body {
 
 test spec-missing-key {a specification without cload fails} -body {
     failure { spec::read_spec [case no_cload.tcl] }
-} -match glob -result {spec: *no_cload.tcl has no cload}
+} -match glob -result {spec: *no_cload.tcl has no cload; accepted: above 0}
 
 test spec-not-number {cload written with a unit fails} -body {
     failure { spec::read_spec [case text_cload.tcl] }
-} -match glob -result {spec: *text_cload.tcl: cload is not a number}
+} -match glob -result {spec: *text_cload.tcl: cload 10pF is refused; accepted: a decimal number, above 0}
 
 test spec-missing-file {missing file fails} -body {
     failure { spec::read_spec [case no_such.tcl] }
@@ -203,23 +203,202 @@ test spec-exec {a file that runs a program fails} -body {
 
 test spec-no-limits {a specification without limits fails} -body {
     failure { spec::read_spec [case no_limits.tcl] }
-} -match glob -result {spec: *no_limits.tcl has no limits}
+} -match glob -result {spec: *no_limits.tcl has no limits; accepted: a readable limits file}
 
 test spec-no-supply-range {a specification without supply_range fails} -body {
     failure { spec::read_spec [case no_supply_range.tcl] }
-} -match glob -result {spec: *no_supply_range.tcl has no supply_range}
+} -match glob -result {spec: *no_supply_range.tcl has no supply_range; accepted: 0 or above, below 0.5}
 
 test spec-supply-half {a supply range of 0.5 fails} -body {
     failure { spec::read_spec [case supply_half.tcl] }
-} -match glob -result {spec: *supply_half.tcl: supply_range 0.5 is not a fraction below 0.5}
+} -match glob -result {spec: *supply_half.tcl: supply_range 0.5 is refused; accepted: 0 or above, below 0.5}
 
 test spec-supply-negative {a supply range below zero fails} -body {
     failure { spec::read_spec [case supply_negative.tcl] }
-} -match glob -result {spec: *supply_negative.tcl: supply_range -0.01 is not a fraction below 0.5}
+} -match glob -result {spec: *supply_negative.tcl: supply_range -0.01 is refused; accepted: 0 or above, below 0.5}
 
 test spec-supply-inside {a supply range of 0.49 reads} -body {
     dict get [spec::read_spec [case supply_049.tcl]] supply_range
 } -result 0.49
+
+test spec-empty {an empty file fails} -body {
+    failure { spec::read_spec [case empty.tcl] }
+} -match glob -result {spec: *empty.tcl sets no spec}
+
+# ==================================================================
+# Keys and ranges (shared/architecture.md section 3.5)
+# ==================================================================
+
+# The reference specification with one key set to a value, or added when
+# the reference has no such key, written to a scratch file named after
+# the case
+set scratch [file join $root build tests spec]
+file delete -force $scratch
+file mkdir $scratch
+proc variant {key value} {
+    set fh [open specs/reference.tcl]
+    set text [read $fh]
+    close $fh
+    set line [format "    %-12s %s" $key [list $value]]
+    if {![regsub "\n    $key +\[^\n\]+" $text "\n$line" text]} {
+        regsub "\n\}" $text "\n$line\n\}" text
+    }
+    set path [file join $::scratch [string map {/ _ " " _} "$key=$value"].tcl]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+# "read" with the value read back, or the refusal after the file's name
+proc verdict {key value} {
+    set path [variant $key $value]
+    if {[catch {spec::read_spec $path} result options]} {
+        if {[dict get $options -errorcode] ne {KILNSIZE SPEC}} {
+            return "wrong error code [dict get $options -errorcode]: $result"
+        }
+        return [string range $result [string length "spec: $path: "] end]
+    }
+    return "read [dict get $result $key]"
+}
+
+# Each bound, just inside and just past
+test range-rload {rload 1e-3 reads, 0 and below are refused} -body {
+    lmap value {1e-3 0 -1e-3} { verdict rload $value }
+} -result {{read 1e-3} {rload 0 is refused; accepted: above 0} {rload -1e-3 is refused; accepted: above 0}}
+
+test range-cload {cload 1e-18 reads, 0 is refused} -body {
+    lmap value {1e-18 0} { verdict cload $value }
+} -result {{read 1e-18} {cload 0 is refused; accepted: above 0}}
+
+test range-ibias {ibias 1e-12 reads, 0 is refused} -body {
+    lmap value {1e-12 0} { verdict ibias $value }
+} -result {{read 1e-12} {ibias 0 is refused; accepted: above 0}}
+
+test range-beta {beta 1 and 1e-3 read, 1.0001 and 0 are refused} -body {
+    lmap value {1 1.0001 1e-3 0} { verdict beta $value }
+} -result {{read 1} {beta 1.0001 is refused; accepted: above 0, at most 1} {read 1e-3} {beta 0 is refused; accepted: above 0, at most 1}}
+
+test range-vload {vload reads above 0 and below vdd, and is refused at either end} -body {
+    lmap value {1e-3 0 1.799 1.8} { verdict vload $value }
+} -result {{read 1e-3} {vload 0 is refused; accepted: above 0 and below vdd (1.8)} {read 1.799} {vload 1.8 is refused; accepted: above 0 and below vdd (1.8)}}
+
+test range-supply-range {supply_range reads from 0 and below 0.5} -body {
+    lmap value {0 -1e-3 0.4999 0.5} { verdict supply_range $value }
+} -result {{read 0} {supply_range -1e-3 is refused; accepted: 0 or above, below 0.5} {read 0.4999} {supply_range 0.5 is refused; accepted: 0 or above, below 0.5}}
+
+test range-vdd {vdd reads only at the supply of the locked corners, in any spelling} -body {
+    lmap value {1.80 1.8001 1.7999 18e-1} { verdict vdd $value }
+} -result {{read 1.80} {vdd 1.8001 is refused; accepted: 1.8, the supply of every corner of signoff/opamp.limits.toml} {vdd 1.7999 is refused; accepted: 1.8, the supply of every corner of signoff/opamp.limits.toml} {read 18e-1}}
+
+test range-vdd-corners-differ {a limits file whose corners differ in supply takes no vdd} -body {
+    verdict limits tests/cases/spec/two_supplies.toml
+} -result {vdd 1.8 is refused; accepted: one supply at every corner, and tests/cases/spec/two_supplies.toml has 1.62 and 1.8 V}
+
+test range-expect {expect reads sized and infeasible only} -body {
+    lmap value {sized infeasible maybe} { verdict expect $value }
+} -result {{read sized} {read infeasible} {expect maybe is refused; accepted: sized or infeasible}}
+
+test range-limits {a missing or garbled limits file is refused, naming why} -body {
+    lmap value {tests/cases/spec/no_such.toml tests/cases/spec/garbled.toml tests/cases/spec/no_corner.toml} {
+        verdict limits $value
+    }
+} -result {{limits tests/cases/spec/no_such.toml is refused; accepted: a readable limits file (limits: cannot read tests/cases/spec/no_such.toml)} {limits tests/cases/spec/garbled.toml is refused; accepted: a readable limits file (limits: tests/cases/spec/garbled.toml:4: cannot read 'process   "tt"')} {limits tests/cases/spec/no_corner.toml is refused; accepted: a readable limits file (limits: no [[corner]] entries)}}
+
+# Forms that are not decimal numbers
+test form-numbers {nan, inf, hexadecimal, a unit, an overflow and an empty value are refused} -body {
+    lmap value {nan Inf 0x10 10k 1e400 {} {10 3}} { verdict rload $value }
+} -result {{rload nan is refused; accepted: a decimal number, above 0} {rload Inf is refused; accepted: a decimal number, above 0} {rload 0x10 is refused; accepted: a decimal number, above 0} {rload 10k is refused; accepted: a decimal number, above 0} {rload 1e400 is refused; accepted: a decimal number, above 0} {rload {} is refused; accepted: a decimal number, above 0} {rload {10 3} is refused; accepted: a decimal number, above 0}}
+
+test form-decimal {signs, a leading point and an exponent read} -body {
+    lmap value {+10e3 .5e4 10000. 1E4} { verdict rload $value }
+} -result {{read +10e3} {read .5e4} {read 10000.} {read 1E4}}
+
+test form-unknown-key {a key of its own is refused, naming the accepted keys} -body {
+    verdict gain_min 80
+} -result {gain_min 80 is refused; accepted: one of the keys vdd, rload, vload, cload, beta, ibias, supply_range, limits, expect}
+
+test form-twice {a key given twice is refused} -body {
+    set path [file join $scratch twice.tcl]
+    set fh [open $path w]
+    puts $fh "set spec {vdd 1.8 rload 10e3 rload 5e3 vload 0.9 cload 10e-12 beta 1 ibias 10e-6 supply_range 0.1 limits signoff/opamp.limits.toml}"
+    close $fh
+    failure { spec::read_spec $path }
+} -match glob -result {spec: */twice.tcl: rload is given twice}
+
+test form-odd {a spec that is not a list of pairs is refused} -body {
+    set path [file join $scratch odd.tcl]
+    set fh [open $path w]
+    puts $fh "set spec {vdd 1.8 rload}"
+    close $fh
+    failure { spec::read_spec $path }
+} -match glob -result {spec: */odd.tcl: spec is not a list of keys and values}
+
+test form-codes {every refusal carries the error code KILNSIZE SPEC} -body {
+    lmap path [list [case no_such.tcl] [case empty.tcl] [case broken.tcl] [case no_cload.tcl] \
+        [case text_cload.tcl] [variant gain_min 80]] {
+        catch {spec::read_spec $path} message options
+        dict get $options -errorcode
+    }
+} -result {{KILNSIZE SPEC} {KILNSIZE SPEC} {KILNSIZE SPEC} {KILNSIZE SPEC} {KILNSIZE SPEC} {KILNSIZE SPEC}}
+
+# ==================================================================
+# Exit statuses of bin/kilnsize (README, exit statuses)
+# ==================================================================
+
+# Exit status and last line of output of bin/kilnsize
+proc kilnsize {args} {
+    set code [catch {
+        exec [info nameofexecutable] [file join $::root bin kilnsize] {*}$args 2>@1
+    } output options]
+    set status 0
+    if {$code} {
+        set error [dict get $options -errorcode]
+        if {[lindex $error 0] ne "CHILDSTATUS"} { error "kilnsize did not run: $output" }
+        regsub {\nchild process exited abnormally$} $output "" output
+        set status [lindex $error 2]
+    }
+    return [list $status [lindex [split [string trim $output] \n] end]]
+}
+
+# kilnsize size into a fresh scratch folder; exit status, last line and
+# the files written to the output and views folders
+proc size_into {name spec {tables build/tables}} {
+    set out [file join $::scratch $name]
+    file delete -force $out
+    set result [kilnsize size -spec $spec -out $out/out -tables $tables -views $out/views]
+    lappend result [lsort [glob -nocomplain -tails -directory $out *]]
+}
+
+# Six edits of the reference that kilnsize size once sized, or stopped on
+# with a message about the sizing
+test exit-six-edits {the six edits stop kilnsize size with exit 2, a line naming the key, and no file} -body {
+    lmap {key value} {rload -10e3 beta 0 vdd 3.3 gain_min 80 cload 0 vload 2.5} {
+        size_into $key [variant $key $value]
+    }
+} -match glob -result {{2 {kilnsize: spec: *rload=-10e3.tcl: rload -10e3 is refused; accepted: above 0} {}} {2 {kilnsize: spec: *beta=0.tcl: beta 0 is refused; accepted: above 0, at most 1} {}} {2 {kilnsize: spec: *vdd=3.3.tcl: vdd 3.3 is refused; accepted: 1.8, the supply of every corner of signoff/opamp.limits.toml} {}} {2 {kilnsize: spec: *gain_min=80.tcl: gain_min 80 is refused; accepted: one of the keys *} {}} {2 {kilnsize: spec: *cload=0.tcl: cload 0 is refused; accepted: above 0} {}} {2 {kilnsize: spec: *vload=2.5.tcl: vload 2.5 is refused; accepted: above 0 and below vdd (1.8)} {}}}
+
+test exit-unreadable {a missing, empty or unparsed file stops with exit 2} -body {
+    lmap name {no_such.tcl empty.tcl broken.tcl} {
+        lrange [size_into $name [case $name]] 0 0
+    }
+} -result {2 2 2}
+
+test exit-tables-refused {kilnsize tables refuses the same file before it sweeps} -body {
+    set out [file join $scratch tables_refused]
+    list [kilnsize tables -spec [variant cload 0] -out $out] [file exists $out]
+} -match glob -result {{2 {kilnsize: spec: *cload=0.tcl: cload 0 is refused; accepted: above 0}} 0}
+
+test exit-usage {an unknown option stops with exit 2} -body {
+    lindex [kilnsize size -nokit x] 0
+} -result 2
+
+# Exit 3, a specification that cannot be met, is sizing.test's
+# infeasible-exit, which sizes tests/cases/sizing/infeasible.tcl in full
+test exit-internal {a missing table is an internal error, exit 1, and writes nothing} -body {
+    file mkdir [file join $scratch no_tables]
+    size_into internal specs/reference.tcl [file join $scratch no_tables]
+} -match glob -result {1 {kilnsize: no table for corner tt at *no_tables/tt.csv (run kilnsize tables first)} {}}
 
 # ==================================================================
 # Named crossings

@@ -202,7 +202,9 @@ proc check::run {o} {
     set selected [dict get $o benches]
     if {$selected eq ""} { set selected $benches }
     foreach bench $selected {
-        if {$bench ni $benches} { error "check: no bench $bench (benches: $benches)" }
+        if {$bench ni $benches} {
+            return -code error -errorcode {KILNSIZE USAGE} "check: no bench $bench (benches: $benches)"
+        }
     }
     set plan [plan $spec $selected]
     set tabs [dict merge [report::load_tables $spec [dict get $o tables]] \
@@ -230,6 +232,7 @@ proc check::run {o} {
     exec sh -c [join $script \n]
 
     set failed 0
+    set broken 0
     set rows {}
     set record {}
     foreach {corner list} $plan {
@@ -242,14 +245,14 @@ proc check::run {o} {
             close $fh
             if {$status ne "0"} {
                 puts "check: $name $bench: ngspice exit $status, see [file join $dir run.log]"
-                incr failed
+                incr broken
                 continue
             }
             set simulated [figures [file join $dir run.log]]
             foreach key [dict get $compared $bench] {
                 if {![dict exists $simulated $key]} {
                     puts "check: $name $bench: no $key in the log"
-                    incr failed
+                    incr broken
                     continue
                 }
                 set s [dict get $simulated $key]
@@ -267,7 +270,18 @@ proc check::run {o} {
     puts [join $rows \n]
     report::write_file [file join $out check.txt] [join $rows \n]\n
     record_simulated [file dirname [dict get $o sizes]] $record
-    if {$failed} { error "check: $failed runs or figures failed" }
+    verdict $broken $failed
+}
+
+# The end of a check: an error when a run gave no figure (exit 1), an
+# error of code KILNSIZE UNMET when figures failed (exit 3), else nothing
+proc check::verdict {broken failed} {
+    if {$broken} {
+        error "check: [expr {$broken + $failed}] runs or figures failed, $broken of them runs or figures that were not printed"
+    }
+    if {$failed} {
+        return -code error -errorcode {KILNSIZE UNMET} "check: $failed figures failed"
+    }
 }
 
 # Simulated I_Q, f2, sigma, unloaded gain and output impedance join the

@@ -32,11 +32,6 @@ proc family::read_text {path} {
     return $text
 }
 
-# Decimal numbers only, so nan, inf and hexadecimal are refused
-proc family::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
 proc family::read_status {path} {
     set text [string trim [read_text $path]]
     if {![string is integer -strict $text]} { error "$path holds '$text', not an exit code" }
@@ -55,25 +50,31 @@ proc family::read_member {path} {
     } message]} {
         error "member file $path is garbled: $message"
     }
+    # read_spec took only sized or infeasible
     set expect sized
     if {[dict exists $spec expect]} { set expect [dict get $spec expect] }
-    if {$expect ni {sized infeasible}} {
-        error "member file $path is garbled: expect is '$expect', not sized or infeasible"
-    }
     return [dict create spec $spec limits $limits corners $corners expect $expect]
 }
 
-# sized, or {infeasible ROW MESSAGE}; anything else is a crash
+# sized, or {infeasible ROW MESSAGE}; anything else is a problem. The exit
+# status tells the outcomes apart (README, exit statuses): 0 sized, 2 a
+# refused specification, 3 a specification that cannot be met, 1 an error.
 proc family::size_result {dir} {
     set log [read_text [file join $dir size.log]]
     set status [read_status [file join $dir size.status]]
     set last [lindex [split [string trim $log] \n] end]
-    if {$status == 0} {
-        if {![file isfile [file join $dir sizes.tcl]]} { error "sizing exited 0 and wrote no sizes.tcl" }
-        return sized
-    }
-    if {$status == 1 && [regexp {^kilnsize: infeasible: row (\S+) cannot be met: (.*)$} $last -> row message]} {
-        return [list infeasible $row $message]
+    switch -- $status {
+        0 {
+            if {![file isfile [file join $dir sizes.tcl]]} { error "sizing exited 0 and wrote no sizes.tcl" }
+            return sized
+        }
+        2 { error "sizing refused the specification (exit 2): $last" }
+        3 {
+            if {![regexp {^kilnsize: infeasible: row (\S+) cannot be met: (.*)$} $last -> row message]} {
+                error "sizing exited 3 and its last line names no row: $last"
+            }
+            return [list infeasible $row $message]
+        }
     }
     error "sizing crashed (exit $status): $last"
 }
@@ -87,7 +88,7 @@ proc family::read_check {path} {
             error "$path is garbled: '$line'"
         }
         foreach value [list $p $s $err] {
-            if {![number $value]} { error "$path is garbled: '$line'" }
+            if {![spec::number $value]} { error "$path is garbled: '$line'" }
         }
         set verdict [string trim $verdict]
         if {$verdict ne "" && ![regsub {^FAIL } $verdict "" verdict]} {
@@ -204,9 +205,13 @@ proc family::member {name specs out} {
         if {$status != 0} {
             error "netlist exited $status: [lindex [split [string trim [read_text [file join $dir netlist.log]]] \n] end]"
         }
-        read_text [file join $dir check.log]
-        set check [read_check [file join $dir check check.txt]]
+        set log [read_text [file join $dir check.log]]
         set status [read_status [file join $dir check.status]]
+        # 0: every figure holds, 3: some fail, anything else: the check broke
+        if {$status ni {0 3}} {
+            error "check stopped (exit $status): [lindex [split [string trim $log] \n] end]"
+        }
+        set check [read_check [file join $dir check check.txt]]
     } message]} {
         dict lappend result problems "$name: $message"
         return $result

@@ -163,17 +163,108 @@ proc spec::read_variable {path var what} {
     return $value
 }
 
+# Keys of a specification (shared/architecture.md section 3.5), in the
+# order that a refusal names them, each with its accepted range in words.
+# vdd is held to the corners of the limits file, vload to vdd.
+namespace eval spec {
+    variable keys {
+        vdd          "equal to the supply of every corner of the limits file"
+        rload        "above 0"
+        vload        "above 0 and below vdd"
+        cload        "above 0"
+        beta         "above 0, at most 1"
+        ibias        "above 0"
+        supply_range "0 or above, below 0.5"
+        limits       "a readable limits file"
+        expect       "sized or infeasible"
+    }
+    variable optional {expect}
+}
+
+# A decimal number, so nan, inf, hexadecimal and a value with a unit are
+# refused
+proc spec::number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# A refused specification: one line with the file, the key, the value and
+# the accepted range, under the error code that bin/kilnsize turns into
+# its exit status
+proc spec::refuse {path key value accepted} {
+    return -code error -errorcode {KILNSIZE SPEC} \
+        "spec: $path: $key [list $value] is refused; accepted: $accepted"
+}
+
+# Whether a value lies in the range of its key; vdd and limits are judged
+# by read_spec, which has the limits file
+proc spec::in_range {key value vdd} {
+    switch -- $key {
+        rload - cload - ibias { return [expr {$value > 0}] }
+        vload        { return [expr {$value > 0 && $value < $vdd}] }
+        beta         { return [expr {$value > 0 && $value <= 1}] }
+        supply_range { return [expr {$value >= 0 && $value < 0.5}] }
+    }
+    return 1
+}
+
+# The specification dict of a file, checked key by key before anything
+# else is read or written. Errors carry the code KILNSIZE SPEC.
 proc spec::read_spec {path} {
-    set result [read_variable $path spec spec]
-    foreach key {vdd rload vload cload beta ibias supply_range} {
-        if {![dict exists $result $key]} { error "spec: $path has no $key" }
-        if {![string is double -strict [dict get $result $key]]} {
-            error "spec: $path: $key is not a number"
+    variable keys
+    variable optional
+    if {[catch {read_variable $path spec spec} result]} {
+        return -code error -errorcode {KILNSIZE SPEC} $result
+    }
+    if {[catch {llength $result} count] || $count % 2} {
+        return -code error -errorcode {KILNSIZE SPEC} \
+            "spec: $path: spec is not a list of keys and values"
+    }
+    set seen {}
+    foreach {key value} $result {
+        if {![dict exists $keys $key]} {
+            refuse $path $key $value "one of the keys [join [dict keys $keys] {, }]"
+        }
+        if {$key in $seen} {
+            return -code error -errorcode {KILNSIZE SPEC} "spec: $path: $key is given twice"
+        }
+        lappend seen $key
+    }
+    foreach key [dict keys $keys] {
+        if {$key ni $seen && $key ni $optional} {
+            return -code error -errorcode {KILNSIZE SPEC} \
+                "spec: $path has no $key; accepted: [dict get $keys $key]"
         }
     }
-    if {![dict exists $result limits]} { error "spec: $path has no limits" }
-    if {[dict get $result supply_range] < 0 || [dict get $result supply_range] >= 0.5} {
-        error "spec: $path: supply_range [dict get $result supply_range] is not a fraction below 0.5"
+
+    # numbers, in the order of the table of keys
+    foreach key [dict keys $keys] {
+        if {$key in {limits expect} || $key ni $seen} { continue }
+        set value [dict get $result $key]
+        if {![number $value] || [expr {abs($value)}] == Inf} {
+            refuse $path $key $value "a decimal number, [dict get $keys $key]"
+        }
+        if {![in_range $key $value [dict get $result vdd]]} {
+            set accepted [dict get $keys $key]
+            if {$key eq "vload"} { append accepted " ([dict get $result vdd])" }
+            refuse $path $key $value $accepted
+        }
+    }
+    if {[dict exists $result expect] && [dict get $result expect] ni {sized infeasible}} {
+        refuse $path expect [dict get $result expect] [dict get $keys expect]
+    }
+
+    # the limits file and the supply of its corners
+    set file [dict get $result limits]
+    if {[catch {corners [read_limits $file]} corners]} {
+        refuse $path limits $file "[dict get $keys limits] ($corners)"
+    }
+    set vdd [dict get $result vdd]
+    set supplies [lsort -unique -real [lmap corner $corners { dict get $corner vdd }]]
+    if {[llength $supplies] != 1} {
+        refuse $path vdd $vdd "one supply at every corner, and $file has [join $supplies { and }] V"
+    }
+    if {$vdd != [lindex $supplies 0]} {
+        refuse $path vdd $vdd "[lindex $supplies 0], the supply of every corner of $file"
     }
     return $result
 }

@@ -171,6 +171,39 @@ cannot be met stops `kilnsize size` with a message that names the row, and no fi
 a slew rate or the output impedance lie more than 20 % from simulation, a range row more than 1 dB,
 the unloaded gain more than 2 dB, or PSRR or CMRR more than 4 dB or with the wrong sign.
 
+### 5.1 Specification file
+
+A specification is a Tcl file that sets one dict, `spec`, read in a safe interpreter. kilnsize
+checks every key before it reads a table or writes a file. An unknown key, a key given twice, a
+value that is not a decimal number (so no unit, nan, inf or hexadecimal) or a value out of its range
+stops it with one line that names the file, the key, the value and the accepted range, for example
+
+    kilnsize: spec: specs/mine.tcl: cload 0 is refused; accepted: above 0
+
+| Key          | Accepted                                              | Meaning                                |
+|--------------|-------------------------------------------------------|----------------------------------------|
+| vdd          | equal to the supply of every corner of the limits file | supply (V)                            |
+| rload        | above 0                                               | load resistance (Ohm)                  |
+| vload        | above 0 and below vdd                                 | far end of the load (V)                |
+| cload        | above 0                                               | load capacitance (F)                   |
+| beta         | above 0, at most 1                                    | feedback factor of the loop            |
+| ibias        | above 0                                               | reference current into IBIAS (A)       |
+| supply_range | 0 or above, below 0.5                                 | relative supply range of the crossings |
+| limits       | a limits file whose corners read                      | rows and corners                       |
+| expect       | sized or infeasible; optional                         | family members only (section 6)        |
+
+### 5.2 Exit statuses
+
+| Status | Meaning                                                                                   |
+|--------|-------------------------------------------------------------------------------------------|
+| 0      | done                                                                                      |
+| 1      | an internal error: a missing table, a crash, an ngspice run of `kilnsize check` that printed no figure |
+| 2      | the command line or the specification cannot be read (section 5.1); nothing is written     |
+| 3      | the specification cannot be met (`kilnsize size` names the row), or `kilnsize check` found a figure off its prediction |
+
+The Makefile stops with the status of `kilnsize corners` when it refuses the specification, and
+`make family` and `bin/family` tell a member's outcomes apart by these statuses, not by the text.
+
 ## 6. Specification family
 
 Because the tool is the product, CI sizes a family of specifications besides the reference. Each
@@ -178,7 +211,7 @@ member is a file in `tests/cases/specs/` with the keys of `specs/reference.tcl`,
 limits file beside it (NAME.limits.toml). That file holds the locked corners and rows with the
 member's GBW and phase-margin minimum, and its about text of dc_gain names the member's load. The
 extra key `expect` states whether the tool is meant to size the member (sized) or to stop on it
-(infeasible). The readers of the tool ignore it.
+(infeasible). kilnsize checks its value and otherwise sizes the member as any specification.
 
 The members and what the tool made of them in the CI run of section 8 are given in the following
 table. The simulated figures are the worst of the three locked corners on the schematic, and the
@@ -223,8 +256,10 @@ A miss is not a CI failure. It stands in `signoff/pending` as `kilnsize:family:N
 run saw. `bin/family` exits 1, and so fails CI, where the run and the pending list disagree (a
 miss without its row, or a family row whose member met, stopped as meant or does not exist). It
 also exits 1 on a member file that is missing or cannot be read, a missing log, status file or
-check.txt, a check.txt without every row, a sizing that stops on anything but the infeasible
-message, a failed netlist, an intended-infeasible member that was sized, or no member at all.
+check.txt, a check.txt without every row, a sizing that exits with a status other than 0 or 3
+(or 3 with a last line that names no row), a check that exits other than 0 or 3 or whose status
+disagrees with its FAIL rows, a failed netlist, an intended-infeasible member that was sized, or no
+member at all.
 
 `make redraw` remakes build/opamp/kiln_opamp.spice and the layout from the sizes.tcl that is in
 build/opamp, whatever its age, and never sizes. The planted faults damage that file and redraw.
