@@ -183,7 +183,7 @@ test spec-missing-key {a specification without cload fails} -body {
 
 test spec-not-number {cload written with a unit fails} -body {
     failure { spec::read_spec [case text_cload.tcl] }
-} -match glob -result {spec: *text_cload.tcl: cload 10pF is refused; accepted: a decimal number, above 0}
+} -match glob -result {spec: *text_cload.tcl: cload 10pF is refused; accepted: a decimal number without a leading zero, above 0}
 
 test spec-missing-file {missing file fails} -body {
     failure { spec::read_spec [case no_such.tcl] }
@@ -306,13 +306,13 @@ test range-limits {a missing or garbled limits file is refused, naming why} -bod
 } -result {{limits tests/cases/spec/no_such.toml is refused; accepted: a readable limits file (limits: cannot read tests/cases/spec/no_such.toml)} {limits tests/cases/spec/garbled.toml is refused; accepted: a readable limits file (limits: tests/cases/spec/garbled.toml:4: cannot read 'process   "tt"')} {limits tests/cases/spec/no_corner.toml is refused; accepted: a readable limits file (limits: no [[corner]] entries)}}
 
 # Forms that are not decimal numbers
-test form-numbers {nan, inf, hexadecimal, a unit, an overflow and an empty value are refused} -body {
-    lmap value {nan Inf 0x10 10k 1e400 {} {10 3}} { verdict rload $value }
-} -result {{rload nan is refused; accepted: a decimal number, above 0} {rload Inf is refused; accepted: a decimal number, above 0} {rload 0x10 is refused; accepted: a decimal number, above 0} {rload 10k is refused; accepted: a decimal number, above 0} {rload 1e400 is refused; accepted: a decimal number, above 0} {rload {} is refused; accepted: a decimal number, above 0} {rload {10 3} is refused; accepted: a decimal number, above 0}}
+test form-numbers {nan, inf, hexadecimal, a unit, an overflow, an empty value and a leading zero are refused} -body {
+    lmap value {nan Inf 0x10 10k 1e400 {} {10 3} 010} { verdict rload $value }
+} -result {{rload nan is refused; accepted: a decimal number without a leading zero, above 0} {rload Inf is refused; accepted: a decimal number without a leading zero, above 0} {rload 0x10 is refused; accepted: a decimal number without a leading zero, above 0} {rload 10k is refused; accepted: a decimal number without a leading zero, above 0} {rload 1e400 is refused; accepted: a decimal number without a leading zero, above 0} {rload {} is refused; accepted: a decimal number without a leading zero, above 0} {rload {10 3} is refused; accepted: a decimal number without a leading zero, above 0} {rload 010 is refused; accepted: a decimal number without a leading zero, above 0}}
 
-test form-decimal {signs, a leading point and an exponent read} -body {
-    lmap value {+10e3 .5e4 10000. 1E4} { verdict rload $value }
-} -result {{read +10e3} {read .5e4} {read 10000.} {read 1E4}}
+test form-decimal {signs, a leading point, a zero before the point and an exponent read} -body {
+    lmap value {+10e3 .5e4 10000. 1E4 0.5e4} { verdict rload $value }
+} -result {{read +10e3} {read .5e4} {read 10000.} {read 1E4} {read 0.5e4}}
 
 test form-unknown-key {a key of its own is refused, naming the accepted keys} -body {
     verdict gain_min 80

@@ -187,6 +187,12 @@ proc spec::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
+# A number of a specification: decimal, finite, and without a leading zero
+# before another digit, which Tcl's expr would read as octal (010 is 8)
+proc spec::spec_number {text} {
+    return [expr {[number $text] && ![regexp {^[-+]?0[0-9]} $text] && abs($text) != Inf}]
+}
+
 # A refused specification: one line with the file, the key, the value and
 # the accepted range, under the error code that bin/kilnsize turns into
 # its exit status
@@ -240,8 +246,8 @@ proc spec::read_spec {path} {
     foreach key [dict keys $keys] {
         if {$key in {limits expect} || $key ni $seen} { continue }
         set value [dict get $result $key]
-        if {![number $value] || [expr {abs($value)}] == Inf} {
-            refuse $path $key $value "a decimal number, [dict get $keys $key]"
+        if {![spec_number $value]} {
+            refuse $path $key $value "a decimal number without a leading zero, [dict get $keys $key]"
         }
         if {![in_range $key $value [dict get $result vdd]]} {
             set accepted [dict get $keys $key]

@@ -175,8 +175,9 @@ the unloaded gain more than 2 dB, or PSRR or CMRR more than 4 dB or with the wro
 
 A specification is a Tcl file that sets one dict, `spec`, read in a safe interpreter. kilnsize
 checks every key before it reads a table or writes a file. An unknown key, a key given twice, a
-value that is not a decimal number (so no unit, nan, inf or hexadecimal) or a value out of its range
-stops it with one line that names the file, the key, the value and the accepted range, for example
+value that is not a decimal number (so no unit, nan, inf, hexadecimal, or a leading zero as in 010,
+which Tcl reads as octal) or a value out of its range stops it with one line that names the file,
+the key, the value and the accepted range, for example
 
     kilnsize: spec: specs/mine.tcl: cload 0 is refused; accepted: above 0
 
