@@ -221,6 +221,14 @@ test spec-supply-inside {a supply range of 0.49 reads} -body {
     dict get [spec::read_spec [case supply_049.tcl]] supply_range
 } -result 0.49
 
+test spec-endless {a file with a loop fails, as the reader holds no loop command} -body {
+    failure { spec::read_spec [case endless.tcl] }
+} -match glob -result {spec: *endless.tcl: invalid command name "while"}
+
+test spec-procs {a file that defines a procedure fails} -body {
+    failure { spec::read_spec [case procs.tcl] }
+} -match glob -result {spec: *procs.tcl: invalid command name "proc"}
+
 test spec-empty {an empty file fails} -body {
     failure { spec::read_spec [case empty.tcl] }
 } -match glob -result {spec: *empty.tcl sets no spec}

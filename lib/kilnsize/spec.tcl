@@ -142,23 +142,27 @@ proc spec::row {limits name} {
 # Load-and-feedback specification
 # ==================================================================
 
-# One variable of a Tcl file, evaluated in a safe interpreter; errors start
-# with the word 'what'
+# One variable of a Tcl file, evaluated in a safe interpreter that holds
+# only set, list and dict, none of which can loop without end, and that
+# stops after 10000 commands; errors start with the word 'what'
 proc spec::read_variable {path var what} {
     if {![file readable $path]} { error "$what: cannot read $path" }
     set fh [open $path]
     set text [read $fh]
     close $fh
     set interp [interp create -safe]
+    foreach command [$interp eval {info commands}] {
+        if {$command ni {set list dict}} { $interp hide $command }
+    }
+    interp limit $interp command -value 10000
     if {[catch {$interp eval $text} message]} {
         interp delete $interp
         error "$what: $path: $message"
     }
-    if {![$interp eval [list info exists $var]]} {
+    if {[catch {$interp eval [list set $var]} value]} {
         interp delete $interp
         error "$what: $path sets no $var"
     }
-    set value [$interp eval [list set $var]]
     interp delete $interp
     return $value
 }

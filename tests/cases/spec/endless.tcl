@@ -1,0 +1,2 @@
+# spec test case: a file that never ends its loop
+while 1 {}
