@@ -438,7 +438,7 @@ test verdict-orders {runs that gave no figure, failing figures, both and neither
         set error [expr {[dict exists $options -errorcode] ? [dict get $options -errorcode] : "-"}]
         list $code $error $message
     }
-} -result {{1 NONE {check: 1 runs or figures failed, 1 of them runs or figures that were not printed}} {1 {KILNSIZE UNMET} {check: 2 figures failed}} {1 NONE {check: 3 runs or figures failed, 1 of them runs or figures that were not printed}} {0 - {}}}
+} -result {{1 NONE {check: 1 runs or figures gave no value, and 0 figures failed}} {1 {KILNSIZE UNMET} {check: 2 figures failed}} {1 NONE {check: 1 runs or figures gave no value, and 2 figures failed}} {0 - {}}}
 
 test run-no-bench {kilnsize check with a bench that does not exist stops with exit 2 and writes nothing} -body {
     set out [file join [scratch] check]

@@ -277,7 +277,7 @@ proc check::run {o} {
 # error of code KILNSIZE UNMET when figures failed (exit 3), else nothing
 proc check::verdict {broken failed} {
     if {$broken} {
-        error "check: [expr {$broken + $failed}] runs or figures failed, $broken of them runs or figures that were not printed"
+        error "check: $broken runs or figures gave no value, and $failed figures failed"
     }
     if {$failed} {
         return -code error -errorcode {KILNSIZE UNMET} "check: $failed figures failed"

@@ -2,7 +2,23 @@
 # spec.tcl   specification and limits readers
 # ------------------------------------------------------------------
 
-namespace eval spec {}
+# Keys of a specification (shared/architecture.md section 3.5), in the
+# order that a refusal names them, each with its accepted range in words.
+# vdd is held to the corners of the limits file, vload to vdd.
+namespace eval spec {
+    variable keys {
+        vdd          "equal to the supply of every corner of the limits file"
+        rload        "above 0"
+        vload        "above 0 and below vdd"
+        cload        "above 0"
+        beta         "above 0, at most 1"
+        ibias        "above 0"
+        supply_range "0 or above, below 0.5"
+        limits       "a readable limits file"
+        expect       "sized or infeasible"
+    }
+    variable optional {expect}
+}
 
 # ==================================================================
 # Limits tables (the TOML subset the locked files use)
@@ -165,24 +181,6 @@ proc spec::read_variable {path var what} {
     }
     interp delete $interp
     return $value
-}
-
-# Keys of a specification (shared/architecture.md section 3.5), in the
-# order that a refusal names them, each with its accepted range in words.
-# vdd is held to the corners of the limits file, vload to vdd.
-namespace eval spec {
-    variable keys {
-        vdd          "equal to the supply of every corner of the limits file"
-        rload        "above 0"
-        vload        "above 0 and below vdd"
-        cload        "above 0"
-        beta         "above 0, at most 1"
-        ibias        "above 0"
-        supply_range "0 or above, below 0.5"
-        limits       "a readable limits file"
-        expect       "sized or infeasible"
-    }
-    variable optional {expect}
 }
 
 # A decimal number, so nan, inf, hexadecimal and a value with a unit are

@@ -285,30 +285,36 @@ edited here.
 ## 8. CI time
 
 .ci/run installs what is missing and calls `make test`. The steps were timed in one run of
-.ci/run on a clean clone of 8e0e7ff with an empty HOME, on two cores of the development machine
-(`taskset -c 0,1`, JOBS=2). It took 41 min 54 s of wall time and 72.5 min of CPU time. The times
-are given in the following table.
+.ci/run on a clean clone of 065b33f with an empty HOME, on two cores of the development machine
+(`taskset -c 0,1`, JOBS=2), with nothing else running. It took 44 min 41 s of wall time and
+78.4 min of CPU time. The times are given in the following table, beside those of the run of
+8e0e7ff, the same design before the specification checks of section 5.1.
 
-| Step                                              | Time    |
-|---------------------------------------------------|---------|
-| installs (tools present, nothing to get)          | 0 s     |
-| gm/ID tables, 3 corners and 2 crossings           | 31 s    |
-| sizing of the reference                           | 29 s    |
-| netlist                                           | 0 s     |
-| self-check, 35 ngspice runs                       | 54 s    |
-| family, 7 members                                 | 330 s   |
-| layout                                            | 3 s     |
-| tcltest suites (612 tests)                        | 121 s   |
-| signoff run opamp: rows 1555 s, faults 390 s, drc, lvs and pex 21 s | 1946 s |
-| total                                             | 41 min 54 s |
+| Step                                              | 065b33f | 8e0e7ff |
+|---------------------------------------------------|---------|---------|
+| installs (tools present, nothing to get)          | 1 s     | 0 s     |
+| gm/ID tables, 3 corners and 2 crossings           | 35 s    | 31 s    |
+| sizing of the reference                           | 31 s    | 29 s    |
+| netlist                                           | 0 s     | 0 s     |
+| self-check, 35 ngspice runs                       | 53 s    | 54 s    |
+| family, 7 members                                 | 338 s   | 330 s   |
+| layout                                            | 3 s     | 3 s     |
+| tcltest suites (641 and 612 tests)                | 127 s   | 121 s   |
+| signoff run opamp: rows                           | 1704 s  | 1555 s  |
+| signoff run opamp: faults                         | 388 s   | 390 s   |
+| signoff run opamp: total, with drc, lvs and pex   | 2093 s  | 1946 s  |
+| total                                             | 44 min 41 s | 41 min 54 s |
 
-The rows take about 49 CPU minutes. The longest benches are startup (818 s for the three
-corners), the 120 offset samples (685 s), slew (535 s), icmr (316 s) and range (284 s). The
-old layout's rows took about as long in all: a run of the rows on the extracted cell of 0b664d5
-on this machine (`signoff run signoff/opamp.toml --only faults`, whose clean run has every row on
-one core) added up to 2975 s of run time against 2946 s here. A single run can differ far more:
-range at tt took 78 s of CPU on the old cell and 160 s on the new one. The budget left for the
-views, the datasheet and the VGA is therefore about 8 minutes on two cores.
+The rows took 149 s longer on the same extracted cell and the same benches; the cause was not
+found. A run of 065b33f with another clone's signoff run on the other six cores took 48 min 45 s.
+In the run of 8e0e7ff the rows took about 49 CPU minutes, and the longest benches were startup
+(818 s for the three corners), the 120 offset samples (685 s), slew (535 s), icmr (316 s) and range
+(284 s). The old layout's rows took about as long in all: a run of the rows on the extracted cell
+of 0b664d5 on this machine (`signoff run signoff/opamp.toml --only faults`, whose clean run has
+every row on one core) added up to 2975 s of run time against 2946 s in the run of 8e0e7ff. A
+single run can differ far more: range at tt took 78 s of CPU on the old cell and 160 s on the new
+one. The budget left for the views, the datasheet and the VGA is therefore about 5 minutes on two
+cores.
 
 A stretch target that is dropped means one more sizing of the amplifier, so the reference is
 sized twice, once with the noise target and once without.
