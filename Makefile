@@ -17,7 +17,7 @@ ifneq ($(.SHELLSTATUS),0)
 $(error kilnsize corners -spec $(SPEC) exited $(.SHELLSTATUS))
 endif
 TABLE_FILES := $(CORNERS:%=$(TABLES)/%.csv)
-LIB      := $(filter-out lib/kilnsize/family.tcl,$(wildcard lib/kilnsize/*.tcl))
+LIB      := $(filter-out lib/kilnsize/family.tcl lib/kilnsize/member.tcl,$(wildcard lib/kilnsize/*.tcl))
 LAYOUT   := $(wildcard layout/*.tcl)
 VIEW_LIB := $(addprefix lib/kilnsize/,topology.tcl spec.tcl netlist.tcl)
 SUITES   := $(sort $(wildcard tests/*.test))
@@ -26,7 +26,7 @@ FAMILY   := $(MEMBERS:tests/cases/specs/%.tcl=build/family/%/done)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all tables sizes netlist layout redraw views check family test suites signoff pending clean
+.PHONY: all tables sizes netlist layout redraw views check family family-signoff test suites signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -87,18 +87,22 @@ check: $(OUT)/sizes.tcl
 # Specification family
 # ==================================================================
 
-# Every member is sized, netlisted and self-checked in its own folder, and
+# Every member is sized, netlisted, self-checked and drawn in its own
+# folder, and its layout judged by signoff (drc and lvs) under its own
+# configuration family-NAME, generated into the folder by kilnsize member.
 # bin/family judges the folders against signoff/pending. The recipe keeps
 # each exit code in a .status file and always succeeds, so that an
-# infeasible member or a failed check reaches the summary as a result.
+# infeasible member, a failed check or a failed layout reaches the summary
+# as a result.
 family: $(TABLE_FILES)
 	@[ -z "$(FAMILY)" ] || $(MAKE) --no-print-directory -j $(JOBS) $(FAMILY)
 	tclsh bin/family -specs tests/cases/specs -out build/family -pending signoff/pending
 
 .SECONDEXPANSION:
 build/family/%/done: tests/cases/specs/%.tcl $$(wildcard tests/cases/specs/$$*.limits.toml) \
-                     $(TABLE_FILES) $(LIB) benches/ol.sp benches/range.sp
-	@rm -rf $(@D) && mkdir -p $(@D)
+                     $(TABLE_FILES) $(LIB) lib/kilnsize/member.tcl $(LAYOUT) signoff/opamp.toml \
+                     $(wildcard benches/*.sp) $(wildcard benches/*.tcl)
+	@rm -rf $(@D) build/signoff/family-$* && mkdir -p $(@D)
 	@echo "family: $* started"
 	@$(KILNSIZE) size -spec $< -out $(@D) -tables $(TABLES) -views "" > $(@D)/size.log 2>&1; \
 	echo $$? > $(@D)/size.status
@@ -109,11 +113,30 @@ build/family/%/done: tests/cases/specs/%.tcl $$(wildcard tests/cases/specs/$$*.l
 	    $(KILNSIZE) check -spec $< -tables $(TABLES) -sizes $(@D)/sizes.tcl \
 	        -out $(@D)/check -benches "ol range" > $(@D)/check.log 2>&1; \
 	    echo $$? > $(@D)/check.status; \
+	    { KILN_SIZES=$(@D)/sizes.tcl KILN_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	          layout/kiln_opamp.tcl < /dev/null && \
+	      $(KILNSIZE) member -spec $< -dir $(@D); } > $(@D)/layout.log 2>&1; \
+	    echo $$? > $(@D)/layout.status; \
+	    if [ "$$(cat $(@D)/layout.status)" = 0 ]; then \
+	        signoff run $(@D)/family-$*.toml --only drc,lvs -j 1 > $(@D)/signoff.log 2>&1; \
+	        echo $$? > $(@D)/signoff.status; \
+	    fi; \
 	fi
 	@status=$$(cat $(@D)/size.status); \
 	case $$status in 0) word=sized ;; 2) word=refused ;; 3) word=infeasible ;; *) word=error ;; esac; \
 	echo "family: $* finished, sizing exit $$status ($$word)"
 	@touch $@
+
+# The full signoff run of every sized member with its own configuration,
+# one member at a time with all cores; outside CI (README, section 6)
+family-signoff: family
+	@set -e; for config in $(sort $(wildcard build/family/*/family-*.toml)); do \
+	    name=$$(basename $$config .toml); \
+	    start=$$(date +%s); status=0; \
+	    signoff run $$config -j $(JOBS) > build/family/$$name.signoff.log 2>&1 || status=$$?; \
+	    echo "family-signoff: $$name exit $$status, $$(($$(date +%s) - start)) s: $$(tail -1 build/family/$$name.signoff.log)"; \
+	done
+	tclsh bin/family signoff -out build/family
 
 suites: $(TABLE_FILES) $(OUT)/kiln_opamp.gds
 	tclsh tests/all.tcl

@@ -6,8 +6,8 @@
 # {layer x0 y0 x1 y1} with x0 <= x1 and y0 <= y1.
 
 namespace eval geom {
-    # half widths of cuts and wires, pitches, and how far a track
-    # runs past its end vias, internal units
+    # half widths of cuts and wires, pitches, how far a track runs past
+    # its end vias, and the least metal2 spacing (rule m2.2), internal units
     variable size
     array set size {
         via1        26
@@ -18,6 +18,7 @@ namespace eval geom {
         pitch       140
         track_pitch 100
         via_reach   80
+        m2_space    28
     }
 }
 

@@ -51,13 +51,26 @@ proc run_folder {} {
     return $dir
 }
 
+# A signoff report of signoff's own making (tests/fixtures/family), or
+# one written here (tests/cases/family), as the report of member NAME
+proc report {dir name file} {
+    set source [file join $::root tests fixtures family $file]
+    if {![file exists $source]} { set source [case $file] }
+    set text [text $source]
+    regsub {"name": "[^"]*"} $text "\"name\": \"family-$name\"" text
+    put [file join $dir signoff family-$name report.json] $text
+}
+
 # One member of a made-up run. -spec names a case file, or is empty for
 # none. -size is sized, infeasible, refused, crash or none, with the exit
 # status of kilnsize size for each (README, exit statuses). -check names a
 # check_NAME.txt case, or none. -status is the check's exit status, which
 # otherwise follows the FAIL rows of the case: 3 with one, 0 without.
+# -layout is the exit status of the drawing, -signoff that of signoff run
+# (drc and lvs), and -report the report file, or none.
 proc member {dir name args} {
-    set o [dict merge {-spec met.tcl -size sized -check met -status ""} $args]
+    set o [dict merge {-spec met.tcl -size sized -check met -status "" -layout 0 -signoff ""
+        -report report_pass.json} $args]
     if {[dict get $o -spec] ne ""} {
         file copy [case [dict get $o -spec]] [file join $dir specs $name.tcl]
     }
@@ -92,6 +105,18 @@ proc member {dir name args} {
         if {$status eq ""} { set status [expr {[regexp {FAIL} $check] ? 3 : 0}] }
         put $out/check.status "$status\n"
     }
+    if {[dict get $o -size] eq "sized" && [dict get $o -layout] ne "none"} {
+        put $out/layout.status "[dict get $o -layout]\n"
+        put $out/layout.log "layout: MN is too short for its bulk tie below the gate jumper\n"
+        if {[dict get $o -layout] == 0} {
+            set report [dict get $o -report]
+            set status [dict get $o -signoff]
+            if {$status eq ""} { set status [expr {[string match *fail* $report] ? 1 : 0}] }
+            put $out/signoff.status "$status\n"
+            put $out/signoff.log "SIGNOFF PARTIAL family-$name (not signed off)\n"
+            if {$report ne "none"} { report $dir $name $report }
+        }
+    }
     return $out
 }
 
@@ -99,7 +124,7 @@ proc member {dir name args} {
 # of another kind that the summary leaves alone
 proc summary {dir {rows ""}} {
     put $dir/pending "# pending of a made-up run\nkilnsize:stretch:area    not met\n$rows"
-    return [family::summarize $dir/specs $dir/out $dir/pending]
+    return [family::summarize $dir/specs $dir/out $dir/pending $dir/signoff]
 }
 
 # name and outcome of each member, with the reasons of a miss
@@ -390,7 +415,7 @@ test pending-no-reason {a pending row without a reason fails} -body {
 test pending-missing {a missing pending list fails} -body {
     set dir [run_folder]
     member $dir alpha
-    problems [family::summarize $dir/specs $dir/out $dir/no_such_pending]
+    problems [family::summarize $dir/specs $dir/out $dir/no_such_pending $dir/signoff]
 } -match glob -result {{cannot read */no_such_pending}}
 
 test no-member {a run without any member fails} -body {
@@ -408,6 +433,146 @@ test two-members {members are judged one by one, in name order} -body {
 } -result {{{alpha met} {beta {miss: gbw_mhz prediction off by 20.1 % at tt}} {omega {infeasible dc_gain}}} {}}
 
 # ==================================================================
+# Layouts of sized members (drc and lvs of signoff)
+# ==================================================================
+
+# report_drc_fail.json is signoff's report of rl_5k with RZ at l 0.5 um
+# (the planted case of family_layout.test): Magic's P+ poly.1a fails.
+test layout-pass {a member whose layout passes drc and lvs is met, with its area} -body {
+    set dir [run_folder]
+    member $dir alpha
+    set s [summary $dir]
+    set result [lindex [dict get $s members] 0]
+    list [outcomes $s] [dict get $result drc] [dict get $result lvs] [format %.0f [dict get $result area]]
+} -result {{{alpha met}} pass pass 27229}
+
+test layout-drc-fail {a failing DRC rule is a miss that names the rule, and fails without its row} -body {
+    set dir [run_folder]
+    member $dir alpha -report report_drc_fail.json
+    set s [summary $dir]
+    list [outcomes $s] [problems $s]
+} -result {{{alpha {miss: drc P+poly.1a: Magic: 1 of 'uhrpoly resistor width < 0.35um (P+ poly.1a)' at (288.215, -49.495)}}} {{alpha misses (drc P+poly.1a: Magic: 1 of 'uhrpoly resistor width < 0.35um (P+ poly.1a)' at (288.215, -49.495)) and */pending has no row kilnsize:family:alpha}}} -match glob
+
+test layout-drc-fail-listed {the same miss with its pending row passes, and every corner line names it} -body {
+    set dir [run_folder]
+    member $dir alpha -report report_drc_fail.json
+    set s [summary $dir "kilnsize:family:alpha   RZ too short\n"]
+    list [problems $s] [lmap line [lrange [split [family::csv $s bin/family] \n] 2 end-1] {
+        regexp -inline {pass,27229,.*$|fail,pass,27229,.*$} $line
+    }]
+} -result {{} {{{fail,pass,27229,"miss: drc P+poly.1a: Magic: 1 of 'uhrpoly resistor width < 0.35um (P+ poly.1a)' at (288.215, -49.495)"}} {{fail,pass,27229,"miss: drc P+poly.1a: Magic: 1 of 'uhrpoly resistor width < 0.35um (P+ poly.1a)' at (288.215, -49.495)"}} {{fail,pass,27229,"miss: drc P+poly.1a: Magic: 1 of 'uhrpoly resistor width < 0.35um (P+ poly.1a)' at (288.215, -49.495)"}}}}
+
+test layout-lvs-fail {a failing LVS is a miss that names what differs} -body {
+    set dir [run_folder]
+    member $dir alpha -report report_lvs_fail.json
+    set s [summary $dir "kilnsize:family:alpha   nets differ\n"]
+    list [outcomes $s] [problems $s]
+} -result {{{alpha {miss: lvs kiln_opamp: nets nc and OUT are one net in the layout}}} {}}
+
+test layout-not-drawn {a layout that the generator refuses is a miss with its last line} -body {
+    set dir [run_folder]
+    member $dir alpha -layout 1
+    set s [summary $dir "kilnsize:family:alpha   not drawn\n"]
+    list [outcomes $s] [problems $s] [dict get [lindex [dict get $s members] 0] drc]
+} -result {{{alpha {miss: layout not drawn (exit 1): layout: MN is too short for its bulk tie below the gate jumper}}} {} {}}
+
+test layout-and-check-miss {a check's miss and a layout's miss are both named} -body {
+    set dir [run_folder]
+    member $dir alpha -check gbw_past -report report_drc_fail.json
+    set s [summary $dir "kilnsize:family:alpha   two misses\n"]
+    list [llength [dict get [lindex [dict get $s members] 0] reasons]] [problems $s]
+} -result {2 {}}
+
+test layout-status-missing {a sized member without the drawing's status fails} -body {
+    set dir [run_folder]
+    member $dir alpha -layout none
+    problems [summary $dir]
+} -match glob -result {{alpha: cannot read */out/alpha/layout.status}}
+
+test layout-report-missing {a signoff run that left no report fails, listed or not} -body {
+    set dir [run_folder]
+    member $dir alpha -report none
+    problems [summary $dir "kilnsize:family:alpha   listed\n"]
+} -match glob -result {{alpha: cannot read */signoff/family-alpha/report.json}}
+
+test layout-report-garbled {a report cut short fails} -body {
+    set dir [run_folder]
+    member $dir alpha -report report_truncated.json
+    problems [summary $dir]
+} -match glob -result {{alpha: */signoff/family-alpha/report.json is garbled}}
+
+test layout-report-no-lvs {a report without the lvs check fails} -body {
+    set dir [run_folder]
+    member $dir alpha -report report_no_lvs.json
+    problems [summary $dir]
+} -match glob -result {{alpha: */signoff/family-alpha/report.json has no lvs check}}
+
+test layout-report-other {the report of another member fails} -body {
+    set dir [run_folder]
+    member $dir alpha
+    put $dir/signoff/family-alpha/report.json [string map {family-alpha family-beta} \
+        [text $dir/signoff/family-alpha/report.json]]
+    problems [summary $dir]
+} -match glob -result {{alpha: */report.json is the report of family-beta, not of family-alpha}}
+
+test layout-signoff-stopped {signoff exit 2 (a configuration it cannot read) fails} -body {
+    set dir [run_folder]
+    member $dir alpha -signoff 2
+    problems [summary $dir "kilnsize:family:alpha   listed\n"]
+} -result {{alpha: signoff stopped (exit 2): SIGNOFF PARTIAL family-alpha (not signed off)}}
+
+test layout-signoff-0-with-fail {signoff exit 0 beside a failing report fails} -body {
+    set dir [run_folder]
+    member $dir alpha -report report_drc_fail.json -signoff 0
+    problems [summary $dir "kilnsize:family:alpha   listed\n"]
+} -result {{alpha: signoff exited 0 with 1 failing item in its report}}
+
+test layout-signoff-1-with-pass {signoff exit 1 beside a passing report fails} -body {
+    set dir [run_folder]
+    member $dir alpha -signoff 1
+    problems [summary $dir]
+} -result {{alpha: signoff exited 1 with 0 failing items in its report}}
+
+test layout-infeasible {an infeasible member has no layout columns} -body {
+    set dir [run_folder]
+    member $dir omega -spec infeasible.tcl -size infeasible
+    set result [lindex [dict get [summary $dir] members] 0]
+    list [dict get $result drc] [dict get $result lvs] [dict get $result area]
+} -result {{} {} {}}
+
+test layout-report-line {the summary line of a member gives drc, lvs and area} -body {
+    set dir [run_folder]
+    member $dir alpha
+    set s [summary $dir]
+    lindex [split [family::report $s $dir/pending] \n] 0
+} -result {family: alpha          met (drc pass, lvs pass, 27229 um2)}
+
+# ==================================================================
+# Table of the members' full signoff runs
+# ==================================================================
+
+# signoff_open.json holds, for two of the binding rows, gbw failing at
+# ss_hot and phase_margin passing at ff_cold; the table gives the figure
+# and corner that signoff judged
+test signoff-table {one line for each sized member, with signoff's figure and corner of each binding row} -body {
+    set dir [run_folder]
+    file copy [case met.tcl] $dir/specs/alpha.tcl
+    file copy [case met.tcl] $dir/specs/beta.tcl
+    file copy [case infeasible.tcl] $dir/specs/omega.tcl
+    report $dir alpha signoff_open.json
+    set lines [split [family::signoff_table $dir/specs $dir/signoff] \n]
+    list [llength $lines] [lindex $lines 2] [lindex $lines 3]
+} -result {4 {| alpha | FAIL | spec | 61.5 ss_hot | 4.8 ss_hot (fails) | 78.96 ff_cold | not judged | not judged | not judged | not judged | not judged | not judged | not judged | not judged | 13014 |} {| beta | no report | | | | | | | | | | | | | |}}
+
+test signoff-table-garbled {a garbled full report fails the table} -body {
+    set dir [run_folder]
+    file copy [case met.tcl] $dir/specs/alpha.tcl
+    report $dir alpha report_truncated.json
+    catch {family::signoff_table $dir/specs $dir/signoff} message
+    set message
+} -match glob -result {*/signoff/family-alpha/report.json is garbled}
+
+# ==================================================================
 # Summary file and entry script
 # ==================================================================
 
@@ -417,20 +582,20 @@ test csv-rows {one line for each member and corner, figures as the check wrote t
     member $dir omega -spec infeasible.tcl -size infeasible
     set s [summary $dir "kilnsize:family:alpha   listed\n"]
     lrange [split [family::csv $s bin/family] \n] 0 end-1
-} -result {{# bin/family: generated from the family's run folders, do not edit} member,rload_ohm,cload_pf,corner,gain_db_pred,gain_db_sim,gbw_mhz_pred,gbw_mhz_sim,pm_deg_pred,pm_deg_sim,low_vs_mid_db_pred,low_vs_mid_db_sim,high_vs_mid_db_pred,high_vs_mid_db_sim,gbw_err_pct,pm_err_pct,outcome {alpha,10000,10,tt,68.294,68.398,12.010,10.000,73.247,73.068,-0.542,-0.553,-1.191,-1.077,20.1,0.2,miss: gbw_mhz prediction off by 20.1 % at tt} alpha,10000,10,ss_hot,64.495,64.785,5.382,5.230,78.040,78.232,-0.562,-0.645,-1.988,-1.853,2.9,-0.2,met alpha,10000,10,ff_cold,69.948,69.950,9.534,8.827,67.314,67.251,-0.754,-0.641,-0.761,-0.712,8.0,0.1,met {omega,10000,1000,tt,,,,,,,,,,,,,infeasible dc_gain} {omega,10000,1000,ss_hot,,,,,,,,,,,,,infeasible dc_gain} {omega,10000,1000,ff_cold,,,,,,,,,,,,,infeasible dc_gain}}
+} -result {{# bin/family: generated from the family's run folders, do not edit} member,rload_ohm,cload_pf,corner,gain_db_pred,gain_db_sim,gbw_mhz_pred,gbw_mhz_sim,pm_deg_pred,pm_deg_sim,low_vs_mid_db_pred,low_vs_mid_db_sim,high_vs_mid_db_pred,high_vs_mid_db_sim,gbw_err_pct,pm_err_pct,drc,lvs,area_um2,outcome {alpha,10000,10,tt,68.294,68.398,12.010,10.000,73.247,73.068,-0.542,-0.553,-1.191,-1.077,20.1,0.2,pass,pass,27229,miss: gbw_mhz prediction off by 20.1 % at tt} alpha,10000,10,ss_hot,64.495,64.785,5.382,5.230,78.040,78.232,-0.562,-0.645,-1.988,-1.853,2.9,-0.2,pass,pass,27229,met alpha,10000,10,ff_cold,69.948,69.950,9.534,8.827,67.314,67.251,-0.754,-0.641,-0.761,-0.712,8.0,0.1,pass,pass,27229,met {omega,10000,1000,tt,,,,,,,,,,,,,,,,infeasible dc_gain} {omega,10000,1000,ss_hot,,,,,,,,,,,,,,,,infeasible dc_gain} {omega,10000,1000,ff_cold,,,,,,,,,,,,,,,,infeasible dc_gain}}
 
 test csv-quoted {an outcome with a comma is quoted} -body {
     set dir [run_folder]
     member $dir alpha -check gbw_low_tt
     set s [summary $dir "kilnsize:family:alpha   listed\n"]
     lindex [split [family::csv $s bin/family] \n] 2
-} -result {alpha,10000,10,tt,68.294,68.398,4.300,4.500,73.247,73.068,-0.542,-0.553,-1.191,-1.077,-4.4,0.2,"miss: simulated gbw_mhz 4.500 at tt, row gbw min 5"}
+} -result {alpha,10000,10,tt,68.294,68.398,4.300,4.500,73.247,73.068,-0.542,-0.553,-1.191,-1.077,-4.4,0.2,pass,pass,27229,"miss: simulated gbw_mhz 4.500 at tt, row gbw min 5"}
 
 test entry-agrees {bin/family exits 0 where the run and the pending list agree} -body {
     set dir [run_folder]
     member $dir alpha -check gbw_past
     summary $dir "kilnsize:family:alpha   listed\n"
-    lassign [family -specs $dir/specs -out $dir/out -pending $dir/pending] code output
+    lassign [family -specs $dir/specs -out $dir/out -pending $dir/pending -signoff $dir/signoff] code output
     list $code [lindex [split $output \n] end] [lindex [split [text $dir/out/summary.csv] \n] 0]
 } -result {0 {family: 1 member, 0 met, 1 listed miss, 0 infeasible as meant} {# bin/family: generated from the family's run folders, do not edit}}
 
@@ -438,7 +603,7 @@ test entry-disagrees {bin/family exits 1 where they disagree, and still writes t
     set dir [run_folder]
     member $dir alpha -check gbw_past
     summary $dir
-    lassign [family -specs $dir/specs -out $dir/out -pending $dir/pending] code output
+    lassign [family -specs $dir/specs -out $dir/out -pending $dir/pending -signoff $dir/signoff] code output
     list $code [lindex [split $output \n] end] [file exists $dir/out/summary.csv]
 } -result {1 {family: FAIL, 1 problem in 1 member} 1}
 

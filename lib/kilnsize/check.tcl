@@ -69,14 +69,7 @@ proc check::deck {corner bench netlist {spec {}}} {
     set fh [open [file join benches $bench.sp]]
     set lines [split [read $fh] \n]
     close $fh
-    if {$spec ne ""} {
-        set lines [lmap line $lines {
-            if {[regexp {^\.param rload=} $line]} {
-                set line ".param rload=[dict get $spec rload] cload=[dict get $spec cload]"
-            }
-            set line
-        }]
-    }
+    if {$spec ne ""} { set lines [member::with_load $lines $spec] }
     set title [lindex $lines 0]
     set lines [probes $lines $netlist]
     return [join [list "$title, [dict get $corner name] (kilnsize check)" [header $corner] \

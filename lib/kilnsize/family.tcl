@@ -15,6 +15,8 @@ namespace eval family {
     variable predicted {gbw_mhz pm_deg}
     variable bound_pct 20.0
     variable pending_key kilnsize:family:
+    # the checks of signoff that judge a member's layout in CI
+    variable layout_checks {drc lvs}
 }
 
 # ==================================================================
@@ -100,6 +102,87 @@ proc family::read_check {path} {
     return $result
 }
 
+proc family::last_line {text} {
+    return [lindex [split [string trim $text] \n] end]
+}
+
+# A signoff report.json as a dict, with the checks given, each passed or
+# failed; anything else is garbled
+proc family::read_report {path name checks} {
+    package require json
+    set text [read_text $path]
+    if {![json::validate $text] || [catch {json::json2dict $text} report]
+            || [catch {dict get $report name} found]} {
+        error "$path is garbled"
+    }
+    if {$found ne $name} { error "$path is the report of $found, not of $name" }
+    foreach check $checks {
+        if {![dict exists $report checks $check status] || ![dict exists $report checks $check items]} {
+            error "$path has no $check check"
+        }
+        set status [dict get $report checks $check status]
+        if {$status ni {pass fail}} { error "$path gives $check as '$status', not pass or fail" }
+        foreach item [dict get $report checks $check items] {
+            if {[catch {dict get $item status} item_status] || $item_status ni {pass fail}
+                    || ![dict exists $item name] || ![dict exists $item text]} {
+                error "$path has a $check item that is neither passed nor failed"
+            }
+        }
+    }
+    return $report
+}
+
+# Layout of a sized member: drc, lvs, area and the reasons of a miss,
+# from the drawing's status and the signoff run of its configuration
+# family-NAME (drc and lvs only). A layout that cannot be drawn and a
+# failing rule are misses; a signoff run that stopped, or a report that
+# is missing, garbled or disagrees with signoff's exit status, is a
+# problem.
+proc family::layout_result {name dir signoff} {
+    variable layout_checks
+    set result [dict create drc "" lvs "" area "" reasons {}]
+    set status [read_status [file join $dir layout.status]]
+    if {$status != 0} {
+        set last [last_line [read_text [file join $dir layout.log]]]
+        dict set result reasons [list "layout not drawn (exit $status): $last"]
+        return $result
+    }
+    set status [read_status [file join $dir signoff.status]]
+    set last [last_line [read_text [file join $dir signoff.log]]]
+    # 0 with nothing failed, 1 with a failed check (README, section 6)
+    if {$status ni {0 1}} { error "signoff stopped (exit $status): $last" }
+    set report [read_report [file join $signoff family-$name report.json] family-$name $layout_checks]
+    set failed 0
+    foreach check $layout_checks {
+        set check_status [dict get $report checks $check status]
+        dict set result $check $check_status
+        set failing 0
+        foreach item [dict get $report checks $check items] {
+            if {[dict get $item status] eq "fail"} {
+                set rule [lindex [split [dict get $item name] /] end]
+                dict lappend result reasons "$check $rule: [dict get $item text]"
+                incr failing
+            }
+        }
+        if {($check_status eq "fail") != ($failing > 0)} {
+            error "family-$name report gives $check as $check_status with $failing failing items"
+        }
+        incr failed $failing
+    }
+    if {($status == 0) != ($failed == 0)} {
+        error "signoff exited $status with [count $failed "failing item" "failing items"] in its report"
+    }
+    if {[dict get $result lvs] eq "pass"} {
+        if {![dict exists $report checks lvs figures kiln_opamp.area_um2 value]} {
+            error "family-$name report gives no area of kiln_opamp"
+        }
+        set area [dict get $report checks lvs figures kiln_opamp.area_um2 value]
+        if {![spec::number $area] || $area <= 0} { error "family-$name report gives the area as '$area'" }
+        dict set result area $area
+    }
+    return $result
+}
+
 # ==================================================================
 # Judgement
 # ==================================================================
@@ -165,10 +248,10 @@ proc family::worst_misses {misses} {
 # Outcome of one member from its file and its run folder. Problems are
 # what the pending list cannot excuse: a file that cannot be read, a
 # crash, an intended-infeasible member that was sized.
-proc family::member {name specs out} {
+proc family::member {name specs out {signoff build/signoff}} {
     variable figures
     set result [dict create name $name rload "" cload "" corners {} rows {} \
-        outcome "" reasons {} problems {}]
+        outcome "" reasons {} problems {} drc "" lvs "" area ""]
     set dir [file join $out $name]
 
     if {[catch {read_member [file join $specs $name.tcl]} member]} {
@@ -239,6 +322,13 @@ proc family::member {name specs out} {
         return $result
     }
     set reasons [worst_misses $misses]
+    if {[catch {layout_result $name $dir $signoff} layout]} {
+        dict lappend result problems "$name: $layout"
+        return $result
+    }
+    foreach key {drc lvs area} { dict set result $key [dict get $layout $key] }
+    dict set result layout_reasons [dict get $layout reasons]
+    lappend reasons {*}[dict get $layout reasons]
     dict set result reasons $reasons
     dict set result outcome [expr {[llength $reasons] ? "miss" : "met"}]
     return $result
@@ -277,12 +367,12 @@ proc family::names {specs out} {
     return [lsort -unique $names]
 }
 
-proc family::summarize {specs out pending_path} {
+proc family::summarize {specs out pending_path {signoff build/signoff}} {
     variable pending_key
     set members {}
     set problems {}
     foreach name [names $specs $out] {
-        set result [member $name $specs $out]
+        set result [member $name $specs $out $signoff]
         lappend members $result
         lappend problems {*}[dict get $result problems]
     }
@@ -324,7 +414,7 @@ proc family::csv {summary generator} {
     variable figures
     set header {member rload_ohm cload_pf corner}
     foreach figure $figures { lappend header ${figure}_pred ${figure}_sim }
-    lappend header gbw_err_pct pm_err_pct outcome
+    lappend header gbw_err_pct pm_err_pct drc lvs area_um2 outcome
     set lines [list "# $generator: generated from the family's run folders, do not edit" [join $header ,]]
     foreach result [dict get $summary members] {
         set name [dict get $result name]
@@ -352,6 +442,9 @@ proc family::csv {summary generator} {
                 }
                 lappend fields $err
             }
+            set area [dict get $result area]
+            lappend fields [dict get $result drc] [dict get $result lvs] \
+                [expr {$area eq "" ? "" : [format %.0f $area]}]
             lappend fields [csv_field [corner_outcome $result $corner]]
             lappend lines [join $fields ,]
         }
@@ -367,7 +460,11 @@ proc family::corner_outcome {result corner} {
         met { return met }
         miss {
             if {[dict exists $result corner_reasons $corner]} {
+                # a layout's miss stands at every corner
                 set reasons [dict get $result corner_reasons $corner]
+                if {[dict exists $result layout_reasons]} {
+                    lappend reasons {*}[dict get $result layout_reasons]
+                }
                 if {[llength $reasons] == 0} { return met }
             } else {
                 set reasons [dict get $result reasons]
@@ -400,6 +497,11 @@ proc family::report {summary pending_path} {
             }
         }
         dict incr counts $kind
+        if {[dict get $result drc] ne ""} {
+            append text " (drc [dict get $result drc], lvs [dict get $result lvs]"
+            if {[dict get $result area] ne ""} { append text [format ", %.0f um2" [dict get $result area]] }
+            append text ")"
+        }
         lappend lines [format "family: %-14s %s" $name $text]
     }
     foreach problem [dict get $summary problems] {
@@ -413,6 +515,65 @@ proc family::report {summary pending_path} {
         lappend lines "family: [count $total member members], [dict get $counts met] met,\
             [count [dict get $counts miss] "listed miss" "listed misses"],\
             [dict get $counts infeasible] infeasible as meant"
+    }
+    return [join $lines \n]
+}
+
+# ==================================================================
+# Full signoff runs of the members (make family-signoff)
+# ==================================================================
+
+# One line for each sized member with a full run: signoff's verdict, the
+# checks that failed, and for every binding row of the member's limits
+# the figure that signoff judged (its worst over the corners) with the
+# corner it names, and the area. A member without a report is named.
+proc family::signoff_table {specs signoff} {
+    set rows {}
+    set members {}
+    foreach path [lsort [glob -nocomplain -directory $specs -types f *.tcl]] {
+        set name [file rootname [file tail $path]]
+        set member [read_member $path]
+        if {[dict get $member expect] ne "sized"} { continue }
+        set binding {}
+        foreach row [dict get $member limits spec] {
+            if {[dict exists $row stretch] && [dict get $row stretch]} { continue }
+            lappend binding [dict get $row name]
+        }
+        if {$rows eq ""} { set rows $binding }
+        if {$binding ne $rows} { error "$path has the binding rows $binding, not $rows" }
+        lappend members $name
+    }
+    set lines [list "| Member | Verdict | Failed | [join $rows { | }] | Area (um2) |" \
+        "|[string repeat ---| [expr {[llength $rows] + 4}]]"]
+    foreach name $members {
+        set path [file join $signoff family-$name report.json]
+        if {![file isfile $path]} {
+            lappend lines "| $name | no report |[string repeat { |} [expr {[llength $rows] + 2}]]"
+            continue
+        }
+        set report [read_report $path family-$name {spec}]
+        set failed [lsort [lmap {check value} [dict get $report checks] {
+            expr {[dict get $value status] eq "fail" ? $check : [continue]}
+        }]]
+        set fields [list $name [dict get $report verdict] [expr {$failed eq "" ? "none" : [join $failed ", "]}]]
+        set items {}
+        foreach item [dict get $report checks spec items] { dict set items [dict get $item name] $item }
+        foreach row $rows {
+            if {![dict exists $items $row] || ![dict exists $report figures spec.$row]} {
+                lappend fields "not judged"
+                continue
+            }
+            set text [format %.4g [dict get $report figures spec.$row]]
+            if {[regexp {\) at (\S+);} [dict get $items $row text] -> corner]} { append text " $corner" }
+            if {[dict get $items $row status] eq "fail"} { append text " (fails)" }
+            lappend fields $text
+        }
+        set area ""
+        if {[dict exists $report figures kiln_opamp.area_um2]} {
+            set area [format %.0f [dict get $report figures kiln_opamp.area_um2]]
+        }
+        lappend fields $area
+        lappend lines "| [join $fields { | }] |"
     }
     return [join $lines \n]
 }

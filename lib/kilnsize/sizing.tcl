@@ -124,10 +124,39 @@ proc sizing::mim {tab c {side 30}} {
     return [dict create w $s l $s units $units]
 }
 
+# Resistors are xhigh_po, 2 kOhm per square. The kit's Magic device
+# generator draws the body of one l + 2 l_delta long, with l_delta -0.08 um
+# (sky130A.tcl under libs.tech/magic, sky130_fd_pr__res_xhigh_po_*_draw),
+# and the kit's Magic rules want 0.35 um of body in every direction
+# (sky130A.tech, "width uhrpoly 350", rule P+ poly.1a). The generator's own
+# lmin of 0.50 um leaves a 0.34 um body, which that rule refuses at every
+# width from 0.69 um up, so the shortest resistor is 0.35 + 0.16 um.
+namespace eval sizing {
+    variable resistor_min_length 0.51
+    # R_Z takes the narrowest of these widths whose length for its value
+    # is drawable, and the widest at the shortest length below that
+    variable rz_models {sky130_fd_pr__res_xhigh_po_1p41 sky130_fd_pr__res_xhigh_po_2p85
+                        sky130_fd_pr__res_xhigh_po_5p73}
+}
+
 proc sizing::resistor {tab model r} {
+    variable resistor_min_length
     lassign [dict get $tab passives $model] per_um ends
-    set l [round_to [expr {max(($r - $ends) / $per_um, 0.5)}] 0.05]
+    set l [round_to [expr {($r - $ends) / $per_um}] 0.05]
+    if {$l < $resistor_min_length} { set l $resistor_min_length }
     return [dict create model $model l $l units 1]
+}
+
+# R_Z for a resistance r: a small value takes a wider resistor rather than
+# a body shorter than the rules allow
+proc sizing::rz {tab r} {
+    variable rz_models
+    variable resistor_min_length
+    foreach model $rz_models {
+        lassign [dict get $tab passives $model] per_um ends
+        if {($r - $ends) / $per_um >= $resistor_min_length} { break }
+    }
+    return [resistor $tab $model $r]
 }
 
 # ==================================================================
@@ -564,7 +593,7 @@ proc sizing::build {tabs crossings spec c state} {
     dict set s CC [mim $tt [dict get $state cc]]
     lassign [second_pole $tt $s $spec] f2 gm2
     set cc [predict::capacitance $tt $s CC]
-    dict set s RZ [resistor $tt sky130_fd_pr__res_xhigh_po_1p41 [expr {1.0 / $gm2 + 1.0 / (2 * $pi * $f2 * $cc)}]]
+    dict set s RZ [rz $tt [expr {1.0 / $gm2 + 1.0 / (2 * $pi * $f2 * $cc)}]]
 
     # MFC sits below fd, one V_SG of MFD under the supply, which at the
     # low-supply crossing left it 49 mV out of saturation; the pfet sources

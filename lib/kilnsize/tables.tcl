@@ -17,7 +17,8 @@ namespace eval tables {
 
     # Passives measured in the same run
     variable resistors {sky130_fd_pr__res_xhigh_po_0p35 sky130_fd_pr__res_xhigh_po_0p69
-                        sky130_fd_pr__res_xhigh_po_1p41}
+                        sky130_fd_pr__res_xhigh_po_1p41 sky130_fd_pr__res_xhigh_po_2p85
+                        sky130_fd_pr__res_xhigh_po_5p73}
     variable resistor_lengths {5 10}
     variable mim_sides {10 20}
 
