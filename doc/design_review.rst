@@ -421,3 +421,85 @@ circuit or the benches. No limit was changed.
        boundary. Found by the pin check of ``layout/check_layout.py``.
      - The ring stands 0.15 um inside the rails' ends (tests built-1 and
        built-11 of ``tests/layout_check.test``).
+   * - 21
+     - The kit's Magic generator accepts an xhigh_po resistor of 0.50 um,
+       its own lmin, but draws its body 0.16 um shorter than its length, and
+       the kit's Magic rule P+ poly.1a asks for 0.35 um of body. Drawn alone
+       at 0.50 um, each of the five widths from 0.35 to 5.73 um gave one
+       marker of that rule, and at 0.51 um none. rl_5k, rl_2k and cl_30p had
+       R_Z at 0.5 um and failed DRC.
+     - No resistor is shorter than 0.51 um, and R_Z takes the narrowest of
+       the 1.41, 2.85 and 5.73 um widths that reaches 0.51 um at its value
+       (``sizing::rz``). Covered by ``tests/sizing.test`` (tests rz-*), by
+       ``tests/family_layout.test`` (rl_5k's R_Z drawn alone, 0.51 um clean
+       and 0.50 um failing, and a member with R_Z planted at 0.50 um
+       reported as a miss that names P+poly.1a) and by the family's drc in
+       CI.
+   * - 22
+     - With the pair at 0.5 um (cl_30p), the drain stub of the dummy MDP,
+       which carries drain and source on one stub, passed its drain's via1
+       pad 0.065 um away below the drain bar. The pad and the stub are one
+       metal2 polygon, and the notch between them failed m2.2 (KLayout) and
+       met2.2 (Magic). Found by the family's drc.
+     - ``unit::mos`` fills the gap where a drain stub passes a pad closer
+       than 0.14 um. The reference layout is unchanged (no shape differs).
+       Covered by the family's drc of cl_30p in CI.
+   * - 23
+     - ``sizing::resistor`` divided a resistance and the table's slope as
+       integers where both were whole numbers, so 775 Ohm on a made-up
+       table of 1500 Ohm/um read 0 um. The tables are written as reals, so
+       no sized cell was affected.
+     - Both divide in reals. Found and covered by the rz-* tests of
+       ``tests/sizing.test``, which use whole numbers.
+
+5. Findings of the family-layout review
+=======================================
+
+The review of the change that draws and judges every sized member of the
+family found three faults. The following table gives each one with the fix
+as it stands in the project and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 33 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 20
+     - A member judged with the reference's benches: ol.sp fixes R_L at
+       10 kOhm and C_L at 10 pF, and the prediction scripts read
+       build/opamp/predict.csv, so light_fast (50 kOhm, 2 pF) would read a
+       GBW prediction error of 40 %.
+     - medium
+     - Each member has its own configuration, written by ``kilnsize
+       member`` (``lib/kilnsize/member.tcl``) from signoff/opamp.toml. It
+       names the benches that the member's rows need, each written into
+       build/family/NAME/benches/ with the member's R_L and C_L, and the ol
+       bench's prediction error is taken against the member's own
+       predict.csv. Faults and rebuilt views stay in signoff/opamp.toml.
+     - ``tests/member.test`` (the configuration's text, the decks with the
+       member's load, a bench for every row of every member, and signoff
+       validate on a member's configuration); the verdicts of ``make
+       family-signoff`` in README section 6
+   * - 21
+     - Members in parallel: two member runs under one configuration name
+       stopped with "another run is using build/signoff/member", and a
+       variant of opamp.toml would empty build/signoff/opamp/ and fail the
+       lock check.
+     - medium
+     - One generated configuration for each member, named family-NAME, in
+       build/family/NAME/, including only the member's limits file. Its run
+       folder is build/signoff/family-NAME.
+     - the family step of CI, whose members run under ``make -j``;
+       ``tests/member.test`` (test config-text)
+   * - 22
+     - Family time: six members took 162 s of sizing and 569 s of
+       self-check on two cores, about 7.8 minutes with drc, lvs and pex.
+     - medium
+     - CI runs drc and lvs only for the members; pex and the benches are
+       left to ``make family-signoff``. CI was timed on two cores with the
+       family's layouts, and each step's time is in README section 8.
+     - CI times on two cores in README section 8

@@ -877,6 +877,59 @@ test infeasible-no-files {no file is left in the output or views folder} -body {
 } -result {{} {}}
 
 # ==================================================================
+# R_Z and the shortest resistor
+# ==================================================================
+
+# Made-up passives: R = per_um * l + ends. 1p41 reaches 0.51 um at
+# 1500 * 0.51 + 10 = 775 Ohm, 2p85 at 700 * 0.51 + 30 = 387 Ohm.
+set rz_tab [dict create passives [dict create \
+    sky130_fd_pr__res_xhigh_po_0p35 {7000 -250} \
+    sky130_fd_pr__res_xhigh_po_1p41 {1500 10} \
+    sky130_fd_pr__res_xhigh_po_2p85 {700 30} \
+    sky130_fd_pr__res_xhigh_po_5p73 {350 25}]]
+
+proc rz_pick {r} {
+    set size [sizing::rz $::rz_tab $r]
+    list [string range [dict get $size model] end-3 end] [dict get $size l]
+}
+
+test rz-narrow {775 Ohm keeps 1p41, its length rounded up to 0.55 um} -body {
+    rz_pick 775
+} -result {1p41 0.55}
+
+test rz-past-narrow {774.9 Ohm would want 0.5099 um of 1p41 and takes 2p85} -body {
+    rz_pick 774.9
+} -result {2p85 1.1}
+
+test rz-middle {387 Ohm keeps 2p85} -body {
+    rz_pick 387
+} -result {2p85 0.55}
+
+test rz-past-middle {386.9 Ohm takes 5p73} -body {
+    rz_pick 386.9
+} -result {5p73 1.05}
+
+test rz-below-widest {100 Ohm takes 5p73 at the shortest drawable length} -body {
+    rz_pick 100
+} -result {5p73 0.51}
+
+test resistor-shortest {a length that rounds to the kit generator's 0.50 um is drawn at 0.51 um} -body {
+    list [dict get [sizing::resistor $rz_tab sky130_fd_pr__res_xhigh_po_1p41 760] l] \
+        [dict get [sizing::resistor $rz_tab sky130_fd_pr__res_xhigh_po_0p35 1000] l]
+} -result {0.51 0.51}
+
+test rz-missing-width {passives without one of R_Z's widths fail} -body {
+    set tab $rz_tab
+    dict unset tab passives sky130_fd_pr__res_xhigh_po_2p85
+    failure { sizing::rz $tab 500 }
+} -result {key "sky130_fd_pr__res_xhigh_po_2p85" not known in dictionary}
+
+test rz-reference {the reference's R_Z is drawable: an xhigh_po of R_Z's widths, at least 0.51 um long} -body {
+    set size [dict get [netlist::read_sizes views/kiln_opamp.sizes.tcl] RZ]
+    list [expr {[dict get $size model] in $sizing::rz_models}] [expr {[dict get $size l] >= 0.51}]
+} -result {1 1}
+
+# ==================================================================
 # Summary
 # ==================================================================
 

@@ -129,8 +129,8 @@ proc sizing::mim {tab c {side 30}} {
 # (sky130A.tcl under libs.tech/magic, sky130_fd_pr__res_xhigh_po_*_draw),
 # and the kit's Magic rules want 0.35 um of body in every direction
 # (sky130A.tech, "width uhrpoly 350", rule P+ poly.1a). The generator's own
-# lmin of 0.50 um leaves a 0.34 um body, which that rule refuses at every
-# width from 0.69 um up, so the shortest resistor is 0.35 + 0.16 um.
+# lmin of 0.50 um leaves a 0.34 um body, which that rule refuses at each of
+# the five widths, so the shortest resistor is 0.35 + 0.16 um.
 namespace eval sizing {
     variable resistor_min_length 0.51
     # R_Z takes the narrowest of these widths whose length for its value
@@ -142,7 +142,7 @@ namespace eval sizing {
 proc sizing::resistor {tab model r} {
     variable resistor_min_length
     lassign [dict get $tab passives $model] per_um ends
-    set l [round_to [expr {($r - $ends) / $per_um}] 0.05]
+    set l [round_to [expr {double($r - $ends) / $per_um}] 0.05]
     if {$l < $resistor_min_length} { set l $resistor_min_length }
     return [dict create model $model l $l units 1]
 }
@@ -154,7 +154,7 @@ proc sizing::rz {tab r} {
     variable resistor_min_length
     foreach model $rz_models {
         lassign [dict get $tab passives $model] per_um ends
-        if {($r - $ends) / $per_um >= $resistor_min_length} { break }
+        if {double($r - $ends) / $per_um >= $resistor_min_length - 1e-9} { break }
     }
     return [resistor $tab $model $r]
 }

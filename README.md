@@ -39,7 +39,7 @@ or with a message after 40. The steps of a pass are given in the following table
 | 2    | sigma                         | starts at tan(phase-margin row + 5 deg) and is raised while the predicted phase margin misses that target |
 | 3    | MP, MN                        | g_m2 from f2 = sigma f0 at every corner; the density from the battery floor (0.1 V at the corners, 0.02 V at the crossings) by the square law fitted to the tables; each device widened where its range row or its drive at the range end needs it |
 | 4    | MPR, MNR, MQR, MSK            | replica ratio k for I_Q/k near 0.6 I_BIAS                            |
-| 5    | RZ, CF, RF, CS                | the zero of RZ on f2 at tt; CF eight times MN's gate; RF for the largest V_F at 0.8 I_BIAS; CS in whole units for 60 deg of servo phase margin |
+| 5    | RZ, CF, RF, CS                | the zero of RZ on f2 at tt, RZ of the narrowest xhigh_po width (1.41, 2.85 or 5.73 um) that is at least 0.51 um long at its value (section 3); CF eight times MN's gate; RF for the largest V_F at 0.8 I_BIAS; CS in whole units for 60 deg of servo phase margin |
 | 6    | M3, M4                        | L of 1 um or more, the narrowest width that leaves M1 0.1 V of headroom, wider for the systematic offset (and for the rejection rows, section 2.1) while the mirror pole stays four times above GBW |
 | 7    | MFX, MFY and their copies     | strong inversion, long enough to load X and Y less than M2 and M4 and to keep their share of the offset, at most 4 um; MFX, MFXR and MFD wider where MFC would keep less than 0.02 V of headroom at a corner or crossing |
 | 8    | lengths                       | the pair (from 0.5 um) and the mirror (from 1 um) are raised for the DC-gain row plus 3 dB while the slower pole fits the phase-margin room, then the output devices, then I_Q |
@@ -117,6 +117,14 @@ and it is the guard ring of the capacitor columns. The generator tries every col
 range of row widths, and keeps the outline of least area, where an outline whose sides differ by
 more than a ratio of 1.5 counts as larger by the excess of its ratio.
 
+Every resistor is drawable by the kit's rules. The kit's Magic generator draws an xhigh_po body
+0.16 um shorter than its length, and the kit's Magic rule P+ poly.1a asks for 0.35 um of body, so
+the sizing writes no resistor shorter than 0.51 um (the generator itself accepts 0.50 um, which
+fails the rule at each of the kit's five widths). A small R_Z takes a wider resistor instead: rl_5k's
+R_Z is 2.85 um wide and 0.7 um long (531 Ohm by the tt table) and rl_2k's is 5.73 um wide and
+0.75 um long (289 Ohm), where a 1.41 um wide one would be 0.35 and 0.19 um long. The passives of
+the gm/ID tables include the 2.85 and 5.73 um widths for this.
+
 The pins lie on the cell boundary, as given in the following table.
 
 | Port             | Edge                 | Layer                      |
@@ -162,6 +170,7 @@ items (faults, views, the VGA, studies and releases), which signoff/opamp.toml d
 | `kilnsize size`                       | build/opamp/sizes.tcl, predict.csv, predict.txt, views/kiln_opamp.sizes.tcl |
 | `kilnsize netlist`                    | build/opamp/kiln_opamp.spice from sizes.tcl alone, one line for each finger |
 | `kilnsize check ?-benches LIST?`      | short benches on the schematic at every corner (the op bench also at the crossings), predicted against simulated, simulated I_Q, f2, sigma, unloaded gain and Z_out written into predict.csv and predict.txt; the benches are ol, range, supply, op, servo, pole, psrr, cmrr, noise, slew and twoload |
+| `kilnsize member -spec FILE -dir DIR` | DIR/family-NAME.toml, the signoff configuration of a family member, and its benches in DIR/benches with its load (section 6) |
 | `kilnsize twoload A1 RL1 A2 RL2`      | R_out and A_OL from the gains in dB at two loads             |
 | `kilnsize sigma`                      | phase margin for sigma = 0.5, 1, 2, 3 and 5                  |
 
@@ -239,18 +248,29 @@ stage. That is about 5 mA even at the weak-inversion limit of g_m/I_D (near 30 /
 
 `make family` runs one make job for each member. The job sizes the member with the reference's
 tables, writes its netlist and, if it was sized, self-checks it with the ol and range benches at the
-three locked corners, with the member's R_L and C_L in the benches. Every step leaves its log and
-its exit code (NAME.status) in build/family/NAME/. `bin/family` then reads the folders and writes
-build/family/summary.csv, with one line for each member and locked corner: the load, the predicted
-and simulated gain_db, gbw_mhz, pm_deg, low_vs_mid_db and high_vs_mid_db, the GBW and phase-margin
-prediction errors in percent, and the outcome.
+three locked corners, with the member's R_L and C_L in the benches. It then draws the member's
+layout into build/family/NAME/, writes the member's signoff configuration with `kilnsize member`,
+and runs `signoff run build/family/NAME/family-NAME.toml --only drc,lvs`. Every step leaves its log
+and its exit code (NAME.status) in build/family/NAME/. `bin/family` then reads the folders and
+signoff's reports and writes build/family/summary.csv, with one line for each member and locked
+corner: the load, the predicted and simulated gain_db, gbw_mhz, pm_deg, low_vs_mid_db and
+high_vs_mid_db, the GBW and phase-margin prediction errors in percent, the DRC and LVS results,
+the area and the outcome.
+
+A member's configuration is generated from signoff/opamp.toml and named family-NAME, so that
+members run side by side under `make -j` in run folders of their own (build/signoff/family-NAME)
+and none empties build/signoff/opamp/. It includes only the member's limits file and names the
+member's layout and schematic, and the benches that the member's rows name, each written into
+build/family/NAME/benches/ with the member's R_L and C_L; the ol bench's prediction error is taken
+against the member's own predict.csv. The faults, the rebuilt views and the project's own rows
+stay in signoff/opamp.toml.
 
 The outcomes are given in the following table.
 
 | Outcome        | Condition                                                                      |
 |----------------|--------------------------------------------------------------------------------|
-| met            | sized, both predictions within 20 % of simulation at every locked corner, no failing row in check.txt, and the simulated figures meet the member's dc_gain, gbw, phase_margin, range_low and range_high rows |
-| miss           | a member meant to be sized that stops as infeasible, or misses any of the above |
+| met            | sized, both predictions within 20 % of simulation at every locked corner, no failing row in check.txt, the simulated figures meet the member's dc_gain, gbw, phase_margin, range_low and range_high rows, and the layout is drawn and passes signoff's drc and lvs |
+| miss           | a member meant to be sized that stops as infeasible, or misses any of the above; a layout's miss names each failing rule with signoff's text, or the generator's last line where it could not draw |
 | infeasible ROW | a member meant to be infeasible that stops at ROW                              |
 
 A miss is not a CI failure. It stands in `signoff/pending` as `kilnsize:family:NAME` with what the
@@ -260,7 +280,15 @@ also exits 1 on a member file that is missing or cannot be read, a missing log, 
 check.txt, a check.txt without every row, a sizing that exits with a status other than 0 or 3
 (or 3 with a last line that names no row), a check that exits other than 0 or 3 or whose status
 disagrees with its FAIL rows, a failed netlist, an intended-infeasible member that was sized, or no
-member at all.
+member at all. For the layout it exits 1 on a missing layout or signoff status, a signoff run that
+exits other than 0 or 1, a report that is missing, garbled, of another member or without the drc or
+lvs check, a report whose failing items disagree with signoff's exit status, or a passing lvs
+without the cell's area.
+
+`make family-signoff` is the full signoff run of every sized member with its own configuration,
+one member at a time with all cores, outside CI. It runs `make family` first, and then
+`bin/family signoff` writes build/family/signoff.md: for each member, signoff's verdict, the checks
+that failed, the figure that signoff judged for every binding row with its corner, and the area.
 
 `make redraw` remakes build/opamp/kiln_opamp.spice and the layout from the sizes.tcl that is in
 build/opamp, whatever its age, and never sizes. The planted faults damage that file and redraw.
@@ -277,7 +305,7 @@ build/opamp, whatever its age, and never sizes. The planted faults damage that f
 | signoff/  | opamp.toml, the locked limits tables, pending                    |
 | views/    | committed sizes and schematic, each with its generator named     |
 | doc/      | design review as built, two-load characterisation                |
-| tests/    | tcltest suites, cases/ (own inputs), cases/specs/ (family), faults/ (planted faults) |
+| tests/    | tcltest suites, cases/ (own inputs), cases/specs/ (family), faults/ (planted faults), fixtures/ (signoff's reports of two member runs) |
 
 The locked tables are copied with `rsync -rl --exclude pending ../shared/lock/ .` and are never
 edited here.
