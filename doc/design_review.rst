@@ -442,8 +442,10 @@ circuit or the benches. No limit was changed.
        metal2 polygon, and the notch between them failed m2.2 (KLayout) and
        met2.2 (Magic). Found by the family's drc.
      - ``unit::mos`` fills the gap where a drain stub passes a pad closer
-       than 0.14 um. The reference layout is unchanged (no shape differs).
-       Covered by the family's drc of cl_30p in CI.
+       than 0.14 um (``unit::notch_fills``). The reference layout is
+       unchanged (no shape differs). Covered by ``tests/units.test`` (a gap
+       just under and at 0.14 um, a stub on either side, two drains in both
+       orders) and by the family's drc of cl_30p in CI.
    * - 23
      - ``sizing::resistor`` divided a resistance and the table's slope as
        integers where both were whole numbers, so 775 Ohm on a made-up
@@ -451,6 +453,21 @@ circuit or the benches. No limit was changed.
        no sized cell was affected.
      - Both divide in reals. Found and covered by the rz-* tests of
        ``tests/sizing.test``, which use whole numbers.
+
+   * - 24
+     - The passives of the tables are straight lines through 5 and 10 um
+       of each resistor, and the kit's xhigh_po model is not quite
+       straight below 1 um. A single ngspice run at tt outside the project
+       (one resistor of each width at 0.51, 0.7, 1, 5 and 10 um) read
+       361 Ohm for the 2.85 um width at 0.51 um and 511 Ohm at 0.7 um,
+       where the table's line gives 395 and 531 Ohm (9 % and 4 % high);
+       for the 1.41 um width at 1 um, 1461 against 1492 Ohm (2 %).
+     - Not changed. A short R_Z is predicted a few per cent too large, so
+       its zero sits a little above the one aimed at. The family's members
+       with a short R_Z (rl_5k, rl_2k, cl_30p) meet their phase-margin
+       predictions within 1 % on the schematic (README section 6). A fit
+       through 1 and 10 um would move the reference's R_Z by about 1.5 %,
+       which would size the committed views anew.
 
 5. Findings of the family-layout review
 =======================================

@@ -231,17 +231,7 @@ proc unit::mos {name kind size nets {guard 1} {base ""} {nf ""}} {
         [expr {$y_drain - 37}] \
         [expr {max($x_drain + $geo(stub), [lindex $drains end] + $drain_reach)}] \
         [expr {$y_drain + 37}]]
-    # The drain stub drops from the bar to its track, and each drain's
-    # via1 pad reaches 19 below the bar. Where the stub passes a pad
-    # closer than the metal2 spacing (0.14 um, rule m2.2), the gap
-    # between them is filled, or the bar's own outline has a notch that
-    # the rule refuses (a short dummy with drain and source on one stub).
-    foreach x $drains {
-        set gap [expr {abs($x_drain - $x) - 32 - $geo(stub)}]
-        if {$gap > 0 && $gap < $geo(m2_space)} {
-            lappend shapes [geom::shape m2 $x [expr {$y_drain - 56}] $x_drain [expr {$y_drain - 37}]]
-        }
-    }
+    lappend shapes {*}[notch_fills $drains $x_drain $y_drain]
 
     # sources
     lappend shapes [geom::shape m1 [expr {min($x_source - 56, [lindex $sources 0] - $source_reach)}] \
@@ -263,6 +253,24 @@ proc unit::mos {name kind size nets {guard 1} {base ""} {nf ""}} {
     dict set unit gates $channels
     dict set unit body [geom::all_bounds $rects {nwell pwell}]
     return $unit
+}
+
+# The drain stub drops from the drain bar (y_drain +- 37) to its track,
+# and each drain's via1 pad (x +- 32, y_drain +- 56) reaches 19 below the
+# bar. Where the stub passes a pad closer than the metal2 spacing
+# (0.14 um, rule m2.2), the gap between them is filled, or the bar's own
+# outline has a notch that the rule refuses (a short dummy with drain and
+# source on one stub, as in cl_30p's pair at 0.5 um).
+proc unit::notch_fills {drains x_drain y_drain} {
+    upvar #0 ::geom::size geo
+    set shapes {}
+    foreach x $drains {
+        set gap [expr {abs($x_drain - $x) - 32 - $geo(stub)}]
+        if {$gap > 0 && $gap < $geo(m2_space)} {
+            lappend shapes [geom::shape m2 $x [expr {$y_drain - 56}] $x_drain [expr {$y_drain - 37}]]
+        }
+    }
+    return $shapes
 }
 
 # Stub places over a unit without its own ring: the distinct nets
