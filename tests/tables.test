@@ -462,7 +462,7 @@ test passives-short "a passives file without the MIM row fails" -body {
     set path [file join [scratch] short.passives.csv]
     set fh [open $path w]
     puts $fh "part,slope,offset"
-    foreach model {0p35 0p69 1p41} { puts $fh "sky130_fd_pr__res_xhigh_po_$model,7e3,0" }
+    foreach model {0p35 0p69 1p41 2p85 5p73} { puts $fh "sky130_fd_pr__res_xhigh_po_$model,7e3,0" }
     close $fh
     failure { tables::read_passives $path }
 } -match glob -result {*no entry for mim}

@@ -63,13 +63,24 @@ proc check::servo_variant {netlist} {
     return [join $out \n]
 }
 
+# A bench deck with its .param line of the load replaced by the
+# specification's load, for kilnsize check and kilnsize member
+proc check::with_load {lines spec} {
+    return [lmap line $lines {
+        if {[regexp {^\.param rload=} $line]} {
+            set line ".param rload=[dict get $spec rload] cload=[dict get $spec cload]"
+        }
+        set line
+    }]
+}
+
 # A bench's own .param line for the load is replaced by the load of the
 # specification, so that a family member is checked at its own load.
 proc check::deck {corner bench netlist {spec {}}} {
     set fh [open [file join benches $bench.sp]]
     set lines [split [read $fh] \n]
     close $fh
-    if {$spec ne ""} { set lines [member::with_load $lines $spec] }
+    if {$spec ne ""} { set lines [check::with_load $lines $spec] }
     set title [lindex $lines 0]
     set lines [probes $lines $netlist]
     return [join [list "$title, [dict get $corner name] (kilnsize check)" [header $corner] \

@@ -82,17 +82,6 @@ proc member::benches {limits cells} {
     return $names
 }
 
-# A bench deck with its .param line of the load replaced by the
-# specification's load, shared with kilnsize check
-proc member::with_load {lines spec} {
-    return [lmap line $lines {
-        if {[regexp {^\.param rload=} $line]} {
-            set line ".param rload=[dict get $spec rload] cload=[dict get $spec cload]"
-        }
-        set line
-    }]
-}
-
 # Writes DIR/family-NAME.toml and DIR/benches/ for the member's
 # specification file; returns the configuration's path
 proc member::write {spec_path dir {config ""}} {
@@ -144,7 +133,7 @@ proc member::write {spec_path dir {config ""}} {
         close $fh
         set copy [file join $dir benches [file tail $deck]]
         file mkdir [file dirname $copy]
-        report::write_file $copy [join [with_load [split $text \n] $spec] \n]
+        report::write_file $copy [join [check::with_load [split $text \n] $spec] \n]
         lappend out "" $header
         foreach line $lines {
             regexp {^([A-Za-z0-9_]+)} $line -> key
