@@ -138,10 +138,23 @@ test planted-rz-short {a member whose layout fails DRC is a miss that names the 
     file delete -force build/signoff/family-rz_short
     set status [run $dir/signoff.log signoff run $dir/family-rz_short.toml --only drc,lvs -j 1]
     put $dir/signoff.status "$status\n"
-    set result [family::layout_result rz_short $dir build/signoff]
-    list $statuses $draw $status [dict get $result drc] [dict get $result lvs] \
-        [lmap reason [dict get $result reasons] { regexp -inline {^drc P\+poly\.1a: Magic: 1 of .uhrpoly resistor width < 0\.35um \(P\+ poly\.1a\).} $reason }]
-} -result {{0 0} 0 1 fail pass {{{drc P+poly.1a: Magic: 1 of 'uhrpoly resistor width < 0.35um (P+ poly.1a)'}}}}
+    # the member's sizing and self-check as make family left them for rl_5k
+    foreach file {size.log size.status netlist.log netlist.status check.log check.status} {
+        file copy -force $member/$file $dir
+    }
+    file mkdir $dir/check
+    file copy -force $member/check/check.txt $dir/check
+    put $scratch/pending "# pending of the planted run\n"
+    set unlisted [family::summarize $scratch/specs $scratch/out $scratch/pending build/signoff]
+    put $scratch/pending "kilnsize:family:rz_short   R_Z planted at 0.50 um\n"
+    set listed [family::summarize $scratch/specs $scratch/out $scratch/pending build/signoff]
+    set result [lindex [dict get $listed members] 0]
+    list $statuses $draw $status [dict get $result drc] [dict get $result lvs] [dict get $result outcome] \
+        [lmap reason [dict get $result reasons] { regexp -inline {^drc P\+poly\.1a: Magic: 1 of .uhrpoly resistor width < 0\.35um \(P\+ poly\.1a\).} $reason }] \
+        [dict get $listed problems] [llength [dict get $unlisted problems]] \
+        [string match "rz_short misses (drc P+poly.1a: *) and */pending has no row kilnsize:family:rz_short" \
+            [lindex [dict get $unlisted problems] 0]]
+} -result {{0 0} 0 1 fail pass miss {{{drc P+poly.1a: Magic: 1 of 'uhrpoly resistor width < 0.35um (P+ poly.1a)'}}} {} 1 1}
 
 file delete -force $scratch build/signoff/family-rz_short
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
