@@ -551,9 +551,9 @@ test layout-report-line {the summary line of a member gives drc, lvs and area} -
 # Table of the members' full signoff runs
 # ==================================================================
 
-# signoff_open.json holds, for two of the binding rows, gbw failing at
-# ss_hot and phase_margin passing at ff_cold; the table gives the figure
-# and corner that signoff judged
+# signoff_open.json holds dc_gain, gbw failing at ss_hot, phase_margin
+# passing at ff_cold, and offset_sigma whose corner is followed by the
+# sample count; the table gives the figure and corner that signoff judged
 test signoff-table {one line for each sized member, with signoff's figure and corner of each binding row} -body {
     set dir [run_folder]
     file copy [case met.tcl] $dir/specs/alpha.tcl
@@ -561,8 +561,8 @@ test signoff-table {one line for each sized member, with signoff's figure and co
     file copy [case infeasible.tcl] $dir/specs/omega.tcl
     report $dir alpha signoff_open.json
     set lines [split [family::signoff_table $dir/specs $dir/signoff] \n]
-    list [llength $lines] [lindex $lines 2] [lindex $lines 3]
-} -result {4 {| alpha | FAIL | spec | 61.5 ss_hot | 4.8 ss_hot (fails) | 78.96 ff_cold | not judged | not judged | not judged | not judged | not judged | not judged | not judged | not judged | 13014 |} {| beta | no report | | | | | | | | | | | | | |}}
+    list [llength $lines] [lindex $lines 2] [lindex $lines 3] [lrange [split [lindex $lines 0] |] 4 5]
+} -result {4 {| alpha | FAIL | spec | 61.5 ss_hot | 4.8 ss_hot (fails) | 78.96 ff_cold | not judged | not judged | not judged | 1.63 ss_hot | not judged | not judged | not judged | not judged | 13014 |} {| beta | no report | | | | | | | | | | | | | |} {{ dc_gain (dB) } { gbw (MHz) }}}
 
 test signoff-table-garbled {a garbled full report fails the table} -body {
     set dir [run_folder]

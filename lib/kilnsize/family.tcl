@@ -537,7 +537,9 @@ proc family::signoff_table {specs signoff} {
         set binding {}
         foreach row [dict get $member limits spec] {
             if {[dict exists $row stretch] && [dict get $row stretch]} { continue }
-            lappend binding [dict get $row name]
+            set heading [dict get $row name]
+            if {[dict exists $row unit]} { append heading " ([dict get $row unit])" }
+            lappend binding $heading
         }
         if {$rows eq ""} { set rows $binding }
         if {$binding ne $rows} { error "$path has the binding rows $binding, not $rows" }
@@ -558,13 +560,14 @@ proc family::signoff_table {specs signoff} {
         set fields [list $name [dict get $report verdict] [expr {$failed eq "" ? "none" : [join $failed ", "]}]]
         set items {}
         foreach item [dict get $report checks spec items] { dict set items [dict get $item name] $item }
-        foreach row $rows {
+        foreach heading $rows {
+            set row [lindex $heading 0]
             if {![dict exists $items $row] || ![dict exists $report figures spec.$row]} {
                 lappend fields "not judged"
                 continue
             }
             set text [format %.4g [dict get $report figures spec.$row]]
-            if {[regexp {\) at (\S+);} [dict get $items $row text] -> corner]} { append text " $corner" }
+            if {[regexp {\) at ([A-Za-z0-9_]+)} [dict get $items $row text] -> corner]} { append text " $corner" }
             if {[dict get $items $row status] eq "fail"} { append text " (fails)" }
             lappend fields $text
         }

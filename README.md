@@ -224,22 +224,26 @@ extra key `expect` states whether the tool is meant to size the member (sized) o
 (infeasible). kilnsize checks its value and otherwise sizes the member as any specification.
 
 The members and what the tool made of them in the CI run of section 8 are given in the following
-table. The simulated figures are the worst of the three locked corners on the schematic, and the
-prediction errors the largest.
+table. The simulated figures are the worst of the three locked corners on the schematic, the
+prediction errors the largest, and the area is signoff's figure for the member's layout, whose drc
+and lvs passed for every sized member.
 
-| Member     | R_L     | C_L    | GBW min | PM min | Outcome                 | I_Q (tt) | I_DD max (pred.) | Gain    | GBW       | PM       | GBW err | PM err |
-|------------|---------|--------|---------|--------|-------------------------|----------|------------------|---------|-----------|----------|---------|--------|
-| rl_5k      | 5 kOhm  | 10 pF  | 5 MHz   | 60 deg | met                     | 93 uA    | 300 uA           | 64.4 dB | 6.43 MHz  | 93.9 deg | 2.0 %   | 0.8 %  |
-| rl_2k      | 2 kOhm  | 10 pF  | 5 MHz   | 60 deg | met                     | 192 uA   | 364 uA           | 62.0 dB | 6.10 MHz  | 98.7 deg | 1.9 %   | 0.8 %  |
-| light_fast | 50 kOhm | 2 pF   | 12 MHz  | 60 deg | met                     | 27 uA    | 240 uA           | 68.2 dB | 14.62 MHz | 78.4 deg | 0.9 %   | 0.7 %  |
-| heavy_slow | 20 kOhm | 30 pF  | 2 MHz   | 75 deg | met                     | 117 uA   | 199 uA           | 69.9 dB | 2.44 MHz  | 84.5 deg | 0.6 %   | 0.2 %  |
-| cl_30p     | 10 kOhm | 30 pF  | 5 MHz   | 65 deg | met                     | 173 uA   | 315 uA           | 69.8 dB | 6.25 MHz  | 83.0 deg | 0.6 %   | 0.7 %  |
-| mid_8m     | 20 kOhm | 5 pF   | 8 MHz   | 70 deg | met                     | 57 uA    | 160 uA           | 67.5 dB | 9.87 MHz  | 79.5 deg | 0.1 %   | 0.5 %  |
-| cl_500p    | 10 kOhm | 500 pF | 12 MHz  | 75 deg | infeasible as meant     |          |                  |         |           |          |         |        |
+| Member     | R_L     | C_L    | GBW min | PM min | Outcome                 | I_Q (tt) | I_DD max (pred.) | Gain    | GBW       | PM       | GBW err | PM err | Area (um2) |
+|------------|---------|--------|---------|--------|-------------------------|----------|------------------|---------|-----------|----------|---------|--------|------------|
+| rl_5k      | 5 kOhm  | 10 pF  | 5 MHz   | 60 deg | met                     | 93 uA    | 276 uA           | 63.9 dB | 6.45 MHz  | 78.1 deg | 0.6 %   | 0.5 %  | 27229      |
+| rl_2k      | 2 kOhm  | 10 pF  | 5 MHz   | 60 deg | met                     | 192 uA   | 380 uA           | 62.5 dB | 6.39 MHz  | 79.0 deg | 0.6 %   | 0.5 %  | 29829      |
+| light_fast | 50 kOhm | 2 pF   | 12 MHz  | 60 deg | met                     | 27 uA    | 240 uA           | 68.2 dB | 14.62 MHz | 78.4 deg | 0.9 %   | 0.7 %  | 12791      |
+| heavy_slow | 20 kOhm | 30 pF  | 2 MHz   | 75 deg | met                     | 117 uA   | 199 uA           | 69.9 dB | 2.44 MHz  | 84.5 deg | 0.6 %   | 0.2 %  | 20743      |
+| cl_30p     | 10 kOhm | 30 pF  | 5 MHz   | 65 deg | met                     | 173 uA   | 317 uA           | 69.9 dB | 6.29 MHz  | 80.4 deg | 0.3 %   | 0.2 %  | 21550      |
+| mid_8m     | 20 kOhm | 5 pF   | 8 MHz   | 70 deg | met                     | 57 uA    | 160 uA           | 67.5 dB | 9.87 MHz  | 79.5 deg | 0.1 %   | 0.5 %  | 12902      |
+| cl_500p    | 10 kOhm | 500 pF | 12 MHz  | 75 deg | infeasible as meant     |          |                  |         |           |          |         |        |            |
 
-rl_2k, a listed miss of the previous build, is now sized. The tables reach 8 um, and the 2 kOhm load
-takes I_Q near 190 uA for its DC gain. Each member carries the stretch rows of the reference, and the
-tool drops a stretch target that would cost a binding row (section 2.1).
+The tables reach 8 um, and the 2 kOhm load takes I_Q near 190 uA for its DC gain. rl_5k, rl_2k
+and cl_30p have R_Z wider than 1.41 um (section 3). Before that change their R_Z stood at 0.5 um
+and 752 Ohm, 1.2 to 2.6 times the value aimed at, so that in the CI run of d62913f the phase
+margins of rl_5k and rl_2k read 93.9 to 101.3 deg on the schematic; they now read 78.1 to
+82.8 deg. Each member carries the stretch rows of the reference, and
+the tool drops a stretch target that would cost a binding row (section 2.1).
 
 No two-stage amplifier of this kind can meet cl_500p inside the supply row. At 75 deg the second
 pole must lie near 3.7 times the GBW (about 45 MHz), which asks for about 140 mS in the output
