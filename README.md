@@ -317,42 +317,45 @@ edited here.
 ## 8. CI time
 
 .ci/run installs what is missing and calls `make test`. The steps were timed in one run of
-.ci/run on a clean clone of 065b33f with an empty HOME, on two cores of the development machine
-(`taskset -c 0,1`, JOBS=2), with nothing else running. It took 44 min 41 s of wall time and
-78.4 min of CPU time. The times are given in the following table, beside those of the run of
-8e0e7ff, the same design before the specification checks of section 5.1.
+.ci/run on a clean clone of 4c540a6 with an empty HOME, on two cores of the development machine
+(`taskset -c 0,1`, JOBS=2), while `make family-signoff` ran in another clone on the other six
+cores. It took 49 min 14 s of wall time and 84.5 min of CPU time. The times are given in the
+following table, beside those of the run of 065b33f, which had the machine to itself.
 
-| Step                                              | 065b33f | 8e0e7ff |
+| Step                                              | 4c540a6 | 065b33f |
 |---------------------------------------------------|---------|---------|
-| installs (tools present, nothing to get)          | 1 s     | 0 s     |
-| gm/ID tables, 3 corners and 2 crossings           | 35 s    | 31 s    |
-| sizing of the reference                           | 31 s    | 29 s    |
-| netlist                                           | 0 s     | 0 s     |
-| self-check, 35 ngspice runs                       | 53 s    | 54 s    |
-| family, 7 members                                 | 338 s   | 330 s   |
+| installs (tools present, nothing to get)          | 0 s     | 1 s     |
+| gm/ID tables, 3 corners and 2 crossings           | 47 s    | 35 s    |
+| sizing of the reference                           | 32 s    | 31 s    |
+| netlist                                           | 1 s     | 0 s     |
+| self-check, 35 ngspice runs                       | 56 s    | 53 s    |
+| family, 7 members (4c540a6: with 6 layouts, drc and lvs) | 424 s | 338 s |
 | layout                                            | 3 s     | 3 s     |
-| tcltest suites (641 and 612 tests)                | 127 s   | 121 s   |
-| signoff run opamp: rows                           | 1704 s  | 1555 s  |
-| signoff run opamp: faults                         | 388 s   | 390 s   |
-| signoff run opamp: total, with drc, lvs and pex   | 2093 s  | 1946 s  |
-| total                                             | 44 min 41 s | 41 min 54 s |
+| tcltest suites (692 and 641 tests)                | 182 s   | 127 s   |
+| signoff run opamp: rows                           | 1733 s  | 1704 s  |
+| signoff run opamp: faults                         | 475 s   | 388 s   |
+| signoff run opamp: total, with drc, lvs and pex   | 2209 s  | 2093 s  |
+| total                                             | 49 min 14 s | 44 min 41 s |
 
-The rows took 149 s longer on the same extracted cell and the same benches; the cause was not
-found. A run of 065b33f with another clone's signoff run on the other six cores took 48 min 45 s.
+The family's layouts add, for each sized member, a drawing of about 6 s and signoff's drc and lvs:
+10 to 25 s of drc and 2 to 7 s of lvs for each member by signoff's report, about 137 s in all. The
+suites add the member configuration, the R_Z drawings and a planted member whose layout fails DRC
+(tests/family_layout.test, about 37 s on one core). The tables sweep two more resistor widths.
+The run was slowed by the other clone's ngspice runs: the same design's faults took 475 s against
+388 s, and the tables 47 s against 35 s. Its lines are therefore an upper bound, and the budget left
+on two cores is under a minute by them.
+
 In the run of 8e0e7ff the rows took about 49 CPU minutes, and the longest benches were startup
 (818 s for the three corners), the 120 offset samples (685 s), slew (535 s), icmr (316 s) and range
-(284 s). The old layout's rows took about as long in all: a run of the rows on the extracted cell
-of 0b664d5 on this machine (`signoff run signoff/opamp.toml --only faults`, whose clean run has
-every row on one core) added up to 2975 s of run time against 2946 s in the run of 8e0e7ff. A
-single run can differ far more: range at tt took 78 s of CPU on the old cell and 160 s on the new
-one. The budget left for the views, the datasheet and the VGA is therefore about 5 minutes on two
-cores.
+(284 s). The rows of the same extracted cell took 1555 s in that run and 1704 s in the run of
+065b33f; the cause was not found.
 
 A stretch target that is dropped means one more sizing of the amplifier, so the reference is
 sized twice, once with the noise target and once without.
 
 The ngspice runs of one sized specification are given in the following table. A family member
-shares the reference's tables.
+shares the reference's tables. In CI its signoff run has drc and lvs only; `make family-signoff`
+runs its rows outside CI.
 
 | Run                         | Reference | Family member |
 |-----------------------------|-----------|---------------|
