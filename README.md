@@ -294,6 +294,31 @@ one member at a time with all cores, outside CI. It runs `make family` first, an
 `bin/family signoff` writes build/family/signoff.md: for each member, signoff's verdict, the checks
 that failed, the figure that signoff judged for every binding row with its corner, and the area.
 
+It was run once, on a clean clone of b8955e5 with `JOBS=6` on six cores. The members' sizes,
+netlists, configurations, decks and layouts are the same in every later commit (compared file by
+file, and the GDS shape by shape, with the CI run of 4c540a6). Four members ran to the end and
+passed; rl_2k and rl_5k did not end. Their rows on the extracted cell need dynamic gmin stepping
+from the benches' nodesets, which are the reference's operating point: after 52 minutes rl_2k's
+range bench at tt had run 43 minutes without a result, and 8 of its 40 offset samples at ff_cold
+were done, each in 4 to 18 minutes of wall time on the busy machine, on an extracted netlist of
+115676 lines (rl_5k: 99732). The run was stopped,
+and both stand in `signoff/pending` as kilnsize:family_signoff:NAME. Their drc, lvs and pex passed
+in that run. The table below is `bin/family signoff` of be5c325 on that run's reports, where the
+figure of each row is signoff's worst over the three locked corners, at the corner named.
+
+| Member     | Verdict   | Time   | dc_gain (dB) | gbw (MHz) | phase_margin (deg) | supply_current (uA) | range_low (dB) | range_high (dB) | offset_sigma (mV) | gbw_prediction (%) | pm_prediction (%) | two_load_rout (%) | two_load_aol (dB) | Area (um2) |
+|------------|-----------|--------|--------------|-----------|--------------------|---------------------|----------------|-----------------|-------------------|--------------------|-------------------|-------------------|-------------------|------------|
+| cl_30p     | PASS      | 1595 s | 69.14 ss_hot | 6.181 ss_hot | 78.51 ff_cold   | 305 ss_hot          | -2.34 ss_hot   | -3.218 ss_hot   | 1.578 ss_hot      | 3.022 ff_cold      | 2.293 ff_cold     | 0.4938 tt         | 0.02431 ss_hot    | 21550      |
+| heavy_slow | PASS      | 192 s  | 69.45 ss_hot | 2.289 ss_hot | 81.41 ff_cold   | 189.9 ss_hot        | -2.936 ss_hot  | -3.459 ss_hot   | 1.472 ff_cold     | 8.361 ff_cold      | 3.668 ff_cold     | 0.2261 ss_hot     | 0.01188 ss_hot    | 20743      |
+| light_fast | PASS      | 3069 s | 68.41 ss_hot | 14.5 ss_hot  | 83 ss_hot       | 237.9 ss_hot        | -2.138 ss_hot  | -2.793 ss_hot   | 0.8626 ss_hot     | 4.5 ff_cold        | 7.2 ff_cold       | 1.03 ss_hot       | 0.0624 ss_hot     | 12791      |
+| mid_8m     | PASS      | 112 s  | 67.36 ss_hot | 9.393 ss_hot | 78.9 ff_cold    | 158.5 ss_hot        | -1.643 ss_hot  | -3.017 ss_hot   | 1.577 ss_hot      | 6.481 ff_cold      | 0.4906 tt         | 1.061 ss_hot      | 0.06925 ss_hot    | 12902      |
+| rl_2k      | not ended | stopped at 52 min | | | | | | | | | | | | 29829 (lvs) |
+| rl_5k      | not ended | stopped at 21 min | | | | | | | | | | | | 27229 (lvs) |
+
+light_fast's GBW after extraction is 14.5 MHz at ss_hot against its 12 MHz row, and its GBW
+prediction error 4.5 %; the stretch rows of each member are printed by signoff as notes in
+build/family/family-NAME.signoff.log.
+
 `make redraw` remakes build/opamp/kiln_opamp.spice and the layout from the sizes.tcl that is in
 build/opamp, whatever its age, and never sizes. The planted faults damage that file and redraw.
 
