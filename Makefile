@@ -113,11 +113,14 @@ build/family/%/done: tests/cases/specs/%.tcl $$(wildcard tests/cases/specs/$$*.l
 	    $(KILNSIZE) check -spec $< -tables $(TABLES) -sizes $(@D)/sizes.tcl \
 	        -out $(@D)/check -benches "ol range" > $(@D)/check.log 2>&1; \
 	    echo $$? > $(@D)/check.status; \
-	    { KILN_SIZES=$(@D)/sizes.tcl KILN_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) \
-	          layout/kiln_opamp.tcl < /dev/null && \
-	      $(KILNSIZE) member -spec $< -dir $(@D); } > $(@D)/layout.log 2>&1; \
+	    KILN_SIZES=$(@D)/sizes.tcl KILN_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	        layout/kiln_opamp.tcl < /dev/null > $(@D)/layout.log 2>&1; \
 	    echo $$? > $(@D)/layout.status; \
 	    if [ "$$(cat $(@D)/layout.status)" = 0 ]; then \
+	        $(KILNSIZE) member -spec $< -dir $(@D) > $(@D)/member.log 2>&1; \
+	        echo $$? > $(@D)/member.status; \
+	    fi; \
+	    if [ -f $(@D)/member.status ] && [ "$$(cat $(@D)/member.status)" = 0 ]; then \
 	        signoff run $(@D)/family-$*.toml --only drc,lvs -j 1 > $(@D)/signoff.log 2>&1; \
 	        echo $$? > $(@D)/signoff.status; \
 	    fi; \

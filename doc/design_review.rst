@@ -469,6 +469,19 @@ circuit or the benches. No limit was changed.
        through 1 and 10 um would move the reference's R_Z by about 1.5 %,
        which would size the committed views anew.
 
+   * - 25
+     - The full signoff runs of rl_2k and rl_5k (``make family-signoff``)
+       did not end. Their benches start from the nodesets of the
+       reference's operating point, Newton failed from there, and dynamic
+       gmin stepping on extracted netlists of 115676 and 99732 lines took
+       4 to 18 minutes for each offset sample at ff_cold, and over 43
+       minutes for rl_2k's range bench at tt. The four smaller members
+       ended in 112 to 3069 s.
+     - Not mended yet. The members' decks could take nodesets from each
+       member's own predicted operating point, as they take its load. Both
+       members stand in signoff/pending as kilnsize:family_signoff:NAME;
+       their drc, lvs and pex passed.
+
 5. Findings of the family-layout review
 =======================================
 
@@ -500,7 +513,8 @@ as it stands in the project and what covers it.
      - ``tests/member.test`` (the configuration's text, the decks with the
        member's load, a bench for every row of every member, and signoff
        validate on a member's configuration); the verdicts of ``make
-       family-signoff`` in README section 6
+       family-signoff`` in README section 6, where four of the six sized
+       members ran to the end (item 25)
    * - 21
      - Members in parallel: two member runs under one configuration name
        stopped with "another run is using build/signoff/member", and a

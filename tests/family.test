@@ -66,10 +66,11 @@ proc report {dir name file} {
 # status of kilnsize size for each (README, exit statuses). -check names a
 # check_NAME.txt case, or none. -status is the check's exit status, which
 # otherwise follows the FAIL rows of the case: 3 with one, 0 without.
-# -layout is the exit status of the drawing, -signoff that of signoff run
-# (drc and lvs), and -report the report file, or none.
+# -layout is the exit status of the drawing, -member that of kilnsize
+# member, -signoff that of signoff run (drc and lvs), and -report the
+# report file, or none.
 proc member {dir name args} {
-    set o [dict merge {-spec met.tcl -size sized -check met -status "" -layout 0 -signoff ""
+    set o [dict merge {-spec met.tcl -size sized -check met -status "" -layout 0 -member 0 -signoff ""
         -report report_pass.json} $args]
     if {[dict get $o -spec] ne ""} {
         file copy [case [dict get $o -spec]] [file join $dir specs $name.tcl]
@@ -109,6 +110,10 @@ proc member {dir name args} {
         put $out/layout.status "[dict get $o -layout]\n"
         put $out/layout.log "layout: MN is too short for its bulk tie below the gate jumper\n"
         if {[dict get $o -layout] == 0} {
+            put $out/member.status "[dict get $o -member]\n"
+            put $out/member.log "member: signoff/opamp.toml, \[\[corner\]\]: no rule for the block \[\[corner\]\]\n"
+        }
+        if {[dict get $o -layout] == 0 && [dict get $o -member] == 0} {
             set report [dict get $o -report]
             set status [dict get $o -signoff]
             if {$status eq ""} { set status [expr {[string match *fail* $report] ? 1 : 0}] }
@@ -482,6 +487,12 @@ test layout-and-check-miss {a check's miss and a layout's miss are both named} -
     set s [summary $dir "kilnsize:family:alpha   two misses\n"]
     list [llength [dict get [lindex [dict get $s members] 0] reasons]] [problems $s]
 } -result {2 {}}
+
+test layout-member-failed {a configuration that kilnsize member could not write fails, listed or not} -body {
+    set dir [run_folder]
+    member $dir alpha -member 1
+    problems [summary $dir "kilnsize:family:alpha   listed\n"]
+} -result {{alpha: kilnsize member exited 1: member: signoff/opamp.toml, [[corner]]: no rule for the block [[corner]]}}
 
 test layout-status-missing {a sized member without the drawing's status fails} -body {
     set dir [run_folder]

@@ -131,10 +131,9 @@ test planted-rz-short {a member whose layout fails DRC is a miss that names the 
     lappend statuses [run $dir/netlist.log tclsh bin/kilnsize netlist -sizes $dir/sizes.tcl -out $dir/kiln_opamp.spice]
     set draw [run $dir/layout.log env KILN_SIZES=$dir/sizes.tcl KILN_OUT=$dir \
         magic -dnull -noconsole -rcfile $magicrc layout/kiln_opamp.tcl < /dev/null]
-    if {$draw == 0} {
-        set draw [run $dir/member.log tclsh bin/kilnsize member -spec $scratch/specs/rz_short.tcl -dir $dir]
-    }
     put $dir/layout.status "$draw\n"
+    lappend statuses [run $dir/member.log tclsh bin/kilnsize member -spec $scratch/specs/rz_short.tcl -dir $dir]
+    put $dir/member.status "[lindex $statuses end]\n"
     file delete -force build/signoff/family-rz_short
     set status [run $dir/signoff.log signoff run $dir/family-rz_short.toml --only drc,lvs -j 1]
     put $dir/signoff.status "$status\n"
@@ -154,7 +153,7 @@ test planted-rz-short {a member whose layout fails DRC is a miss that names the 
         [dict get $listed problems] [llength [dict get $unlisted problems]] \
         [string match "rz_short misses (drc P+poly.1a: *) and */pending has no row kilnsize:family:rz_short" \
             [lindex [dict get $unlisted problems] 0]]
-} -result {{0 0} 0 1 fail pass miss {{{drc P+poly.1a: Magic: 1 of 'uhrpoly resistor width < 0.35um (P+ poly.1a)'}}} {} 1 1}
+} -result {{0 0 0} 0 1 fail pass miss {{{drc P+poly.1a: Magic: 1 of 'uhrpoly resistor width < 0.35um (P+ poly.1a)'}}} {} 1 1}
 
 file delete -force $scratch build/signoff/family-rz_short
 set failed [expr {$::tcltest::numTests(Failed) > 0}]

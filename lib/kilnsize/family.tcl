@@ -135,9 +135,9 @@ proc family::read_report {path name checks} {
 # Layout of a sized member: drc, lvs, area and the reasons of a miss,
 # from the drawing's status and the signoff run of its configuration
 # family-NAME (drc and lvs only). A layout that cannot be drawn and a
-# failing rule are misses; a signoff run that stopped, or a report that
-# is missing, garbled or disagrees with signoff's exit status, is a
-# problem.
+# failing rule are misses; a configuration that kilnsize member could not
+# write, a signoff run that stopped, or a report that is missing, garbled
+# or disagrees with signoff's exit status, is a problem.
 proc family::layout_result {name dir signoff} {
     variable layout_checks
     set result [dict create drc "" lvs "" area "" reasons {}]
@@ -146,6 +146,10 @@ proc family::layout_result {name dir signoff} {
         set last [last_line [read_text [file join $dir layout.log]]]
         dict set result reasons [list "layout not drawn (exit $status): $last"]
         return $result
+    }
+    set status [read_status [file join $dir member.status]]
+    if {$status != 0} {
+        error "kilnsize member exited $status: [last_line [read_text [file join $dir member.log]]]"
     }
     set status [read_status [file join $dir signoff.status]]
     set last [last_line [read_text [file join $dir signoff.log]]]

@@ -284,8 +284,8 @@ also exits 1 on a member file that is missing or cannot be read, a missing log, 
 check.txt, a check.txt without every row, a sizing that exits with a status other than 0 or 3
 (or 3 with a last line that names no row), a check that exits other than 0 or 3 or whose status
 disagrees with its FAIL rows, a failed netlist, an intended-infeasible member that was sized, or no
-member at all. For the layout it exits 1 on a missing layout or signoff status, a signoff run that
-exits other than 0 or 1, a report that is missing, garbled, of another member or without the drc or
+member at all. For the layout it exits 1 on a missing layout, member or signoff status, a
+configuration that `kilnsize member` could not write, a signoff run that exits other than 0 or 1, a report that is missing, garbled, of another member or without the drc or
 lvs check, a report whose failing items disagree with signoff's exit status, or a passing lvs
 without the cell's area.
 
