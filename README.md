@@ -342,33 +342,35 @@ edited here.
 ## 8. CI time
 
 .ci/run installs what is missing and calls `make test`. The steps were timed in one run of
-.ci/run on a clean clone of 4c540a6 with an empty HOME, on two cores of the development machine
-(`taskset -c 0,1`, JOBS=2), while `make family-signoff` ran in another clone on the other six
-cores. It took 49 min 14 s of wall time and 84.5 min of CPU time. The times are given in the
-following table, beside those of the run of 065b33f, which had the machine to itself.
+.ci/run on a clean clone of 286feb6 with an empty HOME, on two cores of the development machine
+(`taskset -c 0,1`, JOBS=2), with nothing else running. It took 47 min 18 s of wall time and
+82.2 min of CPU time. The times are given in the following table, beside those of a run of
+4c540a6 (the same CI work, while `make family-signoff` ran in another clone on the other six
+cores) and of the run of 065b33f, before the family's layouts. Later commits change the family's
+status files and the documents, not the work that CI does.
 
-| Step                                              | 4c540a6 | 065b33f |
-|---------------------------------------------------|---------|---------|
-| installs (tools present, nothing to get)          | 0 s     | 1 s     |
-| gm/ID tables, 3 corners and 2 crossings           | 47 s    | 35 s    |
-| sizing of the reference                           | 32 s    | 31 s    |
-| netlist                                           | 1 s     | 0 s     |
-| self-check, 35 ngspice runs                       | 56 s    | 53 s    |
-| family, 7 members (4c540a6: with 6 layouts, drc and lvs) | 424 s | 338 s |
-| layout                                            | 3 s     | 3 s     |
-| tcltest suites (692 and 641 tests)                | 182 s   | 127 s   |
-| signoff run opamp: rows                           | 1733 s  | 1704 s  |
-| signoff run opamp: faults                         | 475 s   | 388 s   |
-| signoff run opamp: total, with drc, lvs and pex   | 2209 s  | 2093 s  |
-| total                                             | 49 min 14 s | 44 min 41 s |
+| Step                                              | 286feb6 | 4c540a6, busy | 065b33f |
+|---------------------------------------------------|---------|---------------|---------|
+| installs (tools present, nothing to get)          | 0 s     | 0 s           | 1 s     |
+| gm/ID tables, 3 corners and 2 crossings           | 43 s    | 47 s          | 35 s    |
+| sizing of the reference                           | 29 s    | 32 s          | 31 s    |
+| netlist                                           | 0 s     | 1 s           | 0 s     |
+| self-check, 35 ngspice runs                       | 52 s    | 56 s          | 53 s    |
+| family, 7 members (with 6 layouts, drc and lvs, from 4c540a6) | 427 s | 424 s | 338 s |
+| layout                                            | 3 s     | 3 s           | 3 s     |
+| tcltest suites (692, 692 and 641 tests)           | 157 s   | 182 s         | 127 s   |
+| signoff run opamp: rows                           | 1731 s  | 1733 s        | 1704 s  |
+| signoff run opamp: faults                         | 396 s   | 475 s         | 388 s   |
+| signoff run opamp: total, with drc, lvs and pex   | 2128 s  | 2209 s        | 2093 s  |
+| total                                             | 47 min 18 s | 49 min 14 s | 44 min 41 s |
 
 The family's layouts add, for each sized member, a drawing of about 6 s and signoff's drc and lvs:
-10 to 25 s of drc and 2 to 7 s of lvs for each member by signoff's report, about 137 s in all. The
-suites add the member configuration, the R_Z drawings and a planted member whose layout fails DRC
-(tests/family_layout.test, about 37 s on one core). The tables sweep two more resistor widths.
-The run was slowed by the other clone's ngspice runs: the same design's faults took 475 s against
-388 s, and the tables 47 s against 35 s. Its lines are therefore an upper bound, and the budget left
-on two cores is under a minute by them.
+10 to 25 s of drc and 2 to 7 s of lvs for each member by signoff's reports of the run of 4c540a6,
+about 137 s in all. The suites add the member configuration, the R_Z drawings and a planted member
+whose layout fails DRC (tests/family_layout.test, about 37 s on one core). The tables sweep two
+more resistor widths. The budget left on two cores is therefore about 2.7 minutes, against the
+architecture's lines of 14 minutes for the installs, the views, the datasheet and the VGA, which do
+not fit it as they stand.
 
 In the run of 8e0e7ff the rows took about 49 CPU minutes, and the longest benches were startup
 (818 s for the three corners), the 120 offset samples (685 s), slew (535 s), icmr (316 s) and range
