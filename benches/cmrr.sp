@@ -23,12 +23,11 @@ RL    out mid {rload}
 VMID  mid 0 0.9
 CL    out 0 {cload}
 
-* Starting point of the DC solution, near the tt operating point. From all
-* zeros Newton fails on this cell, and gmin stepping can end at a state
-* outside the rails (Y near 200 V through the resistors' substrate model).
-.nodeset v(xdut.x)=0.83 v(xdut.y)=0.58 v(xdut.xr)=0.83 v(xdut.yr)=0.58 v(xdut.sv)=0.68
-+ v(xdut.d1)=0.64 v(xdut.tail)=0.23 v(xdut.fd)=0.69 v(xdut.nt)=0.60 v(xdut.nbp)=0.61
-+ v(xdut.nc)=0.9
+* Starting point of the DC solution: the operating point that kilnsize
+* size predicts at tt. From all zeros Newton fails on this cell, and gmin
+* stepping can end at a state outside the rails (Y near 200 V through the
+* resistors' substrate model).
+.include "$ROOT/build/opamp/nodesets/tt.sp"
 
 .control
 op

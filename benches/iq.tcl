@@ -3,6 +3,9 @@
 # ------------------------------------------------------------------
 
 source [file join [file dirname [info script]] readers.tcl]
+foreach file {spec nodesets} {
+    source [file join [file dirname [info script]] .. lib kilnsize $file.tcl]
+}
 
 # ==================================================================
 # Output devices
@@ -86,7 +89,7 @@ proc output_devices {path kind gate ends} {
 # Follower deck
 # ==================================================================
 
-proc deck {header netlist mp mn} {
+proc deck {header netlist start mp mn} {
     set lines [list \
         "kiln_opamp output-stage quiescent current (iq.tcl)" \
         ".include \"$header\"" \
@@ -97,9 +100,7 @@ proc deck {header netlist mp mn} {
         "VINP  inp 0 0.9" \
         "XDUT  vdd 0 inp out out ibias kiln_opamp" \
         "" \
-        ".nodeset v(xdut.x)=0.86 v(xdut.y)=0.61 v(xdut.xr)=0.86 v(xdut.yr)=0.61 v(xdut.sv)=0.8" \
-        "+ v(xdut.d1)=0.65 v(xdut.tail)=0.24 v(xdut.fd)=0.62 v(xdut.nt)=0.64 v(xdut.nbp)=0.52" \
-        "+ v(xdut.nc)=0.9" \
+        ".include \"$start\"" \
         ".option reltol=1e-6" \
         "" \
         ".control" \
@@ -192,6 +193,12 @@ if {$expected <= 0} {
     fail "$predict_file predicts iq_ua = $expected at $corner"
 }
 
+# the corner's own predicted operating point, beside the prediction
+set start [file normalize [nodesets::path [file dirname $predict_file] $corner]]
+if {[catch {nodesets::read $start} message]} {
+    fail $message
+}
+
 set netlist [file normalize $env(SIGNOFF_NETLIST)]
 set mp [output_devices $netlist pfet x {out vdd}]
 set mn [output_devices $netlist nfet y {out vss}]
@@ -202,7 +209,7 @@ if {[llength $mn] == 0} {
     fail "$netlist has no nfet with gate Y between OUT and VSS"
 }
 
-set log [simulate $env(SIGNOFF_DIR) [deck [file normalize $env(SIGNOFF_HEADER)] $netlist $mp $mn]]
+set log [simulate $env(SIGNOFF_DIR) [deck [file normalize $env(SIGNOFF_HEADER)] $netlist $start $mp $mn]]
 set iq [total $log mp [expr {[llength $mp] / 2}]]
 set iqn [total $log mn [expr {[llength $mn] / 2}]]
 

@@ -43,18 +43,11 @@ CFHIGH innhigh 0 1
 RLHIGH outhigh mid {rload}
 CLHIGH outhigh 0 {cload}
 
-* Starting point of the DC solution, near the tt operating point. From all
-* zeros Newton fails on this cell, and gmin stepping can end at a state
-* outside the rails (Y near 200 V through the resistors' substrate model).
-.nodeset v(xlow.x)=0.83 v(xlow.y)=0.58 v(xlow.xr)=0.83 v(xlow.yr)=0.58 v(xlow.sv)=0.68
-+ v(xlow.d1)=0.64 v(xlow.tail)=0.23 v(xlow.fd)=0.69 v(xlow.nt)=0.60 v(xlow.nbp)=0.61
-+ v(xlow.nc)=0.2
-.nodeset v(xmid.x)=0.83 v(xmid.y)=0.58 v(xmid.xr)=0.83 v(xmid.yr)=0.58 v(xmid.sv)=0.68
-+ v(xmid.d1)=0.64 v(xmid.tail)=0.23 v(xmid.fd)=0.69 v(xmid.nt)=0.60 v(xmid.nbp)=0.61
-+ v(xmid.nc)=0.9
-.nodeset v(xhigh.x)=0.83 v(xhigh.y)=0.58 v(xhigh.xr)=0.83 v(xhigh.yr)=0.58 v(xhigh.sv)=0.68
-+ v(xhigh.d1)=0.64 v(xhigh.tail)=0.23 v(xhigh.fd)=0.69 v(xhigh.nt)=0.60 v(xhigh.nbp)=0.61
-+ v(xhigh.nc)=1.6
+* Starting point of the DC solution: the operating point that kilnsize
+* size predicts at tt. From all zeros Newton fails on this cell, and gmin
+* stepping can end at a state outside the rails (Y near 200 V through the
+* resistors' substrate model).
+.include "$ROOT/build/opamp/nodesets/tt_range.sp"
 
 .control
 * each output at its level

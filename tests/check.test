@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases check]
-foreach file {topology spec tables linear predict sizing netlist report check} {
+foreach file {topology spec tables linear predict sizing netlist nodesets report check} {
     source [file join $root lib kilnsize $file.tcl]
 }
 cd $root
@@ -117,9 +117,9 @@ test header-high {res high and cap high name their parameter and rescap files} -
     lmap path [includes [check::header $ss_hot]] { kit $path }
 } -result {{$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice} {$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_high.spice} {$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice} {$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice} {$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice} {$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice} {$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice} {$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice} {$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice} {$PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice}}
 
-test header-temperature {temperature and supply of the corner} -body {
-    lrange [split [check::header $ss_hot] \n] end-1 end
-} -result {{.temp 125} {.param vdd=1.8}}
+test header-temperature {temperature and supply of the corner, and KLU} -body {
+    lrange [split [check::header $ss_hot] \n] end-2 end
+} -result {{.temp 125} {.param vdd=1.8} {.option klu}}
 
 test header-nom {nom resistors and capacitors take the typical rescap file} -body {
     file tail [lindex [includes [check::header [lindex $corners 0]]] end]
@@ -427,7 +427,7 @@ test plan-op {op in the list runs at the crossings too} -body {
 
 test plan-crossing-header {the ff_hot_low bench runs at 125 C and 1.62 V} -body {
     set corner [lindex [check::plan $reference {op}] end-1]
-    lrange [split [check::header $corner] \n] end-1 end
+    lrange [split [check::header $corner] \n] end-2 end-1
 } -result {{.temp 125} {.param vdd=1.62}}
 
 # The outcome of a check: runs without figures (exit 1) before failing

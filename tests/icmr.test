@@ -24,11 +24,11 @@ proc scratch {} {
 set scratch_dirs {}
 
 # Runs benches/icmr.sp at tt on the built schematic, as signoff runs a
-# deck, with the lines EXTRA placed after the follower. Returns the exit
-# code and the log.
+# deck with $ROOT as the project's root, with the lines EXTRA placed after
+# the follower. Returns the exit code and the log.
 proc icmr {{extra {}}} {
     set channel [open benches/icmr.sp]
-    set lines [split [read $channel] \n]
+    set lines [split [string map [list {$ROOT} $::root] [read $channel]] \n]
     close $channel
     set index [lsearch -regexp $lines {^XDUT\s}]
     if {$index < 0} { error "benches/icmr.sp has no XDUT line" }

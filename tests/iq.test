@@ -129,8 +129,27 @@ test deck-includes "the deck includes the header and the netlist" -body {
         [string match "*.include \"[file join $::cases header.spice]\"*" $text] \
         [string match "*.include \"[file join $::cases extracted.spice]\"*" $text] \
         [regexp -line {^XDUT\s+vdd 0 inp out out ibias kiln_opamp$} $text] \
-        [regexp -line {^\.nodeset v\(xdut\.x\)} $text]
+        [string match "*.include \"[file join $::cases nodesets tt.sp]\"*" $text]
 } -result {0 1 1 1 1}
+
+test deck-start-corner "the deck starts from the corner's own predicted operating point" -body {
+    lassign [iq extracted.spice equal.log predict.csv ss_hot] code output run
+    set channel [open [file join $run iq.sp]]
+    set text [read $channel]
+    close $channel
+    list [string match "*.include \"[file join $::cases nodesets ss_hot.sp]\"*" $text] \
+        [string match "*nodesets/tt.sp*" $text]
+} -result {1 0}
+
+test start-missing "a prediction without its start file fails" -body {
+    lassign [iq extracted.spice equal.log no_start/predict.csv tt] code output run
+    list $code [string match "*no file *no_start/nodesets/tt.sp" $output] [file exists [file join $run iq.sp]]
+} -result {1 1 0}
+
+test start-garbled "a garbled start file fails" -body {
+    lassign [iq extracted.spice equal.log garbled_start/predict.csv tt] code output run
+    list $code [string match "*garbled_start/nodesets/tt.sp:4: cannot read 'v(xdut.sv)=0.8O88'" $output]
+} -result {1 1}
 
 test probe-model "the probe names the model of the netlist" -body {
     lassign [iq extracted.spice equal.log predict.csv tt] code output run

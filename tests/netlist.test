@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set root  [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases netlist]
-foreach file {topology spec tables linear predict sizing netlist report check} {
+foreach file {topology spec tables linear predict sizing netlist nodesets report check} {
     source [file join $root lib kilnsize $file.tcl]
 }
 cd $root

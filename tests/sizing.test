@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {topology spec tables linear predict sizing netlist report check} {
+foreach file {topology spec tables linear predict sizing netlist nodesets report check} {
     source [file join $root lib kilnsize $file.tcl]
 }
 cd $root

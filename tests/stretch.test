@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases benches]
-foreach file {topology spec tables linear predict sizing netlist report check} {
+foreach file {topology spec tables linear predict sizing netlist nodesets report check} {
     source [file join $root lib kilnsize $file.tcl]
 }
 cd $root
@@ -165,7 +165,7 @@ proc bench {name {patch ""} {netlist ""}} {
     }
     cd $run
     try {
-        set deck [check::deck $::tt $name $netlist $::spec]
+        set deck [check::deck $::tt $name $netlist $::spec [file join $::root build opamp]]
     } finally {
         cd $::root
     }

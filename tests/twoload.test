@@ -11,7 +11,7 @@ set script [file join $root benches twoload.tcl]
 set cases [file join $root tests cases twoload]
 set scratch [file join $root build tests twoload]
 set netlist [file join $root build opamp kiln_opamp.spice]
-foreach file {topology spec tables linear predict sizing netlist report check} {
+foreach file {topology spec tables linear predict sizing netlist nodesets report check} {
     source [file join $root lib kilnsize $file.tcl]
 }
 cd $root
@@ -189,8 +189,9 @@ test arguments "an argument is refused" -body {
 # deck, then the post script in the same folder. Returns the exit code
 # and the log followed by the post script's output.
 proc bench_tt {} {
+    # signoff reads $ROOT as the project's root
     set channel [open benches/twoload.sp]
-    set lines [split [read $channel] \n]
+    set lines [split [string map [list {$ROOT} $::root] [read $channel]] \n]
     close $channel
     set header [list \
         [lindex $lines 0] \

@@ -28,7 +28,7 @@ namespace eval check {
 proc check::header {corner} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "check: PDK_ROOT is not set" }
     if {[catch {tables::models $corner} lines]} { error "check: $lines" }
-    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" ".option klu"
     return [join $lines \n]
 }
 
@@ -74,13 +74,42 @@ proc check::with_load {lines spec} {
     }]
 }
 
+# A bench's start, read by signoff from build/opamp/nodesets/ (the tt
+# files and the start-up window), moved to the folder of other sizes for
+# signoff, or to the corner's own files there for kilnsize check. A
+# nodeset file must read, because ngspice would start from zero without it.
+proc check::with_start {lines folder {corner ""}} {
+    return [lmap line $lines {
+        if {[regexp {^\.include "\$ROOT/build/opamp/nodesets/(\w+)\.sp"$} $line -> name]} {
+            if {$corner ne "" && $name ne "window"} { regsub {^tt} $name $corner name }
+            set path [file join $folder nodesets $name.sp]
+            if {$corner ne ""} {
+                set path [file normalize $path]
+                if {$name ne "window"} {
+                    nodesets::read $path
+                } elseif {![file isfile $path]} {
+                    error "check: no file $path"
+                }
+            } elseif {[file pathtype $folder] eq "relative"} {
+                set path "\$ROOT/$path"
+            }
+            set line ".include \"$path\""
+        } elseif {[regexp {nodesets/} $line]} {
+            error "check: cannot move the start of '$line'"
+        }
+        set line
+    }]
+}
+
 # A bench's own .param line for the load is replaced by the load of the
-# specification, so that a family member is checked at its own load.
-proc check::deck {corner bench netlist {spec {}}} {
+# specification, so that a family member is checked at its own load, and
+# its start by the corner's own start beside the sizes.
+proc check::deck {corner bench netlist {spec {}} {start build/opamp}} {
     set fh [open [file join benches $bench.sp]]
     set lines [split [read $fh] \n]
     close $fh
     if {$spec ne ""} { set lines [check::with_load $lines $spec] }
+    set lines [with_start $lines $start [dict get $corner name]]
     set title [lindex $lines 0]
     set lines [probes $lines $netlist]
     return [join [list "$title, [dict get $corner name] (kilnsize check)" [header $corner] \
@@ -226,7 +255,8 @@ proc check::run {o} {
         foreach bench $list {
             set dir [file join $out [dict get $corner name] $bench]
             file mkdir $dir
-            report::write_file [file join $dir run.sp] [deck $corner $bench $netlist $spec]
+            report::write_file [file join $dir run.sp] \
+                [deck $corner $bench $netlist $spec [file dirname [dict get $o sizes]]]
             # ngspice starts two threads unless told otherwise
             report::write_file [file join $dir .spiceinit] "set num_threads=1\n"
             lappend script "(cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1; echo \$? > status) &"

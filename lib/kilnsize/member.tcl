@@ -133,7 +133,8 @@ proc member::write {spec_path dir {config ""}} {
         close $fh
         set copy [file join $dir benches [file tail $deck]]
         file mkdir [file dirname $copy]
-        report::write_file $copy [join [check::with_load [split $text \n] $spec] \n]
+        set moved [check::with_start [check::with_load [split $text \n] $spec] $dir]
+        report::write_file $copy [join $moved \n]
         lappend out "" $header
         foreach line $lines {
             regexp {^([A-Za-z0-9_]+)} $line -> key

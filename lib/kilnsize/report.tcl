@@ -168,8 +168,12 @@ proc report::size_command {o} {
     set figures [dict get $result figures]
     set text [sizes_text $sizes "kilnsize size [dict get $o spec]"]
     set out [dict get $o out]
+    set starts [nodesets::files $out $tabs $sizes $spec "kilnsize size [dict get $o spec]" $crossings]
     file mkdir $out
     write_file [file join $out sizes.tcl] $text
+    file delete -force [file join $out nodesets]
+    file mkdir [file join $out nodesets]
+    foreach {path start} $starts { write_file $path $start }
     write_file [file join $out predict.csv] [predict_csv $figures]
     write_file [file join $out predict.txt] [predict_table $figures][stretch_table [dict get $result stretch]]
     if {[dict get $o views] ne ""} {

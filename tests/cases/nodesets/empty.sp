@@ -1,0 +1,2 @@
+* start file without a node
+*

@@ -1,0 +1,2 @@
+* start file that begins with a continuation
++ v(xdut.x)=0.8
