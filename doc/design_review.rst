@@ -534,3 +534,121 @@ as it stands in the project and what covers it.
        left to ``make family-signoff``. CI was timed on two cores with the
        family's layouts, and each step's time is in README section 8.
      - CI times on two cores in README section 8
+
+6. Findings of the simulation-cost review
+=========================================
+
+The review of the change to the simulation set-up (KLU, each cell's own
+starting point, transient lengths from the cell's own settling) found five
+faults (27 to 31), and three more were found while the fix was built (32 to
+34). The following table gives each one with the fix as it stands in the
+project and what covers it. README section 5.3 describes the set-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 33 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 27
+     - KLU refuses noise analysis: the noise run stops with "Noise
+       simulation is not (yet) supported with 'option KLU'", so noise_1m
+       has no figure and ``kilnsize check`` ends with runs that gave no
+       value.
+     - high
+     - The noise bench sets ``option sparse`` on the line before
+       ``noise``, after its operating point, which KLU solves.
+     - the noise bench at three corners in signoff's rows and in ``kilnsize
+       check``; its log names KLU for the operating point and SPARSE 1.3
+       for the noise analysis
+   * - 28
+     - One operating point does not start the range bench, whose three
+       instances hold OUT at 0.2, 0.9 and 1.6 V while the compensation node
+       follows OUT.
+     - high
+     - ``kilnsize size`` writes nodesets/CORNER_range.sp with x, y, xr,
+       yr, sv, d1, tail, fd, nt, nbp and nc of xlow, xmid and xhigh, each
+       from the prediction's operating point at the instance's own output
+       level (``lib/kilnsize/nodesets.tcl``).
+     - ``tests/nodesets.test`` (values-range-levels, and members-own-* for
+       rl_2k and light_fast in both orders); the range bench's log at tt
+       for the reference in CI and for rl_2k in ``make family-signoff``
+       (README section 6)
+   * - 29
+     - One start for every corner: signoff reads a deck once, so every
+       corner and offset sample starts from the same nodesets, and the 40
+       offset samples at ff_cold fall into gmin stepping.
+     - medium
+     - The stepping stays at ss_hot and ff_cold, and the CI time carries
+       it. The decks read the tt file. ``kilnsize check`` and the iq
+       bench, which write their own decks, read the file of their own
+       corner.
+     - the CI time of README section 8; ``tests/iq.test``
+       (deck-start-corner)
+   * - 30
+     - A wrong start is silent: ngspice ignores a nodeset on a missing net
+       with a warning, and an include of the reference's file would reach
+       every member.
+     - medium
+     - ``kilnsize member`` points each deck at the member's own folder
+       (``check::with_start``). A missing start file stops signoff with an
+       error, and ``kilnsize check`` and the iq bench stop on a missing or
+       garbled one.
+     - ``tests/nodesets.test`` (decks-every-node over every bench deck,
+       decks-misnamed with a misnamed node, the read-* cases of garbled
+       files, start-corner-missing and start-corner-garbled);
+       ``tests/member.test`` (config-start); ``tests/iq.test``
+       (start-missing, start-garbled)
+   * - 31
+     - Start-up settling is set by the servo node's slew after the ramp,
+       not by the servo pole, and a window placed 35 servo time constants
+       after the ramp reads 366 to 1532 uV on a sound cell.
+     - medium
+     - The window is derived from the ramp (2 us), four slews of the servo
+       node from 0 V to its level at the slowest locked corner (C_S V_sv
+       over the replica's current) and a floor of 5 us, and is 10 us long
+       (13.4 to 23.4 us for the reference). The step stays at 20 ns: see
+       item 32.
+     - ``tests/nodesets.test`` (window-slew against a hand calculation,
+       window-slowest in both orders, window-larger-cs);
+       ``tests/startup.test``, where the sound schematic passes and one
+       with C_S at a tenth of its width fails the row
+   * - 32
+     - A free time step in the start-up bench. Runs of copies of the
+       startup deck on the reference's extracted cell (the sizes and
+       layout of d326877) with the step free to grow to 1 us read a ripple
+       of 258, 119 and 941 uV (tt, ss_hot, ff_cold) with the trapezoidal
+       method, and 52 to 67 uV with a step of at most 200 ns, against 2.2,
+       0 and 4.5 uV at the fixed 20 ns step. With gear and a free step the
+       sound cell read 0 uV, but so did a schematic with C_S at a tenth of
+       its width, which rings by 4.4 mV (gear) and 4.9 mV (trap) at tt
+       with a 2 ns step.
+     - medium
+     - The start-up bench keeps the trapezoidal method at a fixed 20 ns
+       step and is shortened by its window instead (item 31). The slew,
+       with its 2 ns step over 6.5 us, is left as it was.
+     - ``tests/startup.test`` (servo-rings)
+   * - 33
+     - A slow servo is not seen by the start-up bench. With C_S at 16
+       times its area the schematic's ripple reads 0 uV at tt, because the
+       main loop holds OUT at 0.9 V while the servo node slews, so the row
+       servo_settles catches ringing only.
+     - low
+     - Not mended. No row measures how long the servo node takes to reach
+       its level.
+     - ``tests/startup.test`` (servo-slow, a listed miss run only with
+       -constraints knownBug)
+   * - 34
+     - Two of the 18 operating points of the icmr bench's search at tt, on
+       the low end, fell into dynamic gmin stepping from the predicted
+       start, where Newton needed more than its default 100 iterations. A
+       DC sweep in 10 mV steps in place of the search fell into gmin
+       stepping at 40, 36 and 139 points (tt, ss_hot, ff_cold).
+     - low
+     - The icmr bench sets itl1=400. In a run of a copy of the bench with
+       that option, no point at tt stepped (4 of 18 at ss_hot, 15 of 18 at
+       ff_cold), and the figures were equal to those without it.
+     - the icmr bench's log at tt in CI

@@ -42,12 +42,13 @@ proc scratch {} {
 }
 set scratch_dirs {}
 
+# The members are sized with the reference's tables, read once
+set tables [report::load_tables [spec::read_spec specs/reference.tcl] build/tables]
+
 # Tables, sizes and specification of a sized folder: the reference's
 # build/opamp or a member's build/family/NAME
 proc sized {dir spec_path} {
-    set spec [spec::read_spec $spec_path]
-    return [list [report::load_tables $spec build/tables] \
-        [netlist::read_sizes [file join $dir sizes.tcl]] $spec]
+    return [list $::tables [netlist::read_sizes [file join $dir sizes.tcl]] [spec::read_spec $spec_path]]
 }
 
 # Largest difference between the values of a written file and those

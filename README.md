@@ -167,7 +167,7 @@ items (faults, views, the VGA, studies and releases), which signoff/opamp.toml d
 |---------------------------------------|--------------------------------------------------------------|
 | `kilnsize corners`                    | names of the corners and named crossings of a specification  |
 | `kilnsize tables -corner NAME`        | build/tables/NAME.csv and NAME.passives.csv, one ngspice run  |
-| `kilnsize size`                       | build/opamp/sizes.tcl, predict.csv, predict.txt, views/kiln_opamp.sizes.tcl |
+| `kilnsize size`                       | build/opamp/sizes.tcl, predict.csv, predict.txt, nodesets/ (section 5.3), views/kiln_opamp.sizes.tcl |
 | `kilnsize netlist`                    | build/opamp/kiln_opamp.spice from sizes.tcl alone, one line for each finger |
 | `kilnsize check ?-benches LIST?`      | short benches on the schematic at every corner (the op bench also at the crossings), predicted against simulated, simulated I_Q, f2, sigma, unloaded gain and Z_out written into predict.csv and predict.txt; the benches are ol, range, supply, op, servo, pole, psrr, cmrr, noise, slew and twoload |
 | `kilnsize member -spec FILE -dir DIR` | DIR/family-NAME.toml, the signoff configuration of a family member, and its benches in DIR/benches with its load (section 6) |
@@ -213,6 +213,39 @@ the key, the value and the accepted range, for example
 
 The Makefile stops with the status of `kilnsize corners` when it refuses the specification, and
 `make family` and `bin/family` tell a member's outcomes apart by these statuses, not by the text.
+
+### 5.3 Simulation set-up
+
+Every ngspice run of the project solves with KLU: signoff/opamp.toml sets `options = "klu"` in its
+[spice] table, which the members' configurations keep, and `kilnsize check` puts `.option klu`
+into each deck's header. KLU refuses noise analysis, so the noise bench turns to `option sparse`
+after its operating point, on the line before `noise`. The tables' sweeps keep ngspice's default.
+
+Every DC solution starts from the operating point that `kilnsize size` predicts. It writes the
+predicted voltage of the inner nets x, y, xr, yr, sv, d1, tail, fd, nt, nbp and nc (nc at OUT)
+into the folder nodesets/ beside sizes.tcl, with window.sp, the start-up bench's ramp and window.
+The files of the starting points are given in the following table.
+
+| File            | Instances          | Output level        | Written for                       |
+|-----------------|--------------------|---------------------|-----------------------------------|
+| CORNER.sp       | xdut               | the load's far end  | every locked corner and crossing  |
+| CORNER_range.sp | xlow, xmid, xhigh  | 0.2, 0.9 and 1.6 V  | every locked corner               |
+
+A signoff deck includes `$ROOT/build/opamp/nodesets/tt.sp` (tt_range.sp for the range bench).
+signoff reads a deck once, so every corner and offset sample starts from the tt prediction, and the
+runs at ff_cold fall into dynamic gmin stepping, which the CI time of section 8 carries. `kilnsize
+check` and the iq bench write their own decks and include the file of their own corner, and
+`kilnsize member` points a member's decks at the member's own folder. A start file that is missing
+stops signoff with an error, and `kilnsize check` and the iq bench stop on a missing or garbled file,
+because ngspice would otherwise start the node from zero and only warn. Where the prediction holds
+no state at a range level, that instance starts from the state at the load's far end with nc at
+the level, and the file says so.
+
+The start-up bench powers the follower up from 0 V with a 2 us ramp and judges the peak-to-peak
+output over a window of 10 us. The window opens 5 us after four slews of the servo node from 0 V to
+its level, each C_S V_sv over the replica's current I_Q/k, at the slowest locked corner (1.58 us at
+ss_hot for the reference, so the window runs from 13.4 to 23.4 us). The time step stays at 20 ns,
+because a free step rang or hid the servo's own ringing (section 9.5).
 
 ## 6. Specification family
 
@@ -411,9 +444,9 @@ build/signoff/opamp/spec/table.md.
 | pm_prediction    | 20 % max       | 2.29 %       | ff_cold | met     |
 | icmr_high_inside | 0 mV min       | 110.5 mV     | ff_cold | met     |
 | icmr_low_inside  | 0 mV min       | 367.2 mV     | ff_cold | met     |
-| servo_settles    | 100 uV max     | 4.3 uV       | ff_cold | met     |
+| servo_settles    | 100 uV max     | 4.2 uV       | tt      | met     |
 | iq_prediction    | 20 % max       | 7.77 %       | ff_cold | met     |
-| two_load_rout    | 10 % max       | 2.61 %       | ss_hot  | met     |
+| two_load_rout    | 10 % max       | 2.62 %       | ss_hot  | met     |
 | two_load_aol     | 1 dB max       | 0.19 dB      | ss_hot  | met     |
 | phase_margin_70  | 70 deg min     | 79.0 deg     | ff_cold | met (stretch) |
 | slew_rise        | 5 V/us min     | 5.31 V/us    | ss_hot  | met (stretch) |
@@ -516,10 +549,53 @@ R_out. In the CI run of section 8:
 
 | Corner  | R_out, two loads | Z_out    | rout_err_pct | A_OL, two loads | Unloaded gain | aol_err_db |
 |---------|------------------|----------|--------------|-----------------|---------------|------------|
-| tt      | 66.61 kOhm       | 65.71 kOhm | 1.37 %     | 85.27 dB        | 85.17 dB      | 0.10 dB    |
-| ss_hot  | 77.31 kOhm       | 75.35 kOhm | 2.61 %     | 81.78 dB        | 81.58 dB      | 0.19 dB    |
+| tt      | 66.61 kOhm       | 65.71 kOhm | 1.38 %     | 85.27 dB        | 85.17 dB      | 0.10 dB    |
+| ss_hot  | 77.32 kOhm       | 75.35 kOhm | 2.62 %     | 81.78 dB        | 81.58 dB      | 0.19 dB    |
 | ff_cold | 56.62 kOhm       | 56.19 kOhm | 0.76 %     | 85.73 dB        | 85.68 dB      | 0.05 dB    |
 
 The difference comes from the load's DC current: the servo holds OUT at 0.9 V less the systematic
 offset, so the 2 kOhm load carries about 1 uA and moves the output stage between the two gain runs
 (doc/characterisation.rst, section 2.4).
+
+### 9.5 KLU against SPARSE
+
+The rows of the extracted cell were judged twice on the same sizes and layout: by `signoff run
+signoff/opamp.toml --only spec` on a clone of d326877 with SPARSE 1.3 and the typed nodesets of
+that commit, whose sizes, layout and benches are those of 286feb6, and by the CI run of 290dc0a
+with KLU and the predicted starts of section 5.3. The SPARSE run's worst figures are those of the
+CI run of 286feb6 in section 9, but for servo_settles, which read 4.5 uV at ff_cold where that run
+read 4.3 uV. The figures are given in the following table.
+
+| Row              | Unit    | tt, SPARSE | tt, KLU  | ss_hot, SPARSE | ss_hot, KLU | ff_cold, SPARSE | ff_cold, KLU |
+|------------------|---------|------------|----------|----------------|-------------|-----------------|--------------|
+| dc_gain          | dB      | 67.5858    | 67.5858  | 62.9548        | 62.9547     | 69.2615         | 69.2615      |
+| gbw              | MHz     | 7.65691    | 7.6569   | 5.65262        | 5.6526      | 9.86522         | 9.86522      |
+| phase_margin     | deg     | 82.6066    | 82.6066  | 85.0108        | 85.0108     | 78.9647         | 78.9647      |
+| supply_current   | uA      | 141.295    | 141.295  | 151.722        | 151.722     | 133.464         | 133.464      |
+| range_low        | dB      | -0.180108  | -0.179959 | 0.144207       | 0.145226    | -0.367492       | -0.367492    |
+| range_high       | dB      | -1.87775   | -1.87781 | -3.42979       | -3.43079    | -1.47377        | -1.47378     |
+| offset_sigma     | mV      | 1.57515    | 1.57513  | 1.63005        | 1.63005     | 1.53536         | 1.53536      |
+| gbw_prediction   | %       | 9.06959    | 9.06967  | 7.89571        | 7.89596     | 9.98135         | 9.98135      |
+| pm_prediction    | %       | 2.21274    | 2.21273  | 1.66331        | 1.66332     | 2.29128         | 2.29128      |
+| two_load_rout    | %       | 1.37264    | 1.37582  | 2.60619        | 2.61906     | 0.762215        | 0.762217     |
+| two_load_aol     | dB      | 0.10023    | 0.10013  | 0.192885       | 0.193876    | 0.0544182       | 0.0544182    |
+| psrr_1k          | dB      | 54.7653    | 54.7653  | 49.1782        | 49.1783     | 55.715          | 55.715       |
+| cmrr_1k          | dB      | 56.4954    | 56.4953  | 56.2949        | 56.2946     | 56.657          | 56.657       |
+| noise_1m         | nV/rtHz | 24.8477    | 24.8477  | 32.0504        | 32.0505     | 19.7594         | 19.7594      |
+| slew_rise        | V/us    | 6.02157    | 6.02157  | 5.31051        | 5.31051     | 6.78461         | 6.78461      |
+| slew_fall        | V/us    | 6.61486    | 6.61486  | 5.81795        | 5.81795     | 7.44571         | 7.44571      |
+| icmr_high_inside | mV      | 121.21     | 121.21   | 131.79         | 131.79      | 110.46          | 110.46       |
+| icmr_low_inside  | mV      | 456.042    | 456.042  | 432.975        | 432.975     | 367.239         | 367.239      |
+| servo_settles    | uV      | 2.1        | 4.2      | 0              | 0           | 4.5             | 3.1          |
+| iq_prediction    | %       | 6.83139    | 6.83139  | 5.40442        | 5.40441     | 7.76569         | 7.76569      |
+
+DC gain, GBW, phase margin, supply current, offset, the predictions, PSRR, CMRR, noise, slew, the
+input range and I_Q agree to the sixth digit or better. The range and two-load figures moved by up
+to 0.001 dB and 0.013 % (two_load_rout at ss_hot). These benches solve their operating point at
+ngspice's default tolerance (reltol 1e-3), and SPARSE and KLU, from their own starts, stop Newton
+at slightly different points within it. Each of these figures is a difference of two gains, so it
+shows the small change of each gain. With reltol 1e-6 in copies of the range and twoload decks,
+both solvers read 0.14522 and 0.14523 dB for range_low at ss_hot and 2.5877 % for two_load_rout at
+ss_hot (1.3726 and 1.3725 % at tt), so the change is the tolerance's and not the solver's. The
+benches keep the default tolerance, as in the runs before. servo_settles moved because its window
+moved (section 5.3), from 60 to 100 us to 13.4 to 23.4 us.
