@@ -628,8 +628,12 @@ project and what covers it. README section 5.3 describes the set-up.
        with a 2 ns step.
      - medium
      - The start-up bench keeps the trapezoidal method at a fixed 20 ns
-       step and is shortened by its window instead (item 31). The slew,
-       with its 2 ns step over 6.5 us, is left as it was.
+       step and is shortened by its window instead (item 31). The slew
+       bench keeps its step of at most 2 ns. In a copy with the step free
+       to grow to 20 ns its falling rate read 1.8 to 2.3 % low at the
+       three corners (6.46 against 6.61 V/us at tt), because the steepest
+       slope is taken between time points, and the run took a fifth of
+       the CPU time.
      - ``tests/startup.test`` (servo-rings)
    * - 33
      - A slow servo is not seen by the start-up bench. With C_S at 16

@@ -94,6 +94,23 @@ test values-range-levels "the range instances hold X at their own output level" 
         [expr {[largest_gap build/opamp/nodesets/tt_range.sp $tabs $sizes $spec] < 1e-4}]
 } -result {1 1 0.2 1.6 1}
 
+test text-unheld-level "a level the prediction cannot hold starts from the load's far end with nc at the level" -body {
+    lassign $reference tabs sizes spec
+    set tab [dict get $tabs tt]
+    set dir [scratch]
+    set path [file join $dir edge.sp]
+    report::write_file $path [nodesets::text $tab $sizes $spec {xedge 1.79} test]
+    set written [nodesets::read $path]
+    set mid [nodesets::values $tab $sizes $spec 0.9]
+    list [expr {[string first "which the prediction cannot hold" [text $path]] > 0}] \
+        [dict get $written xedge.nc] [expr {abs([dict get $written xedge.x] - [dict get $mid x]) < 1e-4}]
+} -result {1 1.79 1}
+
+test text-other-error "an error other than the prediction's own stops the file" -body {
+    lassign $reference tabs sizes spec
+    failure { nodesets::text [dict get $tabs tt] [dict remove $sizes MP] $spec {xdut ""} test }
+} -match glob -result {*MP*}
+
 test files-every-corner "a follower file at every corner and crossing, a range file at each locked corner" -body {
     lsort [glob -tails -directory build/opamp/nodesets *.sp]
 } -result {ff_cold.sp ff_cold_range.sp ff_hot_low.sp ss_cold.sp ss_hot.sp ss_hot_range.sp tt.sp tt_range.sp window.sp}

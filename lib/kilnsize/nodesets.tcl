@@ -31,19 +31,12 @@ proc nodesets::path {dir corner {suffix ""}} {
 # compensation node nc carries no DC current through RZ, so it sits at OUT.
 proc nodesets::values {tab sizes spec vo} {
     variable nets
-    set op [predict::op $tab $sizes $spec $vo]
-    set nodes [dict get $op nodes]
+    # the prediction's names of the nets
+    set names {x X y Y xr XR yr YR nc OUT}
+    set nodes [dict get [predict::op $tab $sizes $spec $vo] nodes]
     set result {}
     foreach net $nets {
-        switch -- $net {
-            x  { set value [dict get $nodes X] }
-            y  { set value [dict get $nodes Y] }
-            xr { set value [dict get $nodes XR] }
-            yr { set value [dict get $nodes YR] }
-            nc { set value [dict get $nodes OUT] }
-            default { set value [dict get $nodes $net] }
-        }
-        dict set result $net $value
+        dict set result $net [dict get $nodes [expr {[dict exists $names $net] ? [dict get $names $net] : $net}]]
     }
     return $result
 }
@@ -61,9 +54,10 @@ proc nodesets::text {tab sizes spec instances generator} {
         if {$level eq ""} { set level $vload }
         set note "* $instance, OUT at $level V"
         # Where the prediction finds no state at the level (a range row
-        # that will fail), the cell starts from the state at the load's
-        # far end with only nc at the level.
-        if {[catch {values $tab $sizes $spec $level} values]} {
+        # that will fail, as predict::range_rows finds), the cell starts
+        # from the state at the load's far end with only nc at the level.
+        if {[catch {values $tab $sizes $spec $level} values options]} {
+            if {![regexp {^(predict|tables): } $values]} { return -options $options $values }
             set values [dict replace [values $tab $sizes $spec $vload] nc $level]
             set note "* $instance, OUT at $level V, which the prediction cannot hold: the state at $vload V"
         }
