@@ -477,10 +477,12 @@ circuit or the benches. No limit was changed.
        4 to 18 minutes for each offset sample at ff_cold, and over 43
        minutes for rl_2k's range bench at tt. The four smaller members
        ended in 112 to 3069 s.
-     - Not mended yet. The members' decks could take nodesets from each
-       member's own predicted operating point, as they take its load. Both
-       members stand in signoff/pending as kilnsize:family_signoff:NAME;
-       their drc, lvs and pex passed.
+     - Mended by the members' own starting points and KLU (section 6,
+       items 28 to 30). On a clean clone of 290dc0a both runs ended, in
+       1479 and 1075 s, and both fail a binding row: rl_2k's DC gain on
+       the extracted cell (57.06 dB at ss_hot) and rl_5k's offset sigma at
+       ff_cold (item 35). Both stand in signoff/pending as
+       kilnsize:family_signoff:NAME with their figures (README section 6).
 
 5. Findings of the family-layout review
 =======================================
@@ -540,8 +542,8 @@ as it stands in the project and what covers it.
 
 The review of the change to the simulation set-up (KLU, each cell's own
 starting point, transient lengths from the cell's own settling) found five
-faults (27 to 31), and three more were found while the fix was built (32 to
-34). The following table gives each one with the fix as it stands in the
+faults (27 to 31), and four more were found while the fix was built (32 to
+35). The following table gives each one with the fix as it stands in the
 project and what covers it. README section 5.3 describes the set-up.
 
 .. list-table::
@@ -656,3 +658,22 @@ project and what covers it. README section 5.3 describes the set-up.
        that option, no point at tt stepped (4 of 18 at ss_hot, 15 of 18 at
        ff_cold), and the figures were equal to those without it.
      - the icmr bench's log at tt in CI
+   * - 35
+     - A false state taken as a figure. In ``make family-signoff`` on a
+       clean clone of 290dc0a, one of rl_5k's 40 offset samples at
+       ff_cold, started from the tt prediction, ended dynamic gmin
+       stepping with OUT at -0.83 V, so vos_mv read -1732 mV and the
+       offset sigma 273.9 mV. The follower benches checked x, y, d1 and
+       tail against the rails, but not OUT.
+     - high
+     - OUT joins the rail check of every follower bench (offset, supply,
+       noise, psrr and op). The offset bench, whose samples at ss_hot and
+       ff_cold start from the tt prediction, then tries gmin stepping once
+       more and after it a power-up transient from 0 V over the start-up
+       window, taking the offset from its settled end, and fails the run
+       where that end lies outside the rails too (architecture section
+       12).
+     - ``tests/offset.test``, where a patched copy that refuses both
+       operating points reads 1.67170 mV by the transient against 1.67167
+       mV by the operating point on the schematic at tt, and a second patch
+       whose transient ends outside the rails fails the run

@@ -241,6 +241,13 @@ because ngspice would otherwise start the node from zero and only warn. Where th
 no state at a range level, that instance starts from the state at the load's far end with nc at
 the level, and the file says so.
 
+Every DC bench checks the state that it found against the rails (x, y, d1 and tail, and OUT in
+the followers), and solves again by gmin stepping where one lies outside, before it fails. The
+offset bench, whose samples at ss_hot and ff_cold start from the tt prediction, takes a third
+route before it fails: a power-up transient from 0 V over the start-up window below, whose settled
+end gives the offset (1.67170 mV against 1.67167 mV by the operating point on the schematic at tt,
+tests/offset.test).
+
 The start-up bench powers the follower up from 0 V with a 2 us ramp and judges the peak-to-peak
 output over a window of 10 us. The window opens 5 us after four slews of the servo node from 0 V to
 its level, each C_S V_sv over the replica's current I_Q/k, at the slowest locked corner (1.58 us at
@@ -327,30 +334,39 @@ one member at a time with all cores, outside CI. It runs `make family` first, an
 `bin/family signoff` writes build/family/signoff.md: for each member, signoff's verdict, the checks
 that failed, the figure that signoff judged for every binding row with its corner, and the area.
 
-It was run once, on a clean clone of b8955e5 with `JOBS=6` on six cores. The members' sizes,
-netlists, configurations, decks and layouts are the same in every later commit (compared file by
-file, and the GDS shape by shape, with the CI run of 4c540a6). Four members ran to the end and
-passed; rl_2k and rl_5k did not end. Their rows on the extracted cell need dynamic gmin stepping
-from the benches' nodesets, which are the reference's operating point: after 52 minutes rl_2k's
-range bench at tt had run 43 minutes without a result, and 8 of its 40 offset samples at ff_cold
-were done, each in 4 to 18 minutes of wall time on the busy machine, on an extracted netlist of
-115676 lines (rl_5k: 99732). The run was stopped,
-and both stand in `signoff/pending` as kilnsize:family_signoff:NAME. Their drc, lvs and pex passed
-in that run. The table below is `bin/family signoff` of be5c325 on that run's reports, where the
+It was run on a clean clone of 290dc0a with `JOBS=6` on six cores, while .ci/run ran on the other
+two (section 8), and ended for every sized member after 3956 s in all. The members' benches start
+from their own predicted operating points and solve with KLU (section 5.3). The table below is
+`bin/family signoff` on that run's reports, with the time of each member's signoff run, where the
 figure of each row is signoff's worst over the three locked corners, at the corner named.
 
-| Member     | Verdict   | Time   | dc_gain (dB) | gbw (MHz) | phase_margin (deg) | supply_current (uA) | range_low (dB) | range_high (dB) | offset_sigma (mV) | gbw_prediction (%) | pm_prediction (%) | two_load_rout (%) | two_load_aol (dB) | Area (um2) |
-|------------|-----------|--------|--------------|-----------|--------------------|---------------------|----------------|-----------------|-------------------|--------------------|-------------------|-------------------|-------------------|------------|
-| cl_30p     | PASS      | 1595 s | 69.14 ss_hot | 6.181 ss_hot | 78.51 ff_cold   | 305 ss_hot          | -2.34 ss_hot   | -3.218 ss_hot   | 1.578 ss_hot      | 3.022 ff_cold      | 2.293 ff_cold     | 0.4938 tt         | 0.02431 ss_hot    | 21550      |
-| heavy_slow | PASS      | 192 s  | 69.45 ss_hot | 2.289 ss_hot | 81.41 ff_cold   | 189.9 ss_hot        | -2.936 ss_hot  | -3.459 ss_hot   | 1.472 ff_cold     | 8.361 ff_cold      | 3.668 ff_cold     | 0.2261 ss_hot     | 0.01188 ss_hot    | 20743      |
-| light_fast | PASS      | 3069 s | 68.41 ss_hot | 14.5 ss_hot  | 83 ss_hot       | 237.9 ss_hot        | -2.138 ss_hot  | -2.793 ss_hot   | 0.8626 ss_hot     | 4.5 ff_cold        | 7.2 ff_cold       | 1.03 ss_hot       | 0.0624 ss_hot     | 12791      |
-| mid_8m     | PASS      | 112 s  | 67.36 ss_hot | 9.393 ss_hot | 78.9 ff_cold    | 158.5 ss_hot        | -1.643 ss_hot  | -3.017 ss_hot   | 1.577 ss_hot      | 6.481 ff_cold      | 0.4906 tt         | 1.061 ss_hot      | 0.06925 ss_hot    | 12902      |
-| rl_2k      | not ended | stopped at 52 min | | | | | | | | | | | | 29829 (lvs) |
-| rl_5k      | not ended | stopped at 21 min | | | | | | | | | | | | 27229 (lvs) |
+| Member     | Verdict | Time   | dc_gain (dB) | gbw (MHz) | phase_margin (deg) | supply_current (uA) | range_low (dB) | range_high (dB) | offset_sigma (mV) | gbw_prediction (%) | pm_prediction (%) | two_load_rout (%) | two_load_aol (dB) | Area (um2) |
+|------------|---------|--------|--------------|-----------|--------------------|---------------------|----------------|-----------------|-------------------|--------------------|-------------------|-------------------|-------------------|------------|
+| cl_30p     | PASS    | 352 s  | 69.14 ss_hot | 6.181 ss_hot | 78.51 ff_cold   | 305 ss_hot          | -2.34 ss_hot   | -3.218 ss_hot   | 1.578 ss_hot      | 3.022 ff_cold      | 2.293 ff_cold     | 0.4568 tt         | 0.01871 tt        | 21550      |
+| heavy_slow | PASS    | 130 s  | 69.45 ss_hot | 2.289 ss_hot | 81.41 ff_cold   | 189.9 ss_hot        | -2.936 ss_hot  | -3.459 ss_hot   | 1.472 ff_cold     | 8.361 ff_cold      | 3.668 ff_cold     | 0.2234 ss_hot     | 0.01148 ss_hot    | 20743      |
+| light_fast | PASS    | 564 s  | 68.41 ss_hot | 14.5 ss_hot  | 83.01 ss_hot    | 237.9 ss_hot        | -2.137 ss_hot  | -2.79 ss_hot    | 0.8626 ss_hot     | 4.5 ff_cold        | 7.2 ff_cold       | 1.071 tt          | 0.06375 tt        | 12791      |
+| mid_8m     | PASS    | 65 s   | 67.36 ss_hot | 9.393 ss_hot | 78.9 ff_cold    | 158.5 ss_hot        | -1.643 ss_hot  | -3.018 ss_hot   | 1.577 ss_hot      | 6.481 ff_cold      | 0.4906 tt         | 1.234 ss_hot      | 0.06085 ss_hot    | 12902      |
+| rl_2k      | FAIL    | 1479 s | 57.06 ss_hot (fails) | 5.528 ss_hot | 86.8 ff_cold | 344.2 ss_hot    | -2.327 ff_cold | -2.81 ss_hot    | 0.5598 ss_hot     | 15.57 ss_hot       | 8.751 ff_cold     | 5.477 ff_cold     | 0.4691 ff_cold    | 29829      |
+| rl_5k      | FAIL    | 1075 s | 63.48 ss_hot | 5.967 ss_hot | 84.84 ff_cold   | 259.9 ss_hot        | 0.338 ss_hot   | -3.738 ss_hot   | 273.9 ff_cold (fails) | 8.034 ss_hot   | 7.846 ff_cold     | 1.745 ss_hot      | 0.1328 ss_hot     | 27229      |
 
-light_fast's GBW after extraction is 14.5 MHz at ss_hot against its 12 MHz row, and its GBW
-prediction error 4.5 %; the stretch rows of each member are printed by signoff as notes in
-build/family/family-NAME.signoff.log.
+The four members that passed before (run of b8955e5) pass again, in 352, 130, 564 and 65 s against
+1595, 192, 3069 and 112 s. Their figures agree with that run's within 0.01 dB and 0.01 deg, but
+for the two-load errors, which moved by up to 0.17 points (mid_8m's two_load_rout from 1.061 to
+1.234 %), as a difference of two nearly equal gains moves with the operating point's tolerance
+(section 9.5). rl_2k and rl_5k ended
+in 25 and 18 minutes, where before they did not end, and both fail a binding row. None of their
+benches fell into dynamic gmin stepping at tt.
+
+- rl_2k's DC gain on the extracted cell is 59.67, 57.06 and 60.80 dB (tt, ss_hot, ff_cold)
+  against its 60 dB row, where the schematic reads 62.5 dB at ss_hot. The wire resistance is the
+  cause: the ol bench on a copy of its configuration that extracts capacitance only
+  (parasitics = "c") reads 67.39, 62.48 and 69.79 dB. Which wires cost the gain was not examined.
+- rl_5k's offset sigma at ff_cold read 273.9 mV, because one of its 40 samples ended gmin stepping
+  on a false state with OUT at -0.83 V (vos_mv -1732 mV), which the bench did not check then. The
+  follower benches now check OUT, and the offset bench falls back to a power-up transient
+  (section 5.3, design review item 35). RESULT_RL5K
+
+Both stand in `signoff/pending` as kilnsize:family_signoff:NAME with these figures.
 
 `make redraw` remakes build/opamp/kiln_opamp.spice and the layout from the sizes.tcl that is in
 build/opamp, whatever its age, and never sizes. The planted faults damage that file and redraw.
