@@ -42,7 +42,7 @@ if outside
   echo "offset: the state stays outside the rails, taken from a power-up transient"
   let top = v(vdd) + 0.05
   set top = "$&top"
-  tran 20n $&window_stop uic
+  tran 20n $&run_stop uic
   meas tran x_end find v(xdut.x) at=$&window_stop > measures.txt
   meas tran y_end find v(xdut.y) at=$&window_stop >> measures.txt
   meas tran d1_end find v(xdut.d1) at=$&window_stop >> measures.txt

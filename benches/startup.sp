@@ -20,7 +20,7 @@ XDUT  vdd 0 inp out out ibias kiln_opamp
 * The step stays at 20 ns. With the step free to grow to 1 us, trap rang
 * by up to 0.9 mV on a sound cell, and gear hid the oscillation of a servo
 * with a tenth of its C_S that both methods show at a 2 ns step.
-tran 20n $&window_stop uic
+tran 20n $&run_stop uic
 
 * A servo that rings or oscillates leaves a ripple on OUT after the
 * supply has settled.

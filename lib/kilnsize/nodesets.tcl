@@ -206,7 +206,11 @@ proc nodesets::window {tabs sizes spec generator} {
     }
     # whole tenths of a microsecond
     set start [expr {ceil(($ramp + $slews * $slowest + $floor) * 1e7) / 1e7}]
+    # The run goes on a tenth of a microsecond past the window, because a
+    # measure at the very last time point can fall outside the run.
+    set stop [expr {$start + $window}]
     lappend lines ".param ramp=[format %.4g $ramp]" \
-        ".csparam window_start=[format %.4g $start] window_stop=[format %.4g [expr {$start + $window}]]"
+        ".csparam window_start=[format %.4g $start] window_stop=[format %.4g $stop]\
+run_stop=[format %.4g [expr {$stop + 1e-7}]]"
     return [join $lines \n]\n
 }
