@@ -676,4 +676,10 @@ project and what covers it. README section 5.3 describes the set-up.
      - ``tests/offset.test``, where a patched copy that refuses both
        operating points reads 1.67170 mV by the transient against 1.67167
        mV by the operating point on the schematic at tt, and a second patch
-       whose transient ends outside the rails fails the run
+       whose transient ends outside the rails fails the run. On rl_5k's
+       extracted cell at ff_cold the check caught sample 3's false state
+       in a run of 9ba8aae, whose measures at the transient's last time
+       point then fell outside the run; the runs now go 0.1 us past the
+       window (35ae37c). With that bench and the first patch, samples 1 to
+       3 read 0.0519, 1.3189 and -0.0947 mV by the transient, as by the
+       operating point. The full run of rl_5k was not repeated.

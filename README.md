@@ -364,7 +364,12 @@ benches fell into dynamic gmin stepping at tt.
 - rl_5k's offset sigma at ff_cold read 273.9 mV, because one of its 40 samples ended gmin stepping
   on a false state with OUT at -0.83 V (vos_mv -1732 mV), which the bench did not check then. The
   follower benches now check OUT, and the offset bench falls back to a power-up transient
-  (section 5.3, design review item 35). RESULT_RL5K
+  (section 5.3, design review item 35). In a run of rl_5k's offset bench of 9ba8aae at ff_cold
+  that check caught the false state of sample 3 and started the transient, whose measures at the
+  run's last time point then failed, which 35ae37c mends. With the bench of 35ae37c, samples 1 to 3
+  at ff_cold on a new extraction read 0.0519, 1.3189 and -0.0947 mV by the operating point (sample
+  3 found its state without the fallback this time), and the same by the power-up transient in a
+  copy patched to refuse both operating points. The full run of rl_5k was not repeated.
 
 Both stand in `signoff/pending` as kilnsize:family_signoff:NAME with these figures.
 
