@@ -381,7 +381,7 @@ build/opamp, whatever its age, and never sizes. The planted faults damage that f
 | Folder    | Contents                                                         |
 |-----------|------------------------------------------------------------------|
 | bin/      | kilnsize entry script, family summary                            |
-| lib/      | Tcl package: spec, tables, prediction, sizing, netlist, check    |
+| lib/      | Tcl package: spec, tables, prediction, sizing, netlist, starting points, check |
 | specs/    | load-and-feedback specifications                                 |
 | layout/   | Magic Tcl generator (units, rows, roof, floor plan) and the KLayout layout check |
 | benches/  | ngspice benches and scripts of signoff and of `kilnsize check`   |
@@ -396,40 +396,49 @@ edited here.
 ## 8. CI time
 
 .ci/run installs what is missing and calls `make test`. The steps were timed in one run of
-.ci/run on a clean clone of 286feb6 with an empty HOME, on two cores of the development machine
-(`taskset -c 0,1`, JOBS=2), with nothing else running. It took 47 min 18 s of wall time and
-82.2 min of CPU time. The times are given in the following table, beside those of a run of
-4c540a6 (the same CI work, while `make family-signoff` ran in another clone on the other six
-cores) and of the run of 065b33f, before the family's layouts. Later commits change the family's
-status files and the documents, not the work that CI does.
+.ci/run on a clean clone of 2b3db51 with an empty HOME, on two cores of the development machine
+(`taskset -c 0,1`, JOBS=2), with nothing else running. It took 24 min 34 s of wall time and
+43.2 min of CPU time, and passed (732 tests, SIGNOFF OPEN with mp_half as before). The times are
+given in the following table, beside those of a run of 290dc0a (before the offset bench's
+fallback, while `make family-signoff` ran in another clone on the other six cores) and of the run
+of 286feb6 with SPARSE 1.3 and the typed nodesets. The lines of the architecture's two-core budget
+are given in the last column.
 
-| Step                                              | 286feb6 | 4c540a6, busy | 065b33f |
-|---------------------------------------------------|---------|---------------|---------|
-| installs (tools present, nothing to get)          | 0 s     | 0 s           | 1 s     |
-| gm/ID tables, 3 corners and 2 crossings           | 43 s    | 47 s          | 35 s    |
-| sizing of the reference                           | 29 s    | 32 s          | 31 s    |
-| netlist                                           | 0 s     | 1 s           | 0 s     |
-| self-check, 35 ngspice runs                       | 52 s    | 56 s          | 53 s    |
-| family, 7 members (with 6 layouts, drc and lvs, from 4c540a6) | 427 s | 424 s | 338 s |
-| layout                                            | 3 s     | 3 s           | 3 s     |
-| tcltest suites (692, 692 and 641 tests)           | 157 s   | 182 s         | 127 s   |
-| signoff run opamp: rows                           | 1731 s  | 1733 s        | 1704 s  |
-| signoff run opamp: faults                         | 396 s   | 475 s         | 388 s   |
-| signoff run opamp: total, with drc, lvs and pex   | 2128 s  | 2209 s        | 2093 s  |
-| total                                             | 47 min 18 s | 49 min 14 s | 44 min 41 s |
+| Step                                              | 2b3db51 | 290dc0a, busy | 286feb6 | Budget   |
+|---------------------------------------------------|---------|---------------|---------|----------|
+| installs (tools present, nothing to get)          | 0 s     | 1 s           | 0 s     | 2 min    |
+| gm/ID tables, 3 corners and 2 crossings           | 43 s    | 47 s          | 43 s    | 1 min    |
+| sizing of the reference                           | 34 s    | 38 s          | 29 s    |          |
+| netlist                                           | 0 s     | 0 s           | 0 s     |          |
+| self-check, 35 ngspice runs                       | 73 s    | 69 s          | 52 s    |          |
+| family, 7 members, 6 layouts with drc and lvs     | 535 s   | 575 s         | 427 s   | 8 min    |
+| layout                                            | 4 s     | 5 s           | 3 s     |          |
+| tcltest suites (732, 727 and 692 tests)           | 210 s   | 335 s         | 157 s   | 3 min    |
+| signoff run opamp: rows                           | 484 s   | 624 s         | 1731 s  | 10 min   |
+| signoff run opamp: faults                         | 90 s    | 95 s          | 396 s   | 4 min    |
+| signoff run opamp: total, with drc, lvs and pex   | 575 s   | 720 s         | 2128 s  |          |
+| total                                             | 24 min 34 s | 29 min 49 s | 47 min 18 s | 42 min |
 
-The family's layouts add, for each sized member, a drawing of about 6 s and signoff's drc and lvs:
-10 to 25 s of drc and 2 to 7 s of lvs for each member by signoff's reports of the run of 4c540a6,
-about 137 s in all. The suites add the member configuration, the R_Z drawings and a planted member
-whose layout fails DRC (tests/family_layout.test, about 37 s on one core). The tables sweep two
-more resistor widths. The budget left on two cores is therefore about 2.7 minutes, against the
-architecture's lines of 14 minutes for the installs, the views, the datasheet and the VGA, which do
-not fit it as they stand.
+The rows took 934 CPU seconds in the run of 2b3db51, against about 49 CPU minutes with SPARSE in the
+run of 8e0e7ff. The offset samples took 362 s of them (81, 83 and 198 s at tt, ss_hot and ff_cold),
+slew 186 s, icmr 131 s, startup 71 s and range 57 s. No bench fell into dynamic gmin stepping at tt.
+Every bench at ff_cold but the start-up transient did, from the tt start, and the runs at ff_cold took 311 CPU seconds more than
+those at tt, about 2.6 minutes of the two cores. At ss_hot only the icmr search stepped, at 4 of its
+18 points. Every ngspice log of the run names KLU, but for the three noise analyses, which name
+SPARSE 1.3.
 
-In the run of 8e0e7ff the rows took about 49 CPU minutes, and the longest benches were startup
-(818 s for the three corners), the 120 offset samples (685 s), slew (535 s), icmr (316 s) and range
-(284 s). The rows of the same extracted cell took 1555 s in that run and 1704 s in the run of
-065b33f; the cause was not found.
+The steps before signoff did not get faster. KLU solves the small schematic netlists of `kilnsize
+check` and of the family's checks more slowly than SPARSE did: in one run each on one core, the
+check's slew deck at tt took 4.98 s against 4.05 s and its ol deck 1.16 s against 0.99 s, and
+rl_2k's range deck 56.9 s against 50.0 s. The suites grew by the starts, the start-up window, the
+ringing servo and the offset bench's two routes (tests/nodesets.test, startup.test and
+offset.test, about 35 s on one core). The machine was also slower on the day of these runs: a
+sizing of the reference with the code of d326877, on one core, took 35.9 s against the 29 s of the
+run of 286feb6. In the run of 290dc0a, tests/nodesets.test read the tables five times (about 100 s);
+it reads them once since. The rows, the faults and the total meet their lines. The family passes
+its line of 8 minutes by 55 s and the suites pass theirs of 3 minutes by 30 s. The budget left
+under the 50 minutes on two cores is about 25 minutes, against the architecture's lines of 14
+minutes for the installs, the views, the datasheet and the VGA.
 
 A stretch target that is dropped means one more sizing of the amplifier, so the reference is
 sized twice, once with the noise target and once without.
@@ -583,7 +592,8 @@ offset, so the 2 kOhm load carries about 1 uA and moves the output stage between
 The rows of the extracted cell were judged twice on the same sizes and layout: by `signoff run
 signoff/opamp.toml --only spec` on a clone of d326877 with SPARSE 1.3 and the typed nodesets of
 that commit, whose sizes, layout and benches are those of 286feb6, and by the CI run of 290dc0a
-with KLU and the predicted starts of section 5.3. The SPARSE run's worst figures are those of the
+with KLU and the predicted starts of section 5.3, whose figures the CI run of 2b3db51 (section 8)
+repeats to the last digit. The SPARSE run's worst figures are those of the
 CI run of 286feb6 in section 9, but for servo_settles, which read 4.5 uV at ff_cold where that run
 read 4.3 uV. The figures are given in the following table.
 
