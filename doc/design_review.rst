@@ -481,8 +481,9 @@ circuit or the benches. No limit was changed.
        items 28 to 30). On a clean clone of 290dc0a both runs ended, in
        1479 and 1075 s, and both fail a binding row: rl_2k's DC gain on
        the extracted cell (57.06 dB at ss_hot) and rl_5k's offset sigma at
-       ff_cold (item 35). Both stand in signoff/pending as
-       kilnsize:family_signoff:NAME with their figures (README section 6).
+       ff_cold (item 35). rl_5k's run, repeated on 2b3db51, passed.
+       rl_2k stands in signoff/pending as kilnsize:family_signoff:rl_2k
+       with its figures (README section 6).
 
 5. Findings of the family-layout review
 =======================================
@@ -682,4 +683,7 @@ project and what covers it. README section 5.3 describes the set-up.
        point then fell outside the run; the runs now go 0.1 us past the
        window (35ae37c). With that bench and the first patch, samples 1 to
        3 read 0.0519, 1.3189 and -0.0947 mV by the transient, as by the
-       operating point. The full run of rl_5k was not repeated.
+       operating point. In the full run of rl_5k repeated on 2b3db51,
+       sample 3 at ff_cold again ended gmin stepping outside the rails,
+       took -0.0947 mV from the transient, and the run passed (offset
+       sigma 0.498 mV at ff_cold).

@@ -348,14 +348,16 @@ figure of each row is signoff's worst over the three locked corners, at the corn
 | mid_8m     | PASS    | 65 s   | 67.36 ss_hot | 9.393 ss_hot | 78.9 ff_cold    | 158.5 ss_hot        | -1.643 ss_hot  | -3.018 ss_hot   | 1.577 ss_hot      | 6.481 ff_cold      | 0.4906 tt         | 1.234 ss_hot      | 0.06085 ss_hot    | 12902      |
 | rl_2k      | FAIL    | 1479 s | 57.06 ss_hot (fails) | 5.528 ss_hot | 86.8 ff_cold | 344.2 ss_hot    | -2.327 ff_cold | -2.81 ss_hot    | 0.5598 ss_hot     | 15.57 ss_hot       | 8.751 ff_cold     | 5.477 ff_cold     | 0.4691 ff_cold    | 29829      |
 | rl_5k      | FAIL    | 1075 s | 63.48 ss_hot | 5.967 ss_hot | 84.84 ff_cold   | 259.9 ss_hot        | 0.338 ss_hot   | -3.738 ss_hot   | 273.9 ff_cold (fails) | 8.034 ss_hot   | 7.846 ff_cold     | 1.745 ss_hot      | 0.1328 ss_hot     | 27229      |
+| rl_5k, 2b3db51 | PASS | 725 s | 63.48 ss_hot | 5.967 ss_hot | 84.84 ff_cold   | 259.9 ss_hot        | 0.338 ss_hot   | -3.738 ss_hot   | 0.7157 ss_hot     | 8.034 ss_hot       | 7.846 ff_cold     | 1.745 ss_hot      | 0.1328 ss_hot     | 27229      |
 
 The four members that passed before (run of b8955e5) pass again, in 352, 130, 564 and 65 s against
 1595, 192, 3069 and 112 s. Their figures agree with that run's within 0.01 dB and 0.01 deg, but
 for the two-load errors, which moved by up to 0.17 points (mid_8m's two_load_rout from 1.061 to
 1.234 %), as a difference of two nearly equal gains moves with the operating point's tolerance
-(section 9.5). rl_2k and rl_5k ended
-in 25 and 18 minutes, where before they did not end, and both fail a binding row. None of their
-benches fell into dynamic gmin stepping at tt.
+(section 9.5). rl_2k and rl_5k ended in 25 and 18 minutes, where before they did not end, and
+both failed a binding row. None of their benches fell into dynamic gmin stepping at tt. rl_5k's
+signoff run was repeated alone on the clean clone of 2b3db51 that made the CI times of section 8,
+with `-j 8` (the row rl_5k, 2b3db51), and passed.
 
 - rl_2k's DC gain on the extracted cell is 59.67, 57.06 and 60.80 dB (tt, ss_hot, ff_cold)
   against its 60 dB row, where the schematic reads 62.5 dB at ss_hot. The wire resistance is the
@@ -364,14 +366,11 @@ benches fell into dynamic gmin stepping at tt.
 - rl_5k's offset sigma at ff_cold read 273.9 mV, because one of its 40 samples ended gmin stepping
   on a false state with OUT at -0.83 V (vos_mv -1732 mV), which the bench did not check then. The
   follower benches now check OUT, and the offset bench falls back to a power-up transient
-  (section 5.3, design review item 35). In a run of rl_5k's offset bench of 9ba8aae at ff_cold
-  that check caught the false state of sample 3 and started the transient, whose measures at the
-  run's last time point then failed, which 35ae37c mends. With the bench of 35ae37c, samples 1 to 3
-  at ff_cold on a new extraction read 0.0519, 1.3189 and -0.0947 mV by the operating point (sample
-  3 found its state without the fallback this time), and the same by the power-up transient in a
-  copy patched to refuse both operating points. The full run of rl_5k was not repeated.
+  (section 5.3, design review item 35). In the repeated run of 2b3db51, sample 3 at ff_cold again
+  ended gmin stepping outside the rails, the bench took its offset from the power-up transient
+  (-0.0947 mV), and the offset sigma at ff_cold read 0.498 mV.
 
-Both stand in `signoff/pending` as kilnsize:family_signoff:NAME with these figures.
+rl_2k stands in `signoff/pending` as kilnsize:family_signoff:rl_2k with these figures.
 
 `make redraw` remakes build/opamp/kiln_opamp.spice and the layout from the sizes.tcl that is in
 build/opamp, whatever its age, and never sizes. The planted faults damage that file and redraw.
