@@ -11,8 +11,8 @@ IBIAS vdd ibias 10u
 
 * A 10 mV step from 0.9 V at 0.1 us, a fall to 0.82 V at 0.6 us and the
 * large step to 1.07 V at 1.1 us, each with 2 ns edges. The large step is
-* 0.25 V, because the follower's input range, 0.784 to 1.09 V at ff_cold
-* (icmr rows), has no room for 0.5 V.
+* 0.25 V, because the sizing tool's reported input range, 0.784 to 1.09 V
+* at ff_cold (icmr rows), has no room for 0.5 V.
 VINP  inp 0 pwl(0 0.9 0.1u 0.9 0.102u 0.91 0.6u 0.91 0.602u 0.82 1.1u 0.82 1.102u 1.07 1.6u 1.07)
 XDUT  vdd 0 inp out out ibias kiln_opamp
 

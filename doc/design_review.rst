@@ -842,3 +842,26 @@ covers it. README section 11 describes the VGA.
      - README section 8 (the VGA's sizing, check and sign-off lines of the
        two-core CI runs)
 
+
+9. Findings at the crossings
+============================
+
+A run at crossings outside the locked corners found one fault, given in the
+following table with what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 7 21 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 45
+     - At ss, -40 C, 1.62 V, V_SGp + V_GSn at I_Q exceeds the supply, the
+       battery servo saturates, I_Q collapses, dc_gain and phase_margin
+       miss and the follower rings.
+     - high
+     - None yet.
+     - pending row kilnsize:study:crossings

@@ -427,6 +427,22 @@ test twoload-garbled "a two-load figure that is not a number, or given twice, st
         [lindex [refused [run_copy spec/twoload/ss_hot/post.log {"aol_db = " "aol_db = 1\naol_db = "}]] 0]
 } -match glob -result {{datasheet: */tt/post.log:1: 'nan' is not a number} {datasheet: */ff_cold/run.log:*: '85,68' is not a number} {datasheet: */ss_hot/post.log gives aol_db 2 times}}
 
+test icmr-missing "an icmr log or one of its figures missing stops the writer" -body {
+    set run [run_copy]
+    file delete [file join $run spec icmr ss_hot run.log]
+    list \
+        [refused $run] \
+        [refused [run_copy spec/icmr/tt/run.log {"low_v = " "# low_v "}]] \
+        [refused [run_copy spec/icmr/ff_cold/post.log {high_margin_mv high_mv}]]
+} -match glob -result {{{datasheet: no file */spec/icmr/ss_hot/run.log} {}} {{datasheet: */spec/icmr/tt/run.log has no line 'low_v = number'} {}} {{datasheet: */spec/icmr/ff_cold/post.log has no line 'high_margin_mv = number'} {}}}
+
+test icmr-garbled "an icmr figure that is not a number, or given twice, stops the writer" -body {
+    list \
+        [lindex [refused [run_copy spec/icmr/tt/run.log {"high_v = 1.2375000000e+00" "high_v = nan"}]] 0] \
+        [lindex [refused [run_copy spec/icmr/ss_hot/post.log {"low_margin_mv = 432.975" "low_margin_mv = 432,975"}]] 0] \
+        [lindex [refused [run_copy spec/icmr/ff_cold/run.log {"low_v = " "low_v = 1\nlow_v = "}]] 0]
+} -match glob -result {{datasheet: */tt/run.log:103: 'nan' is not a number} {datasheet: */ss_hot/post.log:2: '432,975' is not a number} {datasheet: */ff_cold/run.log gives low_v 2 times}}
+
 test plot-missing "a plot that is absent, empty or not a PNG file, or a failed drawing, stops the writer and writes nothing" -body {
     set result {}
     foreach fault {{step_large absent} {offset nofile} {bode empty} {layout text} {step_small error}} {
@@ -516,6 +532,52 @@ test twoload-table "the two-load table gives each corner's figures of its logs" 
     dict get [rows $case_rst Corner "R_out, two loads (kOhm)"] ss_hot
 } -result {ss_hot 77.32 75.35 2.619 81.78 81.58 0.1939}
 
+# The reported ends are the followed ones less their margins. The sizing
+# tool's predict.txt of the run of 2ce9300 that gave the case's icmr logs
+# holds icmr_low_v 0.7844 and icmr_high_v 1.09 at ff_cold, and 0.7842 and
+# 1.116 at tt, so a margin added the wrong way would read 0.05 V or 1.31 V.
+test icmr-table "the input range table gives each corner's followed and reported ends, and their common part" -body {
+    set table [rows $case_rst Corner "Followed, low (V)"]
+    list [dict get $table tt] [dict get $table ff_cold] [dict get $table "every corner"]
+} -result {{tt 0.328 1.238 0.784 1.116} {ff_cold 0.417 1.200 0.784 1.090} {{every corner} 0.417 1.200 0.784 1.090}}
+
+test icmr-common "the common range is the greatest low end and the least high end, in either order" -body {
+    set a {followed_low 0.40 followed_high 1.20 reported_low 0.79 reported_high 1.10}
+    set b {followed_low 0.35 followed_high 1.30 reported_low 0.78 reported_high 1.15}
+    list [datasheet::common_range [dict create a $a b $b]] [datasheet::common_range [dict create b $b a $a]]
+} -result {{followed_low 0.40 followed_high 1.20 reported_low 0.79 reported_high 1.10} {followed_low 0.40 followed_high 1.20 reported_low 0.79 reported_high 1.10}}
+
+test icmr-common-none "corners whose ranges only touch stop the writer, and a sliver of overlap passes" -body {
+    set a {followed_low 0.40 followed_high 0.80 reported_low 0.50 reported_high 0.70}
+    list \
+        [failure { datasheet::common_range [dict create a $a b {followed_low 0.80 followed_high 1.20 reported_low 0.60 reported_high 0.90}] }] \
+        [dict get [datasheet::common_range [dict create a $a b {followed_low 0.799 followed_high 1.20 reported_low 0.60 reported_high 0.90}]] followed_low] \
+        [failure { datasheet::common_range [dict create a $a b {followed_low 0.45 followed_high 1.20 reported_low 0.70 reported_high 0.90}] }]
+} -result {{datasheet: the followed input ranges of the corners have no common part} 0.799 {datasheet: the reported input ranges of the corners have no common part}}
+
+# At tt the case reads low_v 0.328125 and high_v 1.2375 V, with margins
+# 456.042 and 121.21 mV, so the reported high end is 1.11629 V
+proc tt_range {args} {
+    set run [run_copy]
+    foreach {file edit} $args {
+        set path [file join $run spec icmr tt $file]
+        set old [text $path]
+        set new [string map $edit $old]
+        if {$new eq $old} { error "the edit $edit changes nothing in $file" }
+        put $path $new
+    }
+    if {[catch {datasheet::input_range $run tt} result]} { return $result }
+    return [lmap {key value} [dict get $result tt] { format %.5f $value }]
+}
+
+test icmr-ends "a followed or reported range whose low end reaches its high end stops the writer, and one just below passes" -body {
+    list \
+        [tt_range run.log {"low_v = 3.2812500000e-01" "low_v = 1.2375"}] \
+        [tt_range run.log {"low_v = 3.2812500000e-01" "low_v = 1.2374"} post.log {"low_margin_mv = 456.042" "low_margin_mv = -900"}] \
+        [tt_range post.log {"low_margin_mv = 456.042" "low_margin_mv = 788.2"}] \
+        [tt_range post.log {"low_margin_mv = 456.042" "low_margin_mv = 788.1"}]
+} -match glob -result {{datasheet: the followed input range at tt runs from 1.2375 to 1.2375 V} {1.23740 1.23750 0.33740 1.11629} {datasheet: the reported input range at tt runs from 1.116325 to 1.11629 V} {0.32812 1.23750 1.11623 1.11629}}
+
 test faults-table "every fault of opamp.toml is given in its order with its damage, and the open one is marked" -body {
     set faults [rows $case_rst Fault]
     set names {}
@@ -581,6 +643,14 @@ test pins "the pin table follows the subcircuit's ports, and another port list s
 test conditions "the corners and the load are those of the limits file and the specification" -body {
     list [dict get [rows $case_rst Corner Process] ss_hot] [dict values [rows $case_rst Condition]]
 } -result {{ss_hot ss 125 1.8 high} {{{Load resistor R_L} {10 kOhm to 0.9 V}} {{Load capacitor C_L} {10 pF to VSS}} {{Bias current} {10 uA from VDD into IBIAS}}}}
+
+test crossing-words "the description and the conditions name the crossing where the servo saturates, and the range rows are said to be open loop" -body {
+    regsub -all {\s+} $case_rst " " flat
+    list \
+        [string match "*holds its quiescent current at every corner of the specification table; at ss, -40 C and 1.62 V the servo saturates and it does not (signoff/pending).*" $flat] \
+        [string match "*The rows are measured at a supply of 1.8 V only. At ss, -40 C and 1.62 V the amplifier misses dc_gain and phase_margin and rings (signoff/pending).*" $flat] \
+        [string match "*range_low and range_high are measured open loop, with the input common mode at 0.9 V; a unity-gain follower reaches only its input range (section 3).*" $flat]
+} -result {1 1 1}
 
 # The case's verdict, read apart from the writer
 regexp {"verdict": "([A-Z]+)"} [text [file join $cases run report.json]] -> case_verdict
@@ -745,7 +815,7 @@ test tables-introduced "every table follows a sentence that introduces it" -body
         if {![string match "*following table." $paragraph]} { lappend bad $paragraph }
     }
     list $count [llength [regexp -all -inline {\.\. list-table::} $case_rst]] $bad
-} -result {9 9 {}}
+} -result {10 10 {}}
 
 # docutils reports nothing, not even an INFO, on the datasheet
 test docutils "docutils reads the datasheet without a message" -body {

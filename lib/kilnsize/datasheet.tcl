@@ -13,9 +13,9 @@ namespace eval datasheet {
     variable pins {
         VDD    supply  "positive supply, @VDD@"
         VSS    ground  "ground, 0 V, and the substrate tie"
-        INP    input   "non-inverting input"
+        INP    input   "non-inverting input; the input range is given in section 3"
         INN    input   "inverting input"
-        OUT    output  "rail-to-rail output"
+        OUT    output  "output, rail to rail in open loop; a follower's output stays inside the input range"
         IBIAS  input   "bias reference, sinks @IBIAS@ fed from VDD"
     }
 
@@ -41,6 +41,16 @@ namespace eval datasheet {
         post.log  aol_err_db
         run.log   zout_ohm
         run.log   gain_open_db
+    }
+
+    # figures of the icmr bench's logs: file, figure. run.log holds the
+    # followed ends, post.log their margins outside the sizing tool's
+    # reported ends (benches/pred_err.tcl -icmr).
+    variable icmr_figures {
+        run.log   low_v
+        run.log   high_v
+        post.log  low_margin_mv
+        post.log  high_margin_mv
     }
 
     # keys of tests/faults/damage.tcl in words
@@ -302,6 +312,56 @@ proc datasheet::twoload {run corners} {
             dict set figures $name [log_figure [file join $run spec twoload $corner $file] $name]
         }
         dict set result $corner $figures
+    }
+    return $result
+}
+
+# The follower's input range at each corner: the ends that the icmr bench
+# followed, and the sizing tool's reported ends, which are the followed
+# ones less their margins (low_margin_mv is the reported low end minus
+# the followed one, high_margin_mv the followed high end minus the
+# reported one). A range whose low end is not below its high end stops
+# the writer.
+proc datasheet::input_range {run corners} {
+    variable icmr_figures
+    set result {}
+    foreach corner $corners {
+        set figures {}
+        foreach {file name} $icmr_figures {
+            dict set figures $name [log_figure [file join $run spec icmr $corner $file] $name]
+        }
+        set range [dict create \
+            followed_low [dict get $figures low_v] \
+            followed_high [dict get $figures high_v] \
+            reported_low [expr {[dict get $figures low_v] + [dict get $figures low_margin_mv] / 1000.0}] \
+            reported_high [expr {[dict get $figures high_v] - [dict get $figures high_margin_mv] / 1000.0}]]
+        foreach kind {followed reported} {
+            set low [dict get $range ${kind}_low]
+            set high [dict get $range ${kind}_high]
+            if {$low >= $high} { fail "the $kind input range at $corner runs from $low to $high V" }
+        }
+        dict set result $corner $range
+    }
+    return $result
+}
+
+# The range common to every corner: the greatest low end and the least
+# high end of each kind, as a dict like a corner's
+proc datasheet::common_range {ranges} {
+    set result {}
+    foreach kind {followed reported} {
+        set lows {}
+        set highs {}
+        dict for {corner range} $ranges {
+            lappend lows [dict get $range ${kind}_low]
+            lappend highs [dict get $range ${kind}_high]
+        }
+        if {[llength $lows] == 0} { fail "no corner has an input range" }
+        set low [tcl::mathfunc::max {*}$lows]
+        set high [tcl::mathfunc::min {*}$highs]
+        if {$low >= $high} { fail "the $kind input ranges of the corners have no common part" }
+        dict set result ${kind}_low $low
+        dict set result ${kind}_high $high
     }
     return $result
 }
@@ -641,6 +701,7 @@ proc datasheet::gather {run out} {
         locked $locked_rows own $own_rows area $area size $size \
         parasitics $parasitics \
         twoload [twoload $run $corners] \
+        input_range [input_range $run $corners] \
         faults [faults $report [value $blocks fault]] \
         commit [commit $written] \
         date [clock format [file mtime $report_path] -format "%Y-%m-%d %H:%M UTC" -gmt 1] \
@@ -672,8 +733,9 @@ proc datasheet::render {facts plot_files} {
         [format %g [dict get $spec vdd]] V supply. The first stage is an NMOS input pair with a PMOS\
         current-mirror load. The second stage is a class-AB common-source output stage (MP and MN),\
         whose gates are joined by a floating battery, RF bypassed by CF. A replica servo sets the\
-        battery current, so the output stage holds its quiescent current at every corner. The\
-        amplifier is compensated by the Miller capacitor C_C with the nulling resistor R_Z."]
+        battery current, so the output stage holds its quiescent current at every corner of the\
+        specification table; at ss, -40 C and 1.62 V the servo saturates and it does not\
+        (signoff/pending). The amplifier is compensated by the Miller capacitor C_C with the nulling resistor R_Z."]
     lappend lines {*}[paragraph "The layout is drawn in Magic from the sizes alone. Every transistor\
         and resistor has a guard ring of its own, the input pair and the mirror are each placed in\
         ABBA order between dummies, and the MIM capacitors are placed in columns over the\
@@ -709,6 +771,25 @@ proc datasheet::render {facts plot_files} {
     }
     lappend lines {*}[table "14 12 16 12 24" \
         {Corner Process "Temperature (C)" "Supply (V)" "Resistors and capacitors"} $rows]
+    set supplies [lsort -real -unique [lmap corner [dict get $facts corners] { dict get $corner vdd }]]
+    lappend lines {*}[paragraph "The rows are measured at a supply of [join $supplies { and }] V only.\
+        At ss, -40 C and 1.62 V the amplifier misses dc_gain and phase_margin and rings\
+        (signoff/pending)."]
+    lappend lines {*}[paragraph "The input range of the unity-gain follower with the specification's\
+        load is read from the icmr bench (benches/icmr.sp) of the same run. The followed range is\
+        where the bench finds OUT within 10 mV of INP. The sizing tool's reported range is where M5\
+        and M1 stay in saturation, with 50 mV more across M1 at the top; the rows icmr_low_inside\
+        and icmr_high_inside hold it inside the followed range. Both ranges at each corner, and the\
+        part common to every corner, are given in the following table."]
+    set ranges [dict get $facts input_range]
+    set rows {}
+    dict for {corner range} [dict merge $ranges [dict create "every corner" [common_range $ranges]]] {
+        lappend rows [list $corner {*}[lmap key {followed_low followed_high reported_low reported_high} {
+            format %.3f [dict get $range $key]
+        }]]
+    }
+    lappend lines {*}[table "16 16 16 16 16" \
+        {Corner "Followed, low (V)" "Followed, high (V)" "Reported, low (V)" "Reported, high (V)"} $rows]
     lappend lines {*}[paragraph "The load and bias of every testbench are given in the following table."]
     lappend lines {*}[table "20 40" {Condition Value} [list \
         [list "Load resistor R_L" "[engineering [dict get $spec rload] Ohm] to [format %g [dict get $spec vload]] V"] \
@@ -724,6 +805,11 @@ proc datasheet::render {facts plot_files} {
     lappend lines {*}[paragraph "The rows of the specification table ([dict get $facts limits_name])\
         are given in the following table."]
     lappend lines {*}[performance_table [dict get $facts locked]]
+    set names [lmap row [dict get $facts locked] { dict get $row name }]
+    if {"range_low" in $names && "range_high" in $names} {
+        lappend lines {*}[paragraph "range_low and range_high are measured open loop, with the input\
+            common mode at 0.9 V; a unity-gain follower reaches only its input range (section 3)."]
+    }
     lappend lines {*}[heading "4.2 Project rows" -]
     lappend lines {*}[paragraph "The project's own rows ([dict get $facts config]) check the sizing\
         tool's predictions and the behavioural model against the extracted cell, and bound the\

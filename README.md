@@ -13,18 +13,27 @@ CI run.
 The amplifier has an NMOS input pair with a PMOS mirror load, a class-AB common-source output
 stage and Miller compensation with a nulling resistor. The gates of MP and MN are joined by a
 floating battery (RF bypassed by CF) whose current I_F is set by a replica servo, so that the
-replica MPR carries I_Q/k and the output stage holds its quiescent current at every corner.
+replica MPR carries I_Q/k and the output stage holds its quiescent current at every corner of the
+specification table; at ss, -40 C and 1.62 V the servo saturates and it does not (signoff/pending).
 
 The ports of the cell are given in the following table.
 
-| Port  | Direction | Description                                           |
-|-------|-----------|-------------------------------------------------------|
-| VDD   | supply    | 1.8 V                                                 |
-| VSS   | ground    | 0 V and the substrate tie                             |
-| INP   | input     | non-inverting input                                   |
-| INN   | input     | inverting input                                       |
-| OUT   | output    | rail-to-rail output                                   |
-| IBIAS | input     | 10 uA reference current sunk by the cell, fed from VDD |
+| Port  | Direction | Description                                                                                       |
+|-------|-----------|---------------------------------------------------------------------------------------------------|
+| VDD   | supply    | 1.8 V                                                                                             |
+| VSS   | ground    | 0 V and the substrate tie                                                                         |
+| INP   | input     | non-inverting input; as a follower it is followed from 0.328 to 1.238 V at tt, 0.349 to 1.300 V at ss_hot and 0.417 to 1.200 V at ff_cold |
+| INN   | input     | inverting input                                                                                   |
+| OUT   | output    | rail to rail in open loop (10.4 mV to 1.785 V at tt); as a follower only over the input range of INP |
+| IBIAS | input     | 10 uA reference current sunk by the cell, fed from VDD                                            |
+
+The ranges of INP and OUT are those of the signoff run of 2ce9300 (`make signoff` in a clean clone,
+outside CI): the icmr bench's followed range, where a follower with the specification's load holds
+OUT within 10 mV of INP, and the swing bench's output limits. The sizing tool's reported input
+range, where M5 and M1 stay in saturation, is narrower (0.784 to 1.09 V at ff_cold), and the rows
+icmr_low_inside and icmr_high_inside hold it inside the followed one. The rows range_low and
+range_high are measured open loop, with the input common mode at 0.9 V; a unity-gain follower
+reaches only its input range.
 
 ## 2. Sizing
 
@@ -802,13 +811,14 @@ than the specification's clips early. IBIAS is a fixed 70 kOhm to VSS.
 ### 10.4 Datasheet
 
 `kilnsize datasheet` (`make datasheet`) writes doc/kiln_opamp_datasheet.rst from one signoff run
-folder: the design, the pins, the corners and the load, one row for every row of the limits file
-and of the project's own rows with its limit, minimum, typical (tt) and maximum over the locked
-corners, the worst corner and its status, the two-load table, the planted faults with their
-outcome, the area, the plots, and the run that made it (commit, date of report.json and
-signoff's last line, which `make signoff` keeps in build/signoff/opamp.verdict). It reads
-report.json, spec/values.csv, the two-load logs and the waveforms that the signoff benches write
-into their own run folders, so it adds no simulation. The plots are given in the following table.
+folder: the design, the pins, the corners and the load, the follower's input range at each corner
+(the icmr bench's followed ends and the sizing tool's reported ones), one row for every row of the
+limits file and of the project's own rows with its limit, minimum, typical (tt) and maximum over the
+locked corners, the worst corner and its status, the two-load table, the planted faults with their
+outcome, the area, the plots, and the run that made it (commit, date of report.json and signoff's
+last line, which `make signoff` keeps in build/signoff/opamp.verdict). It reads report.json,
+spec/values.csv, the two-load and icmr logs and the waveforms that the signoff benches write into
+their own run folders, so it adds no simulation. The plots are given in the following table.
 
 | Plot                        | Drawn from                                                   | Tool     |
 |-----------------------------|--------------------------------------------------------------|----------|
@@ -818,18 +828,18 @@ into their own run folders, so it adds no simulation. The plots are given in the
 | kiln_opamp_offset.png       | vos_mv of the 120 offset samples                             | gnuplot  |
 | kiln_opamp_layout.png       | build/opamp/kiln_opamp.gds (layout/picture.py)               | KLayout  |
 
-The step bench (benches/step.sp) is a follower with the specification's load, stepped by 10 mV
-at 0.9 V and then from 0.82 to 1.07 V. Its large step is 0.25 V and not 0.5 V, because the
-follower's input range at ff_cold (0.784 to 1.09 V) has no room for more. It prints the small
-step's overshoot, which the project's row step_overshoot holds at 10 %, and the settling time of
-the large step to 1 %. The writer stops, and writes nothing, where report.json, values.csv, a
-row's value at a locked corner, a two-load figure, a waveform or a plot is missing or cannot be
-read. `plots::draw` also reads the unity-gain frequency of every Bode file at 0 dB and stops
-where it lies more than 2 % from the ol bench's gbw_mhz of the same run (0.017 to 0.025 % apart
-at the three corners of the run in tests/cases/plots). CI writes the datasheet into
-build/datasheet after signoff and fails where it stops. The committed copy in doc/ is renewed
-with `make datasheet` after a signoff run and is not compared in CI, because its run line
-changes.
+The step bench (benches/step.sp) is a follower with the specification's load, stepped by 10 mV at
+0.9 V and then from 0.82 to 1.07 V. Its large step is 0.25 V and not 0.5 V, because the sizing
+tool's reported input range at ff_cold (0.784 to 1.09 V) has no room for more. It prints the small
+step's overshoot, which the project's row step_overshoot holds at 10 %, and the settling time of the
+large step to 1 %. The writer stops, and writes nothing, where report.json, values.csv, a row's
+value at a locked corner, a two-load or icmr figure, a waveform or a plot is missing or cannot be
+read, and where an input range's low end is not below its high end or the corners' ranges have no
+common part. `plots::draw` also reads the unity-gain frequency of every Bode file at 0 dB and stops
+where it lies more than 2 % from the ol bench's gbw_mhz of the same run (0.017 to 0.025 % apart at
+the three corners of the run in tests/cases/plots). CI writes the datasheet into build/datasheet
+after signoff and fails where it stops. The committed copy in doc/ is renewed with `make datasheet`
+after a signoff run and is not compared in CI, because its run line changes.
 
 
 ## 11. VGA
