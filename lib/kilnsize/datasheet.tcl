@@ -303,17 +303,21 @@ proc datasheet::limit_text {row} {
 # Two loads, faults, cell and run
 # ==================================================================
 
-proc datasheet::twoload {run corners} {
-    variable twoload_figures
+# Figures of a bench's logs at each corner, as a dict of corner to a dict
+# of figure to value; FIGURES is a list of file and figure
+proc datasheet::bench_figures {run bench corners figures} {
     set result {}
     foreach corner $corners {
-        set figures {}
-        foreach {file name} $twoload_figures {
-            dict set figures $name [log_figure [file join $run spec twoload $corner $file] $name]
+        foreach {file name} $figures {
+            dict set result $corner $name [log_figure [file join $run spec $bench $corner $file] $name]
         }
-        dict set result $corner $figures
     }
     return $result
+}
+
+proc datasheet::twoload {run corners} {
+    variable twoload_figures
+    return [bench_figures $run twoload $corners $twoload_figures]
 }
 
 # The follower's input range at each corner: the ends that the icmr bench
@@ -325,11 +329,7 @@ proc datasheet::twoload {run corners} {
 proc datasheet::input_range {run corners} {
     variable icmr_figures
     set result {}
-    foreach corner $corners {
-        set figures {}
-        foreach {file name} $icmr_figures {
-            dict set figures $name [log_figure [file join $run spec icmr $corner $file] $name]
-        }
+    dict for {corner figures} [bench_figures $run icmr $corners $icmr_figures] {
         set range [dict create \
             followed_low [dict get $figures low_v] \
             followed_high [dict get $figures high_v] \
@@ -735,7 +735,8 @@ proc datasheet::render {facts plot_files} {
         whose gates are joined by a floating battery, RF bypassed by CF. A replica servo sets the\
         battery current, so the output stage holds its quiescent current at every corner of the\
         specification table; at ss, -40 C and 1.62 V the servo saturates and it does not\
-        (signoff/pending). The amplifier is compensated by the Miller capacitor C_C with the nulling resistor R_Z."]
+        (signoff/pending). The amplifier is compensated by the Miller capacitor C_C with the\
+        nulling resistor R_Z."]
     lappend lines {*}[paragraph "The layout is drawn in Magic from the sizes alone. Every transistor\
         and resistor has a guard ring of its own, the input pair and the mirror are each placed in\
         ABBA order between dummies, and the MIM capacitors are placed in columns over the\

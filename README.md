@@ -22,7 +22,7 @@ The ports of the cell are given in the following table.
 |-------|-----------|---------------------------------------------------------------------------------------------------|
 | VDD   | supply    | 1.8 V                                                                                             |
 | VSS   | ground    | 0 V and the substrate tie                                                                         |
-| INP   | input     | non-inverting input; as a follower it is followed from 0.328 to 1.238 V at tt, 0.349 to 1.300 V at ss_hot and 0.417 to 1.200 V at ff_cold |
+| INP   | input     | non-inverting input; a follower follows it from 0.328 to 1.238 V at tt, 0.349 to 1.300 V at ss_hot and 0.417 to 1.200 V at ff_cold |
 | INN   | input     | inverting input                                                                                   |
 | OUT   | output    | rail to rail in open loop (10.4 mV to 1.785 V at tt); as a follower only over the input range of INP |
 | IBIAS | input     | 10 uA reference current sunk by the cell, fed from VDD                                            |
