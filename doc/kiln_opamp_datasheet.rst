@@ -14,8 +14,9 @@ kiln_opamp is a two-stage Miller operational amplifier for SKY130 at a 1.8 V sup
 stage is an NMOS input pair with a PMOS current-mirror load. The second stage is a class-AB
 common-source output stage (MP and MN), whose gates are joined by a floating battery, RF
 bypassed by CF. A replica servo sets the battery current, so the output stage holds its
-quiescent current at every corner. The amplifier is compensated by the Miller capacitor C_C with
-the nulling resistor R_Z.
+quiescent current at every corner of the specification table; at ss, -40 C and 1.62 V the servo
+saturates and it does not (signoff/pending). The amplifier is compensated by the Miller
+capacitor C_C with the nulling resistor R_Z.
 
 The layout is drawn in Magic from the sizes alone. Every transistor and resistor has a guard
 ring of its own, the input pair and the mirror are each placed in ABBA order between dummies,
@@ -41,13 +42,13 @@ The pins, in the order of the subcircuit's ports, are given in the following tab
      - ground, 0 V, and the substrate tie
    * - INP
      - input
-     - non-inverting input
+     - non-inverting input; the input range is given in section 3
    * - INN
      - input
      - inverting input
    * - OUT
      - output
-     - rail-to-rail output
+     - output, rail to rail in open loop; a follower's output stays inside the input range
    * - IBIAS
      - input
      - bias reference, sinks 10 uA fed from VDD
@@ -83,6 +84,46 @@ must hold at each of its corners, which are given in the following table.
      - -40
      - 1.8
      - low
+
+The rows are measured at a supply of 1.8 V only. At ss, -40 C and 1.62 V the amplifier misses
+dc_gain and phase_margin and rings (signoff/pending).
+
+The input range of the unity-gain follower with the specification's load is read from the icmr
+bench (benches/icmr.sp) of the same run. The followed range is where the bench finds OUT within
+10 mV of INP. The sizing tool's reported range is where M5 and M1 stay in saturation, with 50 mV
+more across M1 at the top; the rows icmr_low_inside and icmr_high_inside hold it inside the
+followed range. Both ranges at each corner, and the part common to every corner, are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16
+
+   * - Corner
+     - Followed, low (V)
+     - Followed, high (V)
+     - Reported, low (V)
+     - Reported, high (V)
+   * - tt
+     - 0.328
+     - 1.238
+     - 0.784
+     - 1.116
+   * - ss_hot
+     - 0.349
+     - 1.300
+     - 0.782
+     - 1.168
+   * - ff_cold
+     - 0.417
+     - 1.200
+     - 0.784
+     - 1.090
+   * - every corner
+     - 0.417
+     - 1.200
+     - 0.784
+     - 1.090
 
 The load and bias of every testbench are given in the following table.
 
@@ -287,6 +328,9 @@ table.
      - um2
      - layout
      - stretch, met
+
+range_low and range_high are measured open loop, with the input common mode at 0.9 V; a
+unity-gain follower reaches only its input range (section 3).
 
 4.2 Project rows
 ----------------
@@ -533,7 +577,7 @@ and must turn the named check from pass to fail. The outcomes are given in the f
      - M2 width times 0.25
      - spec:systematic_offset
      - caught
-     - caught by spec:systematic_offset: -153.8627 mV (at least -5, at most 5) at ss_hot; 3 values from -153.86 to -108.28, 3 outside
+     - caught by spec:systematic_offset: -153.8618 mV (at least -5, at most 5) at ss_hot; 3 values from -153.86 to -108.28, 3 outside
    * - ``model_gbw_double``
      - patch tests/faults/model_gbw_double.patch, then make model
      - spec:model_gbw
@@ -620,10 +664,10 @@ table.
    * - Run folder
      - build/signoff/opamp
    * - Commit
-     - 26652cc
+     - 8eeed35
    * - Report date
-     - 2026-12-26 19:22 UTC
+     - 2026-12-27 05:13 UTC
    * - Verdict
-     - SIGNOFF OPEN opamp (not signed off): 7 passed; open: faults; not applicable: goals
+     - SIGNOFF OPEN opamp (not signed off): 6 passed; open: faults; not applicable: lock, goals
    * - Input files
      - all 27 equal to the project's files

@@ -411,37 +411,39 @@ edited here.
 ## 8. CI time
 
 .ci/run installs what is missing and calls `make test`. The steps were timed in one run of
-.ci/run on a clean clone of 1892c04 with an empty HOME, on two cores of the development machine
-(`taskset -c 0,1`, JOBS=2), while other runs used the other six cores. It took 36 min 44 s of wall
-time and 63.1 min of CPU time, and passed (1087 tests, SIGNOFF OPEN for the op-amp with mp_half as
+.ci/run on a clean clone of 8eeed35 with an empty HOME, on two cores of the development machine
+(`taskset -c 0,1`, JOBS=2), while the other six cores were idle. It took 40 min 48 s of wall time
+and 66.9 min of CPU time, and passed (1094 tests, SIGNOFF OPEN for the op-amp with mp_half as
 before, the datasheet written into build/datasheet, `kilnsize check -vga` met, SIGNOFF OPEN for the
-VGA with the four cosim rows). The times are given in the following table, beside those of the runs
-of 6fb7b4d (the VGA on its schematic) and 26652cc (the datasheet, before the VGA), on the same busy
-machine, and of the idle run of 2b3db51, before the views. The run of 1ffe457, the views alone,
+VGA with the four cosim rows). That commit adds no simulation to CI, only the datasheet's reading
+of the icmr logs and seven datasheet tests (about 0.5 s of the suites). The times are given in the
+following table, beside those of the runs of 1892c04 (the VGA's layout and sign-off), 6fb7b4d (the
+VGA on its schematic) and 26652cc (the datasheet, before the VGA), while other runs used the other
+six cores, and of the idle run of 2b3db51, before the views. The run of 1ffe457, the views alone,
 took 24 min 26 s. The lines of the architecture's two-core budget are given in the last column.
 
-| Step                                              | 1892c04 | 6fb7b4d | 26652cc | 2b3db51 | Budget   |
-|---------------------------------------------------|---------|---------|---------|---------|----------|
-| installs (tools present, nothing to get)          | 0 s     | 1 s     | 1 s     | 0 s     | 2 min    |
-| gm/ID tables, 3 corners and 2 crossings           | 39 s    | 44 s    | 31 s    | 43 s    | 1 min    |
-| sizing of the reference                           | 35 s    | 38 s    | 33 s    | 34 s    |          |
-| netlist                                           | 0 s     | 0 s     | 0 s     | 0 s     |          |
-| self-check, 35 ngspice runs                       | 62 s    | 74 s    | 68 s    | 73 s    |          |
-| VGA sizing and netlist                            | 23 s    | 24 s    |         |         |          |
-| VGA check on the schematic, 13 ngspice runs       | 59 s    | 77 s    |         |         |          |
-| family, 7 members, 6 layouts with drc and lvs     | 470 s   | 560 s   | 490 s   | 535 s   | 8 min    |
-| layout of the op-amp and of the VGA               | 4 s     | 3 s     | 4 s     | 4 s     |          |
-| LEF, symbol, follower testbench, model compile    | 3 s     | 3 s     | 4 s     |         | 3 min    |
-| tcltest suites (1087, 1061, 925 and 732 tests)    | 279 s   | 268 s   | 225 s   | 210 s   | 3 min    |
-| signoff run opamp: rows                           | 617 s   | 574 s   | 601 s   | 484 s   | 10 min   |
-| signoff run opamp: faults                         | 190 s   | 161 s   | 141 s   | 90 s    | 4 min    |
-| signoff run opamp: total, with drc, lvs and pex   | 808 s   | 736 s   | 744 s   | 575 s   |          |
-| datasheet (no simulation)                         | 1 s     | 0 s     | 1 s     |         | 1 min    |
-| signoff run vga: drc, lvs, pex, benches, fault    | 420 s   |         |         |         | 8 min    |
-| total                                             | 36 min 44 s | 30 min 28 s | 26 min 40 s | 24 min 34 s | 42 min |
+| Step                                              | 8eeed35 | 1892c04 | 6fb7b4d | 26652cc | 2b3db51 | Budget   |
+|---------------------------------------------------|---------|---------|---------|---------|---------|----------|
+| installs (tools present, nothing to get)          | 0 s     | 0 s     | 1 s     | 1 s     | 0 s     | 2 min    |
+| gm/ID tables, 3 corners and 2 crossings           | 52 s    | 39 s    | 44 s    | 31 s    | 43 s    | 1 min    |
+| sizing of the reference                           | 36 s    | 35 s    | 38 s    | 33 s    | 34 s    |          |
+| netlist                                           | 0 s     | 0 s     | 0 s     | 0 s     | 0 s     |          |
+| self-check, 35 ngspice runs                       | 75 s    | 62 s    | 74 s    | 68 s    | 73 s    |          |
+| VGA sizing and netlist                            | 22 s    | 23 s    | 24 s    |         |         |          |
+| VGA check on the schematic, 13 ngspice runs       | 65 s    | 59 s    | 77 s    |         |         |          |
+| family, 7 members, 6 layouts with drc and lvs     | 562 s   | 470 s   | 560 s   | 490 s   | 535 s   | 8 min    |
+| layout of the op-amp and of the VGA               | 6 s     | 4 s     | 3 s     | 4 s     | 4 s     |          |
+| LEF, symbol, follower testbench, model compile    | 3 s     | 3 s     | 3 s     | 4 s     |         | 3 min    |
+| tcltest suites (1094, 1087, 1061, 925, 732 tests) | 343 s   | 279 s   | 268 s   | 225 s   | 210 s   | 3 min    |
+| signoff run opamp: rows                           | 628 s   | 617 s   | 574 s   | 601 s   | 484 s   | 10 min   |
+| signoff run opamp: faults                         | 223 s   | 190 s   | 161 s   | 141 s   | 90 s    | 4 min    |
+| signoff run opamp: total, with drc, lvs and pex   | 852 s   | 808 s   | 736 s   | 744 s   | 575 s   |          |
+| datasheet (no simulation)                         | 2 s     | 1 s     | 0 s     | 1 s     |         | 1 min    |
+| signoff run vga: drc, lvs, pex, benches, fault    | 429 s   | 420 s   |         |         |         | 8 min    |
+| total                                             | 40 min 48 s | 36 min 44 s | 30 min 28 s | 26 min 40 s | 24 min 34 s | 42 min |
 
-The VGA's sign-off ran its gain, bw and step benches on the extracted kiln_vga at three corners in
-414 s of its 420 s, beside drc (25 s), lvs (5 s), pex (31 s) and the layout fault (6 s). The
+In the run of 1892c04, the VGA's sign-off ran its gain, bw and step benches on the extracted
+kiln_vga at three corners in 414 s of its 420 s, beside drc (25 s), lvs (5 s), pex (31 s) and the layout fault (6 s). The
 architecture gave its 8 minutes to the co-simulation, which is not built yet, so the VGA's benches
 and the co-simulation will share them.
 The VGA's sizing reads four gm/ID tables and runs one ngspice deck a corner for the gates'
@@ -473,9 +475,12 @@ than SPARSE did: in one run each on one core, the check's slew deck at tt took 4
 4.05 s and its ol deck 1.16 s against 0.99 s, and rl_2k's range deck 56.9 s against 50.0 s. The
 faults, the datasheet, the VGA's sign-off and the total meet their lines in the run of 1892c04. The
 rows pass their line of 10 minutes by 17 s and the suites theirs of 3 minutes by 99 s on the busy
-machine, and the family passed its line of 8 minutes by 80 s in the run of 6fb7b4d. The total of
-36 min 44 s leaves about 13 minutes under the 50 minutes on two cores, which the co-simulation
-must fit in.
+machine, and the family passed its line of 8 minutes by 80 s in the run of 6fb7b4d. In the run of
+8eeed35, with the other six cores idle, the faults, the datasheet, the VGA's sign-off and the total
+meet their lines; the rows pass theirs by 28 s, the family by 82 s and the suites by 163 s. That
+run was slower than the run of 1892c04 in nearly every step, though it adds no simulation; the
+cause was not examined. Its total of 40 min 48 s leaves about 9 minutes under the 50 minutes on
+two cores, which the co-simulation must fit in.
 
 A stretch target that is dropped means one more sizing of the amplifier, so the reference is
 sized twice, once with the noise target and once without.
