@@ -55,12 +55,12 @@ proc text {path} {
     return $content
 }
 
-# A copy of the case run, with the string map EDIT applied to FILE where
-# one is given; an edit that changes nothing is an error of the test
-proc run_copy {{file ""} {edit {}}} {
+# A copy of the case run, with each string map EDIT applied to its FILE;
+# an edit that changes nothing is an error of the test
+proc run_copy {args} {
     set run [file join [scratch] run]
     file copy [file join $::cases run] $run
-    if {$file ne ""} {
+    foreach {file edit} $args {
         set path [file join $run $file]
         set old [text $path]
         set new [string map $edit $old]
@@ -558,14 +558,7 @@ test icmr-common-none "corners whose ranges only touch stop the writer, and a sl
 # At tt the case reads low_v 0.328125 and high_v 1.2375 V, with margins
 # 456.042 and 121.21 mV, so the reported high end is 1.11629 V
 proc tt_range {args} {
-    set run [run_copy]
-    foreach {file edit} $args {
-        set path [file join $run spec icmr tt $file]
-        set old [text $path]
-        set new [string map $edit $old]
-        if {$new eq $old} { error "the edit $edit changes nothing in $file" }
-        put $path $new
-    }
+    set run [run_copy {*}[concat {*}[lmap {file edit} $args { list spec/icmr/tt/$file $edit }]]]
     if {[catch {datasheet::input_range $run tt} result]} { return $result }
     return [lmap {key value} [dict get $result tt] { format %.5f $value }]
 }
